@@ -1,0 +1,32 @@
+PYTHON ?= python3
+JOBS ?= $(shell nproc)
+
+MOS_CELLS = ota_pair ota_mirror_n ota_mirror_p
+ALT = tests/cases/alt_sizes.toml
+
+.PHONY: all layout cells rings signoff test clean
+
+all: test layout rings signoff
+
+layout:
+	$(PYTHON) -m hasmo layout --design designs/ota.toml --gds build/gds --cells build/cells
+	$(PYTHON) -m hasmo layout --design $(ALT) --gds build/gds --cells build/alt --suffix _alt
+
+# refresh the committed schematics after a change of the generators or sizes
+cells: layout
+	cp build/cells/*.spice cells/
+
+rings: layout
+	set -e; for cell in $(MOS_CELLS); do \
+	  $(PYTHON) -m hasmo check-rings build/gds/$$cell.gds $$cell; \
+	  $(PYTHON) -m hasmo check-rings build/gds/$${cell}_alt.gds $${cell}_alt; \
+	done
+
+signoff: layout
+	signoff run signoff/ota.toml -j $(JOBS)
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+clean:
+	rm -rf build

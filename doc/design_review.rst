@@ -1,0 +1,89 @@
+Design review
+=============
+
+The plan of the OTA was read against the locked limits by three reviewers who had no part in it, each hunting one kind of failure (normal operation, limits and mode changes, the budgets). A second reading of the plan later added two cases. No limit, corner or check was eased by any fix.
+
+A finding is closed only when the test or run in its last column exists and passes in CI. Where that column says "not built", the finding is still open, and the pending row ``hasmo:doc:design_review`` stays until every row names a test that exists.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 1
+     - At -40 C a ``res_xhigh_po`` bias resistor sits 11 % above its 27 C value on top of its +15 % corner, and the MIM perimeter term puts Cc at 1.13 of typical. The tail current over Cc falls to 0.54 of typical, so a 50 V/us design slews 23 V/us to 27 V/us as the bench reads it.
+     - high
+     - Bias resistor and Rz in ``res_high_po`` (positive tc1). Passive spreads come from characterisation runs. Typical boosted slew of at least 55 V/us, folding sources at 1.3 times the tail, slew predicted as the bench reads it.
+     - slew_rate at all 63 points after extraction, the passive characterisation and the slew row of ``hasmo predictions``: not built.
+   * - 2
+     - In a class-A first stage SR / (2 pi GBW) = 2 ID1 / gm1 at every corner, so 30 V/us at gm/ID = 15 forces a typical GBW above 70 MHz, a second pole above 300 MHz and about 1.4 mW.
+     - high
+     - Slew enhancement in the first stage, with the GBW set by the 10 MHz row (15 MHz typical).
+     - slew_rate, phase_margin and the power stretch row: not built.
+   * - 3
+     - A fault planted in the sizing input is sized away. Halving the Cc target makes the tool re-derive the tail, so GBW and SR stay and the phase margin moves by 3 deg.
+     - high
+     - Faults enter after sizing, in the routine that hands the sized devices to both the netlist and the layout writer.
+     - the ``[[fault]]`` entries halved_miller_cap and mis_sized_tail: listed in ``signoff/ota.toml``, patches not built.
+   * - 4
+     - An uncascoded tail at about 0.14 V in weak inversion gives R_SS under 1 MOhm, and folding sources at twice the pair current give a mismatch near 5 % in the worst of 30 samples. CMRR and psrr_vss come to 63 dB to 72 dB.
+     - high
+     - Mismatch line in the sizing, pair body tied to its source in a p-well over deep n-well, channels to 3 um, folding sources at low gm/ID and large area, R_SS of at least 1.6 MOhm.
+     - cmrr_mismatch, psrr_vdd_mismatch and psrr_vss_mismatch with 30 samples, and a sizing test of the mismatch line against a hand calculation: not built. The deep n-well pair is drawn (``ota_pair``) and passes DRC and LVS in CI, with the body of M1 and M2 on ``tail``.
+   * - 5
+     - With p2 taken as gm6 / (C2 + Cc), the C1 C2 / Cc term missed, a fastest GBW of 89 MHz and no phase left for the folding nodes or the mirror doublet, the phase margin comes to 42 deg to 55 deg at ff and ss_rclow.
+     - medium
+     - Full Miller expression for p2 with C1 from the tables, p2 at least 3 times the fastest GBW, a phase allowance for the other poles, Rz = (1 + (C1 + C2) / Cc) / gm6 in the bias resistor's type.
+     - phase_margin at all 63 points and the PM row of ``hasmo predictions`` at the fastest point: not built.
+   * - 6
+     - gm ro falls by 7 dB to 14 dB from 27 C to 125 C, so an 85 dB to 90 dB design gives psrr_vdd of 78 dB to 83 dB at ss, 125 C and 1.62 V. Saturation voltages at 125 C are 1.7 times those at -40 C, which a headroom check at -40 C alone misses.
+     - high
+     - Gain target of 86 dB at 125 C and 1.62 V (94 dB typical), headroom checked at all 63 points with the whole tail in one device.
+     - psrr_vdd and psrr_vss at 125 C, the dc_gain stretch row and a headroom test just past the limit: not built.
+   * - 7
+     - A start-up bench that compares the bias current with the final value of its own transient reads settle_us = 0 for a generator that never starts, and every other bench starts from an operating point that finds the running state.
+     - high
+     - Running-state reference from a ``.nodeset`` operating point, settle_us printed as the length of the transient when the current never enters the 5 % window, ramps of 1 us and 1 ms.
+     - startup at all 63 points and the no_startup fault: not built.
+   * - 8
+     - A guard-ring check that starts from the rings it finds passes a cell whose generator dropped its ring, and never looks at devices in the top cell.
+     - medium
+     - The check starts from every MOS group of the cell, flattened, and fails where no closed ring of the right tap type encloses it, where the ring is narrow or sparsely contacted, or where its metal does not reach the supply label.
+     - ``tests/test_check_rings.py`` (dropped ring, gap, missing contacts, wrong supply, wrong tap type, missing and garbled GDS, limits of width and contact pitch) and ``make rings`` on every drawn cell in CI.
+   * - 9
+     - The distortion row named a follower while its bench is a gain -1 amplifier.
+     - low
+     - The locked row names the gain -1 amplifier, in which the input common mode stays at 0.9 V.
+     - the locked limits file.
+
+Second review
+-------------
+
+These cases were found by reading the plan. Neither could be simulated yet, because the amplifier, its slew boost and the sizing tool are not built. Each rule below is carried in the pending row of the part that must meet it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 26 28
+
+   * - #
+     - failing case
+     - severity
+     - rule
+     - covered by
+   * - 1
+     - At the slow corner a 1 V step at gain -1 must rise from 10 % to 90 % in under 26.7 ns. The linear loop has a 29 ns time constant, so the boost must still drive Cc at full rate with about 55 mV across the input, which takes about 37 uA where gm1 alone gives 4.4 uA. The large-signal loop gain is then about 8 times the small-signal one, and in a follower the crossover moves from 11 MHz to near 90 MHz, beyond p2. The output can ring after a step while every binding row passes, because phase_margin is measured with the boost off, sr_vus stops at 90 % and settle_ns has no limit.
+     - high
+     - The slew bench also steps a unity-gain follower, and prints sr_vus = 0 at any point where either output does not settle within 5 % and stay there until the next edge.
+     - slew_rate at all 63 points: not built (pending row ``ota:spec:slew_rate``).
+   * - 2
+     - Sizing the mismatch line so that CMRR just reaches 80 dB at 2.3 sigma gives each sample a 97.9 % chance, so all 30 samples pass with a chance of 0.979^30, about 52 %. The seed is fixed, but ngspice deals the random values to devices in netlist order, so a harmless layout edit that reorders the extracted devices deals them anew, and a row that passed once can fail later.
+     - high
+     - The mismatch line is sized to hold at 3.5 sigma (99.95 % a sample, 98.6 % for all 30), and the phase-margin budget is closed with those device areas.
+     - cmrr_mismatch, psrr_vdd_mismatch and psrr_vss_mismatch with 30 samples, and the sizing test of the mismatch line: not built (pending rows ``hasmo:size:ota`` and ``ota:spec:cmrr_mismatch``).

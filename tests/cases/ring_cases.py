@@ -1,0 +1,152 @@
+from dataclasses import dataclass
+from pathlib import Path
+
+import klayout.db as db
+
+from hasmo.layout.tech import tech
+
+CONTACT = 170
+IMPLANT_ENCLOSURE = 125
+WELL_ENCLOSURE = 500
+
+
+@dataclass
+class Device:
+    kind: str = "n"
+    x: float = 0.0
+    y: float = 0.0
+
+
+@dataclass
+class Ring:
+    tap: str = "p"
+    width: float = 0.34
+    pitch: float = 0.5
+    clearance: float = 1.0
+    gap: bool = False
+    skip_side: str | None = None
+    label: str | None = "vss"
+    label_layer: str = "m1"
+    around: int = 0
+
+
+def nm(um):
+    return round(um * 1000)
+
+
+class Case:
+    def __init__(self, name):
+        self.layout = db.Layout()
+        self.layout.dbu = 0.001
+        self.top = self.layout.create_cell(name)
+        self.layers = tech().layers
+
+    def insert(self, cell, name, shape):
+        cell.shapes(self.layout.layer(*self.layers[name])).insert(shape)
+
+    def region(self, name):
+        return db.Region(self.top.begin_shapes_rec(self.layout.layer(*self.layers[name])))
+
+
+def device_box(device):
+    x, y = nm(device.x), nm(device.y)
+    return db.Box(x, y - 200, x + 2000, y + 1200)
+
+
+def draw_device(case, cell, device):
+    x, y = nm(device.x), nm(device.y)
+    diff = db.Box(x, y, x + 2000, y + 1000)
+    case.insert(cell, "diff", diff)
+    case.insert(cell, "poly", db.Box(x + 900, y - 200, x + 1100, y + 1200))
+    implant = "nsdm" if device.kind == "n" else "psdm"
+    case.insert(cell, implant, diff.enlarged(IMPLANT_ENCLOSURE, IMPLANT_ENCLOSURE))
+
+
+def band(hole, width):
+    polygon = db.Polygon(hole.enlarged(width, width))
+    polygon.insert_hole(hole)
+    return db.Region(polygon)
+
+
+def centre_points(box, pitch):
+    """Points every pitch along the outline of box, counter-clockwise from its lower left corner."""
+    corners = [(box.left, box.bottom), (box.right, box.bottom), (box.right, box.top), (box.left, box.top)]
+    points = []
+    start = 0
+    arc = 0
+    for index, (x0, y0) in enumerate(corners):
+        x1, y1 = corners[(index + 1) % 4]
+        length = abs(x1 - x0) + abs(y1 - y0)
+        while arc < start + length:
+            step = arc - start
+            points.append((x0 + step * (x1 > x0) - step * (x1 < x0),
+                           y0 + step * (y1 > y0) - step * (y1 < y0)))
+            arc += pitch
+        start += length
+    return points
+
+
+def on_side(point, box, side):
+    x, y = point
+    return {"left": x == box.left, "right": x == box.right,
+            "bottom": y == box.bottom, "top": y == box.top}[side]
+
+
+def draw_ring(case, ring, inner):
+    width = nm(ring.width)
+    hole = inner.enlarged(nm(ring.clearance), nm(ring.clearance))
+    offset = width // 2 // 5 * 5
+    centre = hole.enlarged(offset, offset)
+
+    shapes = {
+        "tap": band(hole, width),
+        "psdm" if ring.tap == "p" else "nsdm": band(hole.enlarged(-IMPLANT_ENCLOSURE, -IMPLANT_ENCLOSURE),
+                                                      width + 2 * IMPLANT_ENCLOSURE),
+        "li": band(hole, width),
+        "m1": band(hole, width),
+        "licon": db.Region(),
+        "mcon": db.Region(),
+    }
+    half = CONTACT // 2
+    for point in centre_points(centre, nm(ring.pitch)):
+        if ring.skip_side and on_side(point, centre, ring.skip_side):
+            continue
+        square = db.Box(point[0] - half, point[1] - half, point[0] + half, point[1] + half)
+        shapes["licon"].insert(square)
+        shapes["mcon"].insert(square)
+
+    # cut through every layer of the ring on its right side
+    if ring.gap:
+        middle = hole.center().y
+        cut = db.Box(hole.right - 10, middle - 250, hole.right + width + 2 * IMPLANT_ENCLOSURE, middle + 250)
+        for name in shapes:
+            shapes[name] -= db.Region(cut)
+
+    for name, region in shapes.items():
+        for polygon in region.each():
+            case.insert(case.top, name, polygon)
+    if ring.label is not None:
+        position = db.Trans(db.Point(centre.left, centre.center().y))
+        case.insert(case.top, ring.label_layer + ".text", db.Text(ring.label, position))
+
+
+def write_case(folder, name, devices=(Device(),), rings=(Ring(),), child=False):
+    """Draws the devices, each ring around the device it names, and an n-well over
+    everything when a device is PMOS; child puts the devices in a cell of their own."""
+    case = Case(name)
+    holder = case.top
+    if child:
+        holder = case.layout.create_cell(name + "_devices")
+        case.top.insert(db.CellInstArray(holder.cell_index(), db.Trans()))
+    for device in devices:
+        draw_device(case, holder, device)
+    for ring in rings:
+        draw_ring(case, ring, device_box(devices[ring.around]) if devices else db.Box(0, -200, 2000, 1200))
+
+    if any(device.kind == "p" for device in devices):
+        extent = case.region("tap").bbox() + case.region("diff").bbox()
+        case.insert(case.top, "nwell", extent.enlarged(WELL_ENCLOSURE, WELL_ENCLOSURE))
+
+    path = Path(folder) / f"{name}.gds"
+    case.layout.write(str(path))
+    return path

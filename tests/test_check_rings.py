@@ -1,0 +1,168 @@
+import tomllib
+from dataclasses import replace
+from pathlib import Path
+
+import klayout.db as db
+import pytest
+
+from cases.ring_cases import Device, Ring, write_case
+from hasmo.checks.rings import main
+from hasmo.layout.cells import build
+
+DESIGN = Path(__file__).resolve().parents[1] / "designs" / "ota.toml"
+MATCHED = [name for name in tomllib.loads(DESIGN.read_text()) if name != "ota_cc"]
+
+GOOD = Ring()
+BAD = Ring(pitch=1.5)
+
+
+def run(capsys, path, *extra):
+    code = main([str(path), *extra])
+    return code, capsys.readouterr().out
+
+
+@pytest.fixture(scope="module")
+def built(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("cells")
+    build(DESIGN, folder, folder / "spice", names=MATCHED)
+    return folder
+
+
+# design cells
+@pytest.mark.parametrize("name", MATCHED)
+def test_matched_cell_passes(built, capsys, name):
+    code, out = run(capsys, built / f"{name}.gds", name)
+    assert code == 0, out
+    assert out.splitlines()[-1] == f"check-rings {name}: PASS"
+
+
+# simple faults
+@pytest.mark.parametrize("kind, ring", [("n", GOOD), ("p", Ring(tap="n", label="vdd"))])
+def test_good_ring_passes(tmp_path, capsys, kind, ring):
+    code, out = run(capsys, write_case(tmp_path, "good", [Device(kind)], [ring]))
+    assert code == 0, out
+
+
+def test_gap_fails(tmp_path, capsys):
+    code, out = run(capsys, write_case(tmp_path, "gap", rings=[Ring(gap=True)]))
+    assert code == 1
+    assert "no closed p+ ring encloses it" in out
+
+
+def test_dropped_ring_fails(tmp_path, capsys):
+    code, out = run(capsys, write_case(tmp_path, "dropped", rings=[]))
+    assert code == 1
+    assert "no closed p+ ring encloses it" in out
+
+
+def test_missing_contact_row_fails(tmp_path, capsys):
+    code, out = run(capsys, write_case(tmp_path, "row", rings=[Ring(skip_side="left")]))
+    assert code == 1
+    assert "contacts" in out and "apart" in out
+
+
+@pytest.mark.parametrize("label, layer", [("vdd", "m1"), ("vss", "m2"), (None, "m1")])
+def test_wrong_label_fails(tmp_path, capsys, label, layer):
+    ring = Ring(label=label, label_layer=layer)
+    code, out = run(capsys, write_case(tmp_path, "label", rings=[ring]))
+    assert code == 1
+    assert "does not reach vss" in out
+
+
+def test_label_on_li_passes(tmp_path, capsys):
+    code, out = run(capsys, write_case(tmp_path, "li", rings=[Ring(label_layer="li")]))
+    assert code == 0, out
+
+
+def test_p_ring_around_pmos_fails(tmp_path, capsys):
+    ring = Ring(tap="p", label="vdd")
+    code, out = run(capsys, write_case(tmp_path, "wrong_tap", [Device("p")], [ring]))
+    assert code == 1
+    assert "PMOS" in out and "no closed n+ ring in n-well encloses it" in out
+
+
+def test_supply_names_follow_options(tmp_path, capsys):
+    path = write_case(tmp_path, "gnd", rings=[Ring(label="gnd")])
+    assert run(capsys, path)[0] == 1
+    assert run(capsys, path, "--nmos-supply", "gnd")[0] == 0
+
+
+# unreadable input
+def test_missing_gds(tmp_path, capsys):
+    code, _ = run(capsys, tmp_path / "absent.gds")
+    assert code == 2
+
+
+def test_garbled_gds(tmp_path, capsys):
+    path = tmp_path / "garbled.gds"
+    path.write_bytes(b"\x00\x06\x00\x02\x02\x58" + bytes(range(256)) * 4)
+    code, _ = run(capsys, path)
+    assert code == 2
+
+
+def test_unknown_cell(tmp_path, capsys):
+    code, _ = run(capsys, write_case(tmp_path, "known"), "unknown")
+    assert code == 2
+
+
+def test_several_top_cells(tmp_path, capsys):
+    path = write_case(tmp_path, "first")
+    layout = db.Layout()
+    layout.read(str(path))
+    layout.create_cell("second")
+    layout.write(str(path))
+    assert run(capsys, path)[0] == 2
+    assert run(capsys, path, "first")[0] == 0
+
+
+# limits
+@pytest.mark.parametrize("pitch, verdict", [(1.01, "FAIL, p+ ring has contacts 1.010 um apart"),
+                                            (0.99, "PASS")])
+def test_contact_pitch_limit(tmp_path, capsys, pitch, verdict):
+    code, out = run(capsys, write_case(tmp_path, "pitch", rings=[Ring(pitch=pitch)]))
+    assert code == (0 if verdict == "PASS" else 1)
+    assert f"um: {verdict}" in out
+
+
+@pytest.mark.parametrize("width, verdict", [(0.285, "FAIL, p+ ring is 0.285 um wide"), (0.295, "PASS")])
+def test_ring_width_limit(tmp_path, capsys, width, verdict):
+    code, out = run(capsys, write_case(tmp_path, "width", rings=[Ring(width=width)]))
+    assert code == (0 if verdict == "PASS" else 1)
+    assert f"um: {verdict}" in out
+
+
+# nested rings
+@pytest.mark.parametrize("inner, outer, code", [(BAD, GOOD, 0), (GOOD, BAD, 0), (BAD, BAD, 1)])
+def test_nested_rings(tmp_path, capsys, inner, outer, code):
+    rings = [replace(inner, clearance=1.0), replace(outer, clearance=3.0)]
+    code_seen, out = run(capsys, write_case(tmp_path, "nested", rings=rings))
+    assert code_seen == code, out
+
+
+def test_nested_failure_names_inner_ring(tmp_path, capsys):
+    rings = [Ring(pitch=1.5, clearance=1.0), Ring(label="vdd", clearance=3.0)]
+    code, out = run(capsys, write_case(tmp_path, "nested", rings=rings))
+    assert code == 1
+    assert "apart" in out and "does not reach" not in out
+
+
+# groups
+def test_group_without_ring_is_named(tmp_path, capsys):
+    devices = [Device("n", 0.0, 0.0), Device("n", 8.0, 0.0)]
+    code, out = run(capsys, write_case(tmp_path, "two", devices, [Ring(around=0)]))
+    assert code == 1
+    assert "two NMOS at (1.000, 0.500) um: PASS" in out
+    assert "two NMOS at (9.000, 0.500) um: FAIL, no closed p+ ring encloses it" in out
+
+
+def test_no_device_fails(tmp_path, capsys):
+    code, out = run(capsys, write_case(tmp_path, "empty", devices=[], rings=[GOOD]))
+    assert code == 1
+    assert "no MOS device found" in out
+    assert out.splitlines()[-1] == "check-rings empty: FAIL"
+
+
+def test_device_in_subcell_is_seen(tmp_path, capsys):
+    code, out = run(capsys, write_case(tmp_path, "child", child=True))
+    assert code == 0, out
+    assert "NMOS at (1.000, 0.500) um: PASS" in out

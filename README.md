@@ -1,0 +1,41 @@
+# hasmo
+
+hasmo sizes analog blocks on the SkyWater SKY130 process from gm/ID tables and draws their layout, and it is proved on a single-ended folded-cascode OTA with a constant-gm bias generator. The specification is the OTA table of Integrated Circuits Design Lab II, Analog and Power Management (section Single-Ended OTA, Specifications). Its limits and corners are in `signoff/ota.limits.toml`, which is locked and never edited.
+
+## Use
+
+    make          # tests, every layout and schematic from source, the ring check and the sign-off run
+    make test     # the unit tests
+
+`make` runs from a fresh clone. The Python package is run as `python3 -m hasmo`:
+
+| command | result |
+|---|---|
+| `python3 -m hasmo layout` | `build/gds/CELL.gds` and `build/cells/CELL.spice` of every cell, from `designs/ota.toml` |
+| `python3 -m hasmo check-rings GDS [CELL]` | the guard-ring check of one cell; exits non-zero and names the device group and the reason on a failure |
+
+The committed schematics in `cells/` are written by `make cells` (which runs `python3 -m hasmo layout`), and the sign-off run holds them equal to a fresh build.
+
+## Tools
+
+| tool | use |
+|---|---|
+| `signoff` | the project's sign-off: DRC (the kit's KLayout deck and Magic's full rules), LVS with Magic and Netgen, extraction, and the testbenches over corners and mismatch. Only a run whose last line is SIGNOFF PASS is signed off. |
+| KLayout Python module (`klayout.db`) | layout generators and the ring check |
+| ngspice, Magic, Netgen | simulation, extraction and LVS, through `signoff` |
+| pytest | the unit tests |
+
+The sky130A kit must be installed under `$PDK_ROOT`. Rule values and GDS layer numbers are read from the kit's KLayout DRC decks and Magic technology file at run time.
+
+## Status
+
+`signoff/pending` lists everything that is not met or not built yet, one row each, and CI prints it after every sign-off run. The matched cells `ota_pair`, `ota_mirror_n`, `ota_mirror_p` and `ota_cc` pass DRC, LVS and extraction. Each generator is also signed off at a second set of sizes (`tests/cases/alt_sizes.toml`, cells with the suffix `_alt`).
+
+| cell | content |
+|---|---|
+| `ota_pair` | M1 and M2 in common centroid (ABBA over BAAB) with a dummy at each row end, in a p-well over deep n-well whose body is the common source, inside an n-well ring and a p+ ring |
+| `ota_mirror_n` | two NMOS devices with common gate and source, interdigitated (ABAB) with dummies, in a p+ ring |
+| `ota_mirror_p` | the same in PMOS, in an n+ ring inside its n-well |
+| `ota_cc` | the Miller capacitor, a MIM capacitor on metal 3 and metal 4 |
+
+The first-cut sizes in `designs/ota.toml` come from the budget of the plan and were chosen without the sizing tool, which will replace them.
