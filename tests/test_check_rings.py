@@ -5,7 +5,7 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from cases.ring_cases import Device, Ring, write_case
+from cases.ring_cases import Device, Ring, write_case, write_shared_case
 from hasmo.checks.rings import main
 from hasmo.layout.cells import build
 
@@ -166,3 +166,24 @@ def test_device_in_subcell_is_seen(tmp_path, capsys):
     code, out = run(capsys, write_case(tmp_path, "child", child=True))
     assert code == 0, out
     assert "NMOS at (1.000, 0.500) um: PASS" in out
+
+
+def test_gap_round_a_corner_fails(tmp_path, capsys):
+    code, out = run(capsys, write_case(tmp_path, "corner", rings=[Ring(corner_gap=0.6)]))
+    assert code == 1
+    assert "apart" in out
+
+
+@pytest.mark.parametrize("side", ["left", "right"])
+def test_ring_wider_on_one_side_passes(tmp_path, capsys, side):
+    code, out = run(capsys, write_case(tmp_path, "uneven", rings=[Ring(wide_side=side)]))
+    assert code == 0, out
+
+
+@pytest.mark.parametrize("middle, code", [(True, 0), (False, 1)])
+def test_ring_shared_by_two_groups(tmp_path, capsys, middle, code):
+    code_seen, out = run(capsys, write_shared_case(tmp_path, "shared", middle))
+    assert code_seen == code, out
+    assert out.count("NMOS at") == 2
+    if not middle:
+        assert out.count("apart") == 2

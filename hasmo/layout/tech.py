@@ -101,14 +101,18 @@ def parse_rule_messages(text):
     return found
 
 
+def _section(text, name):
+    """One top-level section of Magic's technology file, from its name to its end."""
+    found = re.search(rf"^{name}[ \t]*\n(.*?)^end\b", text, re.MULTILINE | re.DOTALL)
+    if not found:
+        raise KitError(f"Magic technology file has no {name} section")
+    return found.group(1)
+
+
 def parse_magic_rules(text):
     """Rule values in um from Magic's DRC section: the last number before the message."""
-    start = text.find("\ndrc")
-    if start < 0:
-        raise KitError("Magic technology file has no drc section")
-    end = text.find("\nend", start + 1)
     found = {}
-    statements = text[start:end].replace("\\\n", " ").splitlines()
+    statements = _section(text, "drc").replace("\\\n", " ").splitlines()
     for statement in statements:
         head, quote, message = statement.partition('"')
         rule = re.search(r"\(([A-Za-z0-9_./ +]+)\)\s*$", message.rstrip('" '))
@@ -120,11 +124,7 @@ def parse_magic_rules(text):
 
 def parse_gds_layers(text):
     """GDS (layer, datatype) of each output layer of Magic's first GDS style."""
-    start = text.find("\ncifoutput")
-    if start < 0:
-        raise KitError("Magic technology file has no cifoutput section")
-    end = text.find("\nend", start + 1)
-    section = text[start:end]
+    section = _section(text, "cifoutput")
     layers = {}
     current = None
     for line in section.splitlines():

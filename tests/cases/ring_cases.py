@@ -28,6 +28,8 @@ class Ring:
     label: str | None = "vss"
     label_layer: str = "m1"
     around: int = 0
+    corner_gap: float = 0.0
+    wide_side: str | None = None
 
 
 def nm(um):
@@ -107,9 +109,24 @@ def draw_ring(case, ring, inner):
         "licon": db.Region(),
         "mcon": db.Region(),
     }
+    # one side drawn wider outwards, contacts still on the common centre line
+    if ring.wide_side:
+        grown = hole.enlarged(width + 400, width + 400)
+        extra = {"left": db.Box(grown.left, grown.bottom, hole.left, grown.top),
+                 "right": db.Box(hole.right, grown.bottom, grown.right, grown.top)}[ring.wide_side]
+        extra = db.Region(extra) & db.Region(db.Box(grown.left, hole.bottom - width, grown.right, hole.top + width))
+        for name in ("tap", "li", "m1"):
+            shapes[name] += extra
+        implant = "psdm" if ring.tap == "p" else "nsdm"
+        shapes[implant] += extra.sized(IMPLANT_ENCLOSURE)
+
     half = CONTACT // 2
+    corners = [(centre.left, centre.bottom), (centre.right, centre.bottom),
+               (centre.right, centre.top), (centre.left, centre.top)]
     for point in centre_points(centre, nm(ring.pitch)):
         if ring.skip_side and on_side(point, centre, ring.skip_side):
+            continue
+        if min(abs(point[0] - x) + abs(point[1] - y) for x, y in corners) < nm(ring.corner_gap):
             continue
         square = db.Box(point[0] - half, point[1] - half, point[0] + half, point[1] + half)
         shapes["licon"].insert(square)
@@ -146,6 +163,42 @@ def write_case(folder, name, devices=(Device(),), rings=(Ring(),), child=False):
     if any(device.kind == "p" for device in devices):
         extent = case.region("tap").bbox() + case.region("diff").bbox()
         case.insert(case.top, "nwell", extent.enlarged(WELL_ENCLOSURE, WELL_ENCLOSURE))
+
+    path = Path(folder) / f"{name}.gds"
+    case.layout.write(str(path))
+    return path
+
+
+def write_shared_case(folder, name, middle_contacts=True):
+    """Two NMOS devices side by side in one p+ ring with two holes; the bar between the
+    holes is shared, and its contacts can be left out."""
+    case = Case(name)
+    devices = [Device("n", 0.0, 0.0), Device("n", 4.34, 0.0)]
+    for device in devices:
+        draw_device(case, case.top, device)
+    width = nm(0.34)
+    holes = [device_box(device).enlarged(nm(1.0), nm(1.0)) for device in devices]
+    outline = db.Region()
+    for hole in holes:
+        outline += db.Region(hole.enlarged(width, width))
+    ring = outline.merged() - db.Region(holes[0]) - db.Region(holes[1])
+    for layer in ("tap", "li", "m1"):
+        for polygon in ring.each():
+            case.insert(case.top, layer, polygon)
+    for polygon in ring.sized(IMPLANT_ENCLOSURE).each():
+        case.insert(case.top, "psdm", polygon)
+
+    half = CONTACT // 2
+    middle = (holes[0].right + holes[1].left) // 2
+    for hole in holes:
+        offset = width // 2 // 5 * 5
+        for x, y in centre_points(hole.enlarged(offset, offset), nm(0.5)):
+            if not middle_contacts and abs(x - middle) < width:
+                continue
+            square = db.Box(x - half, y - half, x + half, y + half)
+            case.insert(case.top, "licon", square)
+            case.insert(case.top, "mcon", square)
+    case.insert(case.top, "m1.text", db.Text("vss", db.Trans(db.Point(holes[0].left - width // 2, 0))))
 
     path = Path(folder) / f"{name}.gds"
     case.layout.write(str(path))
