@@ -80,10 +80,57 @@ These cases were found by reading the plan. Neither could be simulated yet, beca
    * - 1
      - At the slow corner a 1 V step at gain -1 must rise from 10 % to 90 % in under 26.7 ns. The linear loop has a 29 ns time constant, so the boost must still drive Cc at full rate with about 55 mV across the input, which takes about 37 uA where gm1 alone gives 4.4 uA. The large-signal loop gain is then about 8 times the small-signal one, and in a follower the crossover moves from 11 MHz to near 90 MHz, beyond p2. The output can ring after a step while every binding row passes, because phase_margin is measured with the boost off, sr_vus stops at 90 % and settle_ns has no limit.
      - high
-     - The slew bench also steps a unity-gain follower, and prints sr_vus = 0 at any point where either output does not settle within 5 % and stay there until the next edge.
+     - The slew bench also steps a unity-gain follower inside its input range (0.9 V to 1.4 V and back), and prints sr_vus = 0 at any point where either output overshoots by more than 10 % of the step or does not settle within 5 % and stay there until the next edge. The range and the overshoot limit come from findings 2 and 3 of the review of the first cells.
      - slew_rate at all 63 points: not built (pending row ``ota:spec:slew_rate``).
    * - 2
      - Sizing the mismatch line so that CMRR just reaches 80 dB at 2.3 sigma gives each sample a 97.9 % chance, so all 30 samples pass with a chance of 0.979^30, about 52 %. The seed is fixed, but ngspice deals the random values to devices in netlist order, so a harmless layout edit that reorders the extracted devices deals them anew, and a row that passed once can fail later.
      - high
-     - The mismatch line is sized to hold at 3.5 sigma (99.95 % a sample, 98.6 % for all 30), and the phase-margin budget is closed with those device areas.
+     - The mismatch line is sized to hold at 3.5 sigma (99.95 % a sample, 98.6 % for all 30), and the phase-margin budget is closed with those device areas. Finding 1 of the review of the first cells shows that the planned topology cannot meet this line at any sigma, so the rule stands with that finding.
      - cmrr_mismatch, psrr_vdd_mismatch and psrr_vss_mismatch with 30 samples, and the sizing test of the mismatch line: not built (pending rows ``hasmo:size:ota`` and ``ota:spec:cmrr_mismatch``).
+
+Review of the first cells
+-------------------------
+
+The drawn cells, the ring check and the two rules of the second review were given with the plan and the locked limits to a reviewer who had no part in them. Each case below was shown by a short ngspice run at one corner, by the kit's model files or by a copy of a built GDS. The deck behind the tail resistance of finding 1 is kept in ``doc/review/`` and gives the same figures when run again. The other ngspice runs and the GDS copies were scratch work and are not kept. The 30-sample figures of finding 1 in particular come from a scratch run whose deck, as it was left, draws no fixed seed and gave other figures when run again, so they stand as the reviewer's reading until the sizing test repeats them with a fixed seed. Findings 4 and 5 were fixed in the ring check. The others concern parts that are not built yet and stay open in the pending rows named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 26 26
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 1
+     - The mismatch line cannot reach 80 dB with the first-cut sizes at 2.3 sigma or at 3.5 sigma. A weak-inversion tail at 12.6 uA with 0.15 V to 0.3 V across it has an output resistance of 0.26 MOhm to 0.53 MOhm at L = 3 um (``tail_output_resistance.cir``, tt, 27 C), not the planned 1.6 MOhm. In 30 tt_mm samples of the first stage (first-cut pair and mirrors, ideal cascodes, scratch run) CMRR was 59.6 dB at worst and 71.6 dB at the median, and 7 samples reached 80 dB. The kit's mismatch is in the threshold alone (about 3.4 mV um for nfet_01v8, 5.9 mV um for pfet_01v8), and folding sources at 2.6 times the pair current scale their mismatch by 2.6 in the pair currents. Meeting the line needs 76 times the mirror and folding-source area at 2.3 sigma and 175 times at 3.5 sigma, which puts the mirror pole below the GBW.
+     - high
+     - Take R_SS from the tables at the tail's real drain voltage, and cut the scaling of the folding-source mismatch (less folding current, or a replica tail feeding the folding sources) before any area is added.
+     - the sizing test of the mismatch line against a 30-sample run, then cmrr_mismatch, psrr_vdd_mismatch and psrr_vss_mismatch: not built (pending rows ``hasmo:size:ota`` and ``ota:spec:cmrr_mismatch``).
+   * - 2
+     - A follower stepped by 1 V about 0.9 V puts both inputs at 0.4 V, below the NMOS pair's lowest input common mode (0.77 V at tt and 27 C, 0.82 V at fs and -40 C). Each input device then carries 25 nA to 0.44 uA, the loop opens and sr_vus reads 0 at all 63 points for a healthy amplifier.
+     - high
+     - Step the follower inside its input range, from 0.9 V to 1.4 V and back.
+     - slew_rate: not built (pending row ``ota:spec:slew_rate``).
+   * - 3
+     - "Within 5 % before the next edge" passes a ringing loop. A second-order response with a damping of 0.3 (about 33 deg of phase margin) at 20 MHz overshoots by 37 % and is inside 5 % after 81 ns.
+     - medium
+     - An overshoot limit of 10 % of the step on both benches.
+     - slew_rate, and bench self-tests on loops with damping 0.3 (must read 0) and 0.7 (must pass): not built.
+   * - 4
+     - The ring check passed a group if any enclosing ring passed. A copy of ``ota_pair`` without its body ring, or without its deep n-well, still passed on the outer vss ring, as did ``ota_mirror_n`` without its ring inside a vss ring 20 um away.
+     - medium
+     - The innermost ring is the guard ring and alone is judged. A group over deep n-well needs its body ring, the n+ seal ring on vdd and the outer p+ ring on vss. Every point of the group must lie within 5 um of its guard ring.
+     - ``tests/test_check_rings.py``: nested rings in both orders, the pair with its body ring, its seal ring or its deep n-well taken away, and the distance limit just past and just inside.
+   * - 5
+     - The pitch rule counted only the contacts from tap to li. A ring with one contact from li to metal 1 left of 128 passed, with its far side about 0.9 kOhm from vss through the li.
+     - low
+     - The same pitch limit holds for the contacts from li to metal 1.
+     - ``tests/test_check_rings.py``: metal contacts at 1.01 um and 0.99 um, and a single one.
+   * - 6
+     - The first-cut pair runs near gm/ID = 19 rather than 15 (gm1 = 120 uS against 94 uS), which puts the fastest GBW near 25 MHz. Its mismatch gives 3.5 mV rms of offset, about 10.5 mV at three sigma against the 5 mV stretch limit. In this kit the fs corner raises the nfet threshold by 27 mV, so the pair's gate-source voltage at fs and -40 C is 11 mV above ss.
+     - low
+     - The sizing tool replaces the first-cut sizes. The slow and cold crossing uses fs for the NMOS input pair.
+     - the offset stretch row and the crossings: not built (pending rows ``hasmo:stretch:offset`` and ``hasmo:crossings:ota``).
+
+The reviewer found the deep n-well pair sound against every locked row. Magic extracts 19 fF from ``tail`` to ``vdd``, which is negligible at 1 Hz and draws about 34 nA during the 1 us supply ramp. The tail keeps 0.158 V at fs and -40 C with the whole tail in one device, against the 0.100 V the headroom check asks for. The full amplifier's phase margin, LVS of the altered GDS copies and the bias generator's share of psrr_vdd_mismatch were not checked.

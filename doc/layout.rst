@@ -44,19 +44,36 @@ The sizes come from ``designs/ota.toml``. Each generator is also signed off at t
 Guard-ring check
 ----------------
 
-``python3 -m hasmo check-rings GDS [CELL]`` flattens the cell and starts from its devices. Every piece of diffusion that holds a gate is a MOS group, PMOS where it lies in n-well and NMOS elsewhere. A group passes when a closed tap ring of the right type encloses it and that ring meets every limit below. The check fails where a cell holds no MOS group at all, since a wrong layer map would otherwise pass.
+``python3 -m hasmo check-rings GDS [CELL]`` flattens the cell and starts from its devices. Every piece of diffusion that holds a gate is a MOS group, PMOS where it lies in n-well and NMOS elsewhere. The innermost closed tap ring of the right type around a group is its guard ring, and only that ring is judged, so a good ring further out never covers for a missing or poor one near the devices. The check fails where a cell holds no MOS group at all, since a wrong layer map would otherwise pass.
 
 .. list-table::
    :header-rows: 1
 
    * - group
-     - ring
-     - limits
+     - guard ring
    * - NMOS
-     - p+ tap (tap and psdm), metal tied to the label ``vss``
-     - width at least 0.29 um, contacts at most 1.0 um apart along the centre line
+     - p+ tap (tap and psdm), its metal tied to the label ``vss``
    * - PMOS
-     - n+ tap (tap and nsdm) inside the n-well, metal tied to the label ``vdd``
-     - the same
+     - n+ tap (tap and nsdm) inside the n-well, its metal tied to the label ``vdd``
+   * - NMOS over deep n-well
+     - a p+ body ring inside the deep n-well, tied to any labelled net (``tail`` in ``ota_pair``), then a closed n+ ring in the n-well that seals the deep n-well, tied to ``vdd``, and a closed p+ ring around the deep n-well, tied to ``vss``
+
+Every ring that is judged must meet these limits.
+
+.. list-table::
+   :header-rows: 1
+
+   * - limit
+     - value
+     - reason
+   * - ring width
+     - at least 0.29 um
+     - one licon and 0.06 um of tap on each side
+   * - licon and mcon pitch along the centre line, corners included
+     - at most 1.0 um
+     - every point of the ring lies within about 0.5 um of a contact up to metal 1
+   * - distance from any point of the group's diffusion to its guard ring
+     - at most 5.0 um
+     - a third of the kit's 15 um latch-up distance from diffusion to tap
 
 The supply names can be changed with ``--nmos-supply`` and ``--pmos-supply``. The check exits with 1 on a ring failure and with 2 where the GDS or the cell cannot be read.

@@ -8,6 +8,7 @@ import pytest
 from cases.ring_cases import Device, Ring, write_case, write_shared_case
 from hasmo.checks.rings import main
 from hasmo.layout.cells import build
+from hasmo.layout.tech import tech
 
 DESIGN = Path(__file__).resolve().parents[1] / "designs" / "ota.toml"
 MATCHED = [name for name in tomllib.loads(DESIGN.read_text()) if name != "ota_cc"]
@@ -116,7 +117,7 @@ def test_several_top_cells(tmp_path, capsys):
 
 
 # limits
-@pytest.mark.parametrize("pitch, verdict", [(1.01, "FAIL, p+ ring has contacts 1.010 um apart"),
+@pytest.mark.parametrize("pitch, verdict", [(1.01, "FAIL, p+ ring has licon contacts 1.010 um apart"),
                                             (0.99, "PASS")])
 def test_contact_pitch_limit(tmp_path, capsys, pitch, verdict):
     code, out = run(capsys, write_case(tmp_path, "pitch", rings=[Ring(pitch=pitch)]))
@@ -131,8 +132,8 @@ def test_ring_width_limit(tmp_path, capsys, width, verdict):
     assert f"um: {verdict}" in out
 
 
-# nested rings
-@pytest.mark.parametrize("inner, outer, code", [(BAD, GOOD, 0), (GOOD, BAD, 0), (BAD, BAD, 1)])
+# nested rings: the innermost is the guard ring, and a good one further out never covers for it
+@pytest.mark.parametrize("inner, outer, code", [(BAD, GOOD, 1), (GOOD, BAD, 0), (BAD, BAD, 1)])
 def test_nested_rings(tmp_path, capsys, inner, outer, code):
     rings = [replace(inner, clearance=1.0), replace(outer, clearance=3.0)]
     code_seen, out = run(capsys, write_case(tmp_path, "nested", rings=rings))
@@ -186,4 +187,64 @@ def test_ring_shared_by_two_groups(tmp_path, capsys, middle, code):
     assert code_seen == code, out
     assert out.count("NMOS at") == 2
     if not middle:
-        assert out.count("apart") == 2
+        assert out.count("licon contacts") == 2
+
+
+# distance from the devices to their ring; the farthest diffusion point is 0.7 um plus the clearance
+@pytest.mark.parametrize("clearance, code", [(4.31, 1), (4.29, 0)])
+def test_ring_distance_limit(tmp_path, capsys, clearance, code):
+    code_seen, out = run(capsys, write_case(tmp_path, "far", rings=[Ring(clearance=clearance)]))
+    assert code_seen == code, out
+    if code:
+        assert "ring lies 5.010 um from part of the group, above 5.0 um" in out
+
+
+# contacts from li to metal 1 along the ring
+@pytest.mark.parametrize("pitch, code", [(1.01, 1), (0.99, 0), (60.0, 1)])
+def test_metal_contact_pitch(tmp_path, capsys, pitch, code):
+    code_seen, out = run(capsys, write_case(tmp_path, "mcon", rings=[Ring(mcon_pitch=pitch)]))
+    assert code_seen == code, out
+    if code:
+        assert "mcon contacts" in out
+
+
+# the pair in a p-well over deep n-well, with one of its rings taken away
+def strip_ring(path, ring):
+    """Removes the tap of one ring of the drawn pair: 'body' inside the deep n-well,
+    'seal' on its edge, or 'deep' the deep n-well itself."""
+    layers = tech().layers
+    layout = db.Layout()
+    layout.read(str(path))
+    top = layout.top_cells()[0]
+    deep = db.Region(top.begin_shapes_rec(layout.layer(*layers["dnwell"]))).bbox()
+    inner = deep.enlarged(-1030, -1030)
+    if ring == "deep":
+        top.shapes(layout.layer(*layers["dnwell"])).clear()
+    else:
+        shapes = top.shapes(layout.layer(*layers["tap"]))
+        for shape in list(shapes.each()):
+            box = shape.bbox()
+            inside = inner.contains(box.p1) and inner.contains(box.p2)
+            on_edge = deep.contains(box.p1) and not inside
+            if (ring == "body" and inside) or (ring == "seal" and on_edge):
+                shapes.erase(shape)
+    out = path.with_name(f"{path.stem}_{ring}.gds")
+    layout.write(str(out))
+    return out
+
+
+@pytest.mark.parametrize("ring, reason", [
+    ("body", "no p+ ring ties the p-well over its deep n-well"),
+    ("seal", "no closed n+ ring in n-well seals its deep n-well"),
+    ("deep", "p+ ring does not reach vss (its net carries tail)"),
+])
+def test_isolated_pair_needs_all_three_rings(built, capsys, ring, reason):
+    code, out = run(capsys, strip_ring(built / "ota_pair.gds", ring))
+    assert code == 1
+    assert reason in out
+
+
+def test_isolated_pair_names_its_body(built, capsys):
+    code, out = run(capsys, built / "ota_pair.gds")
+    assert code == 0
+    assert "p+ body ring on tail, n+ ring tied to vdd, p+ ring tied to vss" in out

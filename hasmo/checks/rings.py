@@ -10,6 +10,8 @@ from ..layout.tech import KitError, tech
 MIN_RING_WIDTH = 0.29
 # keeps every point of the ring within about 0.5 um of a contact to the supply
 MAX_CONTACT_PITCH = 1.0
+# a third of the kit's 15 um latch-up distance from diffusion to tap
+MAX_RING_DISTANCE = 5.0
 
 CONDUCTORS = ["tap", "licon", "li", "mcon", "m1", "via", "m2", "via2", "m3", "via3", "m4"]
 LABELLED = ["li", "m1", "m2", "m3", "m4"]
@@ -133,18 +135,18 @@ def project(point, contour):
     return best
 
 
-def widest_gap(flat, ring, hole, width):
-    """Largest distance between neighbouring licons along the ring's centre line, or None."""
+def widest_gap(flat, ring, hole, width, cut):
+    """Largest distance between neighbouring cuts along the ring's centre line, or None."""
     # the centre line of a ring of uneven width is taken half its narrowest width out from the hole
     centre = max(db.Region(hole).sized(width // 2).each(), key=lambda polygon: polygon.area())
     contour = list(centre.each_point_hull())
     outline = list(hole.each_point_hull())
     holes = [list(ring.each_point_hole(number)) for number in range(ring.holes())]
 
-    # on a ring around several holes a licon counts for the hole it is nearest to
+    # on a ring around several holes a cut counts for the hole it is nearest to
     arcs = []
-    for licon in flat.region("licon").inside(db.Region(ring)).each():
-        middle = licon.bbox().center()
+    for square in flat.region(cut).inside(db.Region(ring)).each():
+        middle = square.bbox().center()
         here = project(middle, outline)[0]
         if any(project(middle, other)[0] < here - 1 for other in holes):
             continue
@@ -184,32 +186,89 @@ def net_labels(flat, ring):
     return labels
 
 
-def judge(flat, ring, hole, tap, supply, nets):
-    """Reasons the ring fails, empty when it passes."""
+def farthest(group, hole):
+    """Largest distance in nm from any point of the group to the edge of the ring's hole."""
+    inside, low, high = db.Region(group), 0, max(hole.bbox().width(), hole.bbox().height())
+    while low < high:
+        middle = (low + high) // 2
+        if (db.Region(hole).sized(-middle) & inside).is_empty():
+            high = middle
+        else:
+            low = middle + 1
+    return low
+
+
+def judge(flat, ring, hole, tap, supply, nets, group=None):
+    """Reasons the ring fails, empty when it passes. supply None asks only for some label,
+    as on the body ring of a p-well; a group asks for the ring to lie near it."""
     reasons = []
     width = narrowest(ring)
     if width < flat.nm(MIN_RING_WIDTH):
         reasons.append(f"{tap} ring is {flat.um(width):.3f} um wide, below {MIN_RING_WIDTH} um")
 
-    gap = widest_gap(flat, ring, hole, width)
-    if gap is None:
-        reasons.append(f"{tap} ring has no contacts")
-    elif gap > flat.nm(MAX_CONTACT_PITCH):
-        reasons.append(f"{tap} ring has contacts {flat.um(gap):.3f} um apart, "
-                       f"above {MAX_CONTACT_PITCH} um")
+    # contacts from tap to li, and from li to metal 1
+    for cut in ("licon", "mcon"):
+        gap = widest_gap(flat, ring, hole, width, cut)
+        if gap is None:
+            reasons.append(f"{tap} ring has no {cut} contacts")
+        elif gap > flat.nm(MAX_CONTACT_PITCH):
+            reasons.append(f"{tap} ring has {cut} contacts {flat.um(gap):.3f} um apart, "
+                           f"above {MAX_CONTACT_PITCH} um")
+
+    if group is not None:
+        distance = farthest(group, hole)
+        if distance > flat.nm(MAX_RING_DISTANCE):
+            reasons.append(f"{tap} ring lies {flat.um(distance):.3f} um from part of the group, "
+                           f"above {MAX_RING_DISTANCE} um")
 
     key = ring.to_s()
     if key not in nets:
         nets[key] = net_labels(flat, ring)
     labels = nets[key]
-    if supply not in labels:
-        found = ", ".join(sorted(labels)) if labels else "no label"
+    found = ", ".join(sorted(labels)) if labels else "no label"
+    if supply is None and not labels:
+        reasons.append(f"{tap} body ring reaches no label")
+    elif supply is not None and supply not in labels:
         reasons.append(f"{tap} ring does not reach {supply} (its net carries {found})")
     return reasons
 
 
+def deep_well(flat, group):
+    """The deep n-well polygon under the group, or None."""
+    for polygon in flat.region("dnwell").each():
+        if not (db.Region(polygon) & db.Region(group)).is_empty():
+            return polygon
+    return None
+
+
+def judge_isolated(flat, group, deep, rings, candidates, supplies, nets):
+    """An NMOS group in a p-well over deep n-well needs three rings: a p+ body ring in the
+    p-well, an n+ ring in the n-well that seals the deep n-well, and a p+ ring outside it."""
+    reasons = []
+    _, body, body_hole = candidates[0]
+    if not db.Region(body).inside(db.Region(deep)).count():
+        reasons.append("no p+ ring ties the p-well over its deep n-well")
+    else:
+        reasons += judge(flat, body, body_hole, "p+ body", None, nets, group)
+
+    seal = enclosing(rings["PMOS"], group)
+    if not seal:
+        reasons.append("no closed n+ ring in n-well seals its deep n-well")
+    else:
+        reasons += judge(flat, seal[0][1], seal[0][2], "n+", supplies["PMOS"], nets)
+
+    outer = [c for c in candidates if db.Region(deep).inside(db.Region(c[2])).count()]
+    if not outer:
+        reasons.append("no closed p+ ring encloses its deep n-well")
+    else:
+        reasons += judge(flat, outer[0][1], outer[0][2], "p+", supplies["NMOS"], nets)
+    return reasons
+
+
 def check(flat, supplies):
-    """One line per MOS group and the verdict of the cell."""
+    """One line per MOS group and the verdict of the cell. The innermost ring of the right
+    type is the group's guard ring and alone is judged, so a good ring further out never
+    covers for a bad one nearer the devices."""
     groups = mos_groups(flat)
     if not groups:
         return [f"{flat.name}: FAIL, no MOS device found"], False
@@ -229,12 +288,20 @@ def check(flat, supplies):
             lines.append(f"{where}: FAIL, no closed {tap} ring{well} encloses it")
             passed = False
             continue
-        verdicts = [judge(flat, ring, hole, tap, supply, nets) for _, ring, hole in candidates]
-        if any(not reasons for reasons in verdicts):
-            lines.append(f"{where}: PASS, {tap} ring tied to {supply}")
+        deep = deep_well(flat, group) if kind == "NMOS" else None
+        if deep is None:
+            _, ring, hole = candidates[0]
+            reasons = judge(flat, ring, hole, tap, supply, nets, group)
+            verdict = f"{tap} ring tied to {supply}"
         else:
-            lines.append(f"{where}: FAIL, {', '.join(verdicts[0])}")
+            reasons = judge_isolated(flat, group, deep, rings, candidates, supplies, nets)
+            body = ", ".join(sorted(nets.get(candidates[0][1].to_s(), ())))
+            verdict = f"p+ body ring on {body}, n+ ring tied to {supplies['PMOS']}, p+ ring tied to {supply}"
+        if reasons:
+            lines.append(f"{where}: FAIL, {', '.join(reasons)}")
             passed = False
+        else:
+            lines.append(f"{where}: PASS, {verdict}")
     return lines, passed
 
 

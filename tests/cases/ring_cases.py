@@ -30,6 +30,7 @@ class Ring:
     around: int = 0
     corner_gap: float = 0.0
     wide_side: str | None = None
+    mcon_pitch: float | None = None
 
 
 def nm(um):
@@ -130,7 +131,11 @@ def draw_ring(case, ring, inner):
             continue
         square = db.Box(point[0] - half, point[1] - half, point[0] + half, point[1] + half)
         shapes["licon"].insert(square)
-        shapes["mcon"].insert(square)
+        if ring.mcon_pitch is None:
+            shapes["mcon"].insert(square)
+    if ring.mcon_pitch is not None:
+        for x, y in centre_points(centre, nm(ring.mcon_pitch)):
+            shapes["mcon"].insert(db.Box(x - half, y - half, x + half, y + half))
 
     # cut through every layer of the ring on its right side
     if ring.gap:
