@@ -77,12 +77,6 @@ class Drawing:
                 placed.append((x, y, x + size, y + size))
         return placed
 
-    def bbox(self, names):
-        box = db.Box()
-        for name in names:
-            box += self.region(name).bbox()
-        return box
-
     def region(self, name):
         return db.Region(self.cell.begin_shapes_rec(self.layer(name)))
 

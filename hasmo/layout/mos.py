@@ -28,7 +28,6 @@ class Row:
     w: int
     l: int
     islands: list
-    shapes: list = field(default_factory=list)
     tracks: dict = field(default_factory=dict)
 
     def __post_init__(self):
@@ -78,6 +77,8 @@ class RowDrawer:
         self.m2_space = t.nm("m2.2")
         self.npc_co = t.nm("licon.15")
         self.strip = self.via + 2 * self.m1_via
+        # metal 1 over a gate contact is a strip high, so that a via can land on it
+        self.gate_margin = (self.strip - self.co) // 2
         self.end_sd = max(t.nm("poly.7"), self.co_gate + self.co + self.diff_co_end)
         self.inner_sd = 2 * self.co_gate + self.co
         self.pad = self.co + 2 * self.poly_co
@@ -88,7 +89,7 @@ class RowDrawer:
             co_to_diff - self.poly_co_end,
             npc_to_gate + self.npc_co - self.poly_co_end,
             t.nm("licon.13") + self.npc_co - self.poly_co_end - self.diff_co,
-            self.m1_mcon_end - self.diff_co + self.m1_space + 45 - self.poly_co_end,
+            self.m1_mcon_end - self.diff_co + self.m1_space + self.gate_margin - self.poly_co_end,
             t.nm("li.3") + self.li_co - self.diff_co - self.poly_co_end,
             t.nm("licon.9 + psdm.5a") - self.poly_co_end,
         ))
@@ -142,8 +143,8 @@ class RowDrawer:
         bar_y0 = w + d.bar_gap
         bar_y1 = bar_y0 + d.bar_height
         gate_co_y = bar_y0 + d.poly_co_end
-        gate_m1 = (gate_co_y - 45, gate_co_y + d.co + 45)
-        gate_track_y = [gate_m1[1] + d.m2_space + 20 + k * d.pitch for k in range(len(gate_nets))]
+        gate_m1 = (gate_co_y - d.gate_margin, gate_co_y + d.co + d.gate_margin)
+        gate_track_y = [gate_m1[1] + d.m2_space + k * d.pitch for k in range(len(gate_nets))]
         sd_track_y = [-d.m2_space - TRACK - k * d.pitch for k in range(len(sd_nets))]
         strips = []
         npc_boxes = []
@@ -234,5 +235,4 @@ class RowDrawer:
         for net, y in zip(gate_nets, gate_track_y):
             row.tracks.setdefault(net, []).append(y)
         row.track_x = (x_lo, x_hi)
-        row.span = (sd_track_y[-1] if sd_track_y else 0, gate_track_y[-1] + TRACK if gate_track_y else bar_y1)
         return row
