@@ -25,7 +25,7 @@ The committed schematics in `cells/` are written by `make cells` (which runs `py
 | ngspice, Magic, Netgen | simulation, extraction and LVS, through `signoff` |
 | pytest | the unit tests |
 
-The sky130A kit must be installed under `$PDK_ROOT`. Rule values and GDS layer numbers are read from the kit's KLayout DRC decks and Magic technology file at run time.
+pytest and the KLayout module come from PyPI (`python3 -m pip install pytest klayout`), which is what `.ci/run` does before it calls `make test`. The sky130A kit must be installed under `$PDK_ROOT`. Rule values and GDS layer numbers are read from the kit's KLayout DRC decks and Magic technology file at run time.
 
 ## Status
 
