@@ -211,7 +211,8 @@ def test_metal_contact_pitch(tmp_path, capsys, pitch, code):
 # the pair in a p-well over deep n-well, with one of its rings taken away
 def strip_ring(path, ring):
     """Removes the tap of one ring of the drawn pair: 'body' inside the deep n-well,
-    'seal' on its edge, or 'deep' the deep n-well itself."""
+    'seal' on its edge, 'deep' the deep n-well itself, or 'tie' the via that joins the
+    body ring to its net."""
     layers = tech().layers
     layout = db.Layout()
     layout.read(str(path))
@@ -220,6 +221,13 @@ def strip_ring(path, ring):
     inner = deep.enlarged(-1030, -1030)
     if ring == "deep":
         top.shapes(layout.layer(*layers["dnwell"])).clear()
+    elif ring == "tie":
+        taps = db.Region(top.begin_shapes_rec(layout.layer(*layers["tap"])))
+        body = taps & db.Region(inner)
+        vias = top.shapes(layout.layer(*layers["via"]))
+        for shape in list(vias.each()):
+            if not (db.Region(shape.bbox()) & body).is_empty():
+                vias.erase(shape)
     else:
         shapes = top.shapes(layout.layer(*layers["tap"]))
         for shape in list(shapes.each()):
@@ -237,6 +245,7 @@ def strip_ring(path, ring):
     ("body", "no p+ ring ties the p-well over its deep n-well"),
     ("seal", "no closed n+ ring in n-well seals its deep n-well"),
     ("deep", "p+ ring does not reach vss (its net carries tail)"),
+    ("tie", "p+ body ring reaches no label"),
 ])
 def test_isolated_pair_needs_all_three_rings(built, capsys, ring, reason):
     code, out = run(capsys, strip_ring(built / "ota_pair.gds", ring))

@@ -227,7 +227,7 @@ def judge(flat, ring, hole, tap, supply, nets, group=None):
     labels = nets[key]
     found = ", ".join(sorted(labels)) if labels else "no label"
     if supply is None and not labels:
-        reasons.append(f"{tap} body ring reaches no label")
+        reasons.append(f"{tap} ring reaches no label")
     elif supply is not None and supply not in labels:
         reasons.append(f"{tap} ring does not reach {supply} (its net carries {found})")
     return reasons
