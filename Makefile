@@ -4,9 +4,17 @@ JOBS ?= $(shell nproc)
 MOS_CELLS = ota_pair ota_mirror_n ota_mirror_p
 ALT = tests/cases/alt_sizes.toml
 
-.PHONY: all layout cells rings signoff test clean
+.PHONY: all devices characterisation-doc layout cells rings signoff test clean
 
-all: test layout rings signoff
+all: test devices layout rings signoff
+
+devices:
+	$(PYTHON) -m hasmo characterise --out build/devices --doc build/devices/doc -j $(JOBS)
+
+# refresh the committed tables and plots of doc/characterisation after a change of the sweeps
+characterisation-doc: devices
+	mkdir -p doc/characterisation
+	cp build/devices/doc/*.rst build/devices/doc/*.png doc/characterisation/
 
 layout:
 	$(PYTHON) -m hasmo layout --design designs/ota.toml --gds build/gds --cells build/cells
@@ -22,7 +30,7 @@ rings: layout
 	  $(PYTHON) -m hasmo check-rings build/gds/$${cell}_alt.gds $${cell}_alt; \
 	done
 
-signoff: layout
+signoff: devices layout
 	signoff run signoff/ota.toml -j $(JOBS)
 
 test:

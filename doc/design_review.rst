@@ -21,7 +21,7 @@ First review
      - At -40 C a ``res_xhigh_po`` bias resistor sits 11 % above its 27 C value on top of its +15 % corner, and the MIM perimeter term puts Cc at 1.13 of typical. The tail current over Cc falls to 0.54 of typical, so a 50 V/us design slews 23 V/us to 27 V/us as the bench reads it.
      - high
      - Bias resistor and Rz in ``res_high_po`` (positive tc1). Passive spreads come from characterisation runs. Typical boosted slew of at least 55 V/us, folding sources at 1.3 times the tail, slew predicted as the bench reads it.
-     - slew_rate at all 63 points after extraction, the passive characterisation and the slew row of ``hasmo predictions``: not built.
+     - The passive characterisation (``build/devices/passives.csv``, ``tests/test_passives.py``, the table of Characterisation, section Passives) is built in CI. It shows that ngspice drops the temperature coefficient of the ``res_xhigh_po`` body, so the 11 % rise at -40 C of the failing case does not appear in simulation, and the fix stands on the ``res_high_po`` spread of 0.829 to 1.206 that the runs give. slew_rate at all 63 points after extraction and the slew row of ``hasmo predictions``: not built.
    * - 2
      - In a class-A first stage SR / (2 pi GBW) = 2 ID1 / gm1 at every corner, so 30 V/us at gm/ID = 15 forces a typical GBW above 70 MHz, a second pole above 300 MHz and about 1.4 mW.
      - high

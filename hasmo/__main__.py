@@ -1,6 +1,11 @@
 import argparse
+import os
 import sys
 
+from .devices.extract import ExtractionError
+from .devices.passives import PassiveError
+from .devices.spice import SpiceError
+from .devices.sweep import CORNERS, DEVICES, LENGTHS, TEMPS
 from .layout.draw import LayoutError
 from .layout.tech import KitError
 
@@ -11,6 +16,16 @@ def layout(args):
     cells = build(args.design, args.gds, args.cells, args.names or None, args.suffix)
     for cell in cells:
         print(f"{cell.name}: {args.gds}/{cell.name}.gds {args.cells}/{cell.name}.spice")
+    return 0
+
+
+def characterise(args):
+    from .devices.characterise import characterise as run
+    from .devices.sweep import Grid, Plan
+
+    plan = Plan(devices=tuple(args.devices), lengths=tuple(args.lengths),
+                corners=tuple(args.corners), grid=Grid(temps=tuple(args.temps)), kit=args.kit)
+    run(plan, args.out, args.jobs, doc=args.doc, passives=not args.no_passives)
     return 0
 
 
@@ -33,6 +48,18 @@ def main(argv=None):
     draw.add_argument("names", nargs="*")
     draw.set_defaults(run=layout)
 
+    sweep = commands.add_parser("characterise", help="device and passive tables in ngspice")
+    sweep.add_argument("--out", default="build/devices")
+    sweep.add_argument("--doc", default="build/devices/doc", help="generated tables and plots")
+    sweep.add_argument("-j", "--jobs", type=int, default=os.cpu_count() or 1)
+    sweep.add_argument("--devices", nargs="+", default=list(DEVICES), choices=list(DEVICES))
+    sweep.add_argument("--lengths", nargs="+", type=float, default=list(LENGTHS))
+    sweep.add_argument("--corners", nargs="+", default=list(CORNERS), choices=list(CORNERS))
+    sweep.add_argument("--temps", nargs="+", type=float, default=list(TEMPS))
+    sweep.add_argument("--kit", default="sky130A")
+    sweep.add_argument("--no-passives", action="store_true")
+    sweep.set_defaults(run=characterise)
+
     rings = commands.add_parser("check-rings", help="guard-ring check of a GDS cell")
     rings.add_argument("gds")
     rings.add_argument("cell", nargs="?")
@@ -43,7 +70,8 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         return args.run(args)
-    except (LayoutError, KitError, OSError) as error:
+    except (LayoutError, KitError, SpiceError, ExtractionError, PassiveError,
+            OSError) as error:
         print(f"hasmo {args.command}: {error}", file=sys.stderr)
         return 2
 

@@ -1,0 +1,232 @@
+"""gm/ID lookup in the stored transistor tables of build/devices."""
+
+import math
+import re
+import zipfile
+import zlib
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from .sweep import LENGTHS, QUANTITIES, table_path
+
+OPERANDS = QUANTITIES + ("vgs", "w")
+NAMED = {"ft": ("gm", "cgg", 1 / (2 * math.pi))}
+AXES = ("temp_c", "vsb", "vds", "vgs")
+
+# a request this close to the end of an axis is taken as on it, to absorb the
+# rounding of voltages and lengths that a sizing loop computes
+EDGE = 1e-9
+
+
+class OffGrid(ValueError):
+    def __init__(self, axis, message):
+        super().__init__(f"{axis} {message}")
+        self.axis = axis
+
+
+class TableError(RuntimeError):
+    pass
+
+
+@dataclass
+class Table:
+    path: Path
+    l: float
+    w: float
+    temps: np.ndarray
+    vsb: np.ndarray
+    vds: np.ndarray
+    vgs: np.ndarray
+    data: dict
+
+
+def parse_quantity(name):
+    """Numerator, denominator (or None) and scale of a quantity name."""
+    key = "".join(str(name).split()).lower()
+    if key in NAMED:
+        return NAMED[key]
+    top, slash, bottom = key.partition("/")
+    if top in OPERANDS and (bottom in OPERANDS if slash else True):
+        return top, bottom or None, 1.0
+    raise ValueError(f"unknown quantity {name!r}; use one of {', '.join(OPERANDS)}, "
+                     f"a ratio of two of them or {', '.join(NAMED)}")
+
+
+def read_table(path, device, l, corner):
+    if not path.is_file():
+        raise TableError(f"table missing: {path}")
+    try:
+        with np.load(path) as stored:
+            fields = {key: stored[key] for key in stored.files}
+    except (OSError, EOFError, ValueError, zipfile.BadZipFile, zlib.error) as error:
+        raise TableError(f"unreadable table {path}: {error}") from None
+
+    missing = [key for key in ("device", "corner", "l_um", "w_um") + AXES + QUANTITIES
+               if key not in fields]
+    if missing:
+        raise TableError(f"table {path} lacks {', '.join(missing)}")
+    if (str(fields["device"]) != device or str(fields["corner"]) != corner
+            or not math.isclose(float(fields["l_um"]), l, rel_tol=1e-6)):
+        raise TableError(f"table {path} holds {fields['device']} at L = {fields['l_um']} um, "
+                         f"corner {fields['corner']}")
+
+    axes = [np.asarray(fields[axis], dtype=float) for axis in AXES]
+    for axis, values in zip(AXES, axes):
+        if values.ndim != 1 or not values.size or np.any(np.diff(values) <= 0):
+            raise TableError(f"table {path}: axis {axis} is not an ascending list")
+    shape = tuple(values.size for values in axes)
+    for quantity in QUANTITIES:
+        if fields[quantity].shape != shape:
+            raise TableError(f"table {path}: {quantity} has shape {fields[quantity].shape}, "
+                             f"not {shape}")
+    w = float(fields["w_um"])
+    if not w > 0:
+        raise TableError(f"table {path}: width {w} um")
+
+    # the solver leaves residues near 1e-34 A at VDS = 0, which would give gm/ID
+    # there a value; clear them because no current flows without drain voltage
+    data = {quantity: np.array(fields[quantity]) for quantity in QUANTITIES}
+    for quantity in ("id", "gm"):
+        data[quantity][:, :, axes[2] == 0, :] = 0
+    return Table(path, l, w, *axes, data)
+
+
+def bracket(axis, value, name, path):
+    """Grid indices on either side of value and the weight of the upper one."""
+    low, high = axis[0], axis[-1]
+    if not low - EDGE <= value <= high + EDGE:
+        raise OffGrid(name, f"{value:g} V is outside the {low:g} to {high:g} V of {path}")
+    if axis.size == 1:
+        return 0, 0, 0.0
+    value = min(max(value, low), high)
+    lower = min(int(np.searchsorted(axis, value, side="right")) - 1, axis.size - 2)
+    return lower, lower + 1, (value - axis[lower]) / (axis[lower + 1] - axis[lower])
+
+
+def crossing(ratio, valid, gm_id):
+    """Segment and weight of the first crossing of gm_id, searched down from the highest VGS."""
+    for upper in range(ratio.size - 1, 0, -1):
+        lower = upper - 1
+        if not (valid[upper] and valid[lower]):
+            continue
+        if min(ratio[lower], ratio[upper]) <= gm_id <= max(ratio[lower], ratio[upper]):
+            if ratio[lower] == ratio[upper]:
+                return upper, 0.0
+            return upper, (gm_id - ratio[upper]) / (ratio[lower] - ratio[upper])
+    return None
+
+
+class Tables:
+    def __init__(self, root, lengths=LENGTHS):
+        self.root = Path(root)
+        self.lengths = tuple(sorted({float(l) for l in lengths}))
+        if not self.lengths:
+            raise ValueError("no stored lengths given")
+        self.cache = {}
+
+    def lookup(self, device, quantity, *, corner, temp, gm_id, l, vds, vsb=0.0):
+        """A stored quantity or ratio at gm/ID, L, VDS and VSB (volts as magnitudes)."""
+        top, bottom, scale = parse_quantity(quantity)
+        lengths = self.neighbours(l)
+        values = []
+        for length in lengths:
+            table = self.table(device, length, corner)
+            values.append(scale * self.at_length(table, device, top, bottom, temp, gm_id,
+                                                 vds, vsb))
+        if len(values) == 1:
+            return values[0]
+
+        (short, long), (first, second) = lengths, values
+        weight = math.log(l / short) / math.log(long / short)
+        if first > 0 and second > 0:
+            return math.exp((1 - weight) * math.log(first) + weight * math.log(second))
+        return (1 - weight) * first + weight * second
+
+    def neighbours(self, l):
+        """The stored length equal to l, or the nearest one on each side."""
+        low, high = self.lengths[0], self.lengths[-1]
+        if not low * (1 - EDGE) <= l <= high * (1 + EDGE):
+            raise OffGrid("l", f"{l:g} um is outside the stored lengths {low:g} to {high:g} um")
+        for length in self.lengths:
+            if math.isclose(l, length, rel_tol=EDGE):
+                return (length,)
+        short = max(length for length in self.lengths if length < l)
+        long = min(length for length in self.lengths if length > l)
+        return short, long
+
+    def table(self, device, l, corner):
+        key = (device, l, corner)
+        if key not in self.cache:
+            path = table_path(self.root, device, l, corner)
+            if not path.is_file():
+                self.check_stored(device, corner)
+            self.cache[key] = read_table(path, device, l, corner)
+        return self.cache[key]
+
+    def check_stored(self, device, corner):
+        folder = self.root / "tables"
+        name = re.compile(rf"{re.escape(device)}_l[0-9.e+-]+_(\w+)\.npz")
+        corners = {found.group(1) for path in folder.glob("*.npz")
+                   if (found := name.fullmatch(path.name))}
+        if not corners:
+            raise OffGrid("device", f"{device} has no table in {folder}")
+        if corner not in corners:
+            raise OffGrid("corner", f"{corner} has no table of {device} in {folder} "
+                          f"(stored: {', '.join(sorted(corners))})")
+
+    def at_length(self, table, device, top, bottom, temp, gm_id, vds, vsb):
+        found = np.flatnonzero(np.abs(table.temps - temp) <= 1e-6)
+        if not found.size:
+            stored = ", ".join(f"{t:g}" for t in table.temps)
+            raise OffGrid("temp", f"{temp:g} C is not stored in {table.path} ({stored} C)")
+        layer = int(found[0])
+        rows = bracket(table.vsb, vsb, "vsb", table.path)
+        columns = bracket(table.vds, vds, "vds", table.path)
+
+        def curve(name):
+            if name == "vgs":
+                return table.vgs
+            if name == "w":
+                return np.full(table.vgs.size, table.w)
+            values = table.data[name][layer]
+            (b0, b1, tb), (d0, d1, td) = rows, columns
+
+            def row(b):
+                return ((1 - td) * values[b, d0].astype(float)
+                        + td * values[b, d1].astype(float))
+
+            return (1 - tb) * row(b0) + tb * row(b1)
+
+        current = curve("id")
+        valid = current > 0
+        with np.errstate(divide="ignore", invalid="ignore"):
+            ratio = np.where(valid, curve("gm") / np.where(valid, current, 1.0), np.nan)
+        valid &= np.isfinite(ratio)
+        point = f"{device} at L = {table.l:g} um, vds {vds:g} V, vsb {vsb:g} V, {temp:g} C"
+        if not valid.any():
+            raise OffGrid("vds", f"{vds:g} V carries no drain current, so no gm/ID "
+                          f"({point})")
+        largest, smallest = ratio[valid].max(), ratio[valid].min()
+        if gm_id > largest:
+            raise OffGrid("gm_id", f"{gm_id:g} is above the largest gm/ID ({largest:.4g}) "
+                          f"of {point}")
+        if not gm_id >= smallest:
+            raise OffGrid("gm_id", f"{gm_id:g} is below the smallest gm/ID ({smallest:.4g}) "
+                          f"of {point}")
+        found = crossing(ratio, valid, gm_id)
+        if found is None:
+            raise OffGrid("gm_id", f"{gm_id:g} is not on the gm/ID curve of {point}")
+
+        upper, weight = found
+        with np.errstate(divide="ignore", invalid="ignore"):
+            values = curve(top) / curve(bottom) if bottom else curve(top)
+        if weight in (0.0, 1.0):
+            value = values[upper - int(weight)]
+        else:
+            value = (1 - weight) * values[upper] + weight * values[upper - 1]
+        if not math.isfinite(value):
+            name = f"{top}/{bottom}" if bottom else top
+            raise ValueError(f"{name} is not finite at gm/ID {gm_id:g} of {point}")
+        return float(value)

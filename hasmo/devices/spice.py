@@ -1,0 +1,97 @@
+"""Batch ngspice runs and the ASCII raw files they write."""
+
+import subprocess
+from pathlib import Path
+
+import numpy as np
+
+from ..layout.tech import KitError, kit_path
+
+# the same start-up lines as the sign-off's simulations, so a table and a bench
+# pick the same model bin (ngbehavior=hsa bins a multi-finger device by W/nf)
+SPICEINIT = ["set num_threads=1", "set ngbehavior=hsa", "set ng_nomodcheck"]
+
+DONE = "hasmo deck done"
+
+
+class SpiceError(RuntimeError):
+    pass
+
+
+def model_library(kit="sky130A"):
+    path = kit_path(kit) / "libs.tech" / "combined" / "sky130.lib.spice"
+    if not path.is_file():
+        raise KitError(f"model library missing: {path}")
+    return path
+
+
+def run_deck(text, folder, name):
+    """Run one deck in its own folder; its control section must end by echoing DONE."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text("\n".join(SPICEINIT) + "\n")
+    deck = folder / f"{name}.cir"
+    deck.write_text(text)
+    log = folder / f"{name}.log"
+    try:
+        with log.open("w") as out:
+            result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder,
+                                    stdout=out, stderr=subprocess.STDOUT)
+    except FileNotFoundError:
+        raise SpiceError("ngspice is not on PATH") from None
+    lines = log.read_text(errors="replace").splitlines()
+    errors = [line for line in lines if line.lstrip().lower().startswith("error")]
+    if result.returncode != 0 or errors or DONE not in lines:
+        shown = errors[:3] or lines[-5:]
+        reason = f"exit {result.returncode}" if result.returncode else "did not finish"
+        if errors:
+            reason = "reported errors"
+        raise SpiceError(f"ngspice {reason} on {deck}: " + " | ".join(shown))
+    return log
+
+
+def read_raw(path):
+    """Vectors of an ASCII raw file by name; a short, garbled or partial file fails."""
+    path = Path(path)
+    if not path.is_file():
+        raise SpiceError(f"raw file missing: {path}")
+    text = path.read_text(errors="replace")
+    head, marker, body = text.partition("Values:\n")
+    if not marker:
+        raise SpiceError(f"{path}: no Values section")
+    fields = {}
+    names = []
+    in_variables = False
+    for line in head.splitlines():
+        if in_variables:
+            parts = line.split()
+            if len(parts) < 2 or parts[0] != str(len(names)):
+                raise SpiceError(f"{path}: garbled variable line {line!r}")
+            names.append(parts[1])
+            continue
+        key, colon, value = line.partition(":")
+        if not colon:
+            raise SpiceError(f"{path}: garbled header line {line!r}")
+        fields[key.strip()] = value.strip()
+        if key.strip() == "Variables":
+            in_variables = True
+    try:
+        count = int(fields["No. Variables"])
+        points = int(fields["No. Points"])
+    except (KeyError, ValueError):
+        raise SpiceError(f"{path}: header has no variable or point count") from None
+    if fields.get("Flags") != "real" or len(names) != count:
+        raise SpiceError(f"{path}: expected {count} real variables, found {len(names)}")
+    tokens = body.split()
+    if len(tokens) != points * (count + 1):
+        raise SpiceError(f"{path}: {len(tokens)} values where {points} points of {count} "
+                         "variables were announced")
+    try:
+        table = np.array(tokens, dtype=float).reshape(points, count + 1)
+    except ValueError:
+        raise SpiceError(f"{path}: a value is not a number") from None
+    if not np.array_equal(table[:, 0], np.arange(points)):
+        raise SpiceError(f"{path}: point indices out of order")
+    if not np.all(np.isfinite(table)):
+        raise SpiceError(f"{path}: a value is not finite")
+    return {name: table[:, k + 1] for k, name in enumerate(names)}

@@ -1,0 +1,198 @@
+"""Transistor sweeps: the decks, the runs and the stored tables of build/devices."""
+
+import shutil
+from concurrent.futures import ProcessPoolExecutor
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+from .spice import DONE, SpiceError, model_library, read_raw, run_deck
+
+DEVICES = {
+    "nfet_01v8": ("sky130_fd_pr__nfet_01v8", "n"),
+    "pfet_01v8": ("sky130_fd_pr__pfet_01v8", "p"),
+}
+CORNERS = ("tt", "ss", "ff", "sf", "fs")
+TEMPS = (-40, 27, 125)
+LENGTHS = (0.15, 0.30, 0.5, 0.75, 1.0, 1.5, 2.0, 3.0, 4.0)
+HANDOUT_LENGTHS = (0.15, 0.30, 0.75)
+
+# one finger of 4 um, the finger width that the layout generators draw; the kit bins
+# its models by the width of one finger, so a table holds for devices of such fingers
+FINGER_W = 4.0
+# drain and source diffusion of one finger, as the kit's schematic symbols compute it
+SD_LENGTH = 0.29
+
+QUANTITIES = ("id", "gm", "gds", "gmb", "vth", "cgg", "cgs", "cgd", "cdd")
+DEVICE_PARAMS = ("id", "gm", "gds", "gmbs", "vth", "cgg", "cgs", "cgd", "cdd",
+                 "cgso", "cgdo", "cgbo", "capbd")
+
+
+def steps(stop, step):
+    return np.round(np.arange(0, stop + step / 2, step), 6)
+
+
+@dataclass(frozen=True)
+class Grid:
+    vgs_step: float = 0.025
+    vds_step: float = 0.025
+    vsb_step: float = 0.2
+    vgs_max: float = 1.8
+    vds_max: float = 1.8
+    vsb_max: float = 1.0
+    temps: tuple = TEMPS
+
+    @property
+    def vgs(self):
+        return steps(self.vgs_max, self.vgs_step)
+
+    @property
+    def vds(self):
+        return steps(self.vds_max, self.vds_step)
+
+    @property
+    def vsb(self):
+        return steps(self.vsb_max, self.vsb_step)
+
+
+@dataclass(frozen=True)
+class Job:
+    device: str
+    l: float
+    corner: str
+
+    @property
+    def name(self):
+        return f"{self.device}_l{self.l:g}_{self.corner}"
+
+
+@dataclass
+class Plan:
+    devices: tuple = tuple(DEVICES)
+    lengths: tuple = LENGTHS
+    corners: tuple = CORNERS
+    grid: Grid = field(default_factory=Grid)
+    kit: str = "sky130A"
+
+    def jobs(self):
+        return [Job(device, l, corner) for device in self.devices
+                for l in self.lengths for corner in self.corners]
+
+
+def instance_line(device, l, w=FINGER_W):
+    model, _ = DEVICES[device]
+    area = round(w * SD_LENGTH, 6)
+    perimeter = round(2 * (w + SD_LENGTH), 6)
+    return (f"xm d g 0 b {model} w={w:g} l={l:g} nf=1 "
+            f"ad={area:g} as={area:g} pd={perimeter:g} ps={perimeter:g}")
+
+
+def sweep_deck(job, grid, library):
+    model, kind = DEVICES[job.device]
+    sign = 1 if kind == "n" else -1
+    probe = f"@m.xm.m{model}"
+    lines = [
+        f"* {job.device} at L = {job.l:g} um, corner {job.corner}, "
+        "written by python3 -m hasmo characterise",
+        f'.lib "{library}" {job.corner}',
+        "vg g 0 0",
+        "vd d 0 0",
+        "vb b 0 0",
+        instance_line(job.device, job.l),
+        ".control",
+        "set filetype=ascii",
+        "save v(g) v(d) v(b) " + " ".join(f"{probe}[{p}]" for p in DEVICE_PARAMS),
+    ]
+    for t, temp in enumerate(grid.temps):
+        lines.append(f"option temp={temp}")
+        for b, vsb in enumerate(grid.vsb):
+            lines += [
+                f"alter vb dc={-sign * vsb:g}",
+                f"dc vg 0 {sign * grid.vgs_max:g} {sign * grid.vgs_step:g} "
+                f"vd 0 {sign * grid.vds_max:g} {sign * grid.vds_step:g}",
+                f"write sweep_{t}_{b}.raw",
+            ]
+    lines += [f"echo {DONE}", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def read_sweep(path, job, grid, vsb):
+    """One raw file as arrays of shape (vds, vgs), magnitudes, totals of the capacitances."""
+    model, kind = DEVICES[job.device]
+    sign = 1 if kind == "n" else -1
+    vectors = read_raw(path)
+    probe = f"@m.xm.m{model}"
+
+    def vector(name):
+        for key in (name, f"i({name})", f"v({name})"):
+            if key in vectors:
+                return vectors[key]
+        raise SpiceError(f"{path}: vector {name} missing")
+
+    shape = (len(grid.vds), len(grid.vgs))
+    applied = {"v(g)": np.tile(grid.vgs, shape[0]), "v(d)": np.repeat(grid.vds, shape[1]),
+               "v(b)": np.full(shape[0] * shape[1], -vsb)}
+    for node, expected in applied.items():
+        found = vector(node)
+        if found.shape != expected.shape or np.max(np.abs(sign * found - expected)) > 1e-6:
+            raise SpiceError(f"{path}: {node} is not the expected sweep")
+    raw = {p: vector(f"{probe}[{p}]").reshape(shape) for p in DEVICE_PARAMS}
+    return {
+        "id": np.abs(raw["id"]),
+        "gm": raw["gm"],
+        "gds": raw["gds"],
+        "gmb": raw["gmbs"],
+        "vth": np.abs(raw["vth"]),
+        "cgg": raw["cgg"] + raw["cgso"] + raw["cgdo"] + raw["cgbo"],
+        "cgs": -raw["cgs"] + raw["cgso"],
+        "cgd": -raw["cgd"] + raw["cgdo"],
+        "cdd": raw["cdd"] + raw["cgdo"] + raw["capbd"],
+    }
+
+
+def table_path(root, device, l, corner):
+    return Path(root) / "tables" / f"{Job(device, l, corner).name}.npz"
+
+
+def run_job(job, grid, library, folder, root):
+    """Run one deck in the worker's folder and store its table."""
+    for old in Path(folder).glob("sweep_*.raw"):
+        old.unlink()
+    run_deck(sweep_deck(job, grid, library), folder, job.name)
+    shape = (len(grid.temps), len(grid.vsb), len(grid.vds), len(grid.vgs))
+    data = {q: np.empty(shape) for q in QUANTITIES}
+    for t in range(len(grid.temps)):
+        for b, vsb in enumerate(grid.vsb):
+            path = Path(folder) / f"sweep_{t}_{b}.raw"
+            for name, values in read_sweep(path, job, grid, vsb).items():
+                data[name][t, b] = values
+            path.unlink()
+    target = table_path(root, job.device, job.l, job.corner)
+    target.parent.mkdir(parents=True, exist_ok=True)
+    np.savez_compressed(
+        target, device=job.device, corner=job.corner, l_um=job.l, w_um=FINGER_W,
+        temp_c=np.array(grid.temps, dtype=float), vsb=grid.vsb, vds=grid.vds, vgs=grid.vgs,
+        **{q: data[q].astype(np.float32) for q in QUANTITIES})
+    return target
+
+
+def run_worker(jobs, grid, library, folder, root):
+    return [run_job(job, grid, library, folder, root) for job in jobs]
+
+
+def run_sweeps(plan, root, workers=1):
+    """Every job of the plan, spread over workers, each with a run folder of its own."""
+    library = model_library(plan.kit)
+    root = Path(root)
+    jobs = plan.jobs()
+    workers = max(1, min(workers, len(jobs)))
+    shares = [jobs[k::workers] for k in range(workers)]
+    runs = root / "run"
+    shutil.rmtree(runs, ignore_errors=True)
+    if workers == 1:
+        return run_worker(jobs, plan.grid, library, runs / "w0", root)
+    with ProcessPoolExecutor(max_workers=workers) as pool:
+        futures = [pool.submit(run_worker, share, plan.grid, library, runs / f"w{k}", root)
+                   for k, share in enumerate(shares)]
+        return [path for future in futures for path in future.result()]

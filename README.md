@@ -4,13 +4,15 @@ hasmo sizes analog blocks on the SkyWater SKY130 process from gm/ID tables and d
 
 ## Use
 
-    make          # tests, every layout and schematic from source, the ring check and the sign-off run
+    make          # tests, the device tables, every layout and schematic from source, the ring check and the sign-off run
     make test     # the unit tests
+    make devices  # the device and passive tables alone
 
 `make` runs from a fresh clone. The Python package is run as `python3 -m hasmo`:
 
 | command | result |
 |---|---|
+| `python3 -m hasmo characterise [-j N]` | transistor tables, level-1 parameters, model-fit errors and passive terms in `build/devices`, described in Characterisation |
 | `python3 -m hasmo layout` | `build/gds/CELL.gds` and `build/cells/CELL.spice` of every cell, from `designs/ota.toml` |
 | `python3 -m hasmo check-rings GDS [CELL]` | the guard-ring check of one cell; exits non-zero and names the device group and the reason on a failure |
 
@@ -22,12 +24,16 @@ The committed schematics in `cells/` are written by `make cells` (which runs `py
 |---|---|
 | `signoff` | the project's sign-off: DRC (the kit's KLayout deck and Magic's full rules), LVS with Magic and Netgen, extraction, and the testbenches over corners and mismatch. Only a run whose last line is SIGNOFF PASS is signed off. |
 | KLayout Python module (`klayout.db`) | layout generators and the ring check |
-| ngspice, Magic, Netgen | simulation, extraction and LVS, through `signoff` |
+| ngspice | the characterisation runs, and the benches through `signoff` |
+| Magic, Netgen | extraction and LVS, through `signoff` |
+| NumPy, Matplotlib | the device tables and their plots |
 | pytest | the unit tests |
 
-pytest and the KLayout module come from PyPI (`python3 -m pip install pytest klayout`), which is what `.ci/run` does before it calls `make test`. The sky130A kit must be installed under `$PDK_ROOT`. Rule values and GDS layer numbers are read from the kit's KLayout DRC decks and Magic technology file at run time.
+pytest, NumPy, Matplotlib and the KLayout module come from PyPI (`python3 -m pip install pytest klayout numpy matplotlib`), which is what `.ci/run` does before it calls `make test`. The sky130A kit must be installed under `$PDK_ROOT`. Rule values and GDS layer numbers are read from the kit's KLayout DRC decks and Magic technology file at run time.
 
 ## Status
+
+The device and passive tables are built from source in every CI run, and their extraction is described in Characterisation.
 
 `signoff/pending` lists everything that is not met or not built yet, one row each, and CI prints it after every sign-off run. The matched cells `ota_pair`, `ota_mirror_n`, `ota_mirror_p` and `ota_cc` pass DRC, LVS and extraction. Each generator is also signed off at a second set of sizes (`tests/cases/alt_sizes.toml`, cells with the suffix `_alt`).
 
