@@ -3,13 +3,20 @@ JOBS ?= $(shell nproc)
 
 MOS_CELLS = ota_pair ota_mirror_n ota_mirror_p
 ALT = tests/cases/alt_sizes.toml
+FIRST_CUT = tests/cases/first_cut_sizes.toml
 
-.PHONY: all devices characterisation-doc layout cells rings signoff test clean
+.PHONY: all devices characterisation-doc size layout cells rings signoff test clean
 
-all: test devices layout rings signoff
+all: devices test size layout rings signoff
 
 devices:
 	$(PYTHON) -m hasmo characterise --out build/devices --doc build/devices/doc -j $(JOBS)
+
+build/devices/parameters.csv:
+	$(MAKE) devices
+
+size: build/devices/parameters.csv
+	$(PYTHON) -m hasmo size designs/ota.toml --out build/design
 
 # refresh the committed tables and plots of doc/characterisation after a change of the sweeps
 characterisation-doc: devices
@@ -17,7 +24,7 @@ characterisation-doc: devices
 	cp build/devices/doc/*.rst build/devices/doc/*.png doc/characterisation/
 
 layout:
-	$(PYTHON) -m hasmo layout --design designs/ota.toml --gds build/gds --cells build/cells
+	$(PYTHON) -m hasmo layout --design $(FIRST_CUT) --gds build/gds --cells build/cells
 	$(PYTHON) -m hasmo layout --design $(ALT) --gds build/gds --cells build/alt --suffix _alt
 
 # refresh the committed schematics after a change of the generators or sizes
@@ -30,10 +37,11 @@ rings: layout
 	  $(PYTHON) -m hasmo check-rings build/gds/$${cell}_alt.gds $${cell}_alt; \
 	done
 
-signoff: devices layout
+signoff: devices size layout
 	signoff run signoff/ota.toml -j $(JOBS)
 
-test:
+# the sizing tests read the characterised tables of build/devices
+test: build/devices/parameters.csv
 	$(PYTHON) -m pytest -q tests
 
 clean:

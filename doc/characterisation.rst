@@ -24,9 +24,9 @@ One deck is run for each device, channel length and process corner. It loads ``l
    * - VSB (V)
      - 0 to 1.0 in steps of 0.2
    * - VDS (V)
-     - 0 to 1.8 in steps of 0.025
+     - 0 to 2.0 in steps of 0.025
    * - VGS (V)
-     - 0 to 1.8 in steps of 0.025
+     - 0 to 2.0 in steps of 0.025
 
 The handout's three lengths (0.15, 0.30 and 0.75 um, which are Lmin, 2 Lmin and 5 Lmin) carry the extraction. The others serve the long devices of the amplifier and sit at the lower edge of a model bin of the kit (0.5, 1, 2 and 4 um). Interpolation between two lengths is poorest near Lmin, where the current changes fastest with L, and a value between 0.15 um and 0.5 um should be taken at a stored length.
 

@@ -39,7 +39,7 @@ Cells
      - top, bot
      - capm on a metal 3 bottom plate with a connection tab on the left, via 3 array and a metal 4 top plate
 
-The sizes come from ``designs/ota.toml``. Each generator is also signed off at the second sizes of ``tests/cases/alt_sizes.toml`` (cells with the suffix ``_alt``), which include the shortest gate, odd finger counts on separate diffusion and a capacitor of 8 um by 30 um.
+The sizes come from the first-cut sizes of ``tests/cases/first_cut_sizes.toml`` until the generators take those of the sizing tool. Each generator is also signed off at the second sizes of ``tests/cases/alt_sizes.toml`` (cells with the suffix ``_alt``), which include the shortest gate, odd finger counts on separate diffusion and a capacitor of 8 um by 30 um.
 
 Guard-ring check
 ----------------

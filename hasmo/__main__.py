@@ -3,7 +3,11 @@ import os
 import sys
 
 from .devices.extract import ExtractionError
+from .devices.lookup import TableError
+from .devices.mismatch import MismatchError
 from .devices.passives import PassiveError
+from .sizing.model import ModelError
+from .sizing.spec import DesignError
 from .devices.spice import SpiceError
 from .devices.sweep import CORNERS, DEVICES, LENGTHS, TEMPS
 from .layout.draw import LayoutError
@@ -29,6 +33,13 @@ def characterise(args):
     return 0
 
 
+def size(args):
+    from .sizing.size import run
+
+    result, out = run(args.design, args.out, args.limits, args.tables, args.kit)
+    return 0 if out else 1
+
+
 def check_rings(args):
     from .checks.rings import main
 
@@ -41,7 +52,7 @@ def main(argv=None):
     commands = parser.add_subparsers(dest="command", required=True)
 
     draw = commands.add_parser("layout", help="draw cells into GDS and write their schematics")
-    draw.add_argument("--design", default="designs/ota.toml")
+    draw.add_argument("--design", required=True, help="TOML file of cell sizes")
     draw.add_argument("--gds", default="build/gds")
     draw.add_argument("--cells", default="cells")
     draw.add_argument("--suffix", default="", help="appended to every cell name")
@@ -60,6 +71,14 @@ def main(argv=None):
     sweep.add_argument("--no-passives", action="store_true")
     sweep.set_defaults(run=characterise)
 
+    sizing = commands.add_parser("size", help="size the OTA and cgm_bias from the tables")
+    sizing.add_argument("design", nargs="?", default="designs/ota.toml")
+    sizing.add_argument("--out", default="build/design")
+    sizing.add_argument("--limits", default="signoff/ota.limits.toml")
+    sizing.add_argument("--tables", default="build/devices")
+    sizing.add_argument("--kit", default="sky130A")
+    sizing.set_defaults(run=size)
+
     rings = commands.add_parser("check-rings", help="guard-ring check of a GDS cell")
     rings.add_argument("gds")
     rings.add_argument("cell", nargs="?")
@@ -70,8 +89,8 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         return args.run(args)
-    except (LayoutError, KitError, SpiceError, ExtractionError, PassiveError,
-            OSError) as error:
+    except (LayoutError, KitError, SpiceError, ExtractionError, PassiveError, MismatchError,
+            TableError, ModelError, DesignError, OSError) as error:
         print(f"hasmo {args.command}: {error}", file=sys.stderr)
         return 2
 

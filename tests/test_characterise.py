@@ -281,7 +281,7 @@ def test_sweep_in_the_wrong_order_fails(tables, tmp_path):
 
 def test_pmos_deck_sweeps_negative_with_the_body_above():
     deck = sweep_deck(Job("pfet_01v8", 0.3, "ss"), Grid(temps=(27,)), "lib.spice")
-    assert "dc vg 0 -1.8 -0.025 vd 0 -1.8 -0.025" in deck
+    assert "dc vg 0 -2 -0.025 vd 0 -2 -0.025" in deck
     assert "alter vb dc=0.2" in deck and '.lib "lib.spice" ss' in deck
     nmos = sweep_deck(Job("nfet_01v8", 0.3, "ss"), Grid(temps=(27,)), "lib.spice")
     assert "alter vb dc=-0.2" in nmos

@@ -10,7 +10,7 @@ from hasmo.checks.rings import main
 from hasmo.layout.cells import build
 from hasmo.layout.tech import tech
 
-DESIGN = Path(__file__).resolve().parents[1] / "designs" / "ota.toml"
+DESIGN = Path(__file__).resolve().parent / "cases" / "first_cut_sizes.toml"
 MATCHED = [name for name in tomllib.loads(DESIGN.read_text()) if name != "ota_cc"]
 
 GOOD = Ring()

@@ -7,7 +7,7 @@ from hasmo.layout.draw import LayoutError, cut_positions, to_nm
 from hasmo.layout.mos import Row
 from hasmo.layout.tech import tech
 
-DESIGN = "designs/ota.toml"
+DESIGN = "tests/cases/first_cut_sizes.toml"
 ALT = "tests/cases/alt_sizes.toml"
 
 

@@ -65,7 +65,7 @@ def synthetic_lookup(tables, quantity, **changes):
 # edges of the grid
 @pytest.mark.parametrize("axis, inside, outside", [
     ("l", 0.75, 0.749), ("l", 1.5, 1.501),
-    ("vds", 1.8, 1.801), ("vds", 0.001, -0.001), ("vds", 0.001, 0.0),
+    ("vds", 2.0, 2.001), ("vds", 0.001, -0.001), ("vds", 0.001, 0.0),
     ("vsb", 0.0, -0.001), ("vsb", 1.0, 1.001),
     ("temp", 27, 26.9), ("temp", 27, 27.1),
 ])

@@ -39,6 +39,10 @@ def characterise(plan, root, workers, doc=None, passives=True):
         for future in extra:
             future.result()
     swept = time.monotonic() - started
+    if passives and full_plan(plan):
+        from .mismatch import run_mismatch
+
+        run_mismatch(root, root / "run" / "mismatch", root, kit=plan.kit, workers=workers)
 
     rows, fits = extract.extract_all(root, plan.devices, plan.lengths, plan.corners,
                                      plan.grid.temps)

@@ -182,7 +182,7 @@ def fit_errors(table, parameters):
     columns = (overdrive >= FIT_OVERDRIVE[0] - 1e-9) & (overdrive <= FIT_OVERDRIVE[1] + 1e-9)
     errors, points = [], []
     for g in np.flatnonzero(columns):
-        for d in np.flatnonzero(vds >= overdrive[g] - 1e-9):
+        for d in np.flatnonzero((vds >= overdrive[g] - 1e-9) & (vds <= VDD + 1e-9)):
             simulated = float(table["id"][t, 0, d, g])
             model = float(level1(parameters, float(table["w_um"]), vgs[g], vds[d]))
             errors.append(100 * (model - simulated) / simulated)

@@ -128,12 +128,49 @@ class Tables:
 
     def lookup(self, device, quantity, *, corner, temp, gm_id, l, vds, vsb=0.0):
         """A stored quantity or ratio at gm/ID, L, VDS and VSB (volts as magnitudes)."""
+        return self.interpolate(device, quantity, corner, temp, ("gm_id", gm_id), l, vds, vsb)
+
+    def at_density(self, device, quantity, *, corner, temp, id_w, l, vds, vsb=0.0):
+        """The same at a drain current per um of width (A/um) in place of gm/ID."""
+        return self.interpolate(device, quantity, corner, temp, ("id_w", id_w), l, vds, vsb)
+
+    def at_vgs(self, device, quantity, *, corner, temp, vgs, l, vds, vsb=0.0):
+        """The same at a gate voltage (magnitude) in place of gm/ID."""
+        return self.interpolate(device, quantity, corner, temp, ("vgs", vgs), l, vds, vsb)
+
+    def state(self, device, *, corner, temp, l, vds, vsb=0.0, **request):
+        """Every stored quantity and vgs of one finger of the table's width, at one of
+        gm_id, id_w or vgs; the same interpolation as lookup."""
+        if len(request) != 1 or next(iter(request)) not in ("gm_id", "id_w", "vgs"):
+            raise ValueError("state needs exactly one of gm_id, id_w and vgs")
+        request = next(iter(request.items()))
+        names = QUANTITIES + ("vgs",)
+        lengths = self.neighbours(l)
+        found = [self.at_length(self.table(device, length, corner), device, None, None, temp,
+                                request, vds, vsb, names=names) for length in lengths]
+        if len(found) == 1:
+            return found[0]
+        (short, long), (first, second) = lengths, found
+        weight = math.log(l / short) / math.log(long / short)
+        mixed = {}
+        for name in names:
+            a, b = first[name], second[name]
+            if a > 0 and b > 0:
+                mixed[name] = math.exp((1 - weight) * math.log(a) + weight * math.log(b))
+            else:
+                mixed[name] = (1 - weight) * a + weight * b
+        return mixed
+
+    def width(self, device, corner="tt"):
+        return self.table(device, self.lengths[0], corner).w
+
+    def interpolate(self, device, quantity, corner, temp, request, l, vds, vsb):
         top, bottom, scale = parse_quantity(quantity)
         lengths = self.neighbours(l)
         values = []
         for length in lengths:
             table = self.table(device, length, corner)
-            values.append(scale * self.at_length(table, device, top, bottom, temp, gm_id,
+            values.append(scale * self.at_length(table, device, top, bottom, temp, request,
                                                  vds, vsb))
         if len(values) == 1:
             return values[0]
@@ -176,7 +213,7 @@ class Tables:
             raise OffGrid("corner", f"{corner} has no table of {device} in {folder} "
                           f"(stored: {', '.join(sorted(corners))})")
 
-    def at_length(self, table, device, top, bottom, temp, gm_id, vds, vsb):
+    def at_length(self, table, device, top, bottom, temp, request, vds, vsb, names=None):
         found = np.flatnonzero(np.abs(table.temps - temp) <= 1e-6)
         if not found.size:
             stored = ", ".join(f"{t:g}" for t in table.temps)
@@ -208,25 +245,35 @@ class Tables:
         if not valid.any():
             raise OffGrid("vds", f"{vds:g} V carries no drain current, so no gm/ID "
                           f"({point})")
+        axis, target = request
+        if axis == "id_w":
+            ratio = np.where(valid, current / table.w, np.nan)
+        elif axis == "vgs":
+            ratio = np.where(valid, table.vgs, np.nan)
+        label = {"gm_id": "gm/ID", "id_w": "ID/W", "vgs": "VGS"}[axis]
         largest, smallest = ratio[valid].max(), ratio[valid].min()
-        if gm_id > largest:
-            raise OffGrid("gm_id", f"{gm_id:g} is above the largest gm/ID ({largest:.4g}) "
+        if target > largest:
+            raise OffGrid(axis, f"{target:g} is above the largest {label} ({largest:.4g}) "
                           f"of {point}")
-        if not gm_id >= smallest:
-            raise OffGrid("gm_id", f"{gm_id:g} is below the smallest gm/ID ({smallest:.4g}) "
+        if not target >= smallest:
+            raise OffGrid(axis, f"{target:g} is below the smallest {label} ({smallest:.4g}) "
                           f"of {point}")
-        found = crossing(ratio, valid, gm_id)
+        found = crossing(ratio, valid, target)
         if found is None:
-            raise OffGrid("gm_id", f"{gm_id:g} is not on the gm/ID curve of {point}")
+            raise OffGrid(axis, f"{target:g} is not on the {label} curve of {point}")
 
         upper, weight = found
+
+        def pick(values):
+            if weight in (0.0, 1.0):
+                return float(values[upper - int(weight)])
+            return float((1 - weight) * values[upper] + weight * values[upper - 1])
+
+        if names:
+            return {name: pick(curve(name)) for name in names}
         with np.errstate(divide="ignore", invalid="ignore"):
-            values = curve(top) / curve(bottom) if bottom else curve(top)
-        if weight in (0.0, 1.0):
-            value = values[upper - int(weight)]
-        else:
-            value = (1 - weight) * values[upper] + weight * values[upper - 1]
+            value = pick(curve(top) / curve(bottom) if bottom else curve(top))
         if not math.isfinite(value):
             name = f"{top}/{bottom}" if bottom else top
-            raise ValueError(f"{name} is not finite at gm/ID {gm_id:g} of {point}")
-        return float(value)
+            raise ValueError(f"{name} is not finite at {label} {target:g} of {point}")
+        return value

@@ -24,8 +24,8 @@ FINGER_W = 4.0
 # drain and source diffusion of one finger, as the kit's schematic symbols compute it
 SD_LENGTH = 0.29
 
-QUANTITIES = ("id", "gm", "gds", "gmb", "vth", "cgg", "cgs", "cgd", "cdd")
-DEVICE_PARAMS = ("id", "gm", "gds", "gmbs", "vth", "cgg", "cgs", "cgd", "cdd",
+QUANTITIES = ("id", "gm", "gds", "gmb", "vth", "vdsat", "cgg", "cgs", "cgd", "cdd")
+DEVICE_PARAMS = ("id", "gm", "gds", "gmbs", "vth", "vdsat", "cgg", "cgs", "cgd", "cdd",
                  "cgso", "cgdo", "cgbo", "capbd")
 
 
@@ -38,8 +38,9 @@ class Grid:
     vgs_step: float = 0.025
     vds_step: float = 0.025
     vsb_step: float = 0.2
-    vgs_max: float = 1.8
-    vds_max: float = 1.8
+    # up to the highest supply of the specification, 1.98 V
+    vgs_max: float = 2.0
+    vds_max: float = 2.0
     vsb_max: float = 1.0
     temps: tuple = TEMPS
 
@@ -144,6 +145,7 @@ def read_sweep(path, job, grid, vsb):
         "gds": raw["gds"],
         "gmb": raw["gmbs"],
         "vth": np.abs(raw["vth"]),
+        "vdsat": np.abs(raw["vdsat"]),
         "cgg": raw["cgg"] + raw["cgso"] + raw["cgdo"] + raw["cgbo"],
         "cgs": -raw["cgs"] + raw["cgso"],
         "cgd": -raw["cgd"] + raw["cgdo"],

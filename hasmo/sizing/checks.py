@@ -1,0 +1,169 @@
+"""The checks that refuse a sized design, each naming the device, the check and the point."""
+
+import math
+from dataclasses import dataclass
+
+from .model import BOLTZMANN_OVER_Q, ModelError
+
+# off or in triode at the quiescent point by design; the boost check judges them
+SWITCHES = {
+    "MS1": "boost threshold source, in triode at the supply while the boost is off",
+    "MS2": "boost threshold source, in triode at the supply while the boost is off",
+    "MD1": "boost diode, off at the quiescent point",
+    "MD2": "boost diode, off at the quiescent point",
+    "MO1": "boost output, off at the quiescent point",
+    "MO2": "boost output, off at the quiescent point",
+    "MND": "boost sink mirror, off at the quiescent point",
+    "MNO": "boost sink from o1, off at the quiescent point",
+    "MSU1": "start-up pull-up, judged by the start-up check",
+    "MSU2": "start-up pull-down, in triode while the generator runs",
+    "MSU3": "start-up injector, off while the generator runs",
+}
+# diodes and copies of the generator whose drain is their own gate
+STEERED = ("M1", "M2", "M5", "M5c", "M9", "M10", "M11", "M13", "M15")
+
+
+@dataclass
+class Refusal:
+    device: str
+    check: str
+    point: str
+    detail: str
+
+    def __str__(self):
+        return f"{self.device}: {self.check} at {self.point}: {self.detail}"
+
+
+def floor(temp, margin):
+    """Least drain voltage of a saturated device in weak inversion: 4kT/q plus the margin."""
+    return 4 * BOLTZMANN_OVER_Q * (temp + 273.15) + margin
+
+
+def required(state, temp, margin):
+    return max(state.vdsat + margin, floor(temp, margin))
+
+
+def saturation_margin(state, temp, margin):
+    return abs(state.vds) - required(state, temp, margin)
+
+
+class Judge:
+    def __init__(self, model, margin):
+        self.model = model
+        self.margin = margin
+
+    def least(self, states, names, temp):
+        return min(saturation_margin(states[name], temp, self.margin)
+                   for name in names if name in states)
+
+    def tail_stack(self, design, point):
+        model = self.model
+        gen = model.generator(design, point)
+        _, nodes = model.lines(design, point, gen)
+        worst = math.inf
+        for steer in (0, 1):
+            states, _, _, _ = model.tail(design, point, gen, nodes, steer)
+            worst = min(worst, self.least(states, ("M5", "M5c"), point.temp))
+        return worst
+
+    def pmos_stack(self, design, point):
+        op = self.model.operating_point(design, point)
+        states = op["states"]
+        worst = self.least(states, ("M9", "M10", "M11", "M12", "MNP"), point.temp)
+        steered = self.model.operating_point(design, point, steer=1)
+        return min(worst, self.least(steered["states"], ("M9", "M10", "M11"), point.temp))
+
+    def mirror_stack(self, design, point):
+        op = self.model.operating_point(design, point)
+        worst = self.least(op["states"], ("M13", "M14", "M15", "M16", "MPM"), point.temp)
+        for steer in (1, -1):
+            steered = self.model.operating_point(design, point, steer=steer)
+            worst = min(worst, self.least(steered["states"], ("M13", "M15"), point.temp))
+        return worst
+
+
+def saturation(model, design, points, margin):
+    """Every device with current saturated at every point, and with the whole tail in one
+    input device; returns the refusals and the least margin of each device with its point."""
+    refusals, least = [], {}
+    for point in points:
+        for steer in (0, 1, -1):
+            try:
+                op = model.operating_point(design, point, steer)
+            except ModelError as error:
+                refusals.append(Refusal("model", "operating point", str(point), str(error)))
+                continue
+            for name, state in op["states"].items():
+                if name in SWITCHES or (steer and name not in STEERED):
+                    continue
+                value = saturation_margin(state, point.temp, margin)
+                if name not in least or value < least[name][0]:
+                    least[name] = (value, str(point), steer)
+                if value < 0:
+                    need = required(state, point.temp, margin)
+                    where = f"{point}" + {0: "", 1: ", tail in M1", -1: ", tail in M2"}[steer]
+                    refusals.append(Refusal(
+                        name, "saturation", where,
+                        f"VDS {abs(state.vds):.3f} V under {need:.3f} V "
+                        f"(vdsat {state.vdsat:.3f} V)"))
+    return refusals, least
+
+
+def tail_resistance(values, minimum):
+    """R_SS of the cascoded tail at its worst point; values are (ohm, point) pairs."""
+    if not values:
+        raise ValueError("no tail resistance to judge")
+    worst = min(values, key=lambda item: item[0])
+    if worst[0] < minimum:
+        return [Refusal("M5, M5c", "tail output resistance", worst[1],
+                        f"R_SS {worst[0] / 1e6:.2f} MOhm under {minimum / 1e6:.2f} MOhm")], worst
+    return [], worst
+
+
+def second_pole(values, ratio):
+    """p2 at every point against the fastest GBW; values are (p2, gbw, point)."""
+    if not values:
+        raise ValueError("no poles to judge")
+    fastest = max(values, key=lambda item: item[1])
+    slowest_pole = min(values, key=lambda item: item[0])
+    if slowest_pole[0] < ratio * fastest[1]:
+        return [Refusal("M6", "second pole", slowest_pole[2],
+                        f"p2 {slowest_pole[0] / 1e6:.1f} MHz under {ratio:g} times the fastest "
+                        f"GBW of {fastest[1] / 1e6:.1f} MHz ({fastest[2]})")], (slowest_pole, fastest)
+    return [], (slowest_pole, fastest)
+
+
+def mismatch_line(values, minimum_db):
+    """2 gm1 R_SS / epsilon at its worst point; values are (gm1 R_SS, epsilon, point)."""
+    if not values:
+        raise ValueError("no mismatch line to judge")
+    lines = [(20 * math.log10(2 * product / epsilon), point) for product, epsilon, point in values]
+    worst = min(lines, key=lambda item: item[0])
+    if worst[0] < minimum_db:
+        return [Refusal("M1, M2, M9, M10, M15, M16", "mismatch line", worst[1],
+                        f"{worst[0]:.1f} dB under {minimum_db:g} dB")], worst
+    return [], worst
+
+
+def boost_off(values):
+    """Each (spare, point): threshold current less the boost pair's share at its offset."""
+    if not values:
+        raise ValueError("no boost margin to judge")
+    worst = min(values, key=lambda item: item[0])
+    if worst[0] <= 0:
+        return [Refusal("MA1, MA2, MS1, MS2", "boost off at rest", worst[1],
+                        f"the boost pair exceeds its threshold by {-worst[0] * 1e9:.1f} nA "
+                        "at the offset")], worst
+    return [], worst
+
+
+def startup_off(values, limit):
+    """Each (leak, bias current, point): the injector's current while the generator runs."""
+    if not values:
+        raise ValueError("no start-up leakage to judge")
+    worst = max(values, key=lambda item: item[0] / item[1])
+    if worst[0] > limit * worst[1]:
+        return [Refusal("MSU3", "start-up off when running", worst[2],
+                        f"{worst[0] * 1e9:.1f} nA, over {limit:.0%} of the "
+                        f"{worst[1] * 1e6:.2f} uA bias")], worst
+    return [], worst

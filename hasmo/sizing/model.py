@@ -1,0 +1,455 @@
+"""Operating point and small-signal figures of the OTA and cgm_bias from the device tables."""
+
+import math
+from dataclasses import dataclass, field, replace
+
+from ..devices import passives
+from ..devices.lookup import Tables
+from ..devices.sweep import FINGER_W
+
+DEVICES = {"n": "nfet_01v8", "p": "pfet_01v8"}
+BOLTZMANN_OVER_Q = 8.617333e-5
+SCALED = ("id", "gm", "gds", "gmb", "cgg", "cgs", "cgd", "cdd")
+# devices whose drain current comes from vdd at the quiescent point, the boost tail aside
+SUPPLY_BRANCHES = ("MP1", "MP2", "MPT", "MPM", "MDP", "M9", "M10", "M7", "MSU1")
+
+
+class ModelError(RuntimeError):
+    pass
+
+
+def falling_root(function, low, high, what, steps=60):
+    """Root of a function that falls from positive at low to negative at high."""
+    if function(low) <= 0:
+        raise ModelError(f"{what}: no solution above {low:g} V")
+    if function(high) >= 0:
+        raise ModelError(f"{what}: no solution below {high:g} V")
+    for _ in range(steps):
+        middle = (low + high) / 2
+        if function(middle) > 0:
+            low = middle
+        else:
+            high = middle
+        if high - low < 1e-7:
+            break
+    return (low + high) / 2
+
+
+@dataclass
+class Device:
+    name: str
+    kind: str
+    w: float
+    l: float
+    block: str
+    role: str
+    current: float = 0.0
+
+    @property
+    def fingers(self):
+        return round(self.w / FINGER_W)
+
+
+def fingers_for(width):
+    return max(1, round(width / FINGER_W))
+
+
+@dataclass
+class State:
+    """One device at one operating point; currents and capacitances for its whole width."""
+    device: Device
+    vgs: float
+    vds: float
+    vsb: float
+    values: dict
+
+    def __getattr__(self, name):
+        try:
+            return self.__dict__["values"][name]
+        except KeyError:
+            raise AttributeError(name) from None
+
+
+@dataclass
+class Design:
+    devices: dict
+    bias_resistor_l: float
+    zero_resistor_l: float
+    cc_side: float
+    cl: float
+    input_cm: float
+    output_q: float
+    k_ratio: float
+    extra: dict = field(default_factory=dict)
+
+    def device(self, name):
+        return self.devices[name]
+
+    def scaled(self, name, factor):
+        """A copy with one device's width scaled, as a planted fault or a test would."""
+        devices = dict(self.devices)
+        device = devices[name]
+        devices[name] = replace(device, w=fingers_for(device.w * factor) * FINGER_W)
+        return replace(self, devices=devices)
+
+
+class Model:
+    def __init__(self, tables_root="build/devices"):
+        self.root = tables_root
+        self.tables = Tables(tables_root)
+        self.cache = {}
+
+    # device states
+    def state(self, device, point, *, vds, vsb=0.0, vgs=None, current=None):
+        kwargs = {"vgs": vgs} if current is None else {"id_w": current / device.w}
+        try:
+            values = self.tables.state(DEVICES[device.kind], corner=point.process,
+                                       temp=point.temp, l=device.l, vds=vds, vsb=vsb, **kwargs)
+        except ValueError as error:
+            raise ModelError(f"{device.name} at {point}: {error}") from None
+        scale = device.w / FINGER_W
+        values = {name: value * scale if name in SCALED else value
+                  for name, value in values.items()}
+        return State(device, values["vgs"], vds, vsb, values)
+
+    def diode(self, device, point, current, vsb=0.0):
+        """A diode-connected device: its gate voltage at a current, with VDS = VGS."""
+        vgs = 0.6
+        for _ in range(40):
+            state = self.state(device, point, vds=vgs, vsb=vsb, current=current)
+            if abs(state.vgs - vgs) < 1e-6:
+                return state
+            vgs = state.vgs
+        return state
+
+    def resistance(self, length, point):
+        return passives.resistance("res_high_po", point.res, point.temp, length, root=self.root)
+
+    def capacitance(self, side, point):
+        return passives.capacitance(point.cap, point.temp, side, side, root=self.root)
+
+    # the generator
+    def generator(self, design, point):
+        """Beta multiplier: MN1 diode, MN2 (K times wider) over RB, PMOS mirror MP1, MP2."""
+        d = design.devices
+        key = (point, design.bias_resistor_l,
+               tuple((d[name].w, d[name].l) for name in ("MN1", "MN2", "MP1", "MP2")))
+        if key not in self.cache:
+            self.cache[key] = self.solve_generator(design, point)
+        return self.cache[key]
+
+    def solve_generator(self, design, point):
+        d = design.devices
+        resistance = self.resistance(design.bias_resistor_l, point)
+
+        def solve(current):
+            mp2 = self.diode(d["MP2"], point, current)
+            vgs_n1 = 0.5
+            for _ in range(20):
+                mp1 = self.state(d["MP1"], point, vgs=mp2.vgs, vds=point.vdd - vgs_n1)
+                mn1 = self.diode(d["MN1"], point, mp1.id)
+                if abs(mn1.vgs - vgs_n1) < 1e-6:
+                    break
+                vgs_n1 = mn1.vgs
+            source = current * resistance
+            mn2 = self.state(d["MN2"], point, vds=point.vdd - mp2.vgs - source, vsb=source,
+                             current=current)
+            return mn1.vgs - mn2.vgs - source, (mp2, mp1, mn1, mn2)
+
+        # the bracket's top is cut back until every device of the core is on its table
+        low, high = 1e-9, 50 * d["MN1"].current
+        for _ in range(40):
+            try:
+                top = solve(high)[0]
+                break
+            except ModelError:
+                high *= 0.8
+        if solve(low)[0] <= 0 or top >= 0:
+            raise ModelError(f"cgm_bias has no running state between {low:g} A and {high:g} A "
+                             f"at {point}")
+        for _ in range(50):
+            middle = math.sqrt(low * high)
+            error, states = solve(middle)
+            if error > 0:
+                low = middle
+            else:
+                high = middle
+            if high / low < 1 + 1e-7:
+                break
+        mp2, mp1, mn1, mn2 = states
+        return {"current": mp2.id, "resistance": resistance, "vbn": mn1.vgs,
+                "vbp": point.vdd - mp2.vgs, "vsg": mp2.vgs,
+                "states": {"MP2": mp2, "MP1": mp1, "MN1": mn1, "MN2": mn2}}
+
+    def copy(self, device, point, gen, vds):
+        """A current source of the generator's lines: PMOS gates on vbp, NMOS gates on vbn."""
+        vgs = gen["vsg"] if device.kind == "p" else gen["vbn"]
+        return self.state(device, point, vgs=vgs, vds=vds)
+
+    def fed_diode(self, source, diode, point, gen, top):
+        """A bias line: the diode carries what its current source gives at the diode's voltage.
+        top(v) is the source's VDS for a diode voltage v."""
+        volts = 0.6
+        for _ in range(40):
+            feed = self.copy(source, point, gen, top(volts))
+            state = self.diode(diode, point, feed.id)
+            if abs(state.vgs - volts) < 1e-6:
+                break
+            volts = state.vgs
+        return feed, state
+
+    # parts of the amplifier, each from the generator's lines
+    def lines(self, design, point, gen):
+        d = design.devices
+        vdd = point.vdd
+        states, nodes = {}, {"vbn": gen["vbn"], "vbp": gen["vbp"]}
+        for feed_name, diode_name, node in (("MPT", "MDT", "vbnt"), ("MPM", "MDM", "vbnm"),
+                                            ("MNP", "MDP", "vbpc")):
+            feed, diode = self.fed_diode(d[feed_name], d[diode_name], point, gen,
+                                         lambda v: vdd - v)
+            states[feed_name], states[diode_name] = feed, diode
+            nodes[node] = vdd - diode.vgs if node == "vbpc" else diode.vgs
+        return states, nodes
+
+    def tail(self, design, point, gen, nodes, steer):
+        """M5 on vbn under M5c on vbnt, and the pair; steer puts the whole tail in M1 or M2."""
+        d = design.devices
+
+        def gap(vds5):
+            m5 = self.copy(d["M5"], point, gen, vds5)
+            m5c = self.state(d["M5c"], point, vds=0.2, vsb=vds5, current=m5.id)
+            return nodes["vbnt"] - m5c.vgs - vds5
+
+        vds5 = falling_root(gap, 0.005, min(nodes["vbnt"], 0.9), f"M5 under M5c at {point}")
+        m5 = self.copy(d["M5"], point, gen, vds5)
+        tail_current = m5.id
+        shares = {0: (0.5, 0.5), 1: (1.0, 0.0), -1: (0.0, 1.0)}[steer]
+        currents = {"M1": tail_current * shares[0], "M2": tail_current * shares[1]}
+        conducting = [name for name in ("M1", "M2") if currents[name] > 0]
+        vgs = max(self.state(d[name], point, vds=0.6, current=currents[name]).vgs
+                  for name in conducting)
+        tail = design.input_cm - vgs
+        states = {"M5": m5,
+                  "M5c": self.state(d["M5c"], point, vds=tail - vds5, vsb=vds5,
+                                    current=tail_current)}
+        return states, {"tail": tail, "t1": vds5}, currents, conducting
+
+    def folding(self, design, point, gen, nodes, currents):
+        """Folding sources on vbp with their PMOS cascodes on vbpc, bodies on the sources."""
+        d = design.devices
+        vdd = point.vdd
+        states, found, through = {}, {}, {}
+        for source, cascode, pair, node in (("M9", "M11", "M2", "fa"), ("M10", "M12", "M1", "fb")):
+            def gap(vsd):
+                flow = self.copy(d[source], point, gen, vsd).id - currents[pair]
+                if flow <= 0:
+                    return 1.0
+                cas = self.state(d[cascode], point, vds=0.5, current=flow)
+                return vdd - nodes["vbpc"] - cas.vgs - vsd
+
+            vsd = falling_root(gap, 0.005, vdd - nodes["vbpc"], f"{source} under {cascode} at {point}")
+            fold = self.copy(d[source], point, gen, vsd)
+            flow = fold.id - currents[pair]
+            if flow <= 0:
+                raise ModelError(f"{cascode} starves, {pair} takes all of {source} at {point}")
+            states[source] = fold
+            found[node] = vdd - vsd
+            through[cascode] = flow
+        return states, found, through
+
+    def mirror(self, design, point, nodes, left, right):
+        """Wide-swing NMOS mirror: M13 over M15 on the diode side, M14 over M16 onto o1."""
+        d = design.devices
+        def gap(vds15):
+            m13 = self.state(d["M13"], point, vds=0.3, vsb=vds15, current=left)
+            return nodes["vbnm"] - m13.vgs - vds15
+
+        vds15 = falling_root(gap, 0.005, min(nodes["vbnm"], 1.0), f"M15 under M13 at {point}")
+        m15 = self.state(d["M15"], point, vds=vds15, current=left)
+        x = m15.vgs
+        states = {
+            "M15": m15,
+            "M13": self.state(d["M13"], point, vds=x - vds15, vsb=vds15, current=left),
+            "M16": self.state(d["M16"], point, vgs=x, vds=vds15),
+            "M14": self.state(d["M14"], point, vds=nodes["o1"] - vds15, vsb=vds15,
+                              current=right),
+        }
+        return states, {"x": x, "m1n": vds15, "m2n": vds15}
+
+    def output(self, design, point, gen):
+        d = design.devices
+        m7 = self.copy(d["M7"], point, gen, point.vdd - design.output_q)
+        m6 = self.state(d["M6"], point, vds=design.output_q, current=m7.id)
+        return {"M6": m6, "M7": m7}, {"o1": m6.vgs, "out": design.output_q}
+
+    def operating_point(self, design, point, steer=0):
+        """steer = 0 for the quiescent point, +1 or -1 for the whole tail in M1 or in M2.
+        A steered point holds the input side only, because o1 then leaves its quiescent value."""
+        d = design.devices
+        gen = self.generator(design, point)
+        states = dict(gen["states"])
+        line_states, nodes = self.lines(design, point, gen)
+        states.update(line_states)
+        tail_states, tail_nodes, currents, conducting = self.tail(design, point, gen, nodes, steer)
+        states.update(tail_states)
+        nodes.update(tail_nodes)
+        fold_states, fold_nodes, through = self.folding(design, point, gen, nodes, currents)
+        states.update(fold_states)
+        nodes.update(fold_nodes)
+        output_states, output_nodes = self.output(design, point, gen)
+        nodes.update(output_nodes)
+        mirror_states, mirror_nodes = self.mirror(design, point, nodes, through["M11"],
+                                                  through["M12"])
+        nodes.update(mirror_nodes)
+        states["M11"] = self.state(d["M11"], point, vds=nodes["fa"] - nodes["x"],
+                                   current=through["M11"])
+        for name in conducting:
+            drain = nodes["fb"] if name == "M1" else nodes["fa"]
+            states[name] = self.state(d[name], point, vds=drain - nodes["tail"],
+                                      current=currents[name])
+        result = {"point": point, "steer": steer, "gen": gen, "nodes": nodes,
+                  "tail_current": tail_states["M5"].id, "conducting": conducting}
+        if steer:
+            states.update({name: mirror_states[name] for name in ("M13", "M15")})
+            result["states"] = states
+            return result
+        states.update(output_states)
+        states.update(mirror_states)
+        states["M12"] = self.state(d["M12"], point, vds=nodes["fb"] - nodes["o1"],
+                                   current=through["M12"])
+        boost = self.boost(design, point, gen, nodes)
+        states.update(boost["states"])
+        startup = self.startup(design, point, gen)
+        states.update(startup["states"])
+        nodes["su"] = startup["su"]
+        result.update(states=states, boost=boost, startup=startup)
+        return result
+
+    def startup(self, design, point, gen):
+        """Running state of the start-up: MSU1 (gate on vss) against MSU2 (gate on vbn) sets
+        su, and MSU3 (gate on su) must then leave vbp and vbn alone."""
+        d = design.devices
+        vdd = point.vdd
+
+        def gap(su):
+            up = self.state(d["MSU1"], point, vgs=vdd, vds=vdd - su).id
+            down = self.state(d["MSU2"], point, vgs=gen["vbn"], vds=su).id
+            return up - down
+
+        su = falling_root(gap, 0.001, vdd - 0.001, f"start-up node at {point}")
+        states = {"MSU1": self.state(d["MSU1"], point, vgs=vdd, vds=vdd - su),
+                  "MSU2": self.state(d["MSU2"], point, vgs=gen["vbn"], vds=su)}
+        # the injector's source is the lower of vbp and vbn, which swap over the supply range
+        source, drain = sorted((gen["vbp"], gen["vbn"]))
+        drive = su - source
+        leak = 0.0
+        if drive > 0 and drain - source > 0.001:
+            states["MSU3"] = self.state(d["MSU3"], point, vgs=drive, vds=drain - source,
+                                        vsb=source)
+            leak = states["MSU3"].id
+        return {"su": su, "leak": leak, "states": states}
+
+    def boost(self, design, point, gen, nodes):
+        d = design.devices
+        at = 0.1
+        for _ in range(60):
+            tail = self.copy(d["MAT"], point, gen, at)
+            side = self.state(d["MA1"], point, vds=1.0, current=tail.id / 2)
+            update = design.input_cm - side.vgs
+            if update <= 0.005:
+                raise ModelError(f"MAT has no drain voltage at {point}")
+            if abs(update - at) < 1e-6:
+                break
+            at = update
+        threshold = self.copy(d["MS1"], point, gen, 0.3)
+        states = {"MAT": tail,
+                  "MO2": self.state(d["MO2"], point, vgs=0.0, vds=point.vdd - nodes["o1"]),
+                  "MNO": self.state(d["MNO"], point, vgs=0.0, vds=nodes["o1"])}
+        for name in ("MA1", "MA2"):
+            states[name] = self.state(d[name], point, vds=point.vdd - 0.05 - at,
+                                      current=tail.id / 2)
+        return {"tail": tail.id, "threshold": threshold.id, "node": at, "states": states}
+
+    # small-signal figures
+    def figures(self, design, op):
+        s = op["states"]
+        point = op["point"]
+        cc = self.capacitance(design.cc_side, point)
+        rz = self.resistance(design.zero_resistor_l, point)
+        cl = design.cl
+        gm1 = s["M1"].gm
+        gbw = gm1 / (2 * math.pi * cc)
+
+        # nodes: o1 (first-stage output) and out
+        c1 = s["M12"].cdd + s["M14"].cdd + s["M6"].cgs + s["MO2"].cdd + s["MNO"].cdd
+        c2 = cl + s["M6"].cdd + s["M7"].cdd
+        gm6 = s["M6"].gm
+        p2 = gm6 * cc / (c1 * c2 + cc * (c1 + c2)) / (2 * math.pi)
+        zero = None
+        if abs(1 / gm6 - rz) > 1e-12:
+            zero = 1 / (2 * math.pi * cc * (1 / gm6 - rz))
+        p3 = 1 / (2 * math.pi * rz * c1)
+        fold_cap = s["M9"].cdd + s["M2"].cdd + s["M11"].cgs
+        p_fold = (s["M11"].gm + s["M11"].gds) / (2 * math.pi * fold_cap)
+        mirror_cap = s["M15"].cgg + s["M16"].cgg + s["M13"].cdd + s["M11"].cdd
+        p_mirror = s["M15"].gm / (2 * math.pi * mirror_cap)
+
+        phase = 90 + math.degrees(math.atan(gbw / p2)) + math.degrees(math.atan(gbw / p3))
+        phase += math.degrees(math.atan(gbw / p_fold))
+        phase += math.degrees(math.atan(gbw / p_mirror) - math.atan(gbw / (2 * p_mirror)))
+        if zero is not None:
+            phase += math.degrees(math.atan(gbw / zero))
+        pm = 180 - phase
+
+        # gain
+        ro = {name: 1 / s[name].gds for name in s if hasattr(s[name], "gds") and s[name].gds > 0}
+        up = s["M12"].gm * ro["M12"] * (1 / (s["M10"].gds + s["M1"].gds)) + ro["M12"]
+        down = (s["M14"].gm + s["M14"].gmb) * ro["M14"] * ro["M16"] + ro["M14"]
+        r1 = up * down / (up + down)
+        a1 = gm1 * r1
+        a2 = gm6 / (s["M6"].gds + s["M7"].gds)
+        gain = a1 * a2
+
+        # tail output resistance and rejection
+        m5, m5c = s["M5"], s["M5c"]
+        r_ss = (1 / m5c.gds) * (1 + (m5c.gm + m5c.gmb) / m5.gds) + 1 / m5.gds
+        cm_gain = a2 / (2 * s["M15"].gm * r_ss)
+        cmrr = gain / cm_gain
+        supply = self.supply_gain(design, op)
+        psrr_vdd = gain / abs(supply)
+        ground = s["M6"].gds / (s["M6"].gds + s["M7"].gds) + cm_gain
+        psrr_vss = gain / ground
+
+        # swing, slew and power
+        low = s["M6"].vdsat + 0.02
+        high = point.vdd - s["M7"].vdsat - 0.02
+        swing = 2 * min(design.output_q - low, high - design.output_q)
+        boost = op["boost"]
+        extra = max(boost["tail"] - boost["threshold"], 0.0) * design.extra["boost_gain"]
+        first = (min(op["tail_current"], s["M9"].id) + extra) / cc
+        second = s["M7"].id / (cl + cc)
+        reading = design.extra["slew_reading"]
+        slew = min(first, second) * reading
+        power = point.vdd * self.supply_current(design, op)
+        return {"gbw": gbw / 1e6, "phase_margin": pm, "dc_gain": 20 * math.log10(gain),
+                "cmrr": 20 * math.log10(cmrr), "psrr_vdd": 20 * math.log10(psrr_vdd),
+                "psrr_vss": 20 * math.log10(psrr_vss), "output_swing": swing,
+                "slew_rate": slew / 1e6, "power": power * 1e6,
+                "detail": {"gm1": gm1, "gm6": gm6, "cc": cc, "rz": rz, "c1": c1, "c2": c2,
+                           "p2": p2, "p3": p3, "zero": zero, "p_fold": p_fold,
+                           "p_mirror": p_mirror, "r_ss": r_ss, "a1": a1, "a2": a2,
+                           "output_edge": second * reading / 1e6, "first_edge": first * reading / 1e6}}
+
+    def supply_gain(self, design, op):
+        """Gain from vdd to out at DC: M7's own conductance and the generator's drift."""
+        point = op["point"]
+        s = op["states"]
+        step = 0.01
+        shifted = replace(point, vdd=point.vdd + step)
+        current = self.generator(design, shifted)["current"]
+        drift = (current - op["gen"]["current"]) / step / op["gen"]["current"]
+        return (s["M7"].gds + drift * s["M7"].id) / (s["M6"].gds + s["M7"].gds)
+
+    def supply_current(self, design, op):
+        s = op["states"]
+        return sum(s[name].id for name in SUPPLY_BRANCHES) + op["boost"]["tail"]

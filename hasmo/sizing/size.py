@@ -1,0 +1,576 @@
+"""python3 -m hasmo size: sizes the OTA and cgm_bias from the tables, checks and predicts."""
+
+import csv
+import json
+import math
+import time
+from pathlib import Path
+
+from ..devices import passives
+from ..devices.spice import model_library
+from ..devices.sweep import FINGER_W
+from . import checks
+from .model import DEVICES, SUPPLY_BRANCHES, Design, Device, Model, ModelError, fingers_for
+from .spec import DesignError, Limits, need, read_design
+
+FIGURES = ("gbw", "phase_margin", "dc_gain", "cmrr", "psrr_vdd", "psrr_vss", "output_swing",
+           "slew_rate", "power")
+# injector current while the generator runs, over the bias current
+STARTUP_LEAK = 0.01
+UNITS = {"gbw": "MHz", "phase_margin": "deg", "dc_gain": "dB", "cmrr": "dB", "psrr_vdd": "dB",
+         "psrr_vss": "dB", "output_swing": "V", "slew_rate": "V/us", "power": "uW"}
+
+
+def width(current, density):
+    return fingers_for(current / density) * FINGER_W
+
+
+def group(data, path, name):
+    devices = data["devices"]
+    if not isinstance(devices.get(name), dict):
+        raise DesignError(f"{path}: [devices.{name}] is missing")
+    return devices[name]
+
+
+class Sizer:
+    def __init__(self, design_path, limits_path="signoff/ota.limits.toml", tables="build/devices",
+                 kit="sky130A"):
+        self.path = Path(design_path)
+        self.data = read_design(design_path)
+        self.limits = Limits(limits_path)
+        self.model = Model(tables)
+        self.tables = self.model.tables
+        self.nominal = self.limits.typical()
+        self.points = self.limits.points()
+        self.root = tables
+        self.library = model_library(kit)
+
+    def target(self, key, section="targets"):
+        return need(self.data[section], key, f"{self.path} [{section}]")
+
+    def choice(self, name, key):
+        return need(group(self.data, self.path, name), key, f"{self.path} [devices.{name}]")
+
+    def density(self, kind, gm_id, l, vds, vsb=0.0):
+        try:
+            return self.tables.lookup(DEVICES[kind], "id/w", corner="tt", temp=27, gm_id=gm_id,
+                                      l=l, vds=vds, vsb=vsb)
+        except ValueError as error:
+            raise DesignError(f"{self.path}: {error}") from None
+
+    def mim_side(self, capacitance):
+        low, high = 1.0, 200.0
+        for _ in range(60):
+            middle = (low + high) / 2
+            if passives.capacitance("nom", 27, middle, middle, root=self.root) < capacitance:
+                low = middle
+            else:
+                high = middle
+        return round(high, 2)
+
+    def resistor_length(self, resistance):
+        low, high = 0.5, 2000.0
+        for _ in range(60):
+            middle = (low + high) / 2
+            if passives.resistance("res_high_po", "nom", 27, middle, root=self.root) < resistance:
+                low = middle
+            else:
+                high = middle
+        return round(high, 2)
+
+    # first cut at the typical point
+    def first_cut(self):
+        t = self.target
+        cc = t("cc_pf") * 1e-12
+        gm1 = 2 * math.pi * t("gbw_typical_mhz") * 1e6 * cc
+        devices = {}
+
+        def add(name, kind, w, l, block, role, current):
+            devices[name] = Device(name, kind, w, l, block, role, current)
+
+        # input pair
+        pair_gm_id, pair_l = self.choice("pair", "gm_id"), self.choice("pair", "l")
+        drain_current = gm1 / pair_gm_id
+        pair_w = width(drain_current, self.density("n", pair_gm_id, pair_l, 1.0))
+        for name, gate in (("M1", "inp"), ("M2", "inn")):
+            add(name, "n", pair_w, pair_l, "ota", f"input pair, gate {gate}", drain_current)
+        tail_current = 2 * drain_current
+
+        # generator core; M5 and the NMOS copies share MN1's length and density
+        bias = self.data["bias"]
+        core = need(bias, "core_current_ua", f"{self.path} [bias]") * 1e-6
+        k_ratio = need(bias, "k_ratio", f"{self.path} [bias]")
+        tail_gm_id, tail_l = self.choice("tail", "gm_id"), self.choice("tail", "l")
+        n_density = self.density("n", tail_gm_id, tail_l, 0.5)
+        fold_gm_id, fold_l = self.choice("fold", "gm_id"), self.choice("fold", "l")
+        p_density = self.density("p", fold_gm_id, fold_l, 0.5)
+        mn1 = width(core, n_density)
+        add("MN1", "n", mn1, tail_l, "cgm_bias", "beta multiplier, diode", core)
+        add("MN2", "n", mn1 * k_ratio, tail_l, "cgm_bias", "beta multiplier, K times MN1", core)
+        mp = width(core, p_density)
+        add("MP1", "p", mp, fold_l, "cgm_bias", "PMOS mirror into MN1", core)
+        add("MP2", "p", mp, fold_l, "cgm_bias", "PMOS mirror, diode", core)
+
+        def n_copy(current):
+            return fingers_for(mn1 * current / core) * FINGER_W
+
+        def p_copy(current):
+            return fingers_for(mp * current / core) * FINGER_W
+
+        # a copy on another length takes its width from its density at the line's voltage
+        point = self.nominal
+        gate = self.model.diode(Device("MP2", "p", mp, fold_l, "", ""), point, core).vgs
+
+        def p_line(current, l, vds):
+            density = self.tables.at_vgs(DEVICES["p"], "id/w", corner="tt", temp=27, vgs=gate,
+                                         l=l, vds=vds)
+            return width(current, density)
+
+        # tail
+        add("M5", "n", n_copy(tail_current), tail_l, "ota", "tail source", tail_current)
+        cascode_gm_id, cascode_l = self.choice("tail_cascode", "gm_id"), self.choice("tail_cascode", "l")
+        add("M5c", "n", width(tail_current, self.density("n", cascode_gm_id, cascode_l, 0.2, 0.15)),
+            cascode_l, "ota", "tail cascode", tail_current)
+
+        # folding sources, PMOS cascodes, NMOS mirror
+        fold_current = self.choice("fold", "ratio") * tail_current
+        for name in ("M9", "M10"):
+            add(name, "p", p_copy(fold_current), fold_l, "ota", "folding source", fold_current)
+        through = fold_current - drain_current
+        gm_id, l = self.choice("pmos_cascode", "gm_id"), self.choice("pmos_cascode", "l")
+        for name in ("M11", "M12"):
+            add(name, "p", width(through, self.density("p", gm_id, l, 0.5)), l, "ota",
+                "PMOS cascode in its own n-well", through)
+        gm_id, l = self.choice("mirror_cascode", "gm_id"), self.choice("mirror_cascode", "l")
+        for name in ("M13", "M14"):
+            add(name, "n", width(through, self.density("n", gm_id, l, 0.3, 0.2)), l, "ota",
+                "mirror cascode", through)
+        gm_id, l = self.choice("mirror", "gm_id"), self.choice("mirror", "l")
+        for name in ("M15", "M16"):
+            add(name, "n", width(through, self.density("n", gm_id, l, 0.2)), l, "ota",
+                "mirror", through)
+
+        # output stage
+        driver = self.choice("driver", "current_ua") * 1e-6
+        gm_id, l = self.choice("driver", "gm_id"), self.choice("driver", "l")
+        add("M6", "n", width(driver, self.density("n", gm_id, l, 0.9)), l, "ota",
+            "second stage", driver)
+        load_l = self.choice("driver", "load_l")
+        add("M7", "p", p_line(driver, load_l, 0.9), load_l, "ota", "second-stage load", driver)
+
+        # bias lines: a source from the generator into a diode
+        lines = {name: need(bias, key, f"{self.path} [bias]") * 1e-6
+                 for name, key in (("MPT", "tail_line_ua"), ("MPM", "mirror_line_ua"),
+                                   ("MNP", "pmos_line_ua"))}
+        feed_l = need(bias, "feed_l", f"{self.path} [bias]")
+        add("MPT", "p", p_line(lines["MPT"], feed_l, 1.0), feed_l, "cgm_bias",
+            "feed of the tail cascode line", lines["MPT"])
+        add("MPM", "p", p_line(lines["MPM"], feed_l, 1.0), feed_l, "cgm_bias",
+            "feed of the mirror cascode line", lines["MPM"])
+        add("MNP", "n", n_copy(lines["MNP"]), tail_l, "cgm_bias", "sink of the PMOS cascode line",
+            lines["MNP"])
+        # the diodes run in strong inversion on long channels above their cascodes, and
+        # their widths are searched at the worst point of each stack
+        l = need(bias, "nmos_line_diode_l", f"{self.path} [bias]")
+        add("MDT", "n", FINGER_W, l, "cgm_bias", "tail cascode line, diode", lines["MPT"])
+        add("MDM", "n", FINGER_W, l, "cgm_bias", "mirror cascode line, diode", lines["MPM"])
+        l = need(bias, "pmos_line_diode_l", f"{self.path} [bias]")
+        add("MDP", "p", FINGER_W, l, "cgm_bias", "PMOS cascode line, diode", lines["MNP"])
+
+        # slew boost: auxiliary pair against threshold sources, mirrored onto o1
+        boost_tail = self.choice("boost", "tail_ratio") * tail_current
+        threshold = self.choice("boost", "threshold") * boost_tail
+        gain = self.choice("boost", "gain")
+        gm_id, l = self.choice("boost", "gm_id"), self.choice("boost", "l")
+        add("MAT", "n", n_copy(boost_tail), tail_l, "ota", "boost tail", boost_tail)
+        aux = width(boost_tail / 2, self.density("n", gm_id, l, 1.0))
+        add("MA1", "n", aux, l, "ota", "boost pair, gate inp", boost_tail / 2)
+        add("MA2", "n", aux, l, "ota", "boost pair, gate inn", boost_tail / 2)
+        source_l = self.choice("boost", "source_l")
+        for name in ("MS1", "MS2"):
+            add(name, "p", p_line(threshold, source_l, 0.3), source_l, "ota",
+                "boost threshold source", threshold)
+        excess = boost_tail - threshold
+        mirror_l = self.choice("boost", "mirror_l")
+        diode = width(excess, self.density("p", fold_gm_id, mirror_l, 0.5))
+        for name in ("MD1", "MD2"):
+            add(name, "p", diode, mirror_l, "ota", "boost diode", 0.0)
+        out = fingers_for(diode * gain) * FINGER_W
+        add("MO1", "p", out, mirror_l, "ota", "boost output into the sink mirror", 0.0)
+        add("MO2", "p", out, mirror_l, "ota", "boost output into o1", 0.0)
+        gm_id, l = self.choice("mirror", "gm_id"), self.choice("mirror", "l")
+        sink = width(excess * gain, self.density("n", gm_id, l, 0.3))
+        add("MND", "n", sink, l, "ota", "boost sink mirror, diode", 0.0)
+        add("MNO", "n", sink, l, "ota", "boost sink from o1", 0.0)
+
+        # start-up: a weak pull-up against a pull-down on vbn drives the injector
+        add("MSU1", "p", FINGER_W, self.choice("startup", "pull_up_l"), "cgm_bias",
+            "start-up pull-up, gate on vss", 0.0)
+        add("MSU2", "n", fingers_for(self.choice("startup", "pull_down_w")) * FINGER_W,
+            self.choice("startup", "pull_down_l"), "cgm_bias", "start-up pull-down, gate on vbn",
+            0.0)
+        add("MSU3", "n", FINGER_W, self.choice("startup", "injector_l"), "cgm_bias",
+            "start-up injector from vbp into vbn", 0.0)
+
+        # passives at the typical point
+        design = Design(devices, 0.0, 0.0, self.mim_side(cc), t("cl_pf") * 1e-12,
+                        t("input_cm_v"), t("output_v"), k_ratio,
+                        {"boost_gain": gain, "boost_gain_drawn": gain,
+                         "slew_reading": t("slew_reading")})
+        design.bias_resistor_l = self.bias_resistor(design, core)
+        return design
+
+    def bias_resistor(self, design, core):
+        """RB for the core current at the typical point, from the tables."""
+        point = self.nominal
+        d = design.devices
+        mp2 = self.model.diode(d["MP2"], point, core)
+        mn1 = self.model.diode(d["MN1"], point, core)
+        source = 0.05
+        for _ in range(60):
+            mn2 = self.model.state(d["MN2"], point, vds=point.vdd - mp2.vgs - source,
+                                   vsb=source, current=core)
+            update = mn1.vgs - mn2.vgs
+            if abs(update - source) < 1e-7:
+                break
+            source = update
+        return self.resistor_length(source / core)
+
+    # lines sized at the worst point of their stack
+    def set_fingers(self, design, name, fingers):
+        device = design.devices[name]
+        design.devices[name] = Device(name, device.kind, fingers * FINGER_W, device.l,
+                                      device.block, device.role, device.current)
+
+    def line_feed(self, design, feed, judge, points, most=96):
+        """The feed width (so the line current) whose least margin over the points is largest;
+        the margin of a stack rises and then falls with the line voltage, so a ternary search
+        finds it."""
+        diode = feed
+        memo = {}
+
+        def worst(fingers):
+            if fingers not in memo:
+                self.set_fingers(design, diode, fingers)
+                try:
+                    memo[fingers] = min(judge(design, point) for point in points)
+                except ModelError:
+                    memo[fingers] = -1.0
+            return memo[fingers]
+
+        low, high = 1, most
+        while high - low > 2:
+            first, second = low + (high - low) // 3, high - (high - low) // 3
+            if worst(first) < worst(second):
+                low = first + 1
+            else:
+                high = second - 1
+        best = max(range(low, high + 1), key=lambda fingers: (worst(fingers), -fingers))
+        self.set_fingers(design, diode, best)
+        return worst(best)
+
+    def search_points(self):
+        """The lowest supply at every corner and temperature, where headroom is least."""
+        lowest = min(point.vdd for point in self.points)
+        return [point for point in self.points if point.vdd == lowest]
+
+    def size(self):
+        started = time.monotonic()
+        design = self.first_cut()
+        margin = self.target("saturation_margin_v")
+        judge = checks.Judge(self.model, margin)
+        points = self.search_points()
+        margins = {"MPT": self.line_feed(design, "MPT", judge.tail_stack, points)}
+        design.zero_resistor_l = self.zero_resistor(design)
+        margins["MNP"] = self.line_feed(design, "MNP", judge.pmos_stack, points)
+        margins["MPM"] = self.line_feed(design, "MPM", judge.mirror_stack, points)
+        design.extra["line_margins"] = margins
+        # the boost outputs load o1, so the second stage and the boost are sized in turn
+        for _ in range(6):
+            before = (design.devices["M6"].w, design.extra["boost_gain"])
+            self.output_stage(design)
+            design.zero_resistor_l = self.zero_resistor(design)
+            self.boost_gain(design)
+            if (design.devices["M6"].w, design.extra["boost_gain"]) == before:
+                break
+        design.extra["sizing_seconds"] = time.monotonic() - started
+        return design
+
+    def boost_gain(self, design):
+        """Boost mirror ratio for the slew target at the slowest point."""
+        target = self.choice("boost", "slew_vus")
+        d = design.devices
+        for _ in range(20):
+            edge = min(self.model.figures(design, self.model.operating_point(design, point))
+                       ["detail"]["first_edge"] for point in self.extreme_points())
+            if edge >= target:
+                return
+            gain = design.extra["boost_gain"] * min(2.0, max(1.1, target / edge))
+            gain = math.ceil(gain)
+            design.extra["boost_gain"] = gain
+            for name in ("MO1", "MO2"):
+                device = d[name]
+                d[name] = Device(name, device.kind, fingers_for(d["MD1"].w * gain) * FINGER_W,
+                                 device.l, device.block, device.role, device.current)
+            for name in ("MND", "MNO"):
+                device = d[name]
+                scale = gain / (design.extra["boost_gain_drawn"])
+                d[name] = Device(name, device.kind, fingers_for(device.w * scale) * FINGER_W,
+                                 device.l, device.block, device.role, device.current)
+            design.extra["boost_gain_drawn"] = gain
+        raise DesignError("no boost mirror ratio meets the slew target")
+
+    def output_stage(self, design):
+        """Second-stage current for p2 over the fastest GBW and for the output edge."""
+        ratio = self.target("p2_ratio")
+        slew = self.choice("driver", "slew_vus") * 1e6
+        extremes = self.extreme_points()
+        d = design.devices
+        for _ in range(30):
+            design.zero_resistor_l = self.zero_resistor(design)
+            figures = [self.model.figures(design, self.model.operating_point(design, point))
+                       for point in extremes]
+            fastest = max(f["gbw"] for f in figures) * 1e6
+            p2 = min(f["detail"]["p2"] for f in figures)
+            edge = min(f["detail"]["output_edge"] for f in figures)
+            print(f"size: M6 {d['M6'].w:g} um, {d['M6'].current * 1e6:.0f} uA: p2 {p2 / 1e6:.1f} MHz, "
+                  f"fastest GBW {fastest / 1e6:.1f} MHz, slowest edge {edge:.1f} V/us")
+            if p2 >= ratio * fastest and edge >= slew / 1e6:
+                return
+            # M6 and M7 grow by the same share so that o1 stays where it was
+            m6, m7 = d["M6"], d["M7"]
+            grown = max(m6.fingers + 1, round(m6.fingers * 1.1))
+            scale = grown / m6.fingers
+            d["M6"] = Device("M6", "n", grown * FINGER_W, m6.l, m6.block, m6.role,
+                             m6.current * scale)
+            d["M7"] = Device("M7", "p", fingers_for(m7.w * scale) * FINGER_W, m7.l, m7.block,
+                             m7.role, m7.current * scale)
+        raise DesignError("no second-stage current meets p2 and the output edge")
+
+    def extreme_points(self):
+        """The points at the ends of the supply and temperature ranges, every corner."""
+        vdds = (min(self.limits.vdds), max(self.limits.vdds))
+        temps = (min(self.limits.temps), max(self.limits.temps))
+        return [point for point in self.points if point.vdd in vdds and point.temp in temps]
+
+    def zero_resistor(self, design):
+        op = self.model.operating_point(design, self.nominal)
+        f = self.model.figures(design, op)["detail"]
+        target = (1 + (f["c1"] + f["c2"]) / f["cc"]) / f["gm6"]
+        return self.resistor_length(target)
+
+
+def typical_json(design, sizer, result):
+    """Figures of the typical point that the second routes recompute by hand."""
+    op = sizer.model.operating_point(design, sizer.nominal)
+    figures = sizer.model.figures(design, op)
+    detail = figures["detail"]
+    s = op["states"]
+    branches = {name: s[name].id * 1e6 for name in SUPPLY_BRANCHES}
+    branches["MAT"] = op["boost"]["tail"] * 1e6
+    return {"point": str(sizer.nominal), "gm1_us": detail["gm1"] * 1e6,
+            "cc_pf": detail["cc"] * 1e12, "gbw_mhz": figures["gbw"],
+            "r_ss_mohm": detail["r_ss"] / 1e6, "gm6_us": detail["gm6"] * 1e6,
+            "bias_current_ua": op["gen"]["current"] * 1e6,
+            "bias_resistor_ohm": op["gen"]["resistance"], "gm_mn1_us": s["MN1"].gm * 1e6,
+            "vdd_v": sizer.nominal.vdd, "power_uw": figures["power"],
+            "supply_branches_ua": branches,
+            "nodes_v": {name: round(value, 5) for name, value in op["nodes"].items()}}
+
+
+def design_json(design, sizer):
+    devices = []
+    for device in design.devices.values():
+        devices.append({"name": device.name, "block": device.block, "type": DEVICES[device.kind],
+                        "w_um": device.w, "l_um": device.l, "fingers": device.fingers,
+                        "current_ua": round(device.current * 1e6, 4), "role": device.role})
+    nominal = sizer.nominal
+    return {
+        "written_by": "python3 -m hasmo size",
+        "devices": devices,
+        "cc": {"type": "cap_mim_m3_1", "w_um": design.cc_side, "l_um": design.cc_side,
+               "pf": round(passives.capacitance("nom", 27, design.cc_side, design.cc_side,
+                                                root=sizer.root) * 1e12, 4)},
+        "rz": {"type": "res_high_po", "w_um": passives.RES_W, "l_um": design.zero_resistor_l,
+               "ohm": round(sizer.model.resistance(design.zero_resistor_l, nominal), 1)},
+        "rb": {"type": "res_high_po", "w_um": passives.RES_W, "l_um": design.bias_resistor_l,
+               "ohm": round(sizer.model.resistance(design.bias_resistor_l, nominal), 1)},
+        "k_ratio": design.k_ratio,
+        "cl_pf": design.cl * 1e12,
+    }
+
+
+def mismatch_slope(device, root):
+    """sigma(dI/I) sqrt(W L) over gm/ID of a device pair, from the Monte Carlo table; the
+    kit's mismatch acts on the threshold, so the slope holds at every gm/ID."""
+    from ..devices.mismatch import pelgrom
+
+    fits = pelgrom(device, root=root)
+    return sum(fit.a_um / fit.gm_id for fit in fits) / len(fits)
+
+
+def pair_sigma(state, slopes):
+    device = state.device
+    return slopes[device.kind] * (state.gm / state.id) / math.sqrt(device.w * device.l)
+
+
+def epsilon(op, slopes, sigmas):
+    """The pair's current imbalance at the given sigma, with the folding sources and the
+    mirror scaled by their currents over the pair's."""
+    s = op["states"]
+    pair = s["M1"].id
+    terms = {"pair": pair_sigma(s["M1"], slopes),
+             "fold": pair_sigma(s["M9"], slopes) * s["M9"].id / pair,
+             "mirror": pair_sigma(s["M15"], slopes) * s["M15"].id / pair}
+    total = math.sqrt(sum(value ** 2 for value in terms.values()))
+    return sigmas * total, terms
+
+
+def boost_spare(op, slopes, sigmas, eps):
+    """Threshold current less the boost pair's share, both at the given sigma."""
+    s = op["states"]
+    main = eps / sigmas / (s["M1"].gm / s["M1"].id)
+    aux = pair_sigma(s["MA1"], slopes) / (s["MA1"].gm / s["MA1"].id)
+    offset = sigmas * math.sqrt(main ** 2 + aux ** 2)
+    threshold = op["boost"]["threshold"] * (1 - sigmas * pair_sigma(s["MS1"], slopes)
+                                            if "MS1" in s else 1)
+    share = op["boost"]["tail"] / 2 + s["MA1"].gm * offset / 2
+    return threshold - share
+
+
+class Result:
+    def __init__(self, sizer, design):
+        self.sizer = sizer
+        self.design = design
+        self.rows = []
+        self.refusals = []
+        self.checks = {}
+
+    def evaluate(self):
+        sizer, design = self.sizer, self.design
+        model = sizer.model
+        margin = sizer.target("saturation_margin_v")
+        sigmas = sizer.target("mismatch_sigmas")
+        slopes = {kind: mismatch_slope(DEVICES[kind], sizer.root) for kind in ("n", "p")}
+
+        refusals, least = checks.saturation(model, design, sizer.points, margin)
+        self.refusals += refusals
+        self.checks["saturation"] = least
+
+        resistances, poles, spares, leaks = [], [], [], []
+        typical = None
+        for point in sizer.points:
+            try:
+                op = model.operating_point(design, point)
+            except ModelError:
+                continue
+            figures = model.figures(design, op)
+            for name in FIGURES:
+                self.rows.append((name, point, figures[name]))
+            detail = figures["detail"]
+            resistances.append((detail["r_ss"], str(point)))
+            poles.append((detail["p2"], figures["gbw"] * 1e6, str(point)))
+            if point == sizer.nominal:
+                typical = (op, figures)
+            eps, _ = epsilon(op, slopes, sigmas)
+            s = op["states"]
+            s["MS1"] = model.state(design.devices["MS1"], point, vds=0.3,
+                                   vgs=op["gen"]["vsg"])
+            spares.append((boost_spare(op, slopes, sigmas, eps), str(point)))
+            leaks.append((op["startup"]["leak"], op["gen"]["current"], str(point)))
+        if typical is None:
+            raise DesignError("the typical point has no operating point")
+
+        found, self.checks["r_ss"] = checks.tail_resistance(
+            resistances, sizer.target("tail_resistance_mohm") * 1e6)
+        self.refusals += found
+        found, self.checks["p2"] = checks.second_pole(poles, sizer.target("p2_ratio"))
+        self.refusals += found
+        op, figures = typical
+        eps, terms = epsilon(op, slopes, sigmas)
+        product = figures["detail"]["gm1"] * figures["detail"]["r_ss"]
+        found, self.checks["mismatch_line"] = checks.mismatch_line(
+            [(product, eps, str(sizer.nominal))], sizer.limits.bound("cmrr_mismatch"))
+        self.refusals += found
+        self.checks["epsilon"] = (eps, terms)
+        found, self.checks["boost"] = checks.boost_off(spares)
+        self.refusals += found
+        found, self.checks["startup"] = checks.startup_off(leaks, STARTUP_LEAK)
+        self.refusals += found
+        self.typical = figures
+        return self
+
+    def worst(self, name):
+        values = [(value, point) for figure, point, value in self.rows if figure == name]
+        if not values:
+            raise DesignError(f"no predicted {name}")
+        pick = max if name == "power" else min
+        return pick(values, key=lambda item: item[0])
+
+    def write_predictions(self, path):
+        path = Path(path)
+        path.parent.mkdir(parents=True, exist_ok=True)
+        with path.open("w", newline="") as out:
+            writer = csv.writer(out)
+            writer.writerow(["figure", "corner", "vdd", "temp", "value"])
+            for name, point, value in self.rows:
+                writer.writerow([name, point.corner, f"{point.vdd:g}", f"{point.temp:g}",
+                                 f"{value:.5g}"])
+        return path
+
+    def summary(self):
+        c = self.checks
+        name, (value, point, steer) = min(c["saturation"].items(), key=lambda item: item[1][0])
+        (p2, _, p2_point), (_, gbw, gbw_point) = c["p2"]
+        eps, terms = c["epsilon"]
+        hot = [value for figure, point, value in self.rows
+               if figure == "dc_gain" and point.temp == max(self.sizer.limits.temps)
+               and point.vdd == min(self.sizer.limits.vdds)]
+        lines = [
+            f"saturation: least margin {value * 1e3:.1f} mV, {name} at {point}"
+            + {0: "", 1: ", tail in M1", -1: ", tail in M2"}[steer],
+            f"tail R_SS: {c['r_ss'][0] / 1e6:.2f} MOhm at {c['r_ss'][1]}",
+            f"p2: {p2 / 1e6:.1f} MHz at {p2_point}, {p2 / gbw:.2f} times the fastest GBW "
+            f"({gbw / 1e6:.1f} MHz at {gbw_point})",
+            f"mismatch line: {c['mismatch_line'][0]:.1f} dB at {c['mismatch_line'][1]}, epsilon "
+            f"{eps * 100:.2f} % at {self.sizer.target('mismatch_sigmas'):g} sigma (sigma: "
+            + ", ".join(f"{key} {term * 100:.3f} %" for key, term in terms.items()) + ")",
+            f"boost at rest: {c['boost'][0] * 1e9:.0f} nA below its threshold at {c['boost'][1]}",
+            f"start-up while running: {c['startup'][0] * 1e9:.3g} nA into vbn at {c['startup'][2]}",
+            f"gain at {max(self.sizer.limits.temps):g} C and {min(self.sizer.limits.vdds):g} V: "
+            f"{min(hot):.1f} dB against the {self.sizer.target('gain_hot_low_db'):g} dB target",
+        ]
+        return "\n".join(lines)
+
+    def table(self):
+        lines = [f"{'figure':14} {'unit':5} {'tt':>10} {'worst':>10}  worst point"]
+        for name in FIGURES:
+            typical = self.typical[name]
+            value, point = self.worst(name)
+            lines.append(f"{name:14} {UNITS[name]:5} {typical:10.4g} {value:10.4g}  {point}")
+        return "\n".join(lines)
+
+
+def run(design_path, out="build/design", limits="signoff/ota.limits.toml",
+        tables="build/devices", kit="sky130A"):
+    started = time.monotonic()
+    sizer = Sizer(design_path, limits, tables, kit)
+    design = sizer.size()
+    result = Result(sizer, design).evaluate()
+    elapsed = time.monotonic() - started
+    if result.refusals:
+        for refusal in result.refusals:
+            print(f"size: refused: {refusal}")
+        return result, None
+    out = Path(out)
+    out.mkdir(parents=True, exist_ok=True)
+    data = design_json(design, sizer)
+    data["typical"] = typical_json(design, sizer, result)
+    data["seconds"] = round(elapsed, 1)
+    (out / "ota.json").write_text(json.dumps(data, indent=1) + "\n")
+    result.write_predictions(out / "predictions.csv")
+    print(result.table())
+    print(result.summary())
+    print(f"size: {len(design.devices)} devices, {len(sizer.points)} points, {elapsed:.0f} s; "
+          f"{out / 'ota.json'} {out / 'predictions.csv'}")
+    return result, out

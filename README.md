@@ -13,7 +13,7 @@ hasmo sizes analog blocks on the SkyWater SKY130 process from gm/ID tables and d
 | command | result |
 |---|---|
 | `python3 -m hasmo characterise [-j N]` | transistor tables, level-1 parameters, model-fit errors and passive terms in `build/devices`, described in Characterisation |
-| `python3 -m hasmo layout` | `build/gds/CELL.gds` and `build/cells/CELL.spice` of every cell, from `designs/ota.toml` |
+| `python3 -m hasmo layout` | `build/gds/CELL.gds` and `build/cells/CELL.spice` of every cell, from the sizes given by `--design` |
 | `python3 -m hasmo check-rings GDS [CELL]` | the guard-ring check of one cell; exits non-zero and names the device group and the reason on a failure |
 
 The committed schematics in `cells/` are written by `make cells` (which runs `python3 -m hasmo layout`), and the sign-off run holds them equal to a fresh build.
@@ -44,4 +44,4 @@ The device and passive tables are built from source in every CI run, and their e
 | `ota_mirror_p` | the same in PMOS, in an n+ ring inside its n-well |
 | `ota_cc` | the Miller capacitor, a MIM capacitor on metal 3 and metal 4 |
 
-The first-cut sizes in `designs/ota.toml` come from the budget of the plan and were chosen without the sizing tool, which will replace them.
+The matched cells are drawn at first-cut sizes (`tests/cases/first_cut_sizes.toml`) taken from the budget of the plan, until the generators take the sizes of `python3 -m hasmo size`.
