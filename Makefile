@@ -5,9 +5,9 @@ MOS_CELLS = ota_pair ota_mirror_n ota_mirror_p
 ALT = tests/cases/alt_sizes.toml
 FIRST_CUT = tests/cases/first_cut_sizes.toml
 
-.PHONY: all devices characterisation-doc size layout cells rings signoff test clean
+.PHONY: all devices characterisation-doc size sizing-doc layout cells rings signoff test clean
 
-all: devices test size layout rings signoff
+all: devices size test layout rings signoff
 
 devices:
 	$(PYTHON) -m hasmo characterise --out build/devices --doc build/devices/doc -j $(JOBS)
@@ -17,6 +17,14 @@ build/devices/parameters.csv:
 
 size: build/devices/parameters.csv
 	$(PYTHON) -m hasmo size designs/ota.toml --out build/design
+
+build/design/ota.json:
+	$(MAKE) size
+
+# refresh the committed tables of doc/sizing after a change of the sizing
+sizing-doc: size
+	mkdir -p doc/sizing
+	cp build/design/doc/*.rst doc/sizing/
 
 # refresh the committed tables and plots of doc/characterisation after a change of the sweeps
 characterisation-doc: devices
@@ -40,8 +48,8 @@ rings: layout
 signoff: devices size layout
 	signoff run signoff/ota.toml -j $(JOBS)
 
-# the sizing tests read the characterised tables of build/devices
-test: build/devices/parameters.csv
+# the sizing tests read the characterised tables and the sized design of build/
+test: build/devices/parameters.csv build/design/ota.json
 	$(PYTHON) -m pytest -q tests
 
 clean:

@@ -113,6 +113,15 @@ Passives
 
 Over corners and temperature a 1.41 um by 40 um ``res_high_po`` spans 0.829 (low, -40 C) to 1.206 (high, 125 C) of its typical value, and a 40 um MIM square 0.886 (low) to 1.120 (high). The kit's MIM model has no temperature term. In ngspice the body of ``res_xhigh_po`` is a behavioural resistor whose value depends on its own voltage, and ngspice drops its temperature coefficient there, so only its heads vary with temperature. The amplifier and the bias generator use ``res_high_po``.
 
+Pair mismatch
+-------------
+
+Pairs of each device are run at tt and 27 C in the kit's mismatch models (library section ``tt_mm``), 400 pairs at each size and gm/ID, with a fixed seed (``.option seed``) in each deck. Both devices of a pair take the gate voltage of that gm/ID from the tables at \|VDS\| = 0.9 V. sigma(dI/I) is the standard deviation of the difference of the two drain currents over their mean, and ``build/devices/mismatch.csv`` holds it. ``hasmo.devices.mismatch`` interpolates it (``sigma``) and fits A in sigma = A / sqrt(W L) at each gm/ID (``pelgrom``).
+
+.. include:: characterisation/mismatch.rst
+
+In this install the kit's mismatch acts on the threshold alone (the ``deltox`` term is commented out, and voff and nfactor carry none), so sigma(dI/I) is gm/ID times the pair's threshold spread, and sigma sqrt(W L) over gm/ID is nearly the same at every point. The nfet's threshold term carries a width and length factor of the kit (1.18 at 4 by 0.5 um, 0.98 at 32 by 4 um), so a plain Pelgrom fit of the nfet is off by up to 16 % at the smallest size.
+
 gm/ID lookup
 ------------
 
@@ -174,7 +183,7 @@ The tests build their own small tables (both devices at 0.75 um and 3.0 um, tt, 
 Run time
 --------
 
-The whole characterisation (90 transistor decks and the passives) was timed on this project's 8-core machine, and the wall time is a benchmark, never a test.
+The whole characterisation (90 transistor decks, the passives and 6 decks of mismatch pairs) was timed on this project's 8-core machine, and the wall time is a benchmark, never a test.
 
 .. list-table::
    :header-rows: 1
@@ -183,16 +192,16 @@ The whole characterisation (90 transistor decks and the passives) was timed on t
      - cores
      - wall time
      - user CPU time
-   * - ``make devices`` (``python3 -m hasmo characterise -j 8``)
+   * - ``make devices`` (``python3 -m hasmo characterise -j 8``), sweeps, passives and pair mismatch
      - 8
-     - 94 s (90 s of sweeps)
-     - 10 min 11 s
-   * - ``python3 -m hasmo characterise -j 2``, with the unit tests running beside it
+     - 100 s
+     - 9 min 57 s
+   * - ``python3 -m hasmo characterise -j 2``, sweeps and passives, before the pair mismatch was added, with the unit tests running beside it
      - 8, two workers
      - 300 s
      - 8 min 58 s
 
-Two workers therefore finish within the 6 minutes that the CI budget gives this stage on 2 cores. A deck takes about 6 s of CPU, of which loading the model library is 2.6 s.
+Two workers finished the sweeps and passives within the 6 minutes that the CI budget gives this stage on 2 cores, and the pair mismatch adds 36 s on two workers. A deck takes about 6 s of CPU, of which loading the model library is 2.6 s.
 
 Refreshing the documents
 ------------------------

@@ -134,3 +134,85 @@ The drawn cells, the ring check and the two rules of the second review were give
      - the offset stretch row and the crossings: not built (pending rows ``hasmo:stretch:offset`` and ``hasmo:crossings:ota``).
 
 The reviewer found the deep n-well pair sound against every locked row. Magic extracts 19 fF from ``tail`` to ``vdd``, which is negligible at 1 Hz and draws about 34 nA during the 1 us supply ramp. The tail keeps 0.158 V at fs and -40 C with the whole tail in one device, against the 0.100 V the headroom check asks for. The full amplifier's phase margin, LVS of the altered GDS copies and the bias generator's share of psrr_vdd_mismatch were not checked.
+
+Review of the cascoded tail
+---------------------------
+
+The plan moved to a cascoded tail after finding 1 of the review of the first cells, and the changed plan was reviewed by one reviewer who had no part in it (the plan's own review, findings 10 to 14). The sizing tool now answers each finding as the last column says.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 26 26
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 10
+     - At sf, -40 C and 1.62 V a folding source near gm/ID = 6 leaves its PMOS cascode's gate under what a saturated device can make, with the cascode's body at vdd.
+     - high
+     - Each PMOS cascode sits in its own n-well tied to its source, and its gate line is part of the saturation check.
+     - the saturation check of ``hasmo size`` at all 63 points and ``tests/test_sizing.py`` (M11 at sf, -40 C, 1.62 V just past and just inside its limit). The sized design keeps M9, M10, M11 and M12 saturated there, with the least margin of the stack 69 mV over the 21 points at 1.62 V.
+   * - 11
+     - The plan's ring rule put the pair's body at vss.
+     - high
+     - The body ring of ``ota_pair`` is on ``tail``.
+     - ``tests/test_check_rings.py`` and the LVS of ``ota_pair``.
+   * - 12
+     - M5 leaves weak inversion at 125 C, so a floor of 4kT/q + 20 mV alone passes it unsaturated.
+     - medium
+     - Each device is judged against its own saturation voltage from the tables plus 20 mV, never less than 4kT/q + 20 mV.
+     - the saturation check, ``tests/test_sizing.py`` (M5 at ss, 125 C, 1.62 V just past and just inside), and R_SS against an ngspice run of the tail stack in ``tests/test_sizing_routes.py``.
+   * - 13
+     - The mismatch line counted the threshold alone, from typed coefficients.
+     - medium
+     - sigma(dI/I) of device pairs comes from a fixed-seed Monte Carlo run against gm/ID and area.
+     - ``build/devices/mismatch.csv`` and ``tests/test_mismatch.py`` (a separate 100-pair run within 15 %). In this install the kit's mismatch does act on the threshold alone, with ``deltox`` commented out and no term on voff or nfactor, so the table and a threshold-only estimate agree within 13 %.
+   * - 14
+     - Loading one section of the ``libs.tech/ngspice`` library takes about 15 s, which breaks the characterisation budget.
+     - low
+     - Every deck loads ``libs.tech/combined`` and loops over temperatures inside the deck.
+     - the run time in Characterisation (94 s on 8 cores, 300 s with two workers).
+
+Review of the sizing
+--------------------
+
+The sizing method, its budgets and the sized design were given with the plan and the locked limits to one reviewer who had no part in them. The reviewer simulated the sized design in ngspice from a netlist of their own, because the schematics of ``ota`` and ``cgm_bias`` are not written yet. The numbers are from those runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 26 26
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 15
+     - From a cold start the generator locks at a low current at 12 of the 63 points (tt, 1.62 V, -40 C: 0.30 uA against 4.23 uA predicted), because the start-up injector MSU3 ran from ``vbp`` to ``vbn``, and at low supply and cold ``vbp`` lies below ``vbn`` in the running state. The injector then tied the two lines together. The tool judged only the injector's current in the running state.
+     - high
+     - MSU3 now pulls ``vbp`` towards ``vss`` and cannot conduct from ``vbn``, and MSU2 is four times wider. A check that walks the generator from zero current to its running state and refuses a second stable state is still to be built.
+     - startup at all 63 points and the no_startup fault: not built (pending rows ``ota:spec:startup`` and ``hasmo:size:cgm_bias``). The changed start-up has not been simulated in a transient.
+   * - 16
+     - The start-up pull-up MSU1 (4 by 4 um, gate on vss) carries 19 uA to 31 uA, so at 1.98 V and -40 C ``su`` sits near 1.3 V and the old injector carried 72 nA (2 % of the bias) at ff_rchigh, where the tool reported 0.0175 nA. The tool's own ``su`` was 1.06 V to 1.19 V.
+     - medium
+     - MSU2 widened to 256 um. The pull-up should become a small mirrored current so that its own 19 uA goes too.
+     - the start-up check of ``hasmo size`` (now 0.08 nA at its worst point, by the tool's model) and the startup row: not built.
+   * - 17
+     - GBW is predicted about 10 % high: 10.95 MHz against 9.80 MHz at ff_rchigh, 1.62 V, 125 C, and 15.11 MHz against 13.53 MHz at tt. The generator runs 7 % low in ngspice with the same RB, and gm1 / (2 pi Cc) leaves out the poles near the crossover.
+     - high
+     - Take GBW from the 0 dB crossing of the whole open-loop response, find the generator's current error (MN1 at 4 fingers against MN2 at 16 is the first suspect), and keep a margin over 10 MHz at the slowest point.
+     - gbw on the schematic at 63 points and the GBW row of ``hasmo predictions``: not built (pending rows ``ota:spec:gbw`` and ``hasmo:predict:ota``).
+   * - 18
+     - psrr_vdd and psrr_vss under mismatch are neither predicted nor checked. With offsets emulating 3.5 sigma of the tool's own sigma values, psrr_vss reads 71.3 dB to 74.4 dB and psrr_vdd 74.1 dB to 76.9 dB at tt. The mirror M15, M16 (4 by 2 um at gm/ID 10.5) is the largest part of epsilon.
+     - high
+     - Mismatch lines for psrr_vdd and psrr_vss with the generator's drift, and a larger mirror at lower gm/ID, checked against a Monte Carlo run of the kit.
+     - psrr_vdd_mismatch and psrr_vss_mismatch with 30 samples: not built (pending rows ``ota:spec:psrr_vdd_mismatch``, ``ota:spec:psrr_vss_mismatch`` and ``hasmo:size:ota``).
+   * - 19
+     - The rejection predictions run 13 dB to 26 dB high: at ss_rclow, 1.62 V, 125 C psrr_vdd reads 81.5 dB against 105.5 dB predicted and psrr_vss 81.4 dB against 105.3 dB, 1.4 dB from the limit with no mismatch. The first-stage supply paths are not in the model.
+     - medium
+     - A small-signal nodal solve of the whole netlist with the table values, sized against its result.
+     - cmrr, psrr_vdd and psrr_vss at 63 points and the rejection rows of ``hasmo predictions``: not built.
+
+The reviewer found sound, where the generator runs: the headroom with the whole tail in one input device (least M5 margin 8.9 mV in ngspice against 12.6 mV reported), the phase margin (70.6 deg against 69.5 deg predicted at its worst point, within 1 deg to 2 deg elsewhere), Rz giving a left-half-plane zero, the dc gain within 0.5 dB, the boost off at tt, and the mismatch table's pair convention. The reviewer did not check the slew and the boost in transient, the boost's margin under mismatch, a Monte Carlo run of the kit, parasitics or the output swing.

@@ -98,6 +98,24 @@ def passive_table(rows):
     return rst_table(header, body)
 
 
+def mismatch_table(rows):
+    """sigma(dI/I) of a pair in %, a column for each gm/ID."""
+    gm_ids = sorted({float(row["gm_id"]) for row in rows})
+    groups = {}
+    for row in rows:
+        key = (row["device"], float(row["w_um"]), float(row["l_um"]))
+        groups.setdefault(key, {})[float(row["gm_id"])] = row
+    body = []
+    for (device, w, l), by_gm_id in sorted(groups.items()):
+        if set(by_gm_id) != set(gm_ids):
+            raise extract.ExtractionError(f"mismatch.csv lacks a gm/ID of {device} {w:g}/{l:g}")
+        samples = {row["samples"] for row in by_gm_id.values()}
+        body.append([device, f"{w:g}", f"{l:g}", f"{w * l:g}", "/".join(sorted(samples))]
+                    + [f"{100 * float(by_gm_id[g]['sigma_di_over_i']):.3f}" for g in gm_ids])
+    return rst_table(["device", "W (um)", "L (um)", "area (um2)", "pairs"]
+                     + [f"gm/ID {g:g} (%)" for g in gm_ids], body)
+
+
 def write_tables(root, out, temps):
     root, out = Path(root), Path(out)
     out.mkdir(parents=True, exist_ok=True)
@@ -111,6 +129,8 @@ def write_tables(root, out, temps):
     pieces.update({
         "model_fit.rst": (fit_table(fits), "build/devices/model_fit.csv"),
         "passives.rst": (passive_table(passives), "build/devices/passives.csv"),
+        "mismatch.rst": (mismatch_table(read_csv(root / "mismatch.csv")),
+                         "build/devices/mismatch.csv"),
     })
     for name, (table, source) in pieces.items():
         (out / name).write_text(caption(source) + "\n\n" + table + "\n")

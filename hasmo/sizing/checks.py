@@ -164,6 +164,6 @@ def startup_off(values, limit):
     worst = max(values, key=lambda item: item[0] / item[1])
     if worst[0] > limit * worst[1]:
         return [Refusal("MSU3", "start-up off when running", worst[2],
-                        f"{worst[0] * 1e9:.1f} nA, over {limit:.0%} of the "
+                        f"{worst[0] * 1e9:.1f} nA out of vbp, over {limit:.0%} of the "
                         f"{worst[1] * 1e6:.2f} uA bias")], worst
     return [], worst

@@ -327,7 +327,7 @@ class Model:
 
     def startup(self, design, point, gen):
         """Running state of the start-up: MSU1 (gate on vss) against MSU2 (gate on vbn) sets
-        su, and MSU3 (gate on su) must then leave vbp and vbn alone."""
+        su, and MSU3 (gate on su, from vbp to vss) must then be off."""
         d = design.devices
         vdd = point.vdd
 
@@ -339,13 +339,10 @@ class Model:
         su = falling_root(gap, 0.001, vdd - 0.001, f"start-up node at {point}")
         states = {"MSU1": self.state(d["MSU1"], point, vgs=vdd, vds=vdd - su),
                   "MSU2": self.state(d["MSU2"], point, vgs=gen["vbn"], vds=su)}
-        # the injector's source is the lower of vbp and vbn, which swap over the supply range
-        source, drain = sorted((gen["vbp"], gen["vbn"]))
-        drive = su - source
+        # the injector pulls vbp towards vss, so it can never tie vbp to vbn
         leak = 0.0
-        if drive > 0 and drain - source > 0.001:
-            states["MSU3"] = self.state(d["MSU3"], point, vgs=drive, vds=drain - source,
-                                        vsb=source)
+        if su > 0.001:
+            states["MSU3"] = self.state(d["MSU3"], point, vgs=su, vds=gen["vbp"])
             leak = states["MSU3"].id
         return {"su": su, "leak": leak, "states": states}
 

@@ -1,0 +1,187 @@
+Sizing
+======
+
+``python3 -m hasmo size designs/ota.toml`` (``make size``) sizes the folded-cascode OTA and its constant-gm bias generator ``cgm_bias`` from the characterised tables (see Characterisation), checks the sized design at the 63 points of the specification, and writes ``build/design/ota.json`` (every device's W, L, finger count and current, Cc, Rz and the bias resistor RB) and ``build/design/predictions.csv`` (``figure,corner,vdd,temp,value``). A design that fails a check is refused with the device, the check and the point named, the command exits non-zero and nothing is written. The limits and corners are read from ``signoff/ota.limits.toml``. Each of the 7 corners is evaluated at 1.62 V, 1.8 V and 1.98 V and at -40 C, 27 C and 125 C.
+
+Every device is drawn as fingers of 4 um, the width of one table finger, so a device's width is always a multiple of 4 um (see Characterisation, section Transistor sweeps).
+
+Circuit
+-------
+
+.. list-table::
+   :header-rows: 1
+
+   * - devices
+     - function
+   * - M1, M2
+     - NMOS input pair, gates ``inp`` and ``inn``, bodies on ``tail``
+   * - M5, M5c
+     - tail source on ``vbn`` and its cascode on ``vbnt``
+   * - M9, M10
+     - PMOS folding sources on ``vbp``
+   * - M11, M12
+     - PMOS cascodes on ``vbpc``, each in its own n-well tied to its source
+   * - M13, M14 over M15, M16
+     - wide-swing NMOS cascode mirror, cascodes on ``vbnm``, M15 and M16 gated by the diode side ``x``
+   * - M6, M7
+     - second stage, NMOS driver and PMOS load on ``vbp``
+   * - Cc, Rz
+     - MIM Miller capacitor with a ``res_high_po`` zero resistor from ``out`` to the first-stage output ``o1``
+   * - MAT, MA1, MA2, MS1, MS2, MD1, MD2, MO1, MO2, MND, MNO
+     - slew boost. An auxiliary pair (MA1, MA2) on its own tail works against two threshold sources (MS1, MS2) of 0.75 of the boost tail. Only when one side takes more than that does its PMOS diode (MD1, MD2) conduct, and the excess is mirrored with a gain of MO over MD into ``o1``, directly (MO2) or through the sink mirror MND, MNO (MO1).
+   * - MN1, MN2, MP1, MP2, RB
+     - beta multiplier with K = 4, RB in the source of MN2, the PMOS mirror on top. MP2 is the diode that sets ``vbp`` and MN1 the diode that sets ``vbn``.
+   * - MPT and MDT, MPM and MDM, MNP and MDP
+     - the cascode lines: a current from the generator into a diode for ``vbnt``, ``vbnm`` and ``vbpc``
+   * - MSU1, MSU2, MSU3
+     - start-up: MSU1 (gate on ``vss``) pulls ``su`` up, MSU2 (gate on ``vbn``) pulls it down once the generator runs, and MSU3 (gate on ``su``) pulls ``vbp`` towards ``vss`` while ``su`` is high
+
+Method
+------
+
+The operating point of every device at a point comes from the tables of that process corner and temperature, with the passives of that resistor and capacitor corner. The generator is solved first by bisection on its current, with the body effect of MN2 and the unequal drain voltages of MP1 and MP2 counted. Each line voltage is the diode's gate voltage at the current its source gives. The drain voltage under each cascode (M5 under M5c, each folding source under its PMOS cascode, M15 under M13) is found by bisection, and o1 is the gate voltage of M6 at M7's current with ``out`` at 0.9 V.
+
+The tool sizes in these steps.
+
+1. The pair's gm1 is set by the typical GBW and Cc (gm1 = 2 pi GBW Cc), and its current and width by its gm/ID and L. The tail current is twice the pair's.
+2. The generator's devices take the gm/ID and L of the tail (NMOS) and of the folding sources (PMOS) at the core current, and RB is the resistor that gives that current at the typical point. Every copy of a line has the length and density of its diode, except M7, the line feeds and the boost threshold sources, whose widths come from their own density at the line's voltage.
+3. Every other device takes its width from its current and the gm/ID and L of its group.
+4. Each cascode line's feed is chosen by a ternary search for the largest least saturation margin of its stack over the 21 points at 1.62 V, with the whole tail in one input device counted for the tail, the folding sources and the mirror.
+5. M6 and M7 grow together until p2 is at least the ``p2_ratio`` times the fastest GBW and the output edge I7 / (CL + Cc) meets its slew target at every point at the ends of the supply and temperature ranges. The boost gain is then raised until the first-stage edge meets its target there, and the two steps repeat because the boost outputs load ``o1``.
+6. Rz is set to (1 + (C1 + C2) / Cc) / gm6 at the typical point.
+
+The sizing input ``designs/ota.toml`` holds these targets and margins.
+
+.. list-table::
+   :header-rows: 1
+
+   * - key
+     - value
+     - use
+   * - ``gbw_typical_mhz``, ``cc_pf``
+     - 15, 1
+     - pair gm1
+   * - ``p2_ratio``
+     - 3
+     - p2 over the fastest GBW, a refusal
+   * - ``slew_reading``
+     - 0.95
+     - 10 % to 90 % reading of an edge against its slewing slope
+   * - ``mismatch_sigmas``
+     - 3.5
+     - the mismatch line and the boost's offset
+   * - ``gain_hot_low_db``
+     - 86
+     - gain target at 125 C and 1.62 V, printed
+   * - ``saturation_margin_v``
+     - 0.02
+     - added to each device's saturation voltage
+   * - ``tail_resistance_mohm``
+     - 4
+     - least R_SS of the cascoded tail, a refusal
+   * - ``[devices.*]``
+     - gm/ID and L of each group
+     - widths follow from the currents
+   * - ``driver.slew_vus``, ``boost.slew_vus``
+     - 36, 33
+     - output and first-stage edges at the slowest point
+
+Checks
+------
+
+.. list-table::
+   :header-rows: 1
+
+   * - check
+     - limit
+   * - saturation
+     - every device with current, bias branches included, has VDS at least its own saturation voltage from the tables plus 20 mV, and never less than 4kT/q plus 20 mV, at all 63 points. It is judged at the quiescent point and with the whole tail in M1 and in M2. In the steered states M1, M2, M5, M5c, M9, M10, M11, M13 and M15 are judged, because o1 leaves its quiescent value while the stage slews. The boost's switches and the start-up devices are judged by their own checks.
+   * - tail output resistance
+     - R_SS = ro5c (1 + (gm5c + gmb5c) / gds5) + ro5 at least 4 MOhm at its worst point
+   * - mismatch line
+     - 2 gm1 R_SS / epsilon at least 80 dB at the typical point, with epsilon at 3.5 sigma
+   * - second pole
+     - p2 = gm6 Cc / (C1 C2 + Cc (C1 + C2)) at every point at least 3 times the fastest GBW
+   * - boost off
+     - the threshold current, less 3.5 sigma of its own mismatch, above the boost pair's share with a 3.5 sigma input offset of the main and auxiliary pairs, at every point
+   * - start-up off
+     - the injector's current while the generator runs at most 1 % of the bias current, at every point
+
+Epsilon is the root sum of squares of sigma(dI/I) of the pair, of the folding sources scaled by I_fold / I_pair, and of the mirror scaled by its current over the pair's. Each sigma is gm/ID times A / sqrt(W L), where A is the slope that the pair mismatch table (``build/devices/mismatch.csv``) gives for that device type. In this kit's models the mismatch acts on the threshold alone, so the slope holds at every gm/ID.
+
+Sized design
+------------
+
+The device table and the predicted figures below were written by the run of ``python3 -m hasmo size designs/ota.toml`` that the tables name, which took 81 s on one core of this project's 8-core machine. The sizing itself runs on one core.
+
+.. include:: sizing/devices.rst
+
+.. include:: sizing/predictions.rst
+
+.. include:: sizing/checks.rst
+
+Every binding row is predicted to hold at every point, the closest being output_swing (1.026 V against 1.0 V at ss_rclow, 1.62 V, 125 C) and gbw (10.83 MHz against 10 MHz at ss, 1.62 V, 125 C). Power is a stretch row, and at 742 uW typical it is well above the plan's 450 uW budget, because the p2 rule drives M6 and M7 to 300 uA and the start-up pull-up MSU1 draws 19 uA.
+
+Second routes
+-------------
+
+Each kind of figure that the tool reports is recomputed at one point by ``tests/test_sizing_routes.py`` and ``tests/test_mismatch.py`` in ``make test``. ``python3 -m pytest -s`` prints the pairs below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - second route
+     - limit
+     - result
+   * - GBW
+     - gm1 / (2 pi Cc) from the typical gm1 and Cc of ``ota.json``
+     - 1 %
+     - 15.1101 MHz against 15.1100 MHz
+   * - R_SS
+     - ngspice run of M5 and M5c alone at their line voltages and the tail node, at tt, 1.8 V, 27 C and at the point of the least R_SS
+     - 25 %
+     - 18.16 MOhm against 17.14 MOhm, 9.46 MOhm against 8.83 MOhm (ss_rclow, 1.98 V, 125 C)
+   * - power
+     - VDD times the sum of the branch currents of ``ota.json``
+     - 10 %
+     - 742.36 uW against 742.36 uW
+   * - generator
+     - gm of MN1 against ln(K) / RB of weak inversion
+     - ratio 0.6 to 1.0
+     - 81.2 uS against 111.0 uS (0.731), since MN1 runs in moderate inversion and MN2 has body effect
+   * - mismatch table
+     - a separate 100-pair run of nfet 4 by 0.5 um at gm/ID 12
+     - 15 %
+     - 4.61 % against 4.53 %
+
+These routes check the tool against itself and against ngspice on parts of the circuit. The whole amplifier is simulated in ngspice only by the design review below and, once the schematics exist, by ``hasmo predictions``.
+
+Known limits of the model
+-------------------------
+
+A fresh review of the sizing ran the sized design in ngspice from a netlist of its own (see Design review, section Review of the sizing). Its results are the current measure of the model.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tool
+     - review's ngspice run
+   * - gbw at ff_rchigh, 1.62 V, 125 C
+     - 10.95 MHz
+     - 9.80 MHz
+   * - gbw at tt
+     - 15.11 MHz
+     - 13.53 MHz
+   * - cmrr, psrr_vdd, psrr_vss at tt
+     - 142.9, 113.4, 113.1 dB
+     - 119.8, 100.7, 99.3 dB
+   * - psrr_vdd, psrr_vss at ss_rclow, 1.62 V, 125 C
+     - 105.5, 105.3 dB
+     - 81.5, 81.4 dB
+   * - phase margin at ss_rclow, 1.62 V, 125 C
+     - 69.5 deg
+     - 70.6 deg
+
+The GBW prediction runs about 10 % high, and the rejection predictions 13 dB to 26 dB high, so the gbw row and the rejection rows are not closed by these predictions. The start-up of that sized design locked at a low current at 12 of the 63 points in the review's runs. The injector has since been moved to pull ``vbp`` towards ``vss`` and MSU2 widened, and that change has not been simulated in a transient.

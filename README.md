@@ -7,12 +7,14 @@ hasmo sizes analog blocks on the SkyWater SKY130 process from gm/ID tables and d
     make          # tests, the device tables, every layout and schematic from source, the ring check and the sign-off run
     make test     # the unit tests
     make devices  # the device and passive tables alone
+    make size     # the sized design and its predictions
 
 `make` runs from a fresh clone. The Python package is run as `python3 -m hasmo`:
 
 | command | result |
 |---|---|
 | `python3 -m hasmo characterise [-j N]` | transistor tables, level-1 parameters, model-fit errors and passive terms in `build/devices`, described in Characterisation |
+| `python3 -m hasmo size [designs/ota.toml]` | `build/design/ota.json` and `build/design/predictions.csv`, the sized OTA and cgm_bias with the predicted figure of every row at 63 points; refuses a design that fails a check, described in Sizing |
 | `python3 -m hasmo layout` | `build/gds/CELL.gds` and `build/cells/CELL.spice` of every cell, from the sizes given by `--design` |
 | `python3 -m hasmo check-rings GDS [CELL]` | the guard-ring check of one cell; exits non-zero and names the device group and the reason on a failure |
 
@@ -33,7 +35,7 @@ pytest, NumPy, Matplotlib and the KLayout module come from PyPI (`python3 -m pip
 
 ## Status
 
-The device and passive tables are built from source in every CI run, and their extraction is described in Characterisation.
+The device and passive tables are built from source in every CI run, and their extraction is described in Characterisation. The sizing tool sizes the OTA and its bias generator from those tables in every CI run. A fresh review ran that design in ngspice and found the start-up and the GBW and rejection predictions wanting (Design review, section Review of the sizing), so its two sizing rows stay pending.
 
 `signoff/pending` lists everything that is not met or not built yet, one row each, and CI prints it after every sign-off run. The matched cells `ota_pair`, `ota_mirror_n`, `ota_mirror_p` and `ota_cc` pass DRC, LVS and extraction. Each generator is also signed off at a second set of sizes (`tests/cases/alt_sizes.toml`, cells with the suffix `_alt`).
 
