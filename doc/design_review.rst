@@ -138,7 +138,7 @@ The reviewer found the deep n-well pair sound against every locked row. Magic ex
 Review of the cascoded tail
 ---------------------------
 
-The plan moved to a cascoded tail after finding 1 of the review of the first cells, and the changed plan was reviewed by one reviewer who had no part in it (the plan's own review, findings 10 to 14). The sizing tool now answers each finding as the last column says.
+The plan moved to a cascoded tail after finding 1 of the review of the first cells, and the changed plan was given to one reviewer who had no part in it (the plan's own review, findings 10 to 14). The sizing tool now answers each finding as the last column says.
 
 .. list-table::
    :header-rows: 1

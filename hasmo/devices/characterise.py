@@ -7,7 +7,7 @@ from pathlib import Path
 
 from . import extract, report
 from .spice import model_library
-from .sweep import CORNERS, HANDOUT_LENGTHS, TEMPS, Plan, run_worker
+from .sweep import CORNERS, HANDOUT_LENGTHS, TEMPS, run_worker
 
 
 def run_passives_in(root, kit):

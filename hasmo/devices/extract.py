@@ -7,7 +7,6 @@ Holberg, CMOS Analog Circuit Design, chapter 3).
 
 import csv
 from dataclasses import dataclass
-from pathlib import Path
 
 import numpy as np
 

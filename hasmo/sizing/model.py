@@ -85,13 +85,6 @@ class Design:
     def device(self, name):
         return self.devices[name]
 
-    def scaled(self, name, factor):
-        """A copy with one device's width scaled, as a planted fault or a test would."""
-        devices = dict(self.devices)
-        device = devices[name]
-        devices[name] = replace(device, w=fingers_for(device.w * factor) * FINGER_W)
-        return replace(self, devices=devices)
-
 
 class Model:
     def __init__(self, tables_root="build/devices"):

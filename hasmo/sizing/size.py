@@ -246,12 +246,11 @@ class Sizer:
         """The feed width (so the line current) whose least margin over the points is largest;
         the margin of a stack rises and then falls with the line voltage, so a ternary search
         finds it."""
-        diode = feed
         memo = {}
 
         def worst(fingers):
             if fingers not in memo:
-                self.set_fingers(design, diode, fingers)
+                self.set_fingers(design, feed, fingers)
                 try:
                     memo[fingers] = min(judge(design, point) for point in points)
                 except ModelError:
@@ -266,7 +265,7 @@ class Sizer:
             else:
                 high = second - 1
         best = max(range(low, high + 1), key=lambda fingers: (worst(fingers), -fingers))
-        self.set_fingers(design, diode, best)
+        self.set_fingers(design, feed, best)
         return worst(best)
 
     def search_points(self):
@@ -364,7 +363,7 @@ class Sizer:
         return self.resistor_length(target)
 
 
-def typical_json(design, sizer, result):
+def typical_json(design, sizer):
     """Figures of the typical point that the second routes recompute by hand."""
     op = sizer.model.operating_point(design, sizer.nominal)
     figures = sizer.model.figures(design, op)
@@ -555,11 +554,6 @@ class Result:
         return "\n".join(lines)
 
 
-LIMIT_ROWS = {"gbw": "gbw", "phase_margin": "phase_margin", "slew_rate": "slew_rate",
-              "cmrr": "cmrr", "psrr_vdd": "psrr_vdd", "psrr_vss": "psrr_vss",
-              "output_swing": "output_swing", "dc_gain": "dc_gain"}
-
-
 def write_doc(result, data, folder):
     """Tables of the sized design for doc/sizing, with the command that made them."""
     from ..devices.report import rst_table
@@ -580,11 +574,9 @@ def write_doc(result, data, folder):
     body = []
     for name in FIGURES:
         value, point = result.worst(name)
-        row = LIMIT_ROWS.get(name)
-        bound = ""
-        if row:
-            spec = limits.specs[row]
-            bound = f">= {spec['min']:g}" if "min" in spec else f"<= {spec['max']:g}"
+        spec = limits.specs.get(name, {})
+        bound = (f">= {spec['min']:g}" if "min" in spec
+                 else f"<= {spec['max']:g}" if "max" in spec else "")
         body.append([name, UNITS[name], f"{result.typical[name]:.4g}", f"{value:.4g}", str(point),
                      bound])
     predictions = rst_table(["figure", "unit", "tt, 1.8 V, 27 C", "worst", "worst point", "limit"],
@@ -610,7 +602,7 @@ def run(design_path, out="build/design", limits="signoff/ota.limits.toml",
     out = Path(out)
     out.mkdir(parents=True, exist_ok=True)
     data = design_json(design, sizer)
-    data["typical"] = typical_json(design, sizer, result)
+    data["typical"] = typical_json(design, sizer)
     data["seconds"] = round(elapsed, 1)
     (out / "ota.json").write_text(json.dumps(data, indent=1) + "\n")
     result.write_predictions(out / "predictions.csv")
