@@ -193,7 +193,7 @@ The sizing method, its budgets and the sized design were given with the plan and
      - From a cold start the generator locks at a low current at 12 of the 63 points (tt, 1.62 V, -40 C: 0.30 uA against 4.23 uA predicted), because the start-up injector MSU3 ran from ``vbp`` to ``vbn``, and at low supply and cold ``vbp`` lies below ``vbn`` in the running state. The injector then tied the two lines together. The tool judged only the injector's current in the running state.
      - high
      - MSU3 now pulls ``vbp`` towards ``vss`` and cannot conduct from ``vbn``, and MSU2 is four times wider. A check that walks the generator from zero current to its running state and refuses a second stable state is still to be built.
-     - startup at all 63 points and the no_startup fault: not built (pending rows ``ota:spec:startup`` and ``hasmo:size:cgm_bias``). The changed start-up has not been simulated in a transient.
+     - startup at all 63 points and the no_startup fault: not built (pending rows ``ota:spec:startup`` and ``hasmo:size:cgm_bias``). The project has no start-up bench of the changed start-up yet.
    * - 16
      - The start-up pull-up MSU1 (4 by 4 um, gate on vss) carries 19 uA to 31 uA, so at 1.98 V and -40 C ``su`` sits near 1.3 V and the old injector carried 72 nA (2 % of the bias) at ff_rchigh, where the tool reported 0.0175 nA. The tool's own ``su`` was 1.06 V to 1.19 V.
      - medium

@@ -184,4 +184,4 @@ A fresh review of the sizing ran the sized design in ngspice from a netlist of i
      - 69.5 deg
      - 70.6 deg
 
-The GBW prediction runs about 10 % high, and the rejection predictions 13 dB to 26 dB high, so the gbw row and the rejection rows are not closed by these predictions. The start-up of that sized design locked at a low current at 12 of the 63 points in the review's runs. The injector has since been moved to pull ``vbp`` towards ``vss`` and MSU2 widened, and that change has not been simulated in a transient.
+The GBW prediction runs about 10 % high, and the rejection predictions 13 dB to 26 dB high, so the gbw row and the rejection rows are not closed by these predictions. The start-up of that sized design locked at a low current at 12 of the 63 points in the review's runs. The injector has since been moved to pull ``vbp`` towards ``vss`` and MSU2 widened, and the project has no start-up bench of that change yet.
