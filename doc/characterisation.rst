@@ -154,7 +154,7 @@ Each kind of figure above is compared at one point with an independent calculati
      - nfet 0.04137 against 0.04054 1/V, pfet 0.03030 against 0.02967 1/V
    * - uCox
      - nfet, L = 3.0 um, tt, 27 C
-     - u0 Cox by hand from the model bin's u0 (with its length and width terms and its temperature exponent), toxe and epsrox (``test_ucox_against_mobility_and_oxide_of_the_model_card``)
+     - u0 Cox computed from the model bin's u0 (with its length and width terms and its temperature exponent), toxe and epsrox (``test_ucox_against_mobility_and_oxide_of_the_model_card``)
      - 0.75 to 1.0 of u0 Cox, since bulk charge and field degradation lower the device
      - 224.1 against 259.6 uA/V2 (0.863)
    * - cgg, cdd

@@ -91,10 +91,10 @@ def test_ucox_against_mobility_and_oxide_of_the_model_card(tables):
                 + float(card["pu0"]) / (l * w))
     mobility *= ((27 + 273.15) / (float(card["tnom"]) + 273.15)) ** float(card["ute"])
     oxide = float(card["epsrox"]) * 8.854e-12 / float(card["toxe"])
-    hand = mobility * oxide * 1e6
-    print(f"uCox: extracted {parameters.ucox_ua_per_v2:.1f} uA/V2, u0 Cox {hand:.1f} uA/V2")
+    computed = mobility * oxide * 1e6
+    print(f"uCox: extracted {parameters.ucox_ua_per_v2:.1f} uA/V2, u0 Cox {computed:.1f} uA/V2")
     # bulk charge and field degradation leave the device below u0 Cox
-    assert 0.75 < parameters.ucox_ua_per_v2 / hand < 1.0, (parameters.ucox_ua_per_v2, hand)
+    assert 0.75 < parameters.ucox_ua_per_v2 / computed < 1.0, (parameters.ucox_ua_per_v2, computed)
 
 
 def test_extraction_of_the_small_set(tables):

@@ -6,8 +6,8 @@ import pytest
 from hasmo.__main__ import main
 from hasmo.layout.tech import KitError
 from hasmo.sizing import checks
-from hasmo.sizing.model import BOLTZMANN_OVER_Q, Device, Model, State
-from hasmo.sizing.size import Sizer, run
+from hasmo.sizing.model import BOLTZMANN_OVER_Q, Device, State
+from hasmo.sizing.size import Sizer, load_design
 from hasmo.sizing.spec import DesignError, Limits, Point, read_design
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -51,8 +51,7 @@ SS_HOT = Point("ss", "ss", "nom", "nom", 1.62, 125.0)
 
 @pytest.fixture(scope="module")
 def sized():
-    sizer = Sizer(DESIGN, LIMITS, TABLES)
-    return sizer, sizer.size()
+    return Sizer(DESIGN, LIMITS, TABLES), load_design(SIZED)
 
 
 @pytest.mark.parametrize("name, point", [("M11", SF_COLD), ("M5", SS_HOT)])
@@ -164,8 +163,21 @@ def test_design_with_a_text_value_names_it(tmp_path):
 
 
 def test_missing_tables_fail(tmp_path):
-    with pytest.raises(Exception, match="table|missing"):
+    with pytest.raises(DesignError, match="no table"):
         Sizer(DESIGN, LIMITS, tmp_path).first_cut()
+
+
+def test_missing_and_garbled_sized_design_fail(tmp_path):
+    with pytest.raises(DesignError, match="missing"):
+        load_design(tmp_path / "ota.json")
+    path = tmp_path / "ota.json"
+    text = SIZED.read_text()
+    path.write_text(text[: len(text) // 2])
+    with pytest.raises(DesignError, match="garbled"):
+        load_design(path)
+    path.write_text(text.replace('"boost_gain"', '"boost"'))
+    with pytest.raises(DesignError, match="boost_gain"):
+        load_design(path)
 
 
 def test_garbled_mismatch_row_fails(tmp_path, sized):

@@ -9,7 +9,8 @@ import pytest
 
 from hasmo.devices.spice import DONE, model_library, read_raw, run_deck
 from hasmo.devices.sweep import FINGER_W
-from hasmo.sizing.model import Design, Device, Model
+from hasmo.sizing.model import Model
+from hasmo.sizing.size import load_design
 from hasmo.sizing.spec import Limits
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -18,7 +19,6 @@ PREDICTIONS = ROOT / "build" / "design" / "predictions.csv"
 TABLES = ROOT / "build" / "devices"
 DESIGN = ROOT / "designs" / "ota.toml"
 LIMITS = ROOT / "signoff" / "ota.limits.toml"
-KINDS = {"nfet_01v8": "n", "pfet_01v8": "p"}
 HEADER = "figure,corner,vdd,temp,value"
 
 
@@ -65,21 +65,10 @@ def targets():
     return tomllib.loads(present(DESIGN).read_text())["targets"]
 
 
-# the sized design rebuilt for the model at any point
+# the sized design read back for the model at any point
 @cache
 def rebuilt():
-    data = sized()
-    devices = {entry["name"]: Device(entry["name"], KINDS[entry["type"]], entry["w_um"],
-                                     entry["l_um"], entry["block"], entry["role"],
-                                     entry["current_ua"] * 1e-6)
-               for entry in data["devices"]}
-    # the boost mirror ratio is not written out, but the output width holds it
-    extra = {"boost_gain": devices["MO2"].w / devices["MD1"].w,
-             "slew_reading": targets()["slew_reading"]}
-    design = Design(devices, data["rb"]["l_um"], data["rz"]["l_um"], data["cc"]["w_um"],
-                    data["cl_pf"] * 1e-12, targets()["input_cm_v"], targets()["output_v"],
-                    data["k_ratio"], extra)
-    return design, Model(present(TABLES))
+    return load_design(present(SIZED)), Model(present(TABLES))
 
 
 @cache
@@ -95,12 +84,12 @@ def least_tail_resistance():
 
 
 # GBW
-def test_gbw_by_hand():
+def test_gbw_from_gm1_and_cc():
     typical = sized()["typical"]
-    by_hand = typical["gm1_us"] * 1e-6 / (2 * math.pi * typical["cc_pf"] * 1e-12) / 1e6
+    computed = typical["gm1_us"] * 1e-6 / (2 * math.pi * typical["cc_pf"] * 1e-12) / 1e6
     table = predicted("gbw", "tt", 1.8, 27)
-    print(f"\ngbw at tt, 1.8 V, 27 C: {by_hand:.4f} MHz by hand, {table:.4f} MHz predicted")
-    assert by_hand == pytest.approx(table, rel=0.01)
+    print(f"\ngbw at tt, 1.8 V, 27 C: {computed:.4f} MHz from gm1 and Cc, {table:.4f} MHz predicted")
+    assert computed == pytest.approx(table, rel=0.01)
 
 
 # tail resistance
@@ -172,11 +161,11 @@ def test_tail_resistance_against_ngspice(where, tmp_path):
 def test_power_from_the_supply_branches():
     typical = sized()["typical"]
     branches = typical["supply_branches_ua"]
-    by_hand = typical["vdd_v"] * sum(branches.values())
+    computed = typical["vdd_v"] * sum(branches.values())
     table = predicted("power", "tt", 1.8, 27)
-    print(f"\npower at tt, 1.8 V, 27 C: {by_hand:.2f} uW from {len(branches)} branches, "
+    print(f"\npower at tt, 1.8 V, 27 C: {computed:.2f} uW from {len(branches)} branches, "
           f"{table:.2f} uW predicted")
-    assert by_hand == pytest.approx(table, rel=0.10)
+    assert computed == pytest.approx(table, rel=0.10)
 
 
 def test_folding_sources_and_load_in_the_branches():

@@ -2,12 +2,10 @@
 
 import shutil
 import time
-from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
 from . import extract, report
-from .spice import model_library
-from .sweep import CORNERS, HANDOUT_LENGTHS, TEMPS, run_worker
+from .sweep import CORNERS, HANDOUT_LENGTHS, TEMPS, run_sweeps
 
 
 def run_passives_in(root, kit):
@@ -25,19 +23,9 @@ def characterise(plan, root, workers, doc=None, passives=True):
     """Run every deck over the workers, then extract; returns the files written."""
     started = time.monotonic()
     root = Path(root)
-    library = model_library(plan.kit)
-    shutil.rmtree(root / "run", ignore_errors=True)
     shutil.rmtree(root / "tables", ignore_errors=True)
-    jobs = plan.jobs()
-    workers = max(1, workers)
-    shares = [share for share in (jobs[k::workers] for k in range(workers)) if share]
-    with ProcessPoolExecutor(max_workers=workers) as pool:
-        extra = [pool.submit(run_passives_in, root, plan.kit)] if passives else []
-        futures = [pool.submit(run_worker, share, plan.grid, library, root / "run" / f"w{k}", root)
-                   for k, share in enumerate(shares)]
-        tables = [path for future in futures for path in future.result()]
-        for future in extra:
-            future.result()
+    beside = [(run_passives_in, (root, plan.kit))] if passives else []
+    tables = run_sweeps(plan, root, workers, beside)
     swept = time.monotonic() - started
     if passives and full_plan(plan):
         from .mismatch import run_mismatch

@@ -10,6 +10,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
+from .lookup import TableError, read_table
 from .sweep import DEVICES, table_path
 
 VDD = 1.8
@@ -43,14 +44,14 @@ class Parameters:
 
 
 def load(root, device, l, corner):
-    path = table_path(root, device, l, corner)
-    if not path.is_file():
-        raise ExtractionError(f"table missing: {path}")
+    """One stored table as a dict of its axes and quantities, read and checked by the lookup."""
     try:
-        with np.load(path) as data:
-            return {key: data[key] for key in data.files}
-    except Exception as error:
-        raise ExtractionError(f"table unreadable: {path} ({error})") from None
+        table = read_table(table_path(root, device, l, corner), device, l, corner)
+    except TableError as error:
+        raise ExtractionError(str(error)) from None
+    return {"device": device, "corner": corner, "l_um": table.l, "w_um": table.w,
+            "temp_c": table.temps, "vsb": table.vsb, "vds": table.vds, "vgs": table.vgs,
+            **table.data}
 
 
 def where(table, temp):

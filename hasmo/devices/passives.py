@@ -253,7 +253,7 @@ def read_terms(root=ROOT):
         terms[key] = value
         spreads[key] = spread
 
-    # the spread column is redundant, so a value or spread altered by hand shows here
+    # the spread column is redundant, so an edited value or spread shows here
     for (device, corner, temp, term), spread in spreads.items():
         typical = terms.get((device, "nom", 27.0, term))
         if typical is None or not math.isclose(terms[device, corner, temp, term] / typical,

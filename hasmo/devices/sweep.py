@@ -183,8 +183,10 @@ def run_worker(jobs, grid, library, folder, root):
     return [run_job(job, grid, library, folder, root) for job in jobs]
 
 
-def run_sweeps(plan, root, workers=1):
-    """Every job of the plan, spread over workers, each with a run folder of its own."""
+def run_sweeps(plan, root, workers=1, beside=()):
+    """Every job of the plan, spread over workers, each with a run folder of its own.
+    beside holds (function, arguments) pairs that run in the same pool, such as the
+    passives, which use a folder of their own."""
     library = model_library(plan.kit)
     root = Path(root)
     jobs = plan.jobs()
@@ -192,9 +194,11 @@ def run_sweeps(plan, root, workers=1):
     shares = [jobs[k::workers] for k in range(workers)]
     runs = root / "run"
     shutil.rmtree(runs, ignore_errors=True)
-    if workers == 1:
-        return run_worker(jobs, plan.grid, library, runs / "w0", root)
     with ProcessPoolExecutor(max_workers=workers) as pool:
+        others = [pool.submit(function, *arguments) for function, arguments in beside]
         futures = [pool.submit(run_worker, share, plan.grid, library, runs / f"w{k}", root)
                    for k, share in enumerate(shares)]
-        return [path for future in futures for path in future.result()]
+        tables = [path for future in futures for path in future.result()]
+        for future in others:
+            future.result()
+    return tables

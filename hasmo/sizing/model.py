@@ -82,9 +82,6 @@ class Design:
     k_ratio: float
     extra: dict = field(default_factory=dict)
 
-    def device(self, name):
-        return self.devices[name]
-
 
 class Model:
     def __init__(self, tables_root="build/devices"):
@@ -351,6 +348,7 @@ class Model:
             if abs(update - at) < 1e-6:
                 break
             at = update
+        # the threshold source as it would carry its current, out of its triode state at rest
         threshold = self.copy(d["MS1"], point, gen, 0.3)
         states = {"MAT": tail,
                   "MO2": self.state(d["MO2"], point, vgs=0.0, vds=point.vdd - nodes["o1"]),
@@ -358,7 +356,8 @@ class Model:
         for name in ("MA1", "MA2"):
             states[name] = self.state(d[name], point, vds=point.vdd - 0.05 - at,
                                       current=tail.id / 2)
-        return {"tail": tail.id, "threshold": threshold.id, "node": at, "states": states}
+        return {"tail": tail.id, "threshold": threshold.id, "source": threshold, "node": at,
+                "states": states}
 
     # small-signal figures
     def figures(self, design, op):
@@ -392,7 +391,7 @@ class Model:
         pm = 180 - phase
 
         # gain
-        ro = {name: 1 / s[name].gds for name in s if hasattr(s[name], "gds") and s[name].gds > 0}
+        ro = {name: 1 / s[name].gds for name in ("M12", "M14", "M16")}
         up = s["M12"].gm * ro["M12"] * (1 / (s["M10"].gds + s["M1"].gds)) + ro["M12"]
         down = (s["M14"].gm + s["M14"].gmb) * ro["M14"] * ro["M16"] + ro["M14"]
         r1 = up * down / (up + down)

@@ -215,8 +215,7 @@ class Sizer:
         # passives at the typical point
         design = Design(devices, 0.0, 0.0, self.mim_side(cc), t("cl_pf") * 1e-12,
                         t("input_cm_v"), t("output_v"), k_ratio,
-                        {"boost_gain": gain, "boost_gain_drawn": gain,
-                         "slew_reading": t("slew_reading")})
+                        {"boost_gain": gain, "slew_reading": t("slew_reading")})
         design.bias_resistor_l = self.bias_resistor(design, core)
         return design
 
@@ -308,8 +307,8 @@ class Sizer:
                        ["detail"]["first_edge"] for point in self.extreme_points())
             if edge >= target:
                 return
-            gain = design.extra["boost_gain"] * min(2.0, max(1.1, target / edge))
-            gain = math.ceil(gain)
+            drawn = design.extra["boost_gain"]
+            gain = math.ceil(drawn * min(2.0, max(1.1, target / edge)))
             design.extra["boost_gain"] = gain
             for name in ("MO1", "MO2"):
                 device = d[name]
@@ -317,10 +316,8 @@ class Sizer:
                                  device.l, device.block, device.role, device.current)
             for name in ("MND", "MNO"):
                 device = d[name]
-                scale = gain / (design.extra["boost_gain_drawn"])
-                d[name] = Device(name, device.kind, fingers_for(device.w * scale) * FINGER_W,
+                d[name] = Device(name, device.kind, fingers_for(device.w * gain / drawn) * FINGER_W,
                                  device.l, device.block, device.role, device.current)
-            design.extra["boost_gain_drawn"] = gain
         raise DesignError("no boost mirror ratio meets the slew target")
 
     def output_stage(self, design):
@@ -364,7 +361,7 @@ class Sizer:
 
 
 def typical_json(design, sizer):
-    """Figures of the typical point that the second routes recompute by hand."""
+    """Figures of the typical point that the second routes recompute."""
     op = sizer.model.operating_point(design, sizer.nominal)
     figures = sizer.model.figures(design, op)
     detail = figures["detail"]
@@ -400,7 +397,31 @@ def design_json(design, sizer):
                "ohm": round(sizer.model.resistance(design.bias_resistor_l, nominal), 1)},
         "k_ratio": design.k_ratio,
         "cl_pf": design.cl * 1e12,
+        "input_cm_v": design.input_cm,
+        "output_v": design.output_q,
+        "boost_gain": design.extra["boost_gain"],
+        "slew_reading": design.extra["slew_reading"],
     }
+
+
+def load_design(path):
+    """The sized design of an ota.json, as the model takes it."""
+    path = Path(path)
+    if not path.is_file():
+        raise DesignError(f"{path} is missing")
+    try:
+        data = json.loads(path.read_text())
+        kinds = {name: kind for kind, name in DEVICES.items()}
+        devices = {entry["name"]: Device(entry["name"], kinds[entry["type"]], entry["w_um"],
+                                         entry["l_um"], entry["block"], entry["role"],
+                                         entry["current_ua"] * 1e-6)
+                   for entry in data["devices"]}
+        return Design(devices, data["rb"]["l_um"], data["rz"]["l_um"], data["cc"]["w_um"],
+                      data["cl_pf"] * 1e-12, data["input_cm_v"], data["output_v"],
+                      data["k_ratio"], {"boost_gain": data["boost_gain"],
+                                        "slew_reading": data["slew_reading"]})
+    except (ValueError, KeyError, TypeError) as error:
+        raise DesignError(f"{path} is garbled: {error!r}") from None
 
 
 def mismatch_slope(device, root):
@@ -435,8 +456,8 @@ def boost_spare(op, slopes, sigmas, eps):
     main = eps / sigmas / (s["M1"].gm / s["M1"].id)
     aux = pair_sigma(s["MA1"], slopes) / (s["MA1"].gm / s["MA1"].id)
     offset = sigmas * math.sqrt(main ** 2 + aux ** 2)
-    threshold = op["boost"]["threshold"] * (1 - sigmas * pair_sigma(s["MS1"], slopes)
-                                            if "MS1" in s else 1)
+    source = op["boost"]["source"]
+    threshold = source.id * (1 - sigmas * pair_sigma(source, slopes))
     share = op["boost"]["tail"] / 2 + s["MA1"].gm * offset / 2
     return threshold - share
 
@@ -476,9 +497,6 @@ class Result:
             if point == sizer.nominal:
                 typical = (op, figures)
             eps, _ = epsilon(op, slopes, sigmas)
-            s = op["states"]
-            s["MS1"] = model.state(design.devices["MS1"], point, vds=0.3,
-                                   vgs=op["gen"]["vsg"])
             spares.append((boost_spare(op, slopes, sigmas, eps), str(point)))
             leaks.append((op["startup"]["leak"], op["gen"]["current"], str(point)))
         if typical is None:
