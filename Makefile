@@ -16,7 +16,7 @@ build/devices/parameters.csv:
 	$(MAKE) devices
 
 size: build/devices/parameters.csv
-	$(PYTHON) -m hasmo size designs/ota.toml --out build/design
+	$(PYTHON) -m hasmo size designs/ota.toml --out build/design -j $(JOBS)
 
 build/design/ota.json:
 	$(MAKE) size

@@ -36,7 +36,7 @@ def characterise(args):
 def size(args):
     from .sizing.size import run
 
-    result, out = run(args.design, args.out, args.limits, args.tables, args.kit)
+    result, out = run(args.design, args.out, args.limits, args.tables, args.kit, args.jobs)
     return 0 if out else 1
 
 
@@ -77,6 +77,8 @@ def main(argv=None):
     sizing.add_argument("--limits", default="signoff/ota.limits.toml")
     sizing.add_argument("--tables", default="build/devices")
     sizing.add_argument("--kit", default="sky130A")
+    sizing.add_argument("-j", "--jobs", type=int, default=os.cpu_count() or 1,
+                        help="workers for the start-up walk")
     sizing.set_defaults(run=size)
 
     rings = commands.add_parser("check-rings", help="guard-ring check of a GDS cell")

@@ -148,13 +148,31 @@ def test_garbled_table_fails_naming_it(tmp_path):
 
 
 # synthetic tables
+def geometric(first, second, weight):
+    return first ** (1 - weight) * second ** weight
+
+
+def on_log(low_vgs, first, second, target):
+    """VGS where gm/ID crosses target between two grid points 0.1 V apart, on its logarithm."""
+    return low_vgs + 0.1 * math.log(first / target) / math.log(first / second)
+
+
 @pytest.mark.parametrize("gm_id, vgs", [
-    (16, 0.52), (14.5, 0.55), (3.5, 0.95), (30, 0.0), (3, 0.9)])
+    (16, on_log(0.5, 17, 12, 16)), (14.5, on_log(0.5, 17, 12, 14.5)),
+    (3.5, on_log(0.9, 3, 4, 3.5)), (30, 0.0), (3, 0.9)])
 def test_highest_gate_voltage_crossing_is_taken(tmp_path, gm_id, vgs):
     write_table(tmp_path, 1.0)
     tables = Tables(tmp_path, (1.0,))
     assert synthetic_lookup(tables, "vgs", gm_id=gm_id) == pytest.approx(vgs, abs=1e-12)
-    assert synthetic_lookup(tables, "cgg", gm_id=gm_id) == pytest.approx(1e-15 * (1 + vgs))
+    low = math.floor(vgs * 10 + 1e-9) / 10
+    expected = 1e-15 * geometric(1 + low, 1.1 + low, (vgs - low) / 0.1)
+    assert synthetic_lookup(tables, "cgg", gm_id=gm_id) == pytest.approx(expected, rel=1e-9, abs=0)
+
+
+def test_linear_crossing_would_miss_the_log_one(tmp_path):
+    write_table(tmp_path, 1.0)
+    tables = Tables(tmp_path, (1.0,))
+    assert synthetic_lookup(tables, "vgs", gm_id=16) != pytest.approx(0.52, abs=1e-3)
 
 
 def test_nearest_lengths_in_either_order(tmp_path):
@@ -178,12 +196,21 @@ def test_gm_id_range_is_that_of_both_lengths(tmp_path):
             synthetic_lookup(tables, "vgs", gm_id=gm_id, l=l)
 
 
-def test_bilinear_in_drain_and_body_voltage(tmp_path):
+def test_logarithmic_in_drain_and_body_voltage(tmp_path):
     write_table(tmp_path, 1.0)
     tables = Tables(tmp_path, (1.0,))
-    for vds, vsb in ((0.3, 0.2), (0.1, 0.5), (1.0, 0.0)):
-        expected = 1e-15 * (1 + vds + 2 * vsb + vds * vsb)
-        assert synthetic_lookup(tables, "cgs", vds=vds, vsb=vsb) == pytest.approx(expected)
+
+    def cgs(vds, vsb):
+        return 1 + vds + 2 * vsb + vds * vsb
+
+    for vds, vsb, low in ((0.3, 0.2, 0.0), (0.1, 0.5, 0.0), (1.0, 0.0, 0.5), (0.7, 0.4, 0.5)):
+        across = (vds - low) / 0.5
+        rows = [geometric(cgs(low, b), cgs(low + 0.5, b), across) for b in (0.0, 0.5)]
+        expected = 1e-15 * geometric(rows[0], rows[1], vsb / 0.5)
+        found = synthetic_lookup(tables, "cgs", vds=vds, vsb=vsb)
+        assert found == pytest.approx(expected, rel=1e-9, abs=0)
+    straight = 1e-15 * cgs(0.3, 0.2)
+    assert synthetic_lookup(tables, "cgs", vds=0.3, vsb=0.2) != pytest.approx(straight, rel=1e-3, abs=0)
 
 
 def test_no_gm_id_without_drain_voltage(tmp_path):

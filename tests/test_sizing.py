@@ -237,3 +237,23 @@ def test_worst_prediction_in_either_order(order):
     assert result.worst("power") == (900.0, SS_HOT)
     with pytest.raises(DesignError, match="slew_rate"):
         result.worst("slew_rate")
+
+
+@pytest.mark.parametrize("value", ["2.5", "0", '"many"'])
+def test_pull_up_stack_must_be_a_whole_count(tmp_path, value):
+    path = tmp_path / "ota.toml"
+    path.write_text(DESIGN.read_text().replace("pull_up_series = 16", f"pull_up_series = {value}"))
+    with pytest.raises(DesignError, match="pull_up_series"):
+        Sizer(path, LIMITS, TABLES).first_cut()
+
+
+def test_stacked_pull_up_runs_as_one_narrower_device():
+    from hasmo.sizing.model import Model
+
+    model = Model(TABLES)
+    point = Limits(LIMITS).typical()
+    single = Device("MSU1", "p", 4.0, 4.0, "cgm_bias", "test")
+    stacked = Device("MSU1", "p", 4.0, 4.0, "cgm_bias", "test", series=16)
+    one = model.state(single, point, vgs=1.8, vds=1.7).id
+    sixteen = model.state(stacked, point, vgs=1.8, vds=1.7).id
+    assert sixteen == pytest.approx(one / 16, rel=1e-9)

@@ -89,7 +89,8 @@ def test_gbw_from_gm1_and_cc():
     computed = typical["gm1_us"] * 1e-6 / (2 * math.pi * typical["cc_pf"] * 1e-12) / 1e6
     table = predicted("gbw", "tt", 1.8, 27)
     print(f"\ngbw at tt, 1.8 V, 27 C: {computed:.4f} MHz from gm1 and Cc, {table:.4f} MHz predicted")
-    assert computed == pytest.approx(table, rel=0.01)
+    # the poles near the crossing only lower the crossing of the whole response
+    assert 0.9 * computed < table < computed
 
 
 # tail resistance
@@ -215,8 +216,9 @@ def test_devices_are_whole_fingers():
     assert not wrong
 
 
-def test_cc_against_its_target():
-    drawn = sized()["cc"]["pf"]
-    target = targets()["cc_pf"]
-    print(f"\nCc: {drawn:.4f} pF drawn, {target:g} pF target")
-    assert drawn == pytest.approx(target, rel=0.02)
+def test_cc_against_its_aim():
+    drawn, aimed = sized()["cc"]["pf"], sized()["cc"]["aimed_pf"]
+    start = targets()["cc_pf"]
+    print(f"\nCc: {drawn:.4f} pF drawn, {aimed:.4f} pF aimed, trimmed from {start:g} pF")
+    assert drawn == pytest.approx(aimed, rel=0.02)
+    assert 0.5 * start < aimed <= start

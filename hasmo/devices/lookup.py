@@ -40,6 +40,11 @@ class Table:
     vds: np.ndarray
     vgs: np.ndarray
     data: dict
+    stack: np.ndarray = None
+
+    def __post_init__(self):
+        if self.stack is None:
+            self.stack = np.stack([self.data[name] for name in QUANTITIES]).astype(float)
 
 
 def parse_quantity(name):
@@ -91,6 +96,23 @@ def read_table(path, device, l, corner):
     for quantity in ("id", "gm"):
         data[quantity][:, :, axes[2] == 0, :] = 0
     return Table(path, l, w, *axes, data)
+
+
+def blend(first, second, weight):
+    """Interpolation between two grid values: on the logarithm where both are positive, since
+    currents, conductances and capacitances vary near exponentially with the bias below
+    threshold, and straight elsewhere."""
+    first, second = np.asarray(first, dtype=float), np.asarray(second, dtype=float)
+    if weight == 0:
+        return first
+    if weight == 1:
+        return second
+    straight = (1 - weight) * first + weight * second
+    positive = (first > 0) & (second > 0)
+    with np.errstate(divide="ignore", invalid="ignore"):
+        logarithmic = np.exp((1 - weight) * np.log(np.where(positive, first, 1.0))
+                             + weight * np.log(np.where(positive, second, 1.0)))
+    return np.where(positive, logarithmic, straight)
 
 
 def bracket(axis, value, name, path):
@@ -222,19 +244,31 @@ class Tables:
         rows = bracket(table.vsb, vsb, "vsb", table.path)
         columns = bracket(table.vds, vds, "vds", table.path)
 
-        def curve(name):
+        def curve(name, at=slice(None)):
             if name == "vgs":
-                return table.vgs
+                return table.vgs[at]
             if name == "w":
-                return np.full(table.vgs.size, table.w)
+                return np.full(table.vgs[at].size, table.w)
             values = table.data[name][layer]
             (b0, b1, tb), (d0, d1, td) = rows, columns
 
             def row(b):
-                return ((1 - td) * values[b, d0].astype(float)
-                        + td * values[b, d1].astype(float))
+                return blend(values[b, d0][at].astype(float), values[b, d1][at].astype(float), td)
 
-            return (1 - tb) * row(b0) + tb * row(b1)
+            return blend(row(b0), row(b1), tb)
+
+        def every(at):
+            # all stored quantities at once, blended as curve() and pick() do one by one
+            block = table.stack[:, layer]
+            (b0, b1, tb), (d0, d1, td) = rows, columns
+
+            def row(b):
+                return blend(block[:, b, d0, at], block[:, b, d1, at], td)
+
+            values = blend(row(b0), row(b1), tb)
+            if weight in (0.0, 1.0):
+                return [float(v) for v in values[:, 1 - int(weight)]]
+            return [float(v) for v in blend(values[:, 1], values[:, 0], weight)]
 
         current = curve("id")
         valid = current > 0
@@ -258,21 +292,36 @@ class Tables:
         if not target >= smallest:
             raise OffGrid(axis, f"{target:g} is below the smallest {label} ({smallest:.4g}) "
                           f"of {point}")
-        found = crossing(ratio, valid, target)
+        # the drain current is near exponential in VGS below threshold, so a density or a
+        # gm/ID is found on its logarithm, as the quantities are interpolated
+        if axis != "vgs":
+            found = crossing(np.log(np.where(valid, ratio, 1.0)), valid, math.log(target))
+        else:
+            found = crossing(ratio, valid, target)
         if found is None:
             raise OffGrid(axis, f"{target:g} is not on the {label} curve of {point}")
 
         upper, weight = found
 
-        def pick(values):
+        # only the two grid rows around the crossing are interpolated
+        near = slice(upper - 1, upper + 1)
+
+        def pick(name, straight=False):
+            values = curve(name, near)
             if weight in (0.0, 1.0):
-                return float(values[upper - int(weight)])
-            return float((1 - weight) * values[upper] + weight * values[upper - 1])
+                return float(values[1 - int(weight)])
+            if straight:
+                return float((1 - weight) * values[1] + weight * values[0])
+            return float(blend(values[1], values[0], weight))
 
         if names:
-            return {name: pick(curve(name)) for name in names}
-        with np.errstate(divide="ignore", invalid="ignore"):
-            value = pick(curve(top) / curve(bottom) if bottom else curve(top))
+            values = dict(zip(QUANTITIES, every(near)))
+            values["vgs"] = pick("vgs", straight=True)
+            return {name: values[name] for name in names}
+        value = pick(top, straight=top == "vgs")
+        if bottom:
+            below = pick(bottom)
+            value = value / below if below else math.nan
         if not math.isfinite(value):
             name = f"{top}/{bottom}" if bottom else top
             raise ValueError(f"{name} is not finite at {label} {target:g} of {point}")

@@ -95,3 +95,56 @@ def read_raw(path):
     if not np.all(np.isfinite(table)):
         raise SpiceError(f"{path}: a value is not finite")
     return {name: table[:, k + 1] for k, name in enumerate(names)}
+
+
+# file names of the passive corners in the combined library: parameters, then rescap
+PASSIVE_FILES = {"nom": ("nom", "typical"), "low": ("low", "low"), "high": ("high", "high")}
+
+
+def corner_header(point_process, res, cap, kit="sky130A"):
+    """Lines that stand for a section of the combined library with the fets of one process
+    and the resistors and capacitors of one passive corner. They are taken from the
+    library's own section of the process, with the passive files swapped and every
+    include made absolute, so the header can be written into any run folder."""
+    library = model_library(kit)
+    for name, value in (("res", res), ("cap", cap)):
+        if value not in PASSIVE_FILES:
+            raise SpiceError(f"no {name} corner {value!r}; use one of {', '.join(PASSIVE_FILES)}")
+    lines, inside = [], False
+    for line in library.read_text(errors="replace").splitlines():
+        words = line.split()
+        if words[:2] == [".lib", point_process]:
+            inside = True
+        elif inside and words[:1] == [".endl"]:
+            break
+        elif inside and words:
+            lines.append(line.strip())
+    if not inside or not lines:
+        raise SpiceError(f"{library} has no section {point_process!r}")
+
+    swaps = {"parameters_res_nom.spice": f"parameters_res_{PASSIVE_FILES[res][0]}.spice",
+             "parameters_cap_nom.spice": f"parameters_cap_{PASSIVE_FILES[cap][0]}.spice",
+             "rescap/res_typical__cap_typical":
+                 f"rescap/res_{PASSIVE_FILES[res][1]}__cap_{PASSIVE_FILES[cap][1]}"}
+    found = dict.fromkeys(swaps, 0)
+    header = [f"* fets of {point_process}, res {res}, cap {cap}, from {library}"]
+    for line in lines:
+        if line.startswith("*"):
+            continue
+        if not line.lower().startswith(".include"):
+            header.append(line)
+            continue
+        name = line.split(None, 1)[1].strip().strip("\"'")
+        for old, new in swaps.items():
+            if old in name:
+                name = name.replace(old, new)
+                found[old] += 1
+        path = library.parent / name
+        if not path.is_file():
+            raise KitError(f"model file missing for {point_process}, res {res}, cap {cap}: {path}")
+        header.append(f'.include "{path}"')
+    missing = [old for old, count in found.items() if not count]
+    if missing:
+        raise SpiceError(f"section {point_process} of {library} does not include "
+                         f"{', '.join(missing)}")
+    return header

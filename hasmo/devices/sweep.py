@@ -24,9 +24,10 @@ FINGER_W = 4.0
 # drain and source diffusion of one finger, as the kit's schematic symbols compute it
 SD_LENGTH = 0.29
 
-QUANTITIES = ("id", "gm", "gds", "gmb", "vth", "vdsat", "cgg", "cgs", "cgd", "cdd")
+QUANTITIES = ("id", "gm", "gds", "gmb", "vth", "vdsat", "cgg", "cgs", "cgd", "cdd",
+              "cdg", "cds", "cbg", "cbd", "cbs")
 DEVICE_PARAMS = ("id", "gm", "gds", "gmbs", "vth", "vdsat", "cgg", "cgs", "cgd", "cdd",
-                 "cgso", "cgdo", "cgbo", "capbd")
+                 "cdg", "cds", "cbg", "cbd", "cbs", "cgso", "cgdo", "cgbo", "capbd", "capbs")
 
 
 def steps(stop, step):
@@ -150,6 +151,12 @@ def read_sweep(path, job, grid, vsb):
         "cgs": -raw["cgs"] + raw["cgso"],
         "cgd": -raw["cgd"] + raw["cgdo"],
         "cdd": raw["cdd"] + raw["cgdo"] + raw["capbd"],
+        # the rest of the capacitance matrix, which is not symmetric in saturation
+        "cdg": -raw["cdg"] + raw["cgdo"],
+        "cds": -raw["cds"],
+        "cbg": -raw["cbg"] + raw["cgbo"],
+        "cbd": -raw["cbd"] + raw["capbd"],
+        "cbs": -raw["cbs"] + raw["capbs"],
     }
 
 

@@ -1,7 +1,7 @@
 """Operating point and small-signal figures of the OTA and cgm_bias from the device tables."""
 
 import math
-from dataclasses import dataclass, field, replace
+from dataclasses import dataclass, field
 
 from ..devices import passives
 from ..devices.lookup import Tables
@@ -9,7 +9,7 @@ from ..devices.sweep import FINGER_W
 
 DEVICES = {"n": "nfet_01v8", "p": "pfet_01v8"}
 BOLTZMANN_OVER_Q = 8.617333e-5
-SCALED = ("id", "gm", "gds", "gmb", "cgg", "cgs", "cgd", "cdd")
+SCALED = ("id", "gm", "gds", "gmb", "cgg", "cgs", "cgd", "cdd", "cdg", "cds", "cbg", "cbd", "cbs")
 # devices whose drain current comes from vdd at the quiescent point, the boost tail aside
 SUPPLY_BRANCHES = ("MP1", "MP2", "MPT", "MPM", "MDP", "M9", "M10", "M7", "MSU1")
 
@@ -44,6 +44,7 @@ class Device:
     block: str
     role: str
     current: float = 0.0
+    series: int = 1             # identical devices in series, gates and bodies common
 
     @property
     def fingers(self):
@@ -97,7 +98,9 @@ class Model:
                                        temp=point.temp, l=device.l, vds=vds, vsb=vsb, **kwargs)
         except ValueError as error:
             raise ModelError(f"{device.name} at {point}: {error}") from None
-        scale = device.w / FINGER_W
+        # a series stack is taken as one device of the same length and 1/series of the width,
+        # as in the long-channel limit
+        scale = device.w / FINGER_W / device.series
         values = {name: value * scale if name in SCALED else value
                   for name, value in values.items()}
         return State(device, values["vgs"], vds, vsb, values)
@@ -309,6 +312,7 @@ class Model:
                                    current=through["M12"])
         boost = self.boost(design, point, gen, nodes)
         states.update(boost["states"])
+        nodes.update(boost["rest"])
         startup = self.startup(design, point, gen)
         states.update(startup["states"])
         nodes["su"] = startup["su"]
@@ -326,88 +330,81 @@ class Model:
             down = self.state(d["MSU2"], point, vgs=gen["vbn"], vds=su).id
             return up - down
 
-        su = falling_root(gap, 0.001, vdd - 0.001, f"start-up node at {point}")
+        # a weak pull-up leaves su a fraction of a millivolt over vss
+        su = falling_root(gap, 1e-5, vdd - 0.001, f"start-up node at {point}")
         states = {"MSU1": self.state(d["MSU1"], point, vgs=vdd, vds=vdd - su),
-                  "MSU2": self.state(d["MSU2"], point, vgs=gen["vbn"], vds=su)}
+                  "MSU2": self.state(d["MSU2"], point, vgs=gen["vbn"], vds=su),
+                  "MSU3": self.state(d["MSU3"], point, vgs=su, vds=gen["vbp"])}
         # the injector pulls vbp towards vss, so it can never tie vbp to vbn
-        leak = 0.0
-        if su > 0.001:
-            states["MSU3"] = self.state(d["MSU3"], point, vgs=su, vds=gen["vbp"])
-            leak = states["MSU3"].id
-        return {"su": su, "leak": leak, "states": states}
+        return {"su": su, "leak": states["MSU3"].id, "states": states}
 
     def boost(self, design, point, gen, nodes):
         d = design.devices
+        vdd = point.vdd
         at = 0.1
         for _ in range(60):
             tail = self.copy(d["MAT"], point, gen, at)
-            side = self.state(d["MA1"], point, vds=1.0, current=tail.id / 2)
+            side = self.state(d["MA1"], point, vds=1.0, vsb=at, current=tail.id / 2)
             update = design.input_cm - side.vgs
             if update <= 0.005:
                 raise ModelError(f"MAT has no drain voltage at {point}")
             if abs(update - at) < 1e-6:
                 break
             at = update
+        share = tail.id / 2
+
+        # at rest the threshold source runs in triode and carries the pair's share, with
+        # the diode nearly off across it
+        def gap(vsd):
+            return (share - self.copy(d["MS1"], point, gen, vsd).id
+                    - self.state(d["MD1"], point, vgs=vsd, vds=vsd).id)
+
+        vsd = falling_root(gap, 0.001, vdd - at - 0.05, f"MS1 at rest at {point}")
+        states = {"MAT": tail}
+        for name, source, diode in (("MA1", "MS1", "MD1"), ("MA2", "MS2", "MD2")):
+            states[name] = self.state(d[name], point, vds=vdd - vsd - at, vsb=at, current=share)
+            states[source] = self.copy(d[source], point, gen, vsd)
+            states[diode] = self.state(d[diode], point, vgs=vsd, vds=vsd)
+
+        def sink(node):
+            leak = self.state(d["MO1"], point, vgs=vsd, vds=vdd - node).id
+            return leak - self.state(d["MND"], point, vgs=node, vds=node).id
+
+        # below a millivolt the sink mirror is off, and its diode is taken at that millivolt
+        nd = 0.001
+        if sink(nd) > 0:
+            nd = falling_root(sink, nd, 0.6, f"boost sink mirror at rest at {point}")
+        states["MO1"] = self.state(d["MO1"], point, vgs=vsd, vds=vdd - nd)
+        states["MND"] = self.state(d["MND"], point, vgs=nd, vds=nd)
+        states["MO2"] = self.state(d["MO2"], point, vgs=vsd, vds=vdd - nodes["o1"])
+        states["MNO"] = self.state(d["MNO"], point, vgs=nd, vds=nodes["o1"])
         # the threshold source as it would carry its current, out of its triode state at rest
         threshold = self.copy(d["MS1"], point, gen, 0.3)
-        states = {"MAT": tail,
-                  "MO2": self.state(d["MO2"], point, vgs=0.0, vds=point.vdd - nodes["o1"]),
-                  "MNO": self.state(d["MNO"], point, vgs=0.0, vds=nodes["o1"])}
-        for name in ("MA1", "MA2"):
-            states[name] = self.state(d[name], point, vds=point.vdd - 0.05 - at,
-                                      current=tail.id / 2)
         return {"tail": tail.id, "threshold": threshold.id, "source": threshold, "node": at,
-                "states": states}
+                "rest": {"a1": vdd - vsd, "a2": vdd - vsd, "nd": nd}, "states": states}
 
     # small-signal figures
     def figures(self, design, op):
+        """The open-loop and rejection figures from the nodal solve, the second-stage poles
+        that the sizing aims at, and the large-signal figures."""
+        from . import nodal
+
         s = op["states"]
         point = op["point"]
         cc = self.capacitance(design.cc_side, point)
         rz = self.resistance(design.zero_resistor_l, point)
         cl = design.cl
-        gm1 = s["M1"].gm
-        gbw = gm1 / (2 * math.pi * cc)
+        found = nodal.figures(self, design, op)
 
-        # nodes: o1 (first-stage output) and out
+        # o1 and out, for p2 and Rz
         c1 = s["M12"].cdd + s["M14"].cdd + s["M6"].cgs + s["MO2"].cdd + s["MNO"].cdd
         c2 = cl + s["M6"].cdd + s["M7"].cdd
         gm6 = s["M6"].gm
         p2 = gm6 * cc / (c1 * c2 + cc * (c1 + c2)) / (2 * math.pi)
-        zero = None
-        if abs(1 / gm6 - rz) > 1e-12:
-            zero = 1 / (2 * math.pi * cc * (1 / gm6 - rz))
-        p3 = 1 / (2 * math.pi * rz * c1)
-        fold_cap = s["M9"].cdd + s["M2"].cdd + s["M11"].cgs
-        p_fold = (s["M11"].gm + s["M11"].gds) / (2 * math.pi * fold_cap)
-        mirror_cap = s["M15"].cgg + s["M16"].cgg + s["M13"].cdd + s["M11"].cdd
-        p_mirror = s["M15"].gm / (2 * math.pi * mirror_cap)
 
-        phase = 90 + math.degrees(math.atan(gbw / p2)) + math.degrees(math.atan(gbw / p3))
-        phase += math.degrees(math.atan(gbw / p_fold))
-        phase += math.degrees(math.atan(gbw / p_mirror) - math.atan(gbw / (2 * p_mirror)))
-        if zero is not None:
-            phase += math.degrees(math.atan(gbw / zero))
-        pm = 180 - phase
-
-        # gain
-        ro = {name: 1 / s[name].gds for name in ("M12", "M14", "M16")}
-        up = s["M12"].gm * ro["M12"] * (1 / (s["M10"].gds + s["M1"].gds)) + ro["M12"]
-        down = (s["M14"].gm + s["M14"].gmb) * ro["M14"] * ro["M16"] + ro["M14"]
-        r1 = up * down / (up + down)
-        a1 = gm1 * r1
-        a2 = gm6 / (s["M6"].gds + s["M7"].gds)
-        gain = a1 * a2
-
-        # tail output resistance and rejection
+        # cascoded tail
         m5, m5c = s["M5"], s["M5c"]
         r_ss = (1 / m5c.gds) * (1 + (m5c.gm + m5c.gmb) / m5.gds) + 1 / m5.gds
-        cm_gain = a2 / (2 * s["M15"].gm * r_ss)
-        cmrr = gain / cm_gain
-        supply = self.supply_gain(design, op)
-        psrr_vdd = gain / abs(supply)
-        ground = s["M6"].gds / (s["M6"].gds + s["M7"].gds) + cm_gain
-        psrr_vss = gain / ground
 
         # swing, slew and power
         low = s["M6"].vdsat + 0.02
@@ -420,24 +417,12 @@ class Model:
         reading = design.extra["slew_reading"]
         slew = min(first, second) * reading
         power = point.vdd * self.supply_current(design, op)
-        return {"gbw": gbw / 1e6, "phase_margin": pm, "dc_gain": 20 * math.log10(gain),
-                "cmrr": 20 * math.log10(cmrr), "psrr_vdd": 20 * math.log10(psrr_vdd),
-                "psrr_vss": 20 * math.log10(psrr_vss), "output_swing": swing,
-                "slew_rate": slew / 1e6, "power": power * 1e6,
-                "detail": {"gm1": gm1, "gm6": gm6, "cc": cc, "rz": rz, "c1": c1, "c2": c2,
-                           "p2": p2, "p3": p3, "zero": zero, "p_fold": p_fold,
-                           "p_mirror": p_mirror, "r_ss": r_ss, "a1": a1, "a2": a2,
-                           "output_edge": second * reading / 1e6, "first_edge": first * reading / 1e6}}
-
-    def supply_gain(self, design, op):
-        """Gain from vdd to out at DC: M7's own conductance and the generator's drift."""
-        point = op["point"]
-        s = op["states"]
-        step = 0.01
-        shifted = replace(point, vdd=point.vdd + step)
-        current = self.generator(design, shifted)["current"]
-        drift = (current - op["gen"]["current"]) / step / op["gen"]["current"]
-        return (s["M7"].gds + drift * s["M7"].id) / (s["M6"].gds + s["M7"].gds)
+        found.update({"output_swing": swing, "slew_rate": slew / 1e6, "power": power * 1e6,
+                      "detail": {"gm1": s["M1"].gm, "gm6": gm6, "cc": cc, "rz": rz, "c1": c1,
+                                 "c2": c2, "p2": p2, "r_ss": r_ss,
+                                 "output_edge": second * reading / 1e6,
+                                 "first_edge": first * reading / 1e6}})
+        return found
 
     def supply_current(self, design, op):
         s = op["states"]

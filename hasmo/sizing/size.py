@@ -4,12 +4,13 @@ import csv
 import json
 import math
 import time
+from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
 from ..devices import passives
 from ..devices.spice import model_library
 from ..devices.sweep import FINGER_W
-from . import checks
+from . import checks, nodal, startup
 from .model import DEVICES, SUPPLY_BRANCHES, Design, Device, Model, ModelError, fingers_for
 from .spec import DesignError, Limits, need, read_design
 
@@ -44,6 +45,7 @@ class Sizer:
         self.points = self.limits.points()
         self.root = tables
         self.library = model_library(kit)
+        self.cc_aim = self.target("cc_pf")
 
     def target(self, key, section="targets"):
         return need(self.data[section], key, f"{self.path} [{section}]")
@@ -81,8 +83,7 @@ class Sizer:
     # first cut at the typical point
     def first_cut(self):
         t = self.target
-        cc = t("cc_pf") * 1e-12
-        gm1 = 2 * math.pi * t("gbw_typical_mhz") * 1e6 * cc
+        gm1 = 2 * math.pi * t("gbw_typical_mhz") * 1e6 * t("cc_pf") * 1e-12
         devices = {}
 
         def add(name, kind, w, l, block, role, current):
@@ -206,6 +207,11 @@ class Sizer:
         # start-up: a weak pull-up against a pull-down on vbn drives the injector
         add("MSU1", "p", FINGER_W, self.choice("startup", "pull_up_l"), "cgm_bias",
             "start-up pull-up, gate on vss", 0.0)
+        series = self.choice("startup", "pull_up_series")
+        if not float(series).is_integer() or series < 1:
+            raise DesignError(f"{self.path} [devices.startup]: pull_up_series = {series!r} is "
+                              "not a whole count")
+        devices["MSU1"].series = int(series)
         add("MSU2", "n", fingers_for(self.choice("startup", "pull_down_w")) * FINGER_W,
             self.choice("startup", "pull_down_l"), "cgm_bias", "start-up pull-down, gate on vbn",
             0.0)
@@ -213,7 +219,8 @@ class Sizer:
             "start-up injector from vbp to vss", 0.0)
 
         # passives at the typical point
-        design = Design(devices, 0.0, 0.0, self.mim_side(cc), t("cl_pf") * 1e-12,
+        design = Design(devices, 0.0, 0.0, self.mim_side(self.cc_aim * 1e-12),
+                        t("cl_pf") * 1e-12,
                         t("input_cm_v"), t("output_v"), k_ratio,
                         {"boost_gain": gain, "slew_reading": t("slew_reading")})
         design.bias_resistor_l = self.bias_resistor(design, core)
@@ -273,16 +280,57 @@ class Sizer:
         return [point for point in self.points if point.vdd == lowest]
 
     def size(self):
+        """Sizes for the typical GBW, then trims Cc until the GBW of the open-loop response
+        meets its floor at the slowest point. The tail current moves in steps of one finger
+        of M5 against MN1, so Cc is the fine setting."""
         started = time.monotonic()
+        floor = self.target("gbw_slowest_mhz")
+        lines = None
+        for attempt in range(4):
+            design = self.size_at(lines)
+            lines = design.extra["line_margins"], {name: design.devices[name].fingers
+                                                   for name in design.extra["line_margins"]}
+            slowest, point = self.slowest_gbw(design)
+            print(f"size: attempt {attempt + 1}: Cc {self.cc_aim:.4f} pF, GBW {slowest:.3f} MHz "
+                  f"at its slowest point ({point})")
+            if slowest >= floor:
+                break
+            self.cc_aim *= slowest / floor / 1.01
+        else:
+            raise DesignError(f"the GBW stays under {floor:g} MHz at {point}")
+        design.extra["cc_aimed_pf"] = self.cc_aim
+        design.extra["sizing_seconds"] = time.monotonic() - started
+        return design
+
+    def slowest_gbw(self, design):
+        found = []
+        for point in self.points:
+            try:
+                op = self.model.operating_point(design, point)
+            except ModelError:
+                continue
+            found.append((nodal.figures(self.model, design, op)["gbw"], str(point)))
+        if not found:
+            raise DesignError("no point has an operating point")
+        return min(found)
+
+    def size_at(self, lines=None):
+        """One design at the present Cc; the line feeds of an earlier attempt are kept, since
+        Cc does not move the stacks they are searched on."""
         design = self.first_cut()
-        margin = self.target("saturation_margin_v")
-        judge = checks.Judge(self.model, margin)
-        points = self.search_points()
-        margins = {"MPT": self.line_feed(design, "MPT", judge.tail_stack, points)}
-        design.zero_resistor_l = self.zero_resistor(design)
-        margins["MNP"] = self.line_feed(design, "MNP", judge.pmos_stack, points)
-        margins["MPM"] = self.line_feed(design, "MPM", judge.mirror_stack, points)
-        design.extra["line_margins"] = margins
+        if lines is None:
+            margin = self.target("saturation_margin_v")
+            judge = checks.Judge(self.model, margin)
+            points = self.search_points()
+            margins = {"MPT": self.line_feed(design, "MPT", judge.tail_stack, points)}
+            design.zero_resistor_l = self.zero_resistor(design)
+            margins["MNP"] = self.line_feed(design, "MNP", judge.pmos_stack, points)
+            margins["MPM"] = self.line_feed(design, "MPM", judge.mirror_stack, points)
+        else:
+            margins, fingers = lines
+            for name, count in fingers.items():
+                self.set_fingers(design, name, count)
+        design.extra["line_margins"] = dict(margins)
         # the boost outputs load o1, so the second stage and the boost are sized in turn
         for _ in range(6):
             before = (design.devices["M6"].w, design.extra["boost_gain"])
@@ -295,7 +343,6 @@ class Sizer:
         states = self.model.operating_point(design, self.nominal)["states"]
         for name, device in design.devices.items():
             device.current = states[name].id if name in states else 0.0
-        design.extra["sizing_seconds"] = time.monotonic() - started
         return design
 
     def boost_gain(self, design):
@@ -321,10 +368,11 @@ class Sizer:
         raise DesignError("no boost mirror ratio meets the slew target")
 
     def output_stage(self, design):
-        """Second-stage current for p2 over the fastest GBW and for the output edge."""
+        """Second-stage current for p2 over the fastest GBW and for the output edge, over
+        every point, since the fastest GBW need not lie at an end of the temperature range."""
         ratio = self.target("p2_ratio")
         slew = self.choice("driver", "slew_vus") * 1e6
-        extremes = self.extreme_points()
+        extremes = self.points
         d = design.devices
         for _ in range(30):
             design.zero_resistor_l = self.zero_resistor(design)
@@ -360,6 +408,21 @@ class Sizer:
         return self.resistor_length(target)
 
 
+WALKERS = {}
+
+
+def walk_at(root, design, point):
+    """The start-up walk at one point, in a worker with its own tables."""
+    if root not in WALKERS:
+        WALKERS[root] = Model(root)
+    try:
+        found = startup.walk(WALKERS[root], design, point)
+    except startup.StartupError as error:
+        return [checks.Refusal(", ".join(startup.STARTUP), startup.CHECK, str(point),
+                               f"the walk cannot run: {error}")], None
+    return found.refusals, found.climb
+
+
 def typical_json(design, sizer):
     """Figures of the typical point that the second routes recompute."""
     op = sizer.model.operating_point(design, sizer.nominal)
@@ -383,6 +446,7 @@ def design_json(design, sizer):
     for device in design.devices.values():
         devices.append({"name": device.name, "block": device.block, "type": DEVICES[device.kind],
                         "w_um": device.w, "l_um": device.l, "fingers": device.fingers,
+                        "series": device.series,
                         "current_ua": round(device.current * 1e6, 4), "role": device.role})
     nominal = sizer.nominal
     return {
@@ -390,7 +454,8 @@ def design_json(design, sizer):
         "devices": devices,
         "cc": {"type": "cap_mim_m3_1", "w_um": design.cc_side, "l_um": design.cc_side,
                "pf": round(passives.capacitance("nom", 27, design.cc_side, design.cc_side,
-                                                root=sizer.root) * 1e12, 4)},
+                                                root=sizer.root) * 1e12, 4),
+               "aimed_pf": round(design.extra["cc_aimed_pf"], 4)},
         "rz": {"type": "res_high_po", "w_um": passives.RES_W, "l_um": design.zero_resistor_l,
                "ohm": round(sizer.model.resistance(design.zero_resistor_l, nominal), 1)},
         "rb": {"type": "res_high_po", "w_um": passives.RES_W, "l_um": design.bias_resistor_l,
@@ -414,7 +479,7 @@ def load_design(path):
         kinds = {name: kind for kind, name in DEVICES.items()}
         devices = {entry["name"]: Device(entry["name"], kinds[entry["type"]], entry["w_um"],
                                          entry["l_um"], entry["block"], entry["role"],
-                                         entry["current_ua"] * 1e-6)
+                                         entry["current_ua"] * 1e-6, entry["series"])
                    for entry in data["devices"]}
         return Design(devices, data["rb"]["l_um"], data["rz"]["l_um"], data["cc"]["w_um"],
                       data["cl_pf"] * 1e-12, data["input_cm_v"], data["output_v"],
@@ -470,7 +535,7 @@ class Result:
         self.refusals = []
         self.checks = {}
 
-    def evaluate(self):
+    def evaluate(self, jobs=1):
         sizer, design = self.sizer, self.design
         model = sizer.model
         margin = sizer.target("saturation_margin_v")
@@ -514,12 +579,39 @@ class Result:
             [(product, eps, str(sizer.nominal))], sizer.limits.bound("cmrr_mismatch"))
         self.refusals += found
         self.checks["epsilon"] = (eps, terms)
+        lines, parts = nodal.mismatch_lines(model, design, op,
+                                            lambda state: pair_sigma(state, slopes), sigmas)
+        # the CMRR line refuses; the supply lines are predictions, short of their rows until
+        # the generator's own supply rejection improves (see Sizing, section Mismatch lines)
+        found, _ = checks.rejection_lines([("cmrr", lines["cmrr"], str(sizer.nominal))],
+                                          {"cmrr": sizer.limits.bound("cmrr_mismatch")})
+        self.refusals += found
+        self.checks["rejection_lines"] = {name: (value, str(sizer.nominal))
+                                          for name, value in lines.items()}
+        self.checks["rejection_parts"] = parts
         found, self.checks["boost"] = checks.boost_off(spares)
         self.refusals += found
         found, self.checks["startup"] = checks.startup_off(leaks, STARTUP_LEAK)
         self.refusals += found
+        self.walk(jobs)
         self.typical = figures
         return self
+
+    def walk(self, jobs):
+        """The start-up walk at every point; the slowest climb is kept for the summary."""
+        points = self.sizer.points
+        with ProcessPoolExecutor(max_workers=max(1, jobs)) as pool:
+            found = list(pool.map(walk_at, [self.sizer.root] * len(points),
+                                  [self.design] * len(points), points))
+        climbs = []
+        for point, (refusals, climb) in zip(points, found):
+            self.refusals += refusals
+            if climb is not None:
+                climbs.append((climb, str(point)))
+        if len(climbs) != len(points):
+            self.checks["walk"] = None
+            return
+        self.checks["walk"] = max(climbs)
 
     def worst(self, name):
         values = [(value, point) for figure, point, value in self.rows if figure == name]
@@ -544,6 +636,7 @@ class Result:
         name, (value, point, steer) = min(c["saturation"].items(), key=lambda item: item[1][0])
         (p2, _, p2_point), (_, gbw, gbw_point) = c["p2"]
         eps, terms = c["epsilon"]
+        sigmas = self.sizer.target("mismatch_sigmas")
         hot = [value for figure, point, value in self.rows
                if figure == "dc_gain" and point.temp == max(self.sizer.limits.temps)
                and point.vdd == min(self.sizer.limits.vdds)]
@@ -556,8 +649,13 @@ class Result:
             f"mismatch line: {c['mismatch_line'][0]:.1f} dB at {c['mismatch_line'][1]}, epsilon "
             f"{eps * 100:.2f} % at {self.sizer.target('mismatch_sigmas'):g} sigma (sigma: "
             + ", ".join(f"{key} {term * 100:.3f} %" for key, term in terms.items()) + ")",
+            *(f"{name} under mismatch: {value:.1f} dB at {sigmas:g} sigma at {point}, against "
+              f"the {self.sizer.limits.bound(name + '_mismatch'):g} dB row"
+              for name, (value, point) in c["rejection_lines"].items()),
             f"boost at rest: {c['boost'][0] * 1e9:.0f} nA below its threshold at {c['boost'][1]}",
             f"start-up while running: {c['startup'][0] * 1e9:.3g} nA out of vbp at {c['startup'][2]}",
+            f"start-up walk: one stable state at every point, slowest climb {c['walk'][0] * 1e6:.2f} us "
+            f"at {c['walk'][1]}",
             f"gain at {max(self.sizer.limits.temps):g} C and {min(self.sizer.limits.vdds):g} V: "
             f"{min(hot):.1f} dB against the {self.sizer.target('gain_hot_low_db'):g} dB target",
         ]
@@ -607,11 +705,11 @@ def write_doc(result, data, folder):
 
 
 def run(design_path, out="build/design", limits="signoff/ota.limits.toml",
-        tables="build/devices", kit="sky130A"):
+        tables="build/devices", kit="sky130A", jobs=1):
     started = time.monotonic()
     sizer = Sizer(design_path, limits, tables, kit)
     design = sizer.size()
-    result = Result(sizer, design).evaluate()
+    result = Result(sizer, design).evaluate(jobs)
     elapsed = time.monotonic() - started
     if result.refusals:
         for refusal in result.refusals:

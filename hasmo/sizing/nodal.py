@@ -1,0 +1,171 @@
+"""Small-signal nodal solve of the whole OTA and cgm_bias at one operating point, from the
+device states of the tables: open-loop response, rejection and their mismatch lines."""
+
+import math
+
+import numpy as np
+
+from .model import ModelError
+from .netlist import CONNECTIONS, MILLER, RESISTORS
+
+# nodes held by sources: the supplies and the inputs
+DRIVEN = ("vdd", "vss", "inp", "inn")
+STIMULI = {
+    "differential": {"inp": 0.5, "inn": -0.5},
+    "common": {"inp": 1.0, "inn": 1.0},
+    "vdd": {"vdd": 1.0},
+    "vss": {"vss": 1.0},
+}
+# matched pairs whose imbalance turns a common-mode or supply signal into a differential one
+PAIRS = (("M1", "M2"), ("M9", "M10"), ("M11", "M12"), ("M13", "M14"), ("M15", "M16"))
+LOW_FREQUENCY = 1.0
+SWEEP = (1e-2, 1e10, 20)  # start, stop (Hz) and points per decade of the crossing search
+
+
+class Network:
+    """Conductances and capacitances between nodes, ready to solve at any frequency."""
+
+    def __init__(self, op, resistances, cc, cl, scale=None):
+        states = op["states"]
+        missing = sorted(set(CONNECTIONS) - set(states))
+        if missing:
+            raise ModelError(f"no operating point for {', '.join(missing)} at {op['point']}")
+        names = sorted({node for nodes in CONNECTIONS.values() for node in nodes}
+                       | {node for pair in RESISTORS.values() for node in pair} | set(MILLER))
+        self.free = [node for node in names if node not in DRIVEN]
+        self.index = {node: k for k, node in enumerate(self.free)}
+        self.size = len(self.free)
+        self.conductance = np.zeros((self.size, self.size + len(DRIVEN)))
+        self.capacitance = np.zeros_like(self.conductance)
+        self.column = dict(self.index)
+        self.column.update({node: self.size + k for k, node in enumerate(DRIVEN)})
+        for name, nodes in CONNECTIONS.items():
+            self.mos(nodes, self.parameters(states[name], (scale or {}).get(name, 1.0)))
+        for name, (first, second) in RESISTORS.items():
+            self.branch(self.conductance, first, second, 1 / resistances[name])
+        self.branch(self.capacitance, *MILLER, cc)
+        self.branch(self.capacitance, "out", "vss", cl)
+
+    @staticmethod
+    def parameters(state, factor):
+        names = ("gm", "gds", "gmb", "cgg", "cgs", "cgd", "cdd", "cdg", "cds", "cbg", "cbd", "cbs")
+        values = {name: getattr(state, name) for name in names}
+        values["gmb"] = abs(values["gmb"])
+        return {name: value * factor for name, value in values.items()}
+
+    def add(self, matrix, row, column, value):
+        if row in self.index:
+            matrix[self.index[row], self.column[column]] += value
+
+    def branch(self, matrix, first, second, value):
+        for row, sign in ((first, 1), (second, -1)):
+            self.add(matrix, row, first, sign * value)
+            self.add(matrix, row, second, -sign * value)
+
+    def mos(self, nodes, p):
+        drain, gate, source, body = nodes
+        # drain current gm vgs + gds vds + gmb vbs, into the drain and out of the source
+        for row, sign in ((drain, 1), (source, -1)):
+            for column, value in ((gate, p["gm"]), (source, -p["gm"] - p["gds"] - p["gmb"]),
+                                  (drain, p["gds"]), (body, p["gmb"])):
+                self.add(self.conductance, row, column, sign * value)
+
+        # charge derivatives over gate, drain, source and body; each row sums to zero, and
+        # the source row is what the others leave
+        g_row = (p["cgg"], -p["cgd"], -p["cgs"], p["cgd"] + p["cgs"] - p["cgg"])
+        d_row = (-p["cdg"], p["cdd"], -p["cds"], p["cdg"] - p["cdd"] + p["cds"])
+        b_row = (-p["cbg"], -p["cbd"], -p["cbs"], p["cbg"] + p["cbd"] + p["cbs"])
+        s_row = tuple(-(g + d + b) for g, d, b in zip(g_row, d_row, b_row))
+        matrix = (g_row, d_row, s_row, b_row)
+        terminals = (gate, drain, source, body)
+        for row, values in zip(terminals, matrix):
+            for column, value in zip(terminals, values):
+                self.add(self.capacitance, row, column, value)
+
+    def solve(self, frequency, stimulus, node="out"):
+        matrix = self.conductance + 2j * math.pi * frequency * self.capacitance
+        driven = np.zeros(len(DRIVEN), dtype=complex)
+        for name, value in stimulus.items():
+            driven[DRIVEN.index(name)] = value
+        right = -matrix[:, self.size:] @ driven
+        try:
+            voltages = np.linalg.solve(matrix[:, :self.size], right)
+        except np.linalg.LinAlgError:
+            raise ModelError("the small-signal network is singular") from None
+        return voltages[self.index[node]]
+
+    def response(self, frequencies, stimulus):
+        return np.array([self.solve(f, stimulus) for f in frequencies])
+
+
+def network(model, design, op, scale=None):
+    point = op["point"]
+    resistances = {"RB": model.resistance(design.bias_resistor_l, point),
+                   "RZ": model.resistance(design.zero_resistor_l, point)}
+    return Network(op, resistances, model.capacitance(design.cc_side, point), design.cl, scale)
+
+
+def crossing(net):
+    """Unity-gain frequency and phase margin of the differential open-loop gain."""
+    start, stop, per_decade = SWEEP
+    count = int(round(math.log10(stop / start) * per_decade)) + 1
+    frequencies = np.logspace(math.log10(start), math.log10(stop), count)
+    gains = net.response(frequencies, STIMULI["differential"])
+    magnitude = np.abs(gains)
+    phase = np.unwrap(np.angle(gains))
+    if magnitude[0] <= 1:
+        raise ModelError(f"the open-loop gain is under one at {start:g} Hz")
+    below = np.flatnonzero(magnitude <= 1)
+    if not below.size:
+        raise ModelError(f"the open-loop gain is still over one at {stop:g} Hz")
+    upper = int(below[0])
+    low, high = frequencies[upper - 1], frequencies[upper]
+    for _ in range(40):
+        middle = math.sqrt(low * high)
+        if abs(net.solve(middle, STIMULI["differential"])) > 1:
+            low = middle
+        else:
+            high = middle
+    unity = math.sqrt(low * high)
+    # the phase at the crossing, unwrapped from the last swept point below it
+    lag = phase[upper - 1] + np.angle(net.solve(unity, STIMULI["differential"])
+                                      / gains[upper - 1])
+    return unity, 180 + math.degrees(lag - phase[0])
+
+
+def rejection(net):
+    """Gains at the low frequency: differential, and from the common mode and each supply."""
+    return {name: net.solve(LOW_FREQUENCY, stimulus) for name, stimulus in STIMULI.items()}
+
+
+def figures(model, design, op):
+    net = network(model, design, op)
+    unity, margin = crossing(net)
+    gains = rejection(net)
+    adm = abs(gains["differential"])
+    return {"gbw": unity / 1e6, "phase_margin": margin, "dc_gain": 20 * math.log10(adm),
+            "cmrr": 20 * math.log10(adm / abs(gains["common"])),
+            "psrr_vdd": 20 * math.log10(adm / abs(gains["vdd"])),
+            "psrr_vss": 20 * math.log10(adm / abs(gains["vss"]))}
+
+
+def mismatch_lines(model, design, op, sigmas_of, count):
+    """Rejection under mismatch at count sigma: each pair's second device is scaled by its
+    current imbalance, the sensitivities add in quadrature on top of the nominal gain.
+    sigmas_of(state) gives a pair's sigma(dI/I); returns dB per figure and each pair's part."""
+    base = network(model, design, op)
+    nominal = rejection(base)
+    step = 1e-3
+    parts = {name: {} for name in ("common", "vdd", "vss")}
+    for first, second in PAIRS:
+        shifted = rejection(network(model, design, op, {second: 1 + step}))
+        sigma = sigmas_of(op["states"][second])
+        for name in parts:
+            slope = (shifted[name] - nominal[name]) / step
+            parts[name][first + "/" + second] = abs(slope) * sigma
+    adm = abs(nominal["differential"])
+    lines = {}
+    for name, label in (("common", "cmrr"), ("vdd", "psrr_vdd"), ("vss", "psrr_vss")):
+        spread = math.sqrt(sum(value ** 2 for value in parts[name].values()))
+        lines[label] = 20 * math.log10(adm / (abs(nominal[name]) + count * spread))
+    return lines, parts

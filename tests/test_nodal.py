@@ -1,0 +1,125 @@
+import math
+import re
+from pathlib import Path
+
+import pytest
+
+from hasmo.devices.spice import DONE, model_library, run_deck
+from hasmo.sizing import checks, netlist, nodal
+from hasmo.sizing.model import Model
+from hasmo.sizing.size import load_design
+from hasmo.sizing.spec import Limits
+
+BOUNDS = {"cmrr": 80.0, "psrr_vdd": 80.0, "psrr_vss": 80.0}
+
+
+# rejection lines under mismatch
+@pytest.mark.parametrize("order", [1, -1])
+def test_rejection_line_just_past_is_refused_in_either_order(order):
+    values = [("psrr_vss", 81.0, "a"), ("psrr_vss", 79.99, "b"), ("cmrr", 95.0, "a")][::order]
+    found, least = checks.rejection_lines(values, BOUNDS)
+    assert least["psrr_vss"] == (79.99, "b") and least["cmrr"] == (95.0, "a")
+    assert len(found) == 1 and "psrr_vss" in str(found[0]) and "b" in str(found[0])
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_rejection_line_just_inside_is_accepted(order):
+    values = [("psrr_vdd", 80.01, "a"), ("psrr_vdd", 92.0, "b")][::order]
+    found, least = checks.rejection_lines(values, BOUNDS)
+    assert not found and least["psrr_vdd"] == (80.01, "a")
+
+
+def test_rejection_lines_with_nothing_to_judge_or_no_bound_fail():
+    with pytest.raises(ValueError, match="no rejection line"):
+        checks.rejection_lines([], BOUNDS)
+    with pytest.raises(ValueError, match="no bound for offset"):
+        checks.rejection_lines([("offset", 90.0, "a")], BOUNDS)
+
+
+# the nodal solve against ngspice on the netlist of the sized design, at the typical point
+ROOT = Path(__file__).resolve().parents[1]
+SIZED = ROOT / "build" / "design" / "ota.json"
+TABLES = ROOT / "build" / "devices"
+LIMITS = ROOT / "signoff" / "ota.limits.toml"
+
+
+def open_loop_deck(design, point, stimulus, scale=None):
+    """The OTA with its loop closed at DC through 1 GH and opened above 1 mHz by 1 F on inn;
+    the small signal drives inp, vdd or vss by one volt."""
+    text = netlist.netlist(design, source="tests/test_nodal.py")
+    for name, factor in (scale or {}).items():
+        width = design.devices[name].w
+        text = re.sub(rf"^(X{name} .* w=){width:g} ", rf"\g<1>{width * factor:.6g} ", text,
+                      flags=re.M)
+    ac = {"inp": "", "vdd": "", "vss": ""}
+    ac[stimulus] = " ac 1"
+    return "\n".join([
+        f"* open loop of the OTA at {point}, small signal on {stimulus}",
+        f'.lib "{model_library()}" {point.process}',
+        f".temp {point.temp:g}",
+        text,
+        f"vdd vdd 0 {point.vdd:g}{ac['vdd']}",
+        f"vss vss 0 0{ac['vss']}",
+        f"vin inp 0 {design.input_cm:g}{ac['inp']}",
+        "lfb out inn 1e9",
+        "cfb inn 0 1",
+        f"cl out 0 {design.cl:g}",
+        "xota inp inn out vdd vss ota",
+        ".control",
+        "ac dec 40 0.01 1e10",
+        "meas ac low find vm(out) at=1",
+        "meas ac unity when vdb(out)=0 fall=1",
+        "let phase = cph(v(out)) * 180 / pi",
+        "meas ac lag find phase when vdb(out)=0 fall=1",
+        "meas ac start find phase at=0.01",
+        "echo result low $&low",
+        "echo result unity $&unity",
+        "echo result margin $&lag $&start",
+        f"echo {DONE}",
+        ".endc",
+        ".end",
+        "",
+    ])
+
+
+def simulated(design, point, folder, scale=None):
+    found = {}
+    for stimulus in ("inp", "vdd", "vss"):
+        log = run_deck(open_loop_deck(design, point, stimulus, scale), folder / stimulus, "ol")
+        values = {}
+        for line in log.read_text().splitlines():
+            if line.startswith("result "):
+                name, *numbers = line.split()[1:]
+                values[name] = [float(number) for number in numbers]
+        assert {"low", "unity", "margin"} <= set(values), f"{folder / stimulus} printed {values}"
+        found[stimulus] = values
+    adm = found["inp"]["low"][0]
+    lag, start = found["inp"]["margin"]
+    # the path from inp is non-inverting, so its phase at DC is a whole number of turns
+    return {"gbw": found["inp"]["unity"][0] / 1e6,
+            "phase_margin": 180 + lag - 360 * round(start / 360),
+            "dc_gain": 20 * math.log10(adm),
+            "psrr_vdd": 20 * math.log10(adm / found["vdd"]["low"][0]),
+            "psrr_vss": 20 * math.log10(adm / found["vss"]["low"][0])}
+
+
+@pytest.fixture(scope="module")
+def typical():
+    if not SIZED.exists():
+        pytest.fail("build/design/ota.json is missing, make size builds it")
+    design, model = load_design(SIZED), Model(TABLES)
+    point = Limits(LIMITS).typical()
+    return design, model, point, model.operating_point(design, point)
+
+
+def test_open_loop_against_ngspice(typical, tmp_path):
+    design, model, point, op = typical
+    table = nodal.figures(model, design, op)
+    spice = simulated(design, point, tmp_path)
+    print("\n" + "\n".join(f"{name}: {table[name]:.4g} nodal, {spice[name]:.4g} ngspice"
+                           for name in spice))
+    assert table["gbw"] == pytest.approx(spice["gbw"], rel=0.03)
+    assert table["phase_margin"] == pytest.approx(spice["phase_margin"], abs=1.5)
+    assert table["dc_gain"] == pytest.approx(spice["dc_gain"], abs=1.0)
+    for name in ("psrr_vdd", "psrr_vss"):
+        assert table[name] == pytest.approx(spice[name], abs=6.0)
