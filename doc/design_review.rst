@@ -192,27 +192,74 @@ The sizing method, its budgets and the sized design were given with the plan and
    * - 15
      - From a cold start the generator locks at a low current at 12 of the 63 points (tt, 1.62 V, -40 C: 0.30 uA against 4.23 uA predicted), because the start-up injector MSU3 ran from ``vbp`` to ``vbn``, and at low supply and cold ``vbp`` lies below ``vbn`` in the running state. The injector then tied the two lines together. The tool judged only the injector's current in the running state.
      - high
-     - MSU3 now pulls ``vbp`` towards ``vss`` and cannot conduct from ``vbn``, and MSU2 is four times wider. A check that walks the generator from zero current to its running state and refuses a second stable state is still to be built.
-     - startup at all 63 points and the no_startup fault: not built (pending rows ``ota:spec:startup`` and ``hasmo:size:cgm_bias``). The project has no start-up bench of the changed start-up yet.
+     - MSU3 pulls ``vbp`` towards ``vss`` and cannot conduct from ``vbn``, and MSU2 is four times wider. The sizing walks the generator loop from the lowest ``vbn`` of the tables to past its running state at all 63 points and refuses a second stable state or a climb slower than the startup row's 10 us.
+     - the start-up walk of ``hasmo size`` and ``tests/test_startup.py`` (the core without start-up and a pull-up too weak are refused). ``python3 -m hasmo.sizing.startup`` runs the whole ``ota`` as a follower in ngspice from 0 V with 1 us and 1 ms supply ramps at all 63 points and judges each against the startup row (see Sizing, section Start-up). The startup row on the whole amplifier and the no_startup fault are not built (pending row ``ota:spec:startup``).
    * - 16
      - The start-up pull-up MSU1 (4 by 4 um, gate on vss) carries 19 uA to 31 uA, so at 1.98 V and -40 C ``su`` sits near 1.3 V and the old injector carried 72 nA (2 % of the bias) at ff_rchigh, where the tool reported 0.0175 nA. The tool's own ``su`` was 1.06 V to 1.19 V.
      - medium
-     - MSU2 widened to 256 um. The pull-up should become a small mirrored current so that its own 19 uA goes too.
-     - the start-up check of ``hasmo size`` (now 0.08 nA at its worst point, by the tool's model) and the startup row: not built.
+     - MSU2 widened to 256 um, and MSU1 is a stack of 16 devices of 4 by 4 um in series, which carries about 0.6 uA to 1.9 uA.
+     - the start-up check of ``hasmo size`` (injector current while running at every point) and the MSU1 current at the end of each ngspice transient of ``python3 -m hasmo.sizing.startup``.
    * - 17
      - GBW is predicted about 10 % high: 10.95 MHz against 9.80 MHz at ff_rchigh, 1.62 V, 125 C, and 15.11 MHz against 13.53 MHz at tt. The generator runs 7 % low in ngspice with the same RB, and gm1 / (2 pi Cc) leaves out the poles near the crossover.
      - high
-     - Take GBW from the 0 dB crossing of the whole open-loop response, find the generator's current error (MN1 at 4 fingers against MN2 at 16 is the first suspect), and keep a margin over 10 MHz at the slowest point.
-     - gbw on the schematic at 63 points and the GBW row of ``hasmo predictions``: not built (pending rows ``ota:spec:gbw`` and ``hasmo:predict:ota``).
+     - GBW is the 0 dB crossing of a nodal solve of the whole netlist, with the full charge matrix of every device. The generator's error came from straight interpolation of the exponential current of MN2 across VSB; the tables are now interpolated on the logarithm, and the model's current is within 0.1 % of ngspice at tt. Cc is trimmed until the GBW at its slowest point is at least 11 MHz.
+     - ``tests/test_nodal.py`` (open loop of the written netlist in ngspice at tt, GBW within 3 %, PM within 1.5 deg) and ``tests/test_sizing_routes.py``. gbw at 63 points on the schematic and ``hasmo predictions``: not built (pending rows ``ota:spec:gbw`` and ``hasmo:predict:ota``).
    * - 18
      - psrr_vdd and psrr_vss under mismatch are neither predicted nor checked. With offsets emulating 3.5 sigma of the tool's own sigma values, psrr_vss reads 71.3 dB to 74.4 dB and psrr_vdd 74.1 dB to 76.9 dB at tt. The mirror M15, M16 (4 by 2 um at gm/ID 10.5) is the largest part of epsilon.
      - high
-     - Mismatch lines for psrr_vdd and psrr_vss with the generator's drift, and a larger mirror at lower gm/ID, checked against a Monte Carlo run of the kit.
-     - psrr_vdd_mismatch and psrr_vss_mismatch with 30 samples: not built (pending rows ``ota:spec:psrr_vdd_mismatch``, ``ota:spec:psrr_vss_mismatch`` and ``hasmo:size:ota``).
+     - The sizing predicts the mismatch line of each rejection row from the nodal solve and refuses a line under its row (see finding 22 for how the offsets enter). The mirror M15, M16 runs at gm/ID 8 on L = 4 um.
+     - the mismatch lines of ``hasmo size`` and ``tests/test_nodal.py`` (the slopes of the common-mode and vss gains with an offset on M16 against ngspice). psrr_vdd_mismatch and psrr_vss_mismatch with 30 samples: not built (pending rows ``ota:spec:psrr_vdd_mismatch`` and ``ota:spec:psrr_vss_mismatch``).
    * - 19
      - The rejection predictions run 13 dB to 26 dB high: at ss_rclow, 1.62 V, 125 C psrr_vdd reads 81.5 dB against 105.5 dB predicted and psrr_vss 81.4 dB against 105.3 dB, 1.4 dB from the limit with no mismatch. The first-stage supply paths are not in the model.
      - medium
-     - A small-signal nodal solve of the whole netlist with the table values, sized against its result.
-     - cmrr, psrr_vdd and psrr_vss at 63 points and the rejection rows of ``hasmo predictions``: not built.
+     - A small-signal nodal solve of the whole netlist with the table values gives every rejection figure.
+     - ``tests/test_nodal.py`` (cmrr, psrr_vdd and psrr_vss of the written netlist in ngspice at tt within 3 dB). cmrr, psrr_vdd and psrr_vss at 63 points and the rejection rows of ``hasmo predictions``: not built.
 
 The reviewer found sound, where the generator runs: the headroom with the whole tail in one input device (least M5 margin 8.9 mV in ngspice against 12.6 mV reported), the phase margin (70.6 deg against 69.5 deg predicted at its worst point, within 1 deg to 2 deg elsewhere), Rz giving a left-half-plane zero, the dc gain within 0.5 dB, the boost off at tt, and the mismatch table's pair convention. The reviewer did not check the slew and the boost in transient, the boost's margin under mismatch, a Monte Carlo run of the kit, parasitics or the output swing.
+
+Review of the nodal sizing
+--------------------------
+
+The nodal solve, the geometric table interpolation, the mismatch lines, the stacked start-up pull-up and the start-up walk were given with the plan and the locked limits to one reviewer who had no part in them. The reviewer ran the written netlist of the sized design in ngspice at all 63 points (open loop through 1 GH, rejection at 1 Hz), a 30-sample ``tt_mm`` run with seeds 1 to 30 at tt, 1.8 V, 27 C, and offsets of 1 % on each matched device. Those decks were scratch work and are not kept. The figures in the table are from the design of that review, sized before the fixes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 26 26
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 20
+     - psrr_vss under mismatch fails in 5 of 30 ``tt_mm`` samples (worst 77.9 dB, median 86.1 dB), while the tool let only the CMRR line refuse. psrr_vdd passed by 0.6 dB (worst 80.6 dB) and cmrr reached 87.0 dB at worst.
+     - high
+     - Every mismatch line refuses a design under its row, and the mirror M15, M16 moved to gm/ID 8 on L = 4 um.
+     - the mismatch lines of ``hasmo size``. The 30-sample rows are not built (pending rows ``ota:spec:*_mismatch``).
+   * - 21
+     - At ss_rclow, 1.62 V, 125 C psrr_vss reads 79.89 dB and psrr_vdd 80.00 dB with no mismatch, against 80 dB, where 80.64 dB and 81.27 dB were predicted. No check compared the predicted rejection rows with their limits.
+     - high
+     - The sizing refuses a cmrr, psrr_vdd or psrr_vss prediction under its row plus ``rejection_margin_db`` (1 dB) at any of the 63 points. M6 moved to L = 1 um, which raises the second stage's gain and its rejection of both supplies.
+     - the rejection check of ``hasmo size`` and ``tests/test_nodal.py``. cmrr, psrr_vdd and psrr_vss on the schematic at 63 points: not built (pending rows ``ota:spec:cmrr``, ``ota:spec:psrr_vdd`` and ``ota:spec:psrr_vss``).
+   * - 22
+     - The mismatch lines scaled gm, gds and the capacitances of one device of a pair while holding the operating point, whereas a real offset moves the DC currents and the follower's loop rebalances the pair. Per unit dI/I, the common-mode gain of an offset on M10 reads 674 in ngspice against 0.9 from the tool, and 476 against 139 on M16. The CMRR line was 9 dB optimistic and the supply lines 4 dB to 7 dB pessimistic.
+     - high
+     - Each device of the pairs gets a current offset of plus and minus 1 %, the follower's pair split is solved again, and the slope of each gain is taken across the two.
+     - ``tests/test_nodal.py`` (slopes of the common-mode and vss gains with an offset on M16, nodal against ngspice within 30 %).
+   * - 23
+     - The CMRR prediction ran 12 dB to 49 dB high at all 63 points (tt: 120.0 dB in ngspice against 140.9 dB). The model forced fa = fb and equal pair currents, while ``x`` and ``o1`` differ, so M13 and M14 and the folding nodes sit a little apart.
+     - medium
+     - The operating point puts each cascode at its own drain voltage and solves the share of the tail that M1 takes so that M16 carries M12's current, as the follower's loop does.
+     - ``tests/test_nodal.py`` (cmrr of the written netlist in ngspice at tt within 3 dB). The 63-point comparison is ``hasmo predictions``: not built.
+   * - 24
+     - psrr_vdd ran up to 6.4 dB high at the cold points (sf, 1.98 V, -40 C: 104.8 dB in ngspice against 111.2 dB) and psrr_vss up to 4.6 dB high, always optimistic.
+     - medium
+     - As finding 23.
+     - as finding 23.
+   * - 25
+     - The start-up checks were looser than the startup row. The walk allowed a 100 us climb against the row's 10 us, the transient measured settling from the start of the ramp and never applied 10 us, and it held cgm_bias without the OTA's gate load.
+     - low
+     - The walk reads its limit from the startup row. The transient runs the whole ``ota`` as a follower and measures from the end of the ramp against the row.
+     - ``tests/test_startup.py`` (settling just inside and past the row's limit after either ramp, a walk limit just inside and past the design's climb, a limits file without the row) and ``python3 -m hasmo.sizing.startup``.
+
+The reviewer found sound: GBW within 2.1 % of the predictions at all 63 points, phase margin within 0.17 deg (least 65.9 deg at ss_rclow, 1.62 V, 125 C), dc gain within 0.51 dB, every node of the tt operating point within 4 mV, the generator's current within 1.6 % of the model at all 63 points, and the quiescent saturation margins (least M5 at ss, 1.62 V, -40 C with 3.3 mV over its saturation voltage plus 20 mV). With every node at 0 V the whole amplifier started at all 63 points, 1.9 us to 2.9 us after the end of a 1 us ramp and before the end of a 1 ms ramp, and the walk found no second stable state. The reviewer did not check saturation with the whole tail in one input device, the slew rate, the output swing, the boost in transient, noise, distortion, Monte Carlo runs away from tt, start-up under mismatch or parasitics.

@@ -39,16 +39,21 @@ Circuit
 Method
 ------
 
-The operating point of every device at a point comes from the tables of that process corner and temperature, with the passives of that resistor and capacitor corner. The generator is solved first by bisection on its current, with the body effect of MN2 and the unequal drain voltages of MP1 and MP2 counted. Each line voltage is the diode's gate voltage at the current its source gives. The drain voltage under each cascode (M5 under M5c, each folding source under its PMOS cascode, M15 under M13) is found by bisection, and o1 is the gate voltage of M6 at M7's current with ``out`` at 0.9 V.
+The operating point of every device at a point comes from the tables of that process corner and temperature, with the passives of that resistor and capacitor corner. Between grid values the tables are interpolated on the logarithm wherever both values are positive, because currents, conductances and capacitances vary near exponentially with the bias below threshold. Straight interpolation across VSB had put the generator's current 7 % high.
+
+The generator is solved first by bisection on its current, with the body effect of MN2 and the unequal drain voltages of MP1 and MP2 counted. Each line voltage is the diode's gate voltage at the current its source gives. The drain voltage under each cascode (M5 under M5c, each folding source under its PMOS cascode, M15 under M13 and M16 under M14) is found by bisection with each cascode at its own drain voltage, and o1 is the gate voltage of M6 at M7's current with ``out`` at 0.9 V. Because ``x`` and ``o1`` differ, M16 would not carry what M12 brings to ``o1`` with equal pair currents. For the figures the share of the tail that M1 takes is therefore solved, as the loop of a follower sets it, by regula falsi to 1e-7 of the current.
+
+GBW, phase margin, dc gain, CMRR, PSRR(vdd) and PSRR(vss) come from a small-signal nodal solve of the whole netlist of ``ota`` and ``cgm_bias`` (``hasmo/sizing/nodal.py``). Each device enters with gm, gds and gmb and its full charge matrix (cgg, cgs, cgd, cdd, cdg, cds, cbg, cbd, cbs, with the overlap and junction terms), and the resistors and Cc with their corner values. GBW is the 0 dB crossing of the differential gain, found on a sweep of 20 points per decade and closed by bisection, and the phase margin is read at that crossing. The rejection figures are the ratios of the differential gain to the gains from the common mode and from each supply at 1 Hz.
 
 The tool sizes in these steps.
 
-1. The pair's gm1 is set by the typical GBW and Cc (gm1 = 2 pi GBW Cc), and its current and width by its gm/ID and L. The tail current is twice the pair's.
+1. The pair's gm1 is set by the typical GBW and the first Cc (gm1 = 2 pi GBW Cc), and its current and width by its gm/ID and L. The tail current is twice the pair's.
 2. The generator's devices take the gm/ID and L of the tail (NMOS) and of the folding sources (PMOS) at the core current, and RB is the resistor that gives that current at the typical point. Every copy of a line has the length and density of its diode, except M7, the line feeds and the boost threshold sources, whose widths come from their own density at the line's voltage.
-3. Every other device takes its width from its current and the gm/ID and L of its group.
+3. Every other device takes its width from its current and the gm/ID and L of its group. The start-up pull-up MSU1 is a stack of ``pull_up_series`` devices of one finger in series, which the tables take as one device of the same length and 1/16 of the width.
 4. Each cascode line's feed is chosen by a ternary search for the largest least saturation margin of its stack over the 21 points at 1.62 V, with the whole tail in one input device counted for the tail, the folding sources and the mirror.
-5. M6 and M7 grow together until p2 is at least the ``p2_ratio`` times the fastest GBW and the output edge I7 / (CL + Cc) meets its slew target at every point at the ends of the supply and temperature ranges. The boost gain is then raised until the first-stage edge meets its target there, and the two steps repeat because the boost outputs load ``o1``.
+5. M6 and M7 grow together until p2 is at least the ``p2_ratio`` times the fastest GBW at every point and the output edge I7 / (CL + Cc) meets its slew target at every point. The boost gain is then raised until the first-stage edge meets its target at the ends of the supply and temperature ranges, and the two steps repeat because the boost outputs load ``o1``.
 6. Rz is set to (1 + (C1 + C2) / Cc) / gm6 at the typical point.
+7. Cc is trimmed by the ratio of the slowest GBW to ``gbw_slowest_mhz``, with 1 % to spare, and steps 5 and 6 are repeated until the GBW at its slowest point is at least ``gbw_slowest_mhz``. The tail current moves only in steps of one finger of M5 against MN1, so Cc is the finer setting.
 
 The sizing input ``designs/ota.toml`` holds these targets and margins.
 
@@ -60,7 +65,13 @@ The sizing input ``designs/ota.toml`` holds these targets and margins.
      - use
    * - ``gbw_typical_mhz``, ``cc_pf``
      - 15, 1
-     - pair gm1
+     - pair gm1, and the first Cc
+   * - ``gbw_slowest_mhz``
+     - 11
+     - GBW at its slowest point, which Cc is trimmed to
+   * - ``rejection_margin_db``
+     - 1
+     - cmrr, psrr_vdd and psrr_vss at every point over their rows, a refusal
    * - ``p2_ratio``
      - 3
      - p2 over the fastest GBW, a refusal
@@ -85,6 +96,9 @@ The sizing input ``designs/ota.toml`` holds these targets and margins.
    * - ``driver.slew_vus``, ``boost.slew_vus``
      - 36, 33
      - output and first-stage edges at the slowest point
+   * - ``startup.pull_up_series``
+     - 16
+     - devices of MSU1 in series, for about 1 uA while the generator runs
 
 Checks
 ------
@@ -100,12 +114,27 @@ Checks
      - R_SS = ro5c (1 + (gm5c + gmb5c) / gds5) + ro5 at least 4 MOhm at its worst point
    * - mismatch line
      - 2 gm1 R_SS / epsilon at least 80 dB at the typical point, with epsilon at 3.5 sigma
+   * - mismatch lines of the rejection rows
+     - cmrr, psrr_vdd and psrr_vss at the typical point at least 80 dB with 3.5 sigma of every matched pair (see Mismatch lines)
+   * - rejection rows
+     - cmrr, psrr_vdd and psrr_vss at least their rows plus 1 dB at all 63 points
    * - second pole
      - p2 = gm6 Cc / (C1 C2 + Cc (C1 + C2)) at every point at least 3 times the fastest GBW
    * - boost off
      - the threshold current, less 3.5 sigma of its own mismatch, above the boost pair's share with a 3.5 sigma input offset of the main and auxiliary pairs, at every point
    * - start-up off
      - the injector's current while the generator runs at most 1 % of the bias current, at every point
+   * - start-up walk
+     - at every point, the net current into ``vbn`` with the loop broken at MN1's gate stays positive from the lowest ``vbn`` of the tables (25 mV) up to the running state, crosses zero only there, and the estimated climb to half the running current (the capacitance on ``vbn`` over that net current) is within the startup row's 10 us
+   * - operating point
+     - every point has one; a point where the model finds none is a refusal
+
+Mismatch lines
+--------------
+
+The mismatch line of each rejection row is taken at the typical point from the nodal solve. Each matched pair (M1 and M2, M9 and M10, M11 and M12, M13 and M14, M15 and M16) in turn gets a current offset of plus and minus 1 % on its second device, the pair split of the follower is solved again, and the slope of the common-mode and supply gains across the two is multiplied by that pair's sigma(dI/I). The parts add in quadrature, and 3.5 times their sum is added to the magnitude of the nominal gain. A design whose line is under its row is refused.
+
+With a mirror of 4 by 2 um at gm/ID 12 the supply lines were 66 dB by the first version of this method, which scaled the small-signal parameters of one device at a fixed operating point, and 77 dB (psrr_vss) and 80 dB (cmrr) by the present one. The mirror now runs at gm/ID 8 on L = 4 um, which halves its sigma. The generator's current still moves by 7.4 %/V with the supply at tt, and each pair turns that into a differential signal, so a cascoded generator is the next step where the lines must rise further.
 
 Epsilon is the root sum of squares of sigma(dI/I) of the pair, of the folding sources scaled by I_fold / I_pair, and of the mirror scaled by its current over the pair's. Each sigma is gm/ID times A / sqrt(W L), where A is the slope that the pair mismatch table (``build/devices/mismatch.csv``) gives for that device type. In this kit's models the mismatch acts on the threshold alone, so the slope holds at every gm/ID.
 

@@ -30,7 +30,7 @@ def test_rejection_line_just_inside_is_accepted(order):
 
 
 def test_rejection_lines_with_nothing_to_judge_or_no_bound_fail():
-    with pytest.raises(ValueError, match="no rejection line"):
+    with pytest.raises(ValueError, match="no rejection figure"):
         checks.rejection_lines([], BOUNDS)
     with pytest.raises(ValueError, match="no bound for offset"):
         checks.rejection_lines([("offset", 90.0, "a")], BOUNDS)
@@ -44,14 +44,16 @@ LIMITS = ROOT / "signoff" / "ota.limits.toml"
 
 
 def open_loop_deck(design, point, stimulus, scale=None):
-    """The OTA with its loop closed at DC through 1 GH and opened above 1 mHz by 1 F on inn;
-    the small signal drives inp, vdd or vss by one volt."""
+    """The OTA with its loop closed at DC through 1 GH and opened above 1 mHz by 1 F from inn
+    to the common-mode source; the small signal drives inp, both inputs, vdd or vss by one
+    volt. scale multiplies the widths of the named devices."""
     text = netlist.netlist(design, source="tests/test_nodal.py")
     for name, factor in (scale or {}).items():
         width = design.devices[name].w
-        text = re.sub(rf"^(X{name} .* w=){width:g} ", rf"\g<1>{width * factor:.6g} ", text,
-                      flags=re.M)
-    ac = {"inp": "", "vdd": "", "vss": ""}
+        text, count = re.subn(rf"^(X{name} .* w=){width:g} ", rf"\g<1>{width * factor:.6g} ",
+                              text, flags=re.M)
+        assert count == 1, f"no width of {name} to scale"
+    ac = {"inp": "", "common": "", "vdd": "", "vss": ""}
     ac[stimulus] = " ac 1"
     return "\n".join([
         f"* open loop of the OTA at {point}, small signal on {stimulus}",
@@ -60,21 +62,27 @@ def open_loop_deck(design, point, stimulus, scale=None):
         text,
         f"vdd vdd 0 {point.vdd:g}{ac['vdd']}",
         f"vss vss 0 0{ac['vss']}",
-        f"vin inp 0 {design.input_cm:g}{ac['inp']}",
+        f"vin inp 0 {design.input_cm:g}{ac['inp'] or ac['common']}",
+        f"vcm cm 0 0{ac['common']}",
         "lfb out inn 1e9",
-        "cfb inn 0 1",
+        "cfb inn cm 1",
         f"cl out 0 {design.cl:g}",
         "xota inp inn out vdd vss ota",
         ".control",
         "ac dec 40 0.01 1e10",
         "meas ac low find vm(out) at=1",
+        "meas ac real find vr(out) at=1",
+        "meas ac imaginary find vi(out) at=1",
+        "echo result low $&low",
+        "echo result complex $&real $&imaginary",
+    ] + ([
         "meas ac unity when vdb(out)=0 fall=1",
         "let phase = cph(v(out)) * 180 / pi",
         "meas ac lag find phase when vdb(out)=0 fall=1",
         "meas ac start find phase at=0.01",
-        "echo result low $&low",
         "echo result unity $&unity",
         "echo result margin $&lag $&start",
+    ] if stimulus == "inp" else []) + [
         f"echo {DONE}",
         ".endc",
         ".end",
@@ -82,23 +90,28 @@ def open_loop_deck(design, point, stimulus, scale=None):
     ])
 
 
-def simulated(design, point, folder, scale=None):
-    found = {}
-    for stimulus in ("inp", "vdd", "vss"):
-        log = run_deck(open_loop_deck(design, point, stimulus, scale), folder / stimulus, "ol")
-        values = {}
-        for line in log.read_text().splitlines():
-            if line.startswith("result "):
-                name, *numbers = line.split()[1:]
-                values[name] = [float(number) for number in numbers]
-        assert {"low", "unity", "margin"} <= set(values), f"{folder / stimulus} printed {values}"
-        found[stimulus] = values
+def run_stimulus(design, point, folder, stimulus, scale=None):
+    log = run_deck(open_loop_deck(design, point, stimulus, scale), folder, "ol")
+    values = {}
+    for line in log.read_text().splitlines():
+        if line.startswith("result "):
+            name, *numbers = line.split()[1:]
+            values[name] = [float(number) for number in numbers]
+    wanted = {"low", "complex"} | ({"unity", "margin"} if stimulus == "inp" else set())
+    assert wanted <= set(values), f"{folder} printed {values}"
+    return values
+
+
+def simulated(design, point, folder):
+    found = {stimulus: run_stimulus(design, point, folder / stimulus, stimulus)
+             for stimulus in ("inp", "common", "vdd", "vss")}
     adm = found["inp"]["low"][0]
     lag, start = found["inp"]["margin"]
     # the path from inp is non-inverting, so its phase at DC is a whole number of turns
     return {"gbw": found["inp"]["unity"][0] / 1e6,
             "phase_margin": 180 + lag - 360 * round(start / 360),
             "dc_gain": 20 * math.log10(adm),
+            "cmrr": 20 * math.log10(adm / found["common"]["low"][0]),
             "psrr_vdd": 20 * math.log10(adm / found["vdd"]["low"][0]),
             "psrr_vss": 20 * math.log10(adm / found["vss"]["low"][0])}
 
@@ -109,7 +122,7 @@ def typical():
         pytest.fail("build/design/ota.json is missing, make size builds it")
     design, model = load_design(SIZED), Model(TABLES)
     point = Limits(LIMITS).typical()
-    return design, model, point, model.operating_point(design, point)
+    return design, model, point, model.operating_point(design, point, balance=True)
 
 
 def test_open_loop_against_ngspice(typical, tmp_path):
@@ -121,5 +134,26 @@ def test_open_loop_against_ngspice(typical, tmp_path):
     assert table["gbw"] == pytest.approx(spice["gbw"], rel=0.03)
     assert table["phase_margin"] == pytest.approx(spice["phase_margin"], abs=1.5)
     assert table["dc_gain"] == pytest.approx(spice["dc_gain"], abs=1.0)
-    for name in ("psrr_vdd", "psrr_vss"):
-        assert table[name] == pytest.approx(spice[name], abs=6.0)
+    for name in ("cmrr", "psrr_vdd", "psrr_vss"):
+        assert table[name] == pytest.approx(spice[name], abs=3.0)
+
+
+def test_mismatch_slopes_against_ngspice(typical, tmp_path):
+    """The slope of the common-mode and vss gains with a current offset of the mirror, from
+    the nodal solve and from ngspice with M16 one per cent wider and narrower."""
+    design, model, point, _ = typical
+    step = 1e-2
+    for stimulus in ("common", "vss"):
+        table, spice = [], []
+        for sign in (1, -1):
+            shifted = nodal.offset(design, "M16", 1 + sign * step)
+            moved = model.operating_point(shifted, point, balance=True)
+            table.append(nodal.rejection(nodal.network(model, shifted, moved))[stimulus])
+            real, imaginary = run_stimulus(design, point, tmp_path / f"{stimulus}{sign}",
+                                           stimulus, {"M16": 1 + sign * step})["complex"]
+            spice.append(complex(real, imaginary))
+        slope = abs(table[0] - table[1]) / (2 * step)
+        simulated_slope = abs(spice[0] - spice[1]) / (2 * step)
+        print(f"\n{stimulus} gain per unit dI/I of M16: {slope:.4g} nodal, "
+              f"{simulated_slope:.4g} ngspice")
+        assert slope == pytest.approx(simulated_slope, rel=0.3)

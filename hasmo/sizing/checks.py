@@ -170,18 +170,18 @@ def startup_off(values, limit):
     return [], worst
 
 
-def rejection_lines(values, bounds):
-    """Each (figure, dB, point): a rejection figure under mismatch against its bound; returns
-    the refusals and the least value of each figure with its point."""
+def rejection_lines(values, bounds, what="under mismatch"):
+    """Each (figure, dB, point): a rejection figure against its bound; returns the refusals
+    and the least value of each figure with its point."""
     if not values:
-        raise ValueError("no rejection line to judge")
+        raise ValueError("no rejection figure to judge")
     least = {}
     for name, value, point in values:
         if name not in bounds:
             raise ValueError(f"no bound for {name}")
         if name not in least or value < least[name][0]:
             least[name] = (value, point)
-    refusals = [Refusal("M1 to M16", f"{name} under mismatch", point,
+    refusals = [Refusal("M1 to M16", f"{name} {what}", point,
                         f"{value:.1f} dB under {bounds[name]:g} dB")
                 for name, (value, point) in least.items() if value < bounds[name]]
     return refusals, least

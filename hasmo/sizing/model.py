@@ -204,8 +204,9 @@ class Model:
             nodes[node] = vdd - diode.vgs if node == "vbpc" else diode.vgs
         return states, nodes
 
-    def tail(self, design, point, gen, nodes, steer):
-        """M5 on vbn under M5c on vbnt, and the pair; steer puts the whole tail in M1 or M2."""
+    def tail(self, design, point, gen, nodes, steer, split=0.0):
+        """M5 on vbn under M5c on vbnt, and the pair; steer puts the whole tail in M1 or M2,
+        and split moves that share of the tail from M2 to M1 at the quiescent point."""
         d = design.devices
 
         def gap(vds5):
@@ -216,19 +217,20 @@ class Model:
         vds5 = falling_root(gap, 0.005, min(nodes["vbnt"], 0.9), f"M5 under M5c at {point}")
         m5 = self.copy(d["M5"], point, gen, vds5)
         tail_current = m5.id
-        shares = {0: (0.5, 0.5), 1: (1.0, 0.0), -1: (0.0, 1.0)}[steer]
+        shares = {0: (0.5 + split, 0.5 - split), 1: (1.0, 0.0), -1: (0.0, 1.0)}[steer]
         currents = {"M1": tail_current * shares[0], "M2": tail_current * shares[1]}
         conducting = [name for name in ("M1", "M2") if currents[name] > 0]
-        vgs = max(self.state(d[name], point, vds=0.6, current=currents[name]).vgs
-                  for name in conducting)
-        tail = design.input_cm - vgs
+        # inp sits at the common mode, so M1 sets the tail when it conducts
+        name = "M1" if "M1" in conducting else "M2"
+        tail = design.input_cm - self.state(d[name], point, vds=0.6, current=currents[name]).vgs
         states = {"M5": m5,
                   "M5c": self.state(d["M5c"], point, vds=tail - vds5, vsb=vds5,
                                     current=tail_current)}
         return states, {"tail": tail, "t1": vds5}, currents, conducting
 
-    def folding(self, design, point, gen, nodes, currents):
-        """Folding sources on vbp with their PMOS cascodes on vbpc, bodies on the sources."""
+    def folding(self, design, point, gen, nodes, currents, drains=None):
+        """Folding sources on vbp with their PMOS cascodes on vbpc, bodies on the sources.
+        drains gives the cascodes' drain voltages (x and o1) once they are known."""
         d = design.devices
         vdd = point.vdd
         states, found, through = {}, {}, {}
@@ -237,7 +239,13 @@ class Model:
                 flow = self.copy(d[source], point, gen, vsd).id - currents[pair]
                 if flow <= 0:
                     return 1.0
-                cas = self.state(d[cascode], point, vds=0.5, current=flow)
+                vds = 0.5 if drains is None else vdd - vsd - drains[cascode]
+                if vds < 0.01:
+                    return -1.0
+                try:
+                    cas = self.state(d[cascode], point, vds=vds, current=flow)
+                except ModelError:
+                    return -1.0
                 return vdd - nodes["vbpc"] - cas.vgs - vsd
 
             vsd = falling_root(gap, 0.005, vdd - nodes["vbpc"], f"{source} under {cascode} at {point}")
@@ -254,20 +262,44 @@ class Model:
         """Wide-swing NMOS mirror: M13 over M15 on the diode side, M14 over M16 onto o1."""
         d = design.devices
         def gap(vds15):
-            m13 = self.state(d["M13"], point, vds=0.3, vsb=vds15, current=left)
+            try:
+                x = self.state(d["M15"], point, vds=vds15, current=left).vgs
+            except ModelError:
+                # too little drain voltage for the current, so the root lies above
+                return 1.0
+            # nor can M13 carry it with its drain at or under its source, so the root lies below
+            if x - vds15 < 0.01:
+                return -1.0
+            try:
+                m13 = self.state(d["M13"], point, vds=x - vds15, vsb=vds15, current=left)
+            except ModelError:
+                return -1.0
             return nodes["vbnm"] - m13.vgs - vds15
 
         vds15 = falling_root(gap, 0.005, min(nodes["vbnm"], 1.0), f"M15 under M13 at {point}")
         m15 = self.state(d["M15"], point, vds=vds15, current=left)
         x = m15.vgs
+
+        # M14's drain is o1, not x, so its source sits a little apart from M13's
+        def gap(vds16):
+            if nodes["o1"] - vds16 < 0.01:
+                return -1.0
+            try:
+                m14 = self.state(d["M14"], point, vds=nodes["o1"] - vds16, vsb=vds16,
+                                 current=right)
+            except ModelError:
+                return -1.0
+            return nodes["vbnm"] - m14.vgs - vds16
+
+        vds16 = falling_root(gap, 0.005, min(nodes["vbnm"], 1.0), f"M16 under M14 at {point}")
         states = {
             "M15": m15,
             "M13": self.state(d["M13"], point, vds=x - vds15, vsb=vds15, current=left),
-            "M16": self.state(d["M16"], point, vgs=x, vds=vds15),
-            "M14": self.state(d["M14"], point, vds=nodes["o1"] - vds15, vsb=vds15,
+            "M16": self.state(d["M16"], point, vgs=x, vds=vds16),
+            "M14": self.state(d["M14"], point, vds=nodes["o1"] - vds16, vsb=vds16,
                               current=right),
         }
-        return states, {"x": x, "m1n": vds15, "m2n": vds15}
+        return states, {"x": x, "m1n": vds15, "m2n": vds16}
 
     def output(self, design, point, gen):
         d = design.devices
@@ -275,32 +307,48 @@ class Model:
         m6 = self.state(d["M6"], point, vds=design.output_q, current=m7.id)
         return {"M6": m6, "M7": m7}, {"o1": m6.vgs, "out": design.output_q}
 
-    def operating_point(self, design, point, steer=0):
+    def operating_point(self, design, point, steer=0, balance=False):
         """steer = 0 for the quiescent point, +1 or -1 for the whole tail in M1 or in M2.
-        A steered point holds the input side only, because o1 then leaves its quiescent value."""
+        A steered point holds the input side only, because o1 then leaves its quiescent value.
+        With balance, the quiescent pair currents are split as a follower's loop splits them,
+        so that M16 carries what M12 brings to o1 although x and o1 differ."""
         d = design.devices
         gen = self.generator(design, point)
         states = dict(gen["states"])
         line_states, nodes = self.lines(design, point, gen)
         states.update(line_states)
-        tail_states, tail_nodes, currents, conducting = self.tail(design, point, gen, nodes, steer)
-        states.update(tail_states)
-        nodes.update(tail_nodes)
-        fold_states, fold_nodes, through = self.folding(design, point, gen, nodes, currents)
-        states.update(fold_states)
-        nodes.update(fold_nodes)
         output_states, output_nodes = self.output(design, point, gen)
-        nodes.update(output_nodes)
-        mirror_states, mirror_nodes = self.mirror(design, point, nodes, through["M11"],
-                                                  through["M12"])
-        nodes.update(mirror_nodes)
+
+        def first_stage(split):
+            found = dict(nodes)
+            found.update(output_nodes)
+            tail_parts = self.tail(design, point, gen, found, steer, split)
+            found.update(tail_parts[1])
+            drains = None
+            # a second pass puts the PMOS cascodes at their own drain voltages
+            for _ in range(2):
+                fold_parts = self.folding(design, point, gen, found, tail_parts[2], drains)
+                found.update(fold_parts[1])
+                through = fold_parts[2]
+                mirror_parts = self.mirror(design, point, found, through["M11"], through["M12"])
+                found.update(mirror_parts[1])
+                drains = {"M11": found["x"], "M12": found["o1"]}
+            return tail_parts, fold_parts, mirror_parts, found
+
+        split = 0.0
+        if balance and not steer:
+            split = self.balance(first_stage, point)
+        (tail_states, _, currents, conducting), (fold_states, _, through), \
+            (mirror_states, _), nodes = first_stage(split)
+        states.update(tail_states)
+        states.update(fold_states)
         states["M11"] = self.state(d["M11"], point, vds=nodes["fa"] - nodes["x"],
                                    current=through["M11"])
         for name in conducting:
             drain = nodes["fb"] if name == "M1" else nodes["fa"]
             states[name] = self.state(d[name], point, vds=drain - nodes["tail"],
                                       current=currents[name])
-        result = {"point": point, "steer": steer, "gen": gen, "nodes": nodes,
+        result = {"point": point, "steer": steer, "gen": gen, "nodes": nodes, "split": split,
                   "tail_current": tail_states["M5"].id, "conducting": conducting}
         if steer:
             states.update({name: mirror_states[name] for name in ("M13", "M15")})
@@ -318,6 +366,44 @@ class Model:
         nodes["su"] = startup["su"]
         result.update(states=states, boost=boost, startup=startup)
         return result
+
+    @staticmethod
+    def balance(first_stage, point, tolerance=1e-7):
+        """Share of the tail moved into M1 for which M16 carries M12's current. The error
+        rises with the share, so a bracket is widened from zero and closed by regula falsi."""
+        def error(split):
+            _, (_, _, through), (mirror_states, _), _ = first_stage(split)
+            return (mirror_states["M16"].id - through["M12"]) / through["M12"]
+
+        start = error(0.0)
+        if abs(start) < tolerance:
+            return 0.0
+        step = -1e-3 if start > 0 else 1e-3
+        low, below = 0.0, start
+        for _ in range(12):
+            high, above = low + step, error(low + step)
+            if (above > 0) != (below > 0):
+                break
+            low, below, step = high, above, 2 * step
+        else:
+            raise ModelError(f"the follower's pair split has no bracket at {point}")
+        side = 0
+        for _ in range(60):
+            middle = (low * above - high * below) / (above - below)
+            found = error(middle)
+            if abs(found) < tolerance:
+                return middle
+            if (found > 0) == (below > 0):
+                low, below = middle, found
+                if side == -1:
+                    above /= 2
+                side = -1
+            else:
+                high, above = middle, found
+                if side == 1:
+                    below /= 2
+                side = 1
+        raise ModelError(f"the follower's pair split does not settle at {point}")
 
     def startup(self, design, point, gen):
         """Running state of the start-up: MSU1 (gate on vss) against MSU2 (gate on vbn) sets

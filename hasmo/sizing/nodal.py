@@ -2,6 +2,7 @@
 device states of the tables: open-loop response, rejection and their mismatch lines."""
 
 import math
+from dataclasses import replace
 
 import numpy as np
 
@@ -25,7 +26,7 @@ SWEEP = (1e-2, 1e10, 20)  # start, stop (Hz) and points per decade of the crossi
 class Network:
     """Conductances and capacitances between nodes, ready to solve at any frequency."""
 
-    def __init__(self, op, resistances, cc, cl, scale=None):
+    def __init__(self, op, resistances, cc, cl):
         states = op["states"]
         missing = sorted(set(CONNECTIONS) - set(states))
         if missing:
@@ -40,18 +41,18 @@ class Network:
         self.column = dict(self.index)
         self.column.update({node: self.size + k for k, node in enumerate(DRIVEN)})
         for name, nodes in CONNECTIONS.items():
-            self.mos(nodes, self.parameters(states[name], (scale or {}).get(name, 1.0)))
+            self.mos(nodes, self.parameters(states[name]))
         for name, (first, second) in RESISTORS.items():
             self.branch(self.conductance, first, second, 1 / resistances[name])
         self.branch(self.capacitance, *MILLER, cc)
         self.branch(self.capacitance, "out", "vss", cl)
 
     @staticmethod
-    def parameters(state, factor):
+    def parameters(state):
         names = ("gm", "gds", "gmb", "cgg", "cgs", "cgd", "cdd", "cdg", "cds", "cbg", "cbd", "cbs")
         values = {name: getattr(state, name) for name in names}
         values["gmb"] = abs(values["gmb"])
-        return {name: value * factor for name, value in values.items()}
+        return values
 
     def add(self, matrix, row, column, value):
         if row in self.index:
@@ -98,11 +99,11 @@ class Network:
         return np.array([self.solve(f, stimulus) for f in frequencies])
 
 
-def network(model, design, op, scale=None):
+def network(model, design, op):
     point = op["point"]
     resistances = {"RB": model.resistance(design.bias_resistor_l, point),
                    "RZ": model.resistance(design.zero_resistor_l, point)}
-    return Network(op, resistances, model.capacitance(design.cc_side, point), design.cl, scale)
+    return Network(op, resistances, model.capacitance(design.cc_side, point), design.cl)
 
 
 def crossing(net):
@@ -149,19 +150,31 @@ def figures(model, design, op):
             "psrr_vss": 20 * math.log10(adm / abs(gains["vss"]))}
 
 
-def mismatch_lines(model, design, op, sigmas_of, count):
-    """Rejection under mismatch at count sigma: each pair's second device is scaled by its
-    current imbalance, the sensitivities add in quadrature on top of the nominal gain.
+def offset(design, name, factor):
+    """A copy of the design with one device's width, so its current at fixed voltages,
+    scaled by factor."""
+    devices = dict(design.devices)
+    devices[name] = replace(devices[name], w=devices[name].w * factor)
+    return replace(design, devices=devices)
+
+
+def mismatch_lines(model, design, op, sigmas_of, count, step=1e-2):
+    """Rejection under mismatch at count sigma. The second device of each pair carries a
+    current offset of +-step, the follower's pair split is solved again with it, and the
+    slope of each gain times the pair's sigma adds in quadrature on top of the nominal gain.
     sigmas_of(state) gives a pair's sigma(dI/I); returns dB per figure and each pair's part."""
-    base = network(model, design, op)
-    nominal = rejection(base)
-    step = 1e-3
+    point = op["point"]
+    nominal = rejection(network(model, design, op))
     parts = {name: {} for name in ("common", "vdd", "vss")}
     for first, second in PAIRS:
-        shifted = rejection(network(model, design, op, {second: 1 + step}))
+        gains = []
+        for sign in (1, -1):
+            shifted = offset(design, second, 1 + sign * step)
+            moved = model.operating_point(shifted, point, balance=True)
+            gains.append(rejection(network(model, shifted, moved)))
         sigma = sigmas_of(op["states"][second])
         for name in parts:
-            slope = (shifted[name] - nominal[name]) / step
+            slope = (gains[0][name] - gains[1][name]) / (2 * step)
             parts[name][first + "/" + second] = abs(slope) * sigma
     adm = abs(nominal["differential"])
     lines = {}

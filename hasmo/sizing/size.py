@@ -16,6 +16,7 @@ from .spec import DesignError, Limits, need, read_design
 
 FIGURES = ("gbw", "phase_margin", "dc_gain", "cmrr", "psrr_vdd", "psrr_vss", "output_swing",
            "slew_rate", "power")
+REJECTION = ("cmrr", "psrr_vdd", "psrr_vss")
 # injector current while the generator runs, over the bias current
 STARTUP_LEAK = 0.01
 UNITS = {"gbw": "MHz", "phase_margin": "deg", "dc_gain": "dB", "cmrr": "dB", "psrr_vdd": "dB",
@@ -35,7 +36,7 @@ def group(data, path, name):
 
 class Sizer:
     def __init__(self, design_path, limits_path="signoff/ota.limits.toml", tables="build/devices",
-                 kit="sky130A"):
+                 kit="sky130A", jobs=1):
         self.path = Path(design_path)
         self.data = read_design(design_path)
         self.limits = Limits(limits_path)
@@ -46,6 +47,24 @@ class Sizer:
         self.root = tables
         self.library = model_library(kit)
         self.cc_aim = self.target("cc_pf")
+        self.jobs = max(1, jobs)
+        self.pool = None
+
+    def over(self, design, points, balance=False):
+        """(operating point, figures) at each point, in worker processes when there are
+        several; a point without an operating point gives its ModelError."""
+        if self.jobs == 1:
+            return [figures_at(self.root, design, point, balance, self.model) for point in points]
+        if self.pool is None:
+            self.pool = ProcessPoolExecutor(max_workers=self.jobs)
+        count = len(points)
+        return list(self.pool.map(figures_at, [self.root] * count, [design] * count, points,
+                                  [balance] * count, chunksize=max(1, count // self.jobs)))
+
+    def close(self):
+        if self.pool is not None:
+            self.pool.shutdown()
+            self.pool = None
 
     def target(self, key, section="targets"):
         return need(self.data[section], key, f"{self.path} [{section}]")
@@ -248,7 +267,20 @@ class Sizer:
         design.devices[name] = Device(name, device.kind, fingers * FINGER_W, device.l,
                                       device.block, device.role, device.current)
 
-    def line_feed(self, design, feed, judge, points, most=96):
+    def judged(self, design, stack, points):
+        """Least saturation margin of one stack at each point; -1 V where it has no
+        operating point."""
+        margin = self.target("saturation_margin_v")
+        count = len(points)
+        arguments = ([self.root] * count, [design] * count, points, [margin] * count,
+                     [stack] * count)
+        if self.jobs == 1:
+            return [judge_at(*values, model=self.model) for values in zip(*arguments)]
+        if self.pool is None:
+            self.pool = ProcessPoolExecutor(max_workers=self.jobs)
+        return list(self.pool.map(judge_at, *arguments, chunksize=max(1, count // self.jobs)))
+
+    def line_feed(self, design, feed, stack, points, most=96):
         """The feed width (so the line current) whose least margin over the points is largest;
         the margin of a stack rises and then falls with the line voltage, so a ternary search
         finds it."""
@@ -257,10 +289,7 @@ class Sizer:
         def worst(fingers):
             if fingers not in memo:
                 self.set_fingers(design, feed, fingers)
-                try:
-                    memo[fingers] = min(judge(design, point) for point in points)
-                except ModelError:
-                    memo[fingers] = -1.0
+                memo[fingers] = min(self.judged(design, stack, points))
             return memo[fingers]
 
         low, high = 1, most
@@ -304,14 +333,10 @@ class Sizer:
 
     def slowest_gbw(self, design):
         found = []
-        for point in self.points:
-            try:
-                op = self.model.operating_point(design, point)
-            except ModelError:
-                continue
-            found.append((nodal.figures(self.model, design, op)["gbw"], str(point)))
-        if not found:
-            raise DesignError("no point has an operating point")
+        for point, result in zip(self.points, self.over(design, self.points)):
+            if isinstance(result, ModelError):
+                raise DesignError(str(result))
+            found.append((result[1]["gbw"], str(point)))
         return min(found)
 
     def size_at(self, lines=None):
@@ -319,13 +344,11 @@ class Sizer:
         Cc does not move the stacks they are searched on."""
         design = self.first_cut()
         if lines is None:
-            margin = self.target("saturation_margin_v")
-            judge = checks.Judge(self.model, margin)
             points = self.search_points()
-            margins = {"MPT": self.line_feed(design, "MPT", judge.tail_stack, points)}
+            margins = {"MPT": self.line_feed(design, "MPT", "tail_stack", points)}
             design.zero_resistor_l = self.zero_resistor(design)
-            margins["MNP"] = self.line_feed(design, "MNP", judge.pmos_stack, points)
-            margins["MPM"] = self.line_feed(design, "MPM", judge.mirror_stack, points)
+            margins["MNP"] = self.line_feed(design, "MNP", "pmos_stack", points)
+            margins["MPM"] = self.line_feed(design, "MPM", "mirror_stack", points)
         else:
             margins, fingers = lines
             for name, count in fingers.items():
@@ -350,8 +373,8 @@ class Sizer:
         target = self.choice("boost", "slew_vus")
         d = design.devices
         for _ in range(20):
-            edge = min(self.model.figures(design, self.model.operating_point(design, point))
-                       ["detail"]["first_edge"] for point in self.extreme_points())
+            edge = min(figures["detail"]["first_edge"]
+                       for _, figures in self.solved(design, self.extreme_points()))
             if edge >= target:
                 return
             drawn = design.extra["boost_gain"]
@@ -376,8 +399,7 @@ class Sizer:
         d = design.devices
         for _ in range(30):
             design.zero_resistor_l = self.zero_resistor(design)
-            figures = [self.model.figures(design, self.model.operating_point(design, point))
-                       for point in extremes]
+            figures = [found for _, found in self.solved(design, extremes)]
             fastest = max(f["gbw"] for f in figures) * 1e6
             p2 = min(f["detail"]["p2"] for f in figures)
             edge = min(f["detail"]["output_edge"] for f in figures)
@@ -395,6 +417,13 @@ class Sizer:
                              m7.role, m7.current * scale)
         raise DesignError("no second-stage current meets p2 and the output edge")
 
+    def solved(self, design, points):
+        found = self.over(design, points)
+        for result in found:
+            if isinstance(result, ModelError):
+                raise result
+        return found
+
     def extreme_points(self):
         """The points at the ends of the supply and temperature ranges, every corner."""
         vdds = (min(self.limits.vdds), max(self.limits.vdds))
@@ -411,6 +440,31 @@ class Sizer:
 WALKERS = {}
 
 
+def judge_at(root, design, point, margin, stack, model=None):
+    """Least saturation margin of one stack of checks.Judge at one point."""
+    if model is None:
+        if root not in WALKERS:
+            WALKERS[root] = Model(root)
+        model = WALKERS[root]
+    try:
+        return getattr(checks.Judge(model, margin), stack)(design, point)
+    except ModelError:
+        return -1.0
+
+
+def figures_at(root, design, point, balance, model=None):
+    """Operating point and figures at one point, or the ModelError that stopped them."""
+    if model is None:
+        if root not in WALKERS:
+            WALKERS[root] = Model(root)
+        model = WALKERS[root]
+    try:
+        op = model.operating_point(design, point, balance=balance)
+        return op, model.figures(design, op)
+    except ModelError as error:
+        return error
+
+
 def walk_at(root, design, point):
     """The start-up walk at one point, in a worker with its own tables."""
     if root not in WALKERS:
@@ -425,7 +479,7 @@ def walk_at(root, design, point):
 
 def typical_json(design, sizer):
     """Figures of the typical point that the second routes recompute."""
-    op = sizer.model.operating_point(design, sizer.nominal)
+    op = sizer.model.operating_point(design, sizer.nominal, balance=True)
     figures = sizer.model.figures(design, op)
     detail = figures["detail"]
     s = op["states"]
@@ -548,12 +602,12 @@ class Result:
 
         resistances, poles, spares, leaks = [], [], [], []
         typical = None
-        for point in sizer.points:
-            try:
-                op = model.operating_point(design, point)
-            except ModelError:
+        for point, found in zip(sizer.points, sizer.over(design, sizer.points, balance=True)):
+            if isinstance(found, ModelError):
+                self.refusals.append(checks.Refusal("model", "operating point", str(point),
+                                                    str(found)))
                 continue
-            figures = model.figures(design, op)
+            op, figures = found
             for name in FIGURES:
                 self.rows.append((name, point, figures[name]))
             detail = figures["detail"]
@@ -581,14 +635,20 @@ class Result:
         self.checks["epsilon"] = (eps, terms)
         lines, parts = nodal.mismatch_lines(model, design, op,
                                             lambda state: pair_sigma(state, slopes), sigmas)
-        # the CMRR line refuses; the supply lines are predictions, short of their rows until
-        # the generator's own supply rejection improves (see Sizing, section Mismatch lines)
-        found, _ = checks.rejection_lines([("cmrr", lines["cmrr"], str(sizer.nominal))],
-                                          {"cmrr": sizer.limits.bound("cmrr_mismatch")})
+        bounds = {name: sizer.limits.bound(f"{name}_mismatch") for name in lines}
+        found, self.checks["rejection_lines"] = checks.rejection_lines(
+            [(name, value, str(sizer.nominal)) for name, value in lines.items()], bounds)
         self.refusals += found
-        self.checks["rejection_lines"] = {name: (value, str(sizer.nominal))
-                                          for name, value in lines.items()}
         self.checks["rejection_parts"] = parts
+
+        # the rejection rows at every point, with a margin for the model's error
+        extra = sizer.target("rejection_margin_db")
+        rows = [(name, value, str(point)) for name, point, value in self.rows
+                if name in REJECTION]
+        bounds = {name: sizer.limits.bound(name) + extra for name in REJECTION}
+        found, self.checks["rejection"] = checks.rejection_lines(
+            rows, bounds, f"with a {extra:g} dB margin")
+        self.refusals += found
         found, self.checks["boost"] = checks.boost_off(spares)
         self.refusals += found
         found, self.checks["startup"] = checks.startup_off(leaks, STARTUP_LEAK)
@@ -649,9 +709,10 @@ class Result:
             f"mismatch line: {c['mismatch_line'][0]:.1f} dB at {c['mismatch_line'][1]}, epsilon "
             f"{eps * 100:.2f} % at {self.sizer.target('mismatch_sigmas'):g} sigma (sigma: "
             + ", ".join(f"{key} {term * 100:.3f} %" for key, term in terms.items()) + ")",
-            *(f"{name} under mismatch: {value:.1f} dB at {sigmas:g} sigma at {point}, against "
-              f"the {self.sizer.limits.bound(name + '_mismatch'):g} dB row"
+            *(f"{name} under mismatch: {value:.1f} dB at {sigmas:g} sigma at {point}"
               for name, (value, point) in c["rejection_lines"].items()),
+            *(f"{name}: least {value:.1f} dB at {point}"
+              for name, (value, point) in c["rejection"].items()),
             f"boost at rest: {c['boost'][0] * 1e9:.0f} nA below its threshold at {c['boost'][1]}",
             f"start-up while running: {c['startup'][0] * 1e9:.3g} nA out of vbp at {c['startup'][2]}",
             f"start-up walk: one stable state at every point, slowest climb {c['walk'][0] * 1e6:.2f} us "
@@ -707,9 +768,12 @@ def write_doc(result, data, folder):
 def run(design_path, out="build/design", limits="signoff/ota.limits.toml",
         tables="build/devices", kit="sky130A", jobs=1):
     started = time.monotonic()
-    sizer = Sizer(design_path, limits, tables, kit)
-    design = sizer.size()
-    result = Result(sizer, design).evaluate(jobs)
+    sizer = Sizer(design_path, limits, tables, kit, jobs)
+    try:
+        design = sizer.size()
+        result = Result(sizer, design).evaluate(jobs)
+    finally:
+        sizer.close()
     elapsed = time.monotonic() - started
     if result.refusals:
         for refusal in result.refusals:

@@ -1,8 +1,9 @@
 """Start-up of cgm_bias: a walk of the generator loop in the device tables, and ngspice
-transients from a supply ramp."""
+transients of the OTA from a supply ramp."""
 
 import argparse
 import concurrent.futures
+import functools
 import math
 import os
 import sys
@@ -16,7 +17,8 @@ from ..devices.spice import DONE, SpiceError, corner_header, read_raw, run_deck
 from ..devices.sweep import DEVICES as MODELS
 from .checks import Refusal
 from .model import DEVICES, ModelError
-from .netlist import BIAS_PORTS, CONNECTIONS, NetlistError, bias_subckt
+from .netlist import BIAS_PORTS, CONNECTIONS, NetlistError, bias_subckt, netlist
+from .spec import DesignError, Limits
 
 STARTUP = ("MSU1", "MSU2", "MSU3")
 CORE = ("MN1", "MN2", "MP1", "MP2")
@@ -28,23 +30,51 @@ OVERSHOOT = 0.05
 # the injector's leak while running moves it by about STARTUP_LEAK of size.py
 RUNNING_MATCH = 0.1
 # the climb of vbn to this share of the running current, with vbp following at once, must
-# take less than CLIMB_LIMIT; the core alone takes seconds on its leakage. The climb stops
-# short of the running state because the net current falls to zero there, and that
-# approach is the loop's own settling.
+# take no longer than the startup row allows; the core alone takes seconds on its leakage.
+# The climb stops short of the running state because the net current falls to zero there,
+# and that approach is the loop's own settling.
 CLIMB_SHARE = 0.5
-CLIMB_LIMIT = 100e-6
+LIMITS = Path(__file__).resolve().parents[2] / "signoff" / "ota.limits.toml"
+ROW = "startup"
 # node su is taken at the supply, or at vss, when MSU1 and MSU2 pin it within this
 EDGE = 0.001
 SETTLE_BAND = 0.05
 RAMPS = (1e-6, 1e-3)
-# time after the ramp in which the current must settle, and the time it must then hold
+# run time after the ramp, and the time the current must then stay in the band; the
+# window is stretched to the limit plus HOLD when the row allows more than it covers
 SETTLE_WINDOW = 300e-6
 HOLD = 50e-6
-PROBE = "@m.xbias.x{name}.m{model}[id]"
+PROBE = "@m.{bias}.x{name}.m{model}[id]"
 
 
 class StartupError(RuntimeError):
     """The check could not run; that is a failure, never a pass."""
+
+
+def settle_limit(path=None):
+    """The startup row's max in seconds: the time allowed from the end of the supply ramp
+    until the bias current holds within SETTLE_BAND of its running value. The row is read
+    from signoff/ota.limits.toml of the repository unless a path is given."""
+    return row_limit(Path(path or LIMITS).resolve())
+
+
+@functools.lru_cache(maxsize=None)
+def row_limit(path):
+    try:
+        row = Limits(path).specs[ROW]
+    except DesignError as error:
+        raise StartupError(f"no start-up limit: {error}") from None
+    except KeyError:
+        raise StartupError(f"{path} has no {ROW} row, so there is no start-up limit") from None
+    if row.get("unit") != "us":
+        raise StartupError(f"{path}: the {ROW} row is in {row.get('unit')!r}, not us")
+    try:
+        value = float(row["max"])
+    except (KeyError, TypeError, ValueError):
+        raise StartupError(f"{path}: the {ROW} row has no numeric max") from None
+    if not value > 0:
+        raise StartupError(f"{path}: the {ROW} row's max is {value:g} us")
+    return value * 1e-6
 
 
 def root(function, low, high, tolerance=1e-7, steps=100):
@@ -231,13 +261,19 @@ def climb_time(steps, current):
     return math.inf
 
 
-def walk(model, design, point, steps=80, startup=True):
+def walk(model, design, point, steps=80, startup=True, limit=None):
     """Net current into vbn over a fixed count of steps from the lowest vbn the tables hold
     to just past the running state. startup=False walks the core alone, as with the
-    start-up removed. Returns a Walk whose refusals name the start-up devices; raises
-    StartupError when a device is missing or a table cannot give a value on the walk."""
+    start-up removed. A climb longer than limit seconds is refused; without a limit the
+    startup row of signoff/ota.limits.toml is used. Returns a Walk whose refusals name the
+    start-up devices; raises StartupError when a device is missing, the limit cannot be
+    read or a table cannot give a value on the walk."""
     if steps < 2:
         raise ValueError("a walk needs at least two steps")
+    if limit is None:
+        limit = settle_limit()
+    if not limit > 0:
+        raise ValueError(f"climb limit {limit!r} s")
     loop = Loop(model, design, point, startup)
     try:
         running = model.generator(design, point)
@@ -279,9 +315,9 @@ def walk(model, design, point, steps=80, startup=True):
     if not matched:
         refuse(f"the walk does not cross zero at the running {target * 1e6:.3g} uA "
                f"(vbn = {running['vbn']:.3f} V)")
-    elif not result.refusals and climb > CLIMB_LIMIT:
+    elif not result.refusals and climb > limit:
         refuse(f"vbn climbs to {CLIMB_SHARE:.0%} of the running current in {climb:.3g} s on "
-               f"the net current into it, over {CLIMB_LIMIT * 1e6:g} us")
+               f"the net current into it, over the {limit * 1e6:g} us allowed")
     return result
 
 
@@ -294,25 +330,44 @@ def pull_up_name(design):
     return f"msu1_{device.series}"
 
 
-def transient_deck(design, point, ramp, stop, kit="sky130A"):
+def bench_paths(alone):
+    """The cgm_bias instance and the prefix of its lines vbn and vbp in one bench."""
+    return ("xbias", "") if alone else ("xota.xbias", "xota.")
+
+
+def transient_deck(design, point, ramp, stop, kit="sky130A", alone=False):
+    """The whole OTA as a unity-gain follower loaded by CL, or cgm_bias alone, with vdd
+    ramped from 0 V and every node but the OTA input starting at 0 V."""
     header = corner_header(point.process, point.res, point.cap, kit)
+    bias, lines_at = bench_paths(alone)
     names = {"MP2": "mp2", "MSU1": pull_up_name(design)}
-    probes = [PROBE.format(name=names[name], model=MODELS[DEVICES[design.devices[name].kind]][0])
+    probes = [PROBE.format(bias=bias, name=names[name],
+                           model=MODELS[DEVICES[design.devices[name].kind]][0])
               for name in names if name in design.devices]
     step = stop / 2000
-    ports = " ".join("0" if port == "vss" else port for port in BIAS_PORTS)
-    lines = [f"* cgm_bias start-up at {point}, supply ramp {ramp:g} s, "
-             "written by python3 -m hasmo.sizing.startup"]
-    lines += header
-    lines += [f".temp {point.temp:g}", ""]
-    lines += bias_subckt(design)
+    source = "python3 -m hasmo.sizing.startup"
+    if alone:
+        title = f"* cgm_bias start-up at {point}, supply ramp {ramp:g} s, written by {source}"
+        ports = " ".join("0" if port == "vss" else port for port in BIAS_PORTS)
+        circuit = bias_subckt(design) + ["", f"xbias {ports} cgm_bias"]
+    else:
+        title = (f"* ota start-up as a unity-gain follower at {point}, supply ramp {ramp:g} s, "
+                 f"written by {source}")
+        circuit = netlist(design, source).splitlines()
+        circuit += ["",
+                    "xota inp out out vdd 0 ota",
+                    f"vinp inp 0 dc {design.input_cm:g}",
+                    f"cload out 0 {design.cl:g}"]
+    lines = [title] + header + [f".temp {point.temp:g}", ""] + circuit
+    saved = ["v(vdd)", f"v({lines_at}vbn)", f"v({lines_at}vbp)", f"v({bias}.su)"]
+    if not alone:
+        saved.append("v(out)")
     lines += ["",
-              f"xbias {ports} cgm_bias",
               f"vsupply vdd 0 pwl(0 0 {ramp:g} {point.vdd:g})",
               ".control",
               "set num_threads=1",
               "set filetype=ascii",
-              "save v(vdd) v(vbn) v(vbp) v(xbias.su) " + " ".join(probes),
+              "save " + " ".join(saved + probes),
               f"tran {step:g} {stop:g} 0 {min(step, ramp / 20):g} uic",
               "write startup.raw",
               f"echo {DONE}",
@@ -333,8 +388,9 @@ class Trace:
     vbp: np.ndarray
 
 
-def read_trace(path, point, ramp, design):
+def read_trace(path, point, ramp, design, alone=False):
     vectors = read_raw(path)
+    bias, lines_at = bench_paths(alone)
 
     def vector(name):
         for key in (name, f"i({name})"):
@@ -348,18 +404,22 @@ def read_trace(path, point, ramp, design):
         model = MODELS[DEVICES[design.devices[name].kind]][0]
         if name == "MSU1":
             name = pull_up_name(design)
-        return np.abs(vector(PROBE.format(name=name.lower(), model=model)))
+        return np.abs(vector(PROBE.format(bias=bias, name=name.lower(), model=model)))
 
     times = vector("time")
     if times.size < 2 or np.any(np.diff(times) < 0):
         raise SpiceError(f"{path}: time does not advance")
-    return Trace(point, ramp, times, probe("MP2"), probe("MSU1"), vector("v(vbn)"),
-                 vector("v(vbp)"))
+    return Trace(point, ramp, times, probe("MP2"), probe("MSU1"),
+                 vector(f"v({lines_at}vbn)"), vector(f"v({lines_at}vbp)"))
 
 
-def transient(design, point, ramp, folder, stop=None, kit="sky130A"):
-    """ngspice run of cgm_bias alone from every node at 0 V, vdd ramped from 0 V to the
-    point's supply in ramp seconds. The bias current is MP2's, out of vdd."""
+def transient(design, point, ramp, folder, stop=None, kit="sky130A", alone=False):
+    """ngspice run from every node at 0 V, vdd ramped from 0 V to the point's supply in
+    ramp seconds. The bench is the whole OTA as a unity-gain follower (inp held at the
+    input common mode from the start, CL on out), so vbn and vbp carry every gate the OTA
+    hangs on them.
+    alone=True runs cgm_bias by itself, which needs none of the OTA devices. The bias
+    current is MP2's, out of vdd."""
     if "MP2" not in design.devices:
         raise StartupError(f"MP2 missing from the design, so no bias current at {point}")
     if stop is None:
@@ -368,35 +428,50 @@ def transient(design, point, ramp, folder, stop=None, kit="sky130A"):
         raise ValueError(f"ramp {ramp:g} s must be positive and end before {stop:g} s")
     folder = Path(folder)
     try:
-        deck = transient_deck(design, point, ramp, stop, kit)
+        deck = transient_deck(design, point, ramp, stop, kit, alone)
     except NetlistError as error:
-        raise StartupError(str(error)) from None
+        raise StartupError(f"no start-up bench at {point}: {error}") from None
     for old in folder.glob("startup.raw"):
         old.unlink()
     run_deck(deck, folder, "startup")
-    return read_trace(folder / "startup.raw", point, ramp, design)
+    return read_trace(folder / "startup.raw", point, ramp, design, alone)
 
 
 def settling(trace, target, band=SETTLE_BAND, hold=HOLD):
-    """Time from the start of the ramp after which the bias current stays within band of
-    target up to the end, or None when it does not, or not for hold seconds."""
+    """Time from the end of the supply ramp (trace.ramp) at which the bias current enters
+    band of target and then stays inside it to the end of the run; 0 when it is inside at
+    the end of the ramp and stays. None when it never enters, leaves again, or holds for
+    less than hold seconds before the run ends. A sample that is not a number counts as
+    outside the band."""
     if not target > 0:
         raise ValueError(f"target current {target!r} A")
-    outside = np.flatnonzero(np.abs(trace.current / target - 1) > band)
+    after = np.flatnonzero(trace.time >= trace.ramp * (1 - 1e-9))
+    if not after.size:
+        return None
+    first = after[0]
+    inside = np.abs(trace.current[first:] / target - 1) <= band
+    outside = np.flatnonzero(~inside)
     if not outside.size:
-        entered = 0
-    elif outside[-1] == trace.time.size - 1:
+        entered = first
+    elif outside[-1] == inside.size - 1:
         return None
     else:
-        entered = outside[-1] + 1
+        entered = first + outside[-1] + 1
     if trace.time[-1] - trace.time[entered] < hold:
         return None
-    return float(trace.time[entered])
+    return max(0.0, float(trace.time[entered] - trace.ramp))
 
 
 # every point, both ramps
-def run_point(design, point, ramp, folder, target, kit="sky130A"):
-    trace = transient(design, point, ramp, folder, stop=ramp + SETTLE_WINDOW, kit=kit)
+def judged(settled, limit):
+    """The later of a point's settling times, infinite when a run did not settle, and
+    whether it is within limit."""
+    later = max(math.inf if value is None else value for value in settled)
+    return later, later <= limit
+
+
+def run_point(design, point, ramp, folder, target, window, kit="sky130A"):
+    trace = transient(design, point, ramp, folder, stop=ramp + window, kit=kit)
     return {"end": float(trace.current[-1]), "pull_up": float(trace.pull_up[-1]),
             "settled": settling(trace, target)}
 
@@ -404,10 +479,9 @@ def run_point(design, point, ramp, folder, target, kit="sky130A"):
 def main(argv=None):
     from .model import Model
     from .size import load_design
-    from .spec import DesignError, Limits
 
     parser = argparse.ArgumentParser(prog="python3 -m hasmo.sizing.startup",
-                                     description="cgm_bias start-up transients at every point")
+                                     description="OTA start-up transients at every point")
     parser.add_argument("design", help="sized design, such as build/design/ota.json")
     parser.add_argument("-j", "--jobs", type=int, default=os.cpu_count() or 1)
     parser.add_argument("--limits", default="signoff/ota.limits.toml")
@@ -422,7 +496,8 @@ def main(argv=None):
     try:
         design = load_design(arguments.design)
         points = Limits(arguments.limits).points()
-    except DesignError as error:
+        limit = settle_limit(arguments.limits)
+    except (DesignError, StartupError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 2
     model = Model(arguments.tables)
@@ -434,6 +509,8 @@ def main(argv=None):
             print(f"error: {error}", file=sys.stderr)
             return 2
 
+    # the run must hold the band for HOLD after the latest settling that can pass
+    window = max(SETTLE_WINDOW, limit + HOLD)
     runs = Path(arguments.runs)
     results, failures = {}, []
     with concurrent.futures.ThreadPoolExecutor(max_workers=arguments.jobs) as pool:
@@ -442,7 +519,7 @@ def main(argv=None):
             for ramp in RAMPS:
                 folder = runs / f"p{index:02d}_{point.corner}_{point.vdd:g}v_{point.temp:g}c_r{ramp:g}"
                 future = pool.submit(run_point, design, point, ramp, folder, targets[point],
-                                     arguments.kit)
+                                     window, arguments.kit)
                 futures[future] = (point, ramp)
         for future in concurrent.futures.as_completed(futures):
             point, ramp = futures[future]
@@ -456,24 +533,40 @@ def main(argv=None):
         if result is None:
             return "failed"
         if result["settled"] is None:
-            return "not settled"
-        return f"{result['settled'] * 1e6:.1f} us"
+            return "never"
+        return f"{result['settled'] * 1e6:.2f}"
 
-    settled = 0
-    print(f"{'point':28} {'model uA':>9} {'end uA':>14} {'MSU1 uA':>14}  settling at 1 us and 1 ms ramps")
+    # a point passes when both ramps settle within the limit after the ramp ends
+    passed = 0
+    worst = {ramp: 0.0 for ramp in RAMPS}
+    print(f"settling in us after the end of the ramp, limit {limit * 1e6:g} us")
+    print(f"{'point':28} {'model uA':>9} {'end uA':>14} {'MSU1 uA':>12} {'1 us':>7} "
+          f"{'1 ms':>7} {'later':>7}")
     for point in points:
-        fast, slow = results[point, RAMPS[0]], results[point, RAMPS[1]]
-        ends = "/".join("-" if r is None else f"{r['end'] * 1e6:.3f}" for r in (fast, slow))
-        pulls = "/".join("-" if r is None else f"{r['pull_up'] * 1e6:.2f}" for r in (fast, slow))
-        good = all(r is not None and r["settled"] is not None for r in (fast, slow))
-        settled += good
-        print(f"{str(point):28} {targets[point] * 1e6:9.3f} {ends:>14} {pulls:>14}  "
-              f"{shown(fast)}, {shown(slow)}")
+        pair = [results[point, ramp] for ramp in RAMPS]
+        ends = "/".join("-" if r is None else f"{r['end'] * 1e6:.3f}" for r in pair)
+        pulls = "/".join("-" if r is None else f"{r['pull_up'] * 1e6:.2f}" for r in pair)
+        settled = [None if r is None else r["settled"] for r in pair]
+        later, good = judged(settled, limit)
+        for ramp, value in zip(RAMPS, settled):
+            worst[ramp] = max(worst[ramp], judged([value], limit)[0])
+        passed += good
+        print(f"{str(point):28} {targets[point] * 1e6:9.3f} {ends:>14} {pulls:>12} "
+              f"{shown(pair[0]):>7} {shown(pair[1]):>7} "
+              f"{'never' if math.isinf(later) else f'{later * 1e6:.2f}':>7}"
+              f"{'' if good else '  over the limit'}")
     for failure in failures:
         print(f"error: {failure}", file=sys.stderr)
-    print(f"{settled} of {len(points)} points settled within {SETTLE_BAND:.0%} at both ramps "
-          f"in {time.monotonic() - began:.0f} s")
-    return 0 if settled == len(points) else 1
+
+    def worst_shown(value):
+        return "a run that never settled" if math.isinf(value) else f"{value * 1e6:.2f} us"
+
+    for ramp in RAMPS:
+        print(f"worst after a {ramp:g} s ramp: {worst_shown(worst[ramp])}")
+    print(f"worst over every point: {worst_shown(max(worst.values()))}")
+    print(f"{passed} of {len(points)} points settled within {SETTLE_BAND:.0%} in "
+          f"{limit * 1e6:g} us of the end of both ramps, in {time.monotonic() - began:.0f} s")
+    return 0 if passed == len(points) and not failures else 1
 
 
 if __name__ == "__main__":
