@@ -34,7 +34,7 @@ Circuit
    * - MPT and MDT, MPM and MDM, MNP and MDP
      - the cascode lines: a current from the generator into a diode for ``vbnt``, ``vbnm`` and ``vbpc``
    * - MSU1, MSU2, MSU3
-     - start-up: MSU1 (gate on ``vss``) pulls ``su`` up, MSU2 (gate on ``vbn``) pulls it down once the generator runs, and MSU3 (gate on ``su``) pulls ``vbp`` towards ``vss`` while ``su`` is high
+     - start-up: MSU1 (16 devices in series, gates on ``vss``) pulls ``su`` up with about 1 uA, MSU2 (gate on ``vbn``) pulls it down once the generator runs, and MSU3 (gate on ``su``) pulls ``vbp`` towards ``vss`` while ``su`` is high
 
 Method
 ------
@@ -141,7 +141,7 @@ Epsilon is the root sum of squares of sigma(dI/I) of the pair, of the folding so
 Sized design
 ------------
 
-The device table and the predicted figures below were written by the run of ``python3 -m hasmo size designs/ota.toml`` that the tables name, which took 81 s on one core of this project's 8-core machine. The sizing itself runs on one core.
+The device table and the predicted figures below were written by the run of ``make sizing-doc`` (``python3 -m hasmo size designs/ota.toml -j 8``), which took 212 s on this project's 8-core machine. The line searches, the figures at every point and the start-up walk run in 8 worker processes, and the rest on one core.
 
 .. include:: sizing/devices.rst
 
@@ -149,12 +149,12 @@ The device table and the predicted figures below were written by the run of ``py
 
 .. include:: sizing/checks.rst
 
-Every binding row is predicted to hold at every point, the closest being output_swing (1.026 V against 1.0 V at ss_rclow, 1.62 V, 125 C) and gbw (10.83 MHz against 10 MHz at ss, 1.62 V, 125 C). Power is a stretch row, and at 742 uW typical it is well above the plan's 450 uW budget, because the p2 rule drives M6 and M7 to 300 uA and the start-up pull-up MSU1 draws 19 uA.
+Every binding row is predicted to hold at every point. The closest are output_swing (1.023 V against 1.0 V), the phase margin (56.65 deg against 55 deg) and the psrr_vss mismatch line (82.0 dB against 80 dB). Power is a stretch row, and at 769 uW typical it is well above the plan's 450 uW budget, because the p2 rule drives M6 and M7 to 331 uA at the typical point.
 
 Second routes
 -------------
 
-Each kind of figure that the tool reports is recomputed at one point by ``tests/test_sizing_routes.py`` and ``tests/test_mismatch.py`` in ``make test``. ``python3 -m pytest -s`` prints the pairs below.
+Each kind of figure that the tool reports is recomputed at one point by ``tests/test_sizing_routes.py``, ``tests/test_nodal.py`` and ``tests/test_mismatch.py`` in ``make test``, on the design of the run above. ``python3 -m pytest -s`` prints the pairs below.
 
 .. list-table::
    :header-rows: 1
@@ -164,53 +164,48 @@ Each kind of figure that the tool reports is recomputed at one point by ``tests/
      - limit
      - result
    * - GBW
-     - gm1 / (2 pi Cc) from the typical gm1 and Cc of ``ota.json``
-     - 1 %
-     - 15.1101 MHz against 15.1100 MHz
+     - gm1 / (2 pi Cc) from the typical gm1 and Cc of ``ota.json``, which the poles near the crossing can only lower
+     - 0.9 to 1.0 of the hand value
+     - 15.117 MHz predicted against 16.306 MHz by hand
+   * - open loop and rejection
+     - ngspice of the written netlist at tt, 1.8 V, 27 C, loop closed at DC through 1 GH
+     - GBW 3 %, PM 1.5 deg, gain 1 dB, rejection 3 dB
+     - GBW 15.12 against 15.14 MHz, PM 65.38 against 65.40 deg, gain 113.6 against 113.7 dB, cmrr 129.6 against 130.1 dB, psrr_vdd 112.1 against 114.0 dB, psrr_vss 107.4 against 108.5 dB
+   * - mismatch lines
+     - slope of the common-mode and vss gains with M16 1 % wider and narrower, in ngspice
+     - 30 %
+     - 674 against 772 (common mode) and 868 against 1065 (vss), per unit dI/I
    * - R_SS
      - ngspice run of M5 and M5c alone at their line voltages and the tail node, at tt, 1.8 V, 27 C and at the point of the least R_SS
      - 25 %
-     - 18.16 MOhm against 17.14 MOhm, 9.46 MOhm against 8.83 MOhm (ss_rclow, 1.98 V, 125 C)
+     - 13.88 MOhm against 14.51 MOhm, 7.28 MOhm against 7.28 MOhm (ss_rclow, 1.98 V, 125 C)
    * - power
      - VDD times the sum of the branch currents of ``ota.json``
      - 10 %
-     - 742.36 uW against 742.36 uW
+     - 769.27 uW against 769.27 uW
    * - generator
      - gm of MN1 against ln(K) / RB of weak inversion
      - ratio 0.6 to 1.0
-     - 81.2 uS against 111.0 uS (0.731), since MN1 runs in moderate inversion and MN2 has body effect
+     - 81.5 uS against 117.4 uS (0.695), since MN1 runs in moderate inversion and MN2 has body effect
    * - mismatch table
      - a separate 100-pair run of nfet 4 by 0.5 um at gm/ID 12
      - 15 %
-     - 4.61 % against 4.53 %
+     - 4.62 % against 4.54 %
+   * - start-up
+     - ngspice of the whole ``ota`` as a follower from 0 V (``tests/test_startup.py`` at two points, ``python3 -m hasmo.sizing.startup`` at all 63)
+     - startup row
+     - see Start-up
 
-These routes check the tool against itself and against ngspice on parts of the circuit. The whole amplifier is simulated in ngspice only by the design review below and, once the schematics exist, by ``hasmo predictions``.
+Start-up
+--------
 
-Known limits of the model
--------------------------
+``python3 -m hasmo.sizing.startup build/design/ota.json`` runs the whole ``ota`` as a unity-gain follower in ngspice, with every node at 0 V, ``inp`` at 0.9 V and vdd ramped from 0 V in 1 us and in 1 ms, at all 63 points, one run folder and one thread for each run. A point passes when MP2's current enters and stays within 5 % of the model's running current within the startup row's 10 us after the end of both ramps. On the design of the run above (39 s with 6 workers) every point passed. The latest settling was 2.98 us after the end of the 1 us ramp (ss, 1.62 V, -40 C), and after the 1 ms ramp the current was already within 5 % when the ramp ended. The simulated running current was within 1.6 % of the model at every point, and MSU1 carried 0.51 uA to 1.95 uA.
 
-A fresh review of the sizing ran the sized design in ngspice from a netlist of its own (see Design review, section Review of the sizing). Its results are the current measure of the model.
+The walk in the sizing finds one stable state, the running one, at every point, and its climb estimate is at most 2.99 us (sf, 1.62 V, 125 C). Without MSU3 the core takes 150 us to 300 us to climb by the same estimate and is refused, and ngspice holds it at zero current at tt, 1.62 V, -40 C after a 1 us ramp.
 
-.. list-table::
-   :header-rows: 1
+Predictions against ngspice
+---------------------------
 
-   * - figure
-     - tool
-     - review's ngspice run
-   * - gbw at ff_rchigh, 1.62 V, 125 C
-     - 10.95 MHz
-     - 9.80 MHz
-   * - gbw at tt
-     - 15.11 MHz
-     - 13.53 MHz
-   * - cmrr, psrr_vdd, psrr_vss at tt
-     - 142.9, 113.4, 113.1 dB
-     - 119.8, 100.7, 99.3 dB
-   * - psrr_vdd, psrr_vss at ss_rclow, 1.62 V, 125 C
-     - 105.5, 105.3 dB
-     - 81.5, 81.4 dB
-   * - phase margin at ss_rclow, 1.62 V, 125 C
-     - 69.5 deg
-     - 70.6 deg
+A fresh review ran the written netlist of a design sized with the nodal solve in ngspice at all 63 points (see Design review, section Review of the nodal sizing). GBW was within 2.1 %, the phase margin within 0.17 deg and the dc gain within 0.51 dB at every point, and the generator's current within 1.6 %. The same review found the CMRR prediction 12 dB to 49 dB high and the supply rejection up to 6.4 dB high, because the operating point then held the pair currents equal and the cascodes at a fixed drain voltage. The balanced operating point above answers that, and at tt the rejection figures now agree with ngspice within 2 dB. The comparison at all 63 points is the work of ``hasmo predictions``, which is not built.
 
-The GBW prediction runs about 10 % high, and the rejection predictions 13 dB to 26 dB high, so the gbw row and the rejection rows are not closed by these predictions. The start-up of that sized design locked at a low current at 12 of the 63 points in the review's runs. The injector has since been moved to pull ``vbp`` towards ``vss`` and MSU2 widened, and the project has no start-up bench of that change yet.
+A 30-sample ``tt_mm`` run of that review's design gave psrr_vss 77.9 dB, psrr_vdd 80.6 dB and cmrr 87.0 dB in its worst samples. The present mismatch lines of that design would have been 77.1 dB, 83.1 dB and 79.6 dB, so the method refuses it. The 30-sample rows on the present design are not built.

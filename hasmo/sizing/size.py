@@ -231,6 +231,7 @@ class Sizer:
             raise DesignError(f"{self.path} [devices.startup]: pull_up_series = {series!r} is "
                               "not a whole count")
         devices["MSU1"].series = int(series)
+        devices["MSU1"].role += f", {int(series)} in series"
         add("MSU2", "n", fingers_for(self.choice("startup", "pull_down_w")) * FINGER_W,
             self.choice("startup", "pull_down_l"), "cgm_bias", "start-up pull-down, gate on vbn",
             0.0)
