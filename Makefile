@@ -3,11 +3,11 @@ JOBS ?= $(shell nproc)
 
 MOS_CELLS = ota_pair ota_mirror_n ota_mirror_p
 ALT = tests/cases/alt_sizes.toml
-FIRST_CUT = tests/cases/first_cut_sizes.toml
+SIZED = build/design/ota.json
 
-.PHONY: all devices characterisation-doc size sizing-doc layout cells rings signoff test clean
+.PHONY: all devices characterisation-doc size sizing-doc netlist schematics layout cells rings signoff test clean
 
-all: devices size test layout rings signoff
+all: devices size netlist test layout rings signoff
 
 devices:
 	$(PYTHON) -m hasmo characterise --out build/devices --doc build/devices/doc -j $(JOBS)
@@ -31,8 +31,16 @@ characterisation-doc: devices
 	mkdir -p doc/characterisation
 	cp build/devices/doc/*.rst build/devices/doc/*.png doc/characterisation/
 
-layout:
-	$(PYTHON) -m hasmo layout --design $(FIRST_CUT) --gds build/gds --cells build/cells
+# schematics of ota and cgm_bias from the sized design
+netlist: build/design/ota.json
+	$(PYTHON) -m hasmo netlist --design $(SIZED) --out build/netlist
+
+# refresh the committed schematics of ota and cgm_bias after a change of the sizing
+schematics: netlist
+	cp build/netlist/ota.spice build/netlist/cgm_bias.spice cells/
+
+layout: build/design/ota.json
+	$(PYTHON) -m hasmo layout --design $(SIZED) --gds build/gds --cells build/cells
 	$(PYTHON) -m hasmo layout --design $(ALT) --gds build/gds --cells build/alt --suffix _alt
 
 # refresh the committed schematics after a change of the generators or sizes
@@ -45,7 +53,7 @@ rings: layout
 	  $(PYTHON) -m hasmo check-rings build/gds/$${cell}_alt.gds $${cell}_alt; \
 	done
 
-signoff: devices size layout
+signoff: devices size netlist layout
 	signoff run signoff/ota.toml -j $(JOBS)
 
 # the sizing tests read the characterised tables and the sized design of build/

@@ -1,5 +1,5 @@
-* ota_mirror_p, written by python3 -m hasmo layout from tests/cases/first_cut_sizes.toml
+* ota_mirror_p, written by python3 -m hasmo layout from build/design/ota.json
 .subckt ota_mirror_p da db g s vdd
-XMA da g s vdd sky130_fd_pr__pfet_01v8 W=16 L=1.5 nf=4
-XMB db g s vdd sky130_fd_pr__pfet_01v8 W=16 L=1.5 nf=4
+XMA da g s vdd sky130_fd_pr__pfet_01v8 W=80 L=4 nf=20
+XMB db g s vdd sky130_fd_pr__pfet_01v8 W=80 L=4 nf=20
 .ends ota_mirror_p

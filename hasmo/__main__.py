@@ -1,12 +1,14 @@
 import argparse
 import os
 import sys
+from pathlib import Path
 
 from .devices.extract import ExtractionError
 from .devices.lookup import TableError
 from .devices.mismatch import MismatchError
 from .devices.passives import PassiveError
 from .sizing.model import ModelError
+from .sizing.netlist import NetlistError
 from .sizing.spec import DesignError
 from .devices.spice import SpiceError
 from .devices.sweep import CORNERS, DEVICES, LENGTHS, TEMPS
@@ -20,6 +22,18 @@ def layout(args):
     cells = build(args.design, args.gds, args.cells, args.names or None, args.suffix)
     for cell in cells:
         print(f"{cell.name}: {args.gds}/{cell.name}.gds {args.cells}/{cell.name}.spice")
+    return 0
+
+
+def netlist(args):
+    from .sizing.netlist import schematics
+    from .sizing.size import load_design
+
+    out = Path(args.out)
+    out.mkdir(parents=True, exist_ok=True)
+    for name, text in schematics(load_design(args.design)).items():
+        (out / name).write_text(text)
+        print(f"netlist: {out / name}")
     return 0
 
 
@@ -52,7 +66,8 @@ def main(argv=None):
     commands = parser.add_subparsers(dest="command", required=True)
 
     draw = commands.add_parser("layout", help="draw cells into GDS and write their schematics")
-    draw.add_argument("--design", required=True, help="TOML file of cell sizes")
+    draw.add_argument("--design", required=True,
+                      help="TOML file of cell sizes, or the sized design ota.json")
     draw.add_argument("--gds", default="build/gds")
     draw.add_argument("--cells", default="cells")
     draw.add_argument("--suffix", default="", help="appended to every cell name")
@@ -81,6 +96,11 @@ def main(argv=None):
                         help="workers for the start-up walk")
     sizing.set_defaults(run=size)
 
+    writer = commands.add_parser("netlist", help="schematics of ota and cgm_bias from ota.json")
+    writer.add_argument("--design", default="build/design/ota.json")
+    writer.add_argument("--out", default="build/netlist")
+    writer.set_defaults(run=netlist)
+
     rings = commands.add_parser("check-rings", help="guard-ring check of a GDS cell")
     rings.add_argument("gds")
     rings.add_argument("cell", nargs="?")
@@ -92,7 +112,7 @@ def main(argv=None):
     try:
         return args.run(args)
     except (LayoutError, KitError, SpiceError, ExtractionError, PassiveError, MismatchError,
-            TableError, ModelError, DesignError, OSError) as error:
+            TableError, ModelError, DesignError, NetlistError, OSError) as error:
         print(f"hasmo {args.command}: {error}", file=sys.stderr)
         return 2
 

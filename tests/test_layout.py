@@ -113,3 +113,30 @@ def test_unknown_cell_and_missing_table_fail(tmp_path):
     design.write_text("[ota_cc]\nw = 10.0\nl = 10.0\n")
     with pytest.raises(LayoutError, match="ota_pair"):
         build(design, tmp_path, tmp_path, ["ota_pair"])
+
+
+def test_sizes_from_the_sized_design(tmp_path):
+    import json
+
+    from hasmo.layout.cells import load_design
+
+    data = {"devices": [
+        {"name": name, "type": kind, "w_um": w, "l_um": l, "fingers": round(w / 4)}
+        for name, kind, w, l in (("M1", "nfet_01v8", 48, 1), ("M2", "nfet_01v8", 48, 1),
+                                 ("M15", "nfet_01v8", 4, 4), ("M16", "nfet_01v8", 4, 4),
+                                 ("M9", "pfet_01v8", 80, 4), ("M10", "pfet_01v8", 80, 4))],
+        "cc": {"w_um": 21.2, "l_um": 21.2}}
+    path = tmp_path / "ota.json"
+    path.write_text(json.dumps(data))
+    sizes = load_design(path)
+    assert sizes["ota_pair"] == {"w": 48, "l": 1, "fingers": 12}
+    assert sizes["ota_mirror_n"]["unit"] == 1 and sizes["ota_mirror_p"]["unit"] == 2
+    assert sizes["ota_cc"] == {"w": 21.2, "l": 21.2}
+
+    data["devices"][1]["w_um"] = 52
+    path.write_text(json.dumps(data))
+    with pytest.raises(LayoutError, match="ota_pair"):
+        load_design(path)
+    path.write_text(json.dumps(data)[:40])
+    with pytest.raises(LayoutError, match="no cell sizes"):
+        load_design(path)

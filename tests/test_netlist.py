@@ -87,3 +87,42 @@ def test_missing_extra_and_fractional_devices_fail(design):
     broken.devices["M6"] = Device("M6", "n", m6.w + 1.0, m6.l, m6.block, m6.role)
     with pytest.raises(netlist.NetlistError, match="M6"):
         netlist.netlist(broken)
+
+
+# schematics with the matched cells
+def test_schematics_instantiate_the_matched_cells(design):
+    texts = netlist.schematics(design)
+    assert set(texts) == {"ota.spice", "cgm_bias.spice"}
+    for text in texts.values():
+        assert text.startswith("* ") and "python3 -m hasmo netlist" in text.splitlines()[0]
+    found = instances(texts["ota.spice"])
+    assert found["Xpair"][-1] == "ota_pair" and found["Xfold"][-1] == "ota_mirror_p"
+    assert found["Xmirror"][-1] == "ota_mirror_n" and found["Xcc"][-1] == "ota_cc"
+    inside = {"XM1", "XM2", "XM9", "XM10", "XM15", "XM16"}
+    assert not inside & set(found)
+    assert ".subckt ota inp inn out vdd vss" in texts["ota.spice"]
+    assert ".subckt cgm_bias vdd vss vbn vbp vbnt vbnm vbpc" in texts["cgm_bias.spice"]
+
+
+def test_cell_ports_follow_the_drawn_cells(design):
+    cells = ROOT / "cells"
+    found = instances(netlist.schematics(design)["ota.spice"])
+    for name, (_, instance, nodes) in netlist.CELLS.items():
+        header = next(line for line in (cells / f"{name}.spice").read_text().splitlines()
+                      if line.startswith(".subckt"))
+        assert len(header.split()[2:]) == len(nodes) == len(found[instance]) - 2
+
+
+def test_unequal_halves_of_a_matched_cell_fail(design):
+    broken = copy.deepcopy(design)
+    m2 = broken.devices["M2"]
+    broken.devices["M2"] = Device("M2", "n", m2.w + 4.0, m2.l, m2.block, m2.role)
+    with pytest.raises(netlist.NetlistError, match="ota_pair"):
+        netlist.schematics(broken)
+
+
+def test_committed_schematics_match_the_sized_design(design):
+    for name, text in netlist.schematics(design).items():
+        committed = ROOT / "cells" / name
+        assert committed.exists(), f"{committed} is missing, make schematics writes it"
+        assert committed.read_text() == text, f"{committed} differs from the sized design"

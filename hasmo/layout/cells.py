@@ -1,3 +1,4 @@
+import json
 import tomllib
 from pathlib import Path
 
@@ -115,8 +116,37 @@ BUILDERS = {
 
 
 def load_design(path):
+    """Cell sizes from a TOML file of sizes, or from the sized design (ota.json) of
+    python3 -m hasmo size."""
+    path = Path(path)
+    if path.suffix == ".json":
+        try:
+            return matched_sizes(json.loads(path.read_text()))
+        except (OSError, ValueError, KeyError, TypeError) as error:
+            raise LayoutError(f"{path}: no cell sizes ({error!r})") from None
     with open(path, "rb") as handle:
         return tomllib.load(handle)
+
+
+# matched cells and the devices of the sized design they hold
+MATCHED = {"ota_pair": ("M1", "M2"), "ota_mirror_n": ("M15", "M16"),
+           "ota_mirror_p": ("M9", "M10")}
+
+
+def matched_sizes(data):
+    devices = {entry["name"]: entry for entry in data["devices"]}
+    sizes = {}
+    for cell, names in MATCHED.items():
+        first, second = (devices[name] for name in names)
+        keys = ("w_um", "l_um", "fingers", "type")
+        if any(first[key] != second[key] for key in keys):
+            raise LayoutError(f"{cell}: {names[0]} and {names[1]} differ in the sized design")
+        sizes[cell] = {"w": first["w_um"], "l": first["l_um"], "fingers": first["fingers"]}
+        if cell != "ota_pair":
+            # an odd count interleaves finger by finger
+            sizes[cell]["unit"] = 2 if first["fingers"] % 2 == 0 else 1
+    sizes["ota_cc"] = {"w": data["cc"]["w_um"], "l": data["cc"]["l_um"]}
+    return sizes
 
 
 def build(design_path, gds_dir, spice_dir, names=None, suffix=""):

@@ -170,7 +170,7 @@ def startup_off(values, limit):
     return [], worst
 
 
-def rejection_lines(values, bounds, what="under mismatch"):
+def rejection_lines(values, bounds, what="under mismatch", device="M1 to M16", unit="dB"):
     """Each (figure, dB, point): a rejection figure against its bound; returns the refusals
     and the least value of each figure with its point."""
     if not values:
@@ -181,7 +181,7 @@ def rejection_lines(values, bounds, what="under mismatch"):
             raise ValueError(f"no bound for {name}")
         if name not in least or value < least[name][0]:
             least[name] = (value, point)
-    refusals = [Refusal("M1 to M16", f"{name} {what}", point,
-                        f"{value:.1f} dB under {bounds[name]:g} dB")
+    refusals = [Refusal(device, f"{name} {what}", point,
+                        f"{value:.2f} {unit} under {bounds[name]:g} {unit}")
                 for name, (value, point) in least.items() if value < bounds[name]]
     return refusals, least

@@ -124,3 +124,52 @@ def netlist(design, source="python3 -m hasmo netlist"):
     lines = [f"* ota and cgm_bias, written by {source}"]
     lines += bias_subckt(design) + [""] + ota_subckt(design)
     return "\n".join(lines) + "\n"
+
+
+# the matched cells that cells/ota.spice instantiates in place of their devices, with the
+# nodes of their ports (ota_pair: inp inn d1 d2 tail vdd vss; a mirror: da db g s body)
+CELLS = {
+    "ota_pair": (("M1", "M2"), "Xpair", ("inp", "inn", "fb", "fa", "tail", "vdd", "vss")),
+    "ota_mirror_p": (("M9", "M10"), "Xfold", ("fa", "fb", "vbp", "vdd", "vdd")),
+    "ota_mirror_n": (("M15", "M16"), "Xmirror", ("m1n", "m2n", "x", "vss", "vss")),
+}
+COMMAND = "python3 -m hasmo netlist"
+
+
+def ota_with_cells(design):
+    """The ota subcircuit with the matched cells drawn by python3 -m hasmo layout in place
+    of their devices, and the Miller capacitor as ota_cc."""
+    inside = set()
+    lines = [f".subckt ota {' '.join(OTA_PORTS)}",
+             f"Xbias {' '.join(BIAS_PORTS)} cgm_bias"]
+    for cell, (names, instance, nodes) in CELLS.items():
+        first, second = (design.devices[name] for name in names)
+        if (first.kind, first.w, first.l) != (second.kind, second.w, second.l):
+            raise NetlistError(f"{cell}: {names[0]} and {names[1]} differ")
+        for name, node in zip(names, (nodes[2], nodes[3]) if cell == "ota_pair" else nodes[:2]):
+            if CONNECTIONS[name][0] != node:
+                raise NetlistError(f"{cell}: {name} drains into {CONNECTIONS[name][0]}, not {node}")
+        inside.update(names)
+        lines.append(f"{instance} {' '.join(nodes)} {cell}")
+    names = [name for name, device in design.devices.items()
+             if device.block == "ota" and name not in inside]
+    lines += [line for name in names for line in mos_lines(design.devices[name])]
+    lines.append(resistor_line("RZ", design.zero_resistor_l))
+    lines.append(f"Xcc {MILLER[0]} {MILLER[1]} ota_cc")
+    lines.append(".ends ota")
+    return lines
+
+
+def schematics(design, source=COMMAND):
+    """cells/ota.spice and cells/cgm_bias.spice as texts, by file name."""
+    missing = sorted(set(CONNECTIONS) - set(design.devices))
+    if missing:
+        raise NetlistError(f"the design has no {', '.join(missing)}")
+    unknown = sorted(set(design.devices) - set(CONNECTIONS))
+    if unknown:
+        raise NetlistError(f"{', '.join(unknown)} has no connections")
+    written = f"written by {source} from the sized design"
+    return {
+        "cgm_bias.spice": "\n".join([f"* cgm_bias, {written}"] + bias_subckt(design)) + "\n",
+        "ota.spice": "\n".join([f"* ota, {written}"] + ota_with_cells(design)) + "\n",
+    }

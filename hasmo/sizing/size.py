@@ -27,6 +27,13 @@ def width(current, density):
     return fingers_for(current / density) * FINGER_W
 
 
+def in_steps(width, step):
+    """A width cut down to a whole number of units of step fingers (at least one unit), for
+    the ABBA over BAAB pattern of the pair; a narrower pair loads the folding nodes less."""
+    units = max(1, math.floor(width / FINGER_W / step + 1e-9))
+    return units * step * FINGER_W
+
+
 def group(data, path, name):
     devices = data["devices"]
     if not isinstance(devices.get(name), dict):
@@ -111,7 +118,7 @@ class Sizer:
         # input pair
         pair_gm_id, pair_l = self.choice("pair", "gm_id"), self.choice("pair", "l")
         drain_current = gm1 / pair_gm_id
-        pair_w = width(drain_current, self.density("n", pair_gm_id, pair_l, 1.0))
+        pair_w = in_steps(width(drain_current, self.density("n", pair_gm_id, pair_l, 1.0)), 4)
         for name, gate in (("M1", "inp"), ("M2", "inn")):
             add(name, "n", pair_w, pair_l, "ota", f"input pair, gate {gate}", drain_current)
         tail_current = 2 * drain_current
@@ -650,6 +657,15 @@ class Result:
         found, self.checks["rejection"] = checks.rejection_lines(
             rows, bounds, f"with a {extra:g} dB margin")
         self.refusals += found
+
+        # the phase margin at every point, with a margin for the model's error
+        extra = sizer.target("phase_margin_allowance_deg")
+        rows = [("phase_margin", value, str(point)) for name, point, value in self.rows
+                if name == "phase_margin"]
+        found, self.checks["phase_margin"] = checks.rejection_lines(
+            rows, {"phase_margin": sizer.limits.bound("phase_margin") + extra},
+            f"with a {extra:g} deg margin", "M6, Cc, Rz", "deg")
+        self.refusals += found
         found, self.checks["boost"] = checks.boost_off(spares)
         self.refusals += found
         found, self.checks["startup"] = checks.startup_off(leaks, STARTUP_LEAK)
@@ -714,6 +730,7 @@ class Result:
               for name, (value, point) in c["rejection_lines"].items()),
             *(f"{name}: least {value:.1f} dB at {point}"
               for name, (value, point) in c["rejection"].items()),
+            "phase margin: least {0:.2f} deg at {1}".format(*c["phase_margin"]["phase_margin"]),
             f"boost at rest: {c['boost'][0] * 1e9:.0f} nA below its threshold at {c['boost'][1]}",
             f"start-up while running: {c['startup'][0] * 1e9:.3g} nA out of vbp at {c['startup'][2]}",
             f"start-up walk: one stable state at every point, slowest climb {c['walk'][0] * 1e6:.2f} us "
