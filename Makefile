@@ -5,7 +5,7 @@ MOS_CELLS = ota_pair ota_mirror_n ota_mirror_p
 ALT = tests/cases/alt_sizes.toml
 SIZED = build/design/ota.json
 
-.PHONY: all devices characterisation-doc size sizing-doc netlist schematics layout cells rings signoff test clean
+.PHONY: all devices characterisation-doc size sizing-doc predictions netlist schematics layout cells rings signoff test clean
 
 all: devices size netlist test layout rings signoff
 
@@ -20,6 +20,10 @@ size: build/devices/parameters.csv
 
 build/design/ota.json:
 	$(MAKE) size
+
+# the predicted gbw, phase margin, gain and power against the schematic in signoff sim
+predictions: build/design/ota.json
+	$(PYTHON) -m hasmo predictions -j $(JOBS)
 
 # refresh the committed tables of doc/sizing after a change of the sizing
 sizing-doc: size

@@ -47,7 +47,7 @@ GBW, phase margin, dc gain, CMRR, PSRR(vdd) and PSRR(vss) come from a small-sign
 
 The tool sizes in these steps.
 
-1. The pair's gm1 is set by the typical GBW and the first Cc (gm1 = 2 pi GBW Cc), and its current and width by its gm/ID and L. The tail current is twice the pair's.
+1. The pair's gm1 is set by the typical GBW and the first Cc (gm1 = 2 pi GBW Cc), and its current and width by its gm/ID and L. The width is cut down to a multiple of 4 fingers for the ABBA over BAAB pattern of ``ota_pair``, since a narrower pair loads the folding nodes less. The tail current is twice the pair's.
 2. The generator's devices take the gm/ID and L of the tail (NMOS) and of the folding sources (PMOS) at the core current, and RB is the resistor that gives that current at the typical point. Every copy of a line has the length and density of its diode, except M7, the line feeds and the boost threshold sources, whose widths come from their own density at the line's voltage.
 3. Every other device takes its width from its current and the gm/ID and L of its group. The start-up pull-up MSU1 is a stack of ``pull_up_series`` devices of one finger in series, which the tables take as one device of the same length and 1/16 of the width.
 4. Each cascode line's feed is chosen by a ternary search for the largest least saturation margin of its stack over the 21 points at 1.62 V, with the whole tail in one input device counted for the tail, the folding sources and the mirror.
@@ -72,6 +72,9 @@ The sizing input ``designs/ota.toml`` holds these targets and margins.
    * - ``rejection_margin_db``
      - 1
      - cmrr, psrr_vdd and psrr_vss at every point over their rows, a refusal
+   * - ``phase_margin_allowance_deg``
+     - 1
+     - phase margin at every point over its row, a refusal
    * - ``p2_ratio``
      - 3
      - p2 over the fastest GBW, a refusal
@@ -118,6 +121,8 @@ Checks
      - cmrr, psrr_vdd and psrr_vss at the typical point at least 80 dB with 3.5 sigma of every matched pair (see Mismatch lines)
    * - rejection rows
      - cmrr, psrr_vdd and psrr_vss at least their rows plus 1 dB at all 63 points
+   * - phase margin
+     - at least its row plus 1 deg at all 63 points
    * - second pole
      - p2 = gm6 Cc / (C1 C2 + Cc (C1 + C2)) at every point at least 3 times the fastest GBW
    * - boost off
@@ -141,7 +146,7 @@ Epsilon is the root sum of squares of sigma(dI/I) of the pair, of the folding so
 Sized design
 ------------
 
-The device table and the predicted figures below were written by the run of ``make sizing-doc`` (``python3 -m hasmo size designs/ota.toml -j 8``), which took 212 s on this project's 8-core machine. The line searches, the figures at every point and the start-up walk run in 8 worker processes, and the rest on one core.
+The device table and the predicted figures below were written by the run of ``make sizing-doc`` (``python3 -m hasmo size designs/ota.toml -j 8``), which took 206 s on this project's 8-core machine. The line searches, the figures at every point and the start-up walk run in 8 worker processes, and the rest on one core.
 
 .. include:: sizing/devices.rst
 
@@ -149,7 +154,7 @@ The device table and the predicted figures below were written by the run of ``ma
 
 .. include:: sizing/checks.rst
 
-Every binding row is predicted to hold at every point. The closest are output_swing (1.023 V against 1.0 V), the phase margin (56.65 deg against 55 deg) and the psrr_vss mismatch line (82.0 dB against 80 dB). Power is a stretch row, and at 769 uW typical it is well above the plan's 450 uW budget, because the p2 rule drives M6 and M7 to 331 uA at the typical point.
+Every binding row is predicted to hold at every point. The closest are output_swing (1.023 V against 1.0 V), the cmrr and psrr_vss mismatch lines (82.5 dB and 82.0 dB against 80 dB) and the phase margin (57.68 deg against 55 deg). Power is a stretch row, and at 769 uW typical it is well above the plan's 450 uW budget, because the p2 rule drives M6 and M7 to 331 uA at the typical point.
 
 Second routes
 -------------
@@ -166,19 +171,19 @@ Each kind of figure that the tool reports is recomputed at one point by ``tests/
    * - GBW
      - gm1 / (2 pi Cc) from the typical gm1 and Cc of ``ota.json``, which the poles near the crossing can only lower
      - 0.9 to 1.0 of the hand value
-     - 15.117 MHz predicted against 16.306 MHz by hand
+     - 15.056 MHz predicted against 16.242 MHz by hand
    * - open loop and rejection
      - ngspice of the written netlist at tt, 1.8 V, 27 C, loop closed at DC through 1 GH
      - GBW 3 %, PM 1.5 deg, gain 1 dB, rejection 3 dB
-     - GBW 15.12 against 15.14 MHz, PM 65.38 against 65.40 deg, gain 113.6 against 113.7 dB, cmrr 129.6 against 130.1 dB, psrr_vdd 112.1 against 114.0 dB, psrr_vss 107.4 against 108.5 dB
+     - GBW 15.06 against 15.08 MHz, PM 66.31 against 66.32 deg, gain 113.5 against 113.6 dB, cmrr 130.3 against 130.3 dB, psrr_vdd 112.2 against 114.0 dB, psrr_vss 107.4 against 108.5 dB
    * - mismatch lines
      - slope of the common-mode and vss gains with M16 1 % wider and narrower, in ngspice
      - 30 %
-     - 674 against 772 (common mode) and 868 against 1065 (vss), per unit dI/I
+     - 827 against 845 (common mode) and 866 against 1079 (vss), per unit dI/I
    * - R_SS
      - ngspice run of M5 and M5c alone at their line voltages and the tail node, at tt, 1.8 V, 27 C and at the point of the least R_SS
      - 25 %
-     - 13.88 MOhm against 14.51 MOhm, 7.28 MOhm against 7.28 MOhm (ss_rclow, 1.98 V, 125 C)
+     - 13.43 MOhm against 14.00 MOhm, 6.68 MOhm against 6.70 MOhm (ss_rclow, 1.98 V, 125 C)
    * - power
      - VDD times the sum of the branch currents of ``ota.json``
      - 10 %
@@ -202,6 +207,44 @@ Start-up
 ``python3 -m hasmo.sizing.startup build/design/ota.json`` runs the whole ``ota`` as a unity-gain follower in ngspice, with every node at 0 V, ``inp`` at 0.9 V and vdd ramped from 0 V in 1 us and in 1 ms, at all 63 points, one run folder and one thread for each run. A point passes when MP2's current enters and stays within 5 % of the model's running current within the startup row's 10 us after the end of both ramps. On the design of the run above (39 s with 6 workers) every point passed. The latest settling was 2.98 us after the end of the 1 us ramp (ss, 1.62 V, -40 C), and after the 1 ms ramp the current was already within 5 % when the ramp ended. The simulated running current was within 1.6 % of the model at every point, and MSU1 carried 0.51 uA to 1.95 uA.
 
 The walk in the sizing finds one stable state, the running one, at every point, and its climb estimate is at most 2.99 us (sf, 1.62 V, 125 C). Without MSU3 the core takes 150 us to 300 us to climb by the same estimate and is refused, and ngspice holds it at zero current at tt, 1.62 V, -40 C after a 1 us ramp.
+
+Schematics
+----------
+
+``python3 -m hasmo netlist`` (``make netlist``) writes ``build/netlist/ota.spice`` and ``build/netlist/cgm_bias.spice`` from ``build/design/ota.json``, and ``make schematics`` copies them to ``cells/``, where the sign-off compares the committed copies with the built ones. ``cgm_bias`` holds the beta multiplier, its start-up and the three cascode lines. ``ota`` holds an instance of ``cgm_bias``, the amplifier and the slew boost, and instances of the drawn matched cells in place of their devices (``ota_pair`` for M1 and M2, ``ota_mirror_p`` for M9 and M10, ``ota_mirror_n`` for M15 and M16, ``ota_cc`` for Cc). Both hold kit devices only (nfet_01v8, pfet_01v8, res_high_po and cap_mim_m3_1), and MSU1 is written as 16 instances in series. Neither cell is drawn yet, so the sign-off holds their schematic to the rows.
+
+Two benches serve the rows that the schematic meets now. ``benches/openloop.sp`` closes the loop at DC through 1 GH from ``out`` to ``inn`` with 1 F from ``inn`` to ground, drives ``inp`` at 0.9 V with CL = 3 pF, and prints ``adm_db`` (at 1 Hz), ``gbw_mhz`` and ``pm_deg``. ``benches/op.sp`` runs a unity-gain follower at 0.9 V and prints ``power_uw`` and ``vos_mv``. In the run of ``signoff run signoff/ota.toml`` on this design, the schematic met gbw at all 63 points (least 11.06 MHz at ff_rchigh, 1.62 V, 125 C) and phase_margin (least 60.10 deg at ss_rclow, 1.62 V, 125 C). The stretch rows read dc_gain 105.2 dB to 116.2 dB, power 487 uW to 1255 uW and an offset of 4.24 mV at three sigma over 30 samples.
+
+Predictions against the schematic
+---------------------------------
+
+``python3 -m hasmo predictions`` (``make predictions``, in CI) runs both benches through ``signoff sim --schematic`` at the typical point and at the slowest and fastest points of the GBW prediction, and fails where an error exceeds the plan's tolerance (GBW 15 %, phase margin 5 deg, gain 6 dB, power 10 %). Its run on this design printed:
+
+.. list-table::
+   :header-rows: 1
+
+   * - point
+     - figure
+     - predicted
+     - schematic
+     - error
+   * - tt, 1.8 V, 27 C
+     - gbw, phase_margin, dc_gain, power
+     - 15.056 MHz, 66.31 deg, 113.52 dB, 769.3 uW
+     - 15.117 MHz, 68.15 deg, 113.65 dB, 767.2 uW
+     - +0.4 %, +1.84 deg, +0.13 dB, -0.3 %
+   * - ss, 1.62 V, 125 C (slowest)
+     - gbw, phase_margin, dc_gain, power
+     - 11.040 MHz, 70.10 deg, 108.41 dB, 694.7 uW
+     - 11.257 MHz, 71.92 deg, 108.46 dB, 704.5 uW
+     - +2.0 %, +1.82 deg, +0.05 dB, +1.4 %
+   * - ff, 1.98 V, 27 C (fastest)
+     - gbw, phase_margin, dc_gain, power
+     - 20.443 MHz, 61.00 deg, 114.34 dB, 1045.3 uW
+     - 20.301 MHz, 63.02 deg, 114.40 dB, 1033.0 uW
+     - -0.7 %, +2.02 deg, +0.06 dB, -1.2 %
+
+The schematic's phase margin runs about 2 deg above the prediction at every point, while the flat netlist of ``tests/test_nodal.py`` agrees within 0.01 deg. The drawn cells' schematics carry no source and drain areas, so the simulated folding and mirror nodes hold less junction capacitance than the tables count. The extracted netlist will have the drawn areas.
 
 Predictions against ngspice
 ---------------------------

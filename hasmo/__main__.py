@@ -9,6 +9,7 @@ from .devices.mismatch import MismatchError
 from .devices.passives import PassiveError
 from .sizing.model import ModelError
 from .sizing.netlist import NetlistError
+from .sizing.predict import PredictionError
 from .sizing.spec import DesignError
 from .devices.spice import SpiceError
 from .devices.sweep import CORNERS, DEVICES, LENGTHS, TEMPS
@@ -52,6 +53,12 @@ def size(args):
 
     result, out = run(args.design, args.out, args.limits, args.tables, args.kit, args.jobs)
     return 0 if out else 1
+
+
+def predictions(args):
+    from .sizing.predict import run
+
+    return run(args.predictions, args.limits, args.config, args.out, args.runs, args.jobs)
 
 
 def check_rings(args):
@@ -101,6 +108,17 @@ def main(argv=None):
     writer.add_argument("--out", default="build/netlist")
     writer.set_defaults(run=netlist)
 
+    compare = commands.add_parser("predictions",
+                                  help="predicted figures against the schematic in signoff sim")
+    compare.add_argument("--predictions", default="build/design/predictions.csv")
+    compare.add_argument("--limits", default="signoff/ota.limits.toml")
+    compare.add_argument("--config", default="signoff/ota.toml")
+    compare.add_argument("--out", default="build/design/predictions_vs_schematic.csv")
+    compare.add_argument("--runs", default="build/design/schematic_sim",
+                         help="signoff sim folders, one for each point, emptied by signoff")
+    compare.add_argument("-j", "--jobs", type=int, default=os.cpu_count() or 1)
+    compare.set_defaults(run=predictions)
+
     rings = commands.add_parser("check-rings", help="guard-ring check of a GDS cell")
     rings.add_argument("gds")
     rings.add_argument("cell", nargs="?")
@@ -112,7 +130,7 @@ def main(argv=None):
     try:
         return args.run(args)
     except (LayoutError, KitError, SpiceError, ExtractionError, PassiveError, MismatchError,
-            TableError, ModelError, DesignError, NetlistError, OSError) as error:
+            TableError, ModelError, DesignError, NetlistError, PredictionError, OSError) as error:
         print(f"hasmo {args.command}: {error}", file=sys.stderr)
         return 2
 

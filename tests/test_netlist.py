@@ -20,6 +20,14 @@ def design():
     return load_design(SIZED)
 
 
+def widened(design, name, extra):
+    changed = copy.deepcopy(design)
+    device = changed.devices[name]
+    changed.devices[name] = Device(name, device.kind, device.w + extra, device.l, device.block,
+                                   device.role)
+    return changed
+
+
 def instances(text):
     body = [line for line in text.splitlines() if line and not line.startswith(("*", "."))]
     return {line.split()[0]: line.split() for line in body}
@@ -82,11 +90,8 @@ def test_missing_extra_and_fractional_devices_fail(design):
     with pytest.raises(netlist.NetlistError, match="MSU1"):
         netlist.netlist(broken)
 
-    broken = copy.deepcopy(design)
-    m6 = broken.devices["M6"]
-    broken.devices["M6"] = Device("M6", "n", m6.w + 1.0, m6.l, m6.block, m6.role)
     with pytest.raises(netlist.NetlistError, match="M6"):
-        netlist.netlist(broken)
+        netlist.netlist(widened(design, "M6", 1.0))
 
 
 # schematics with the matched cells
@@ -114,11 +119,8 @@ def test_cell_ports_follow_the_drawn_cells(design):
 
 
 def test_unequal_halves_of_a_matched_cell_fail(design):
-    broken = copy.deepcopy(design)
-    m2 = broken.devices["M2"]
-    broken.devices["M2"] = Device("M2", "n", m2.w + 4.0, m2.l, m2.block, m2.role)
     with pytest.raises(netlist.NetlistError, match="ota_pair"):
-        netlist.schematics(broken)
+        netlist.schematics(widened(design, "M2", 4.0))
 
 
 def test_committed_schematics_match_the_sized_design(design):

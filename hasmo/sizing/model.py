@@ -35,6 +35,39 @@ def falling_root(function, low, high, what, steps=60):
     return (low + high) / 2
 
 
+def false_position(function, low, high, f_low=None, f_high=None, tolerance=1e-7, residual=0.0,
+                   steps=100):
+    """Root of a function with opposite signs at low and high (Illinois false position); it
+    ends when the bracket is under tolerance or the value under residual."""
+    f_low = function(low) if f_low is None else f_low
+    f_high = function(high) if f_high is None else f_high
+    if f_low == 0:
+        return low
+    if f_high == 0:
+        return high
+    if (f_low > 0) == (f_high > 0):
+        raise ModelError(f"no sign change between {low:g} and {high:g}")
+    side = 0
+    for _ in range(steps):
+        middle = (low * f_high - high * f_low) / (f_high - f_low)
+        f_middle = function(middle)
+        if abs(f_middle) <= residual or high - low < tolerance:
+            return middle
+        if (f_middle > 0) == (f_low > 0):
+            low, f_low = middle, f_middle
+            if side == -1:
+                f_high /= 2
+            side = -1
+        else:
+            high, f_high = middle, f_middle
+            if side == 1:
+                f_low /= 2
+            side = 1
+        if high - low < tolerance:
+            break
+    return (low + high) / 2
+
+
 @dataclass
 class Device:
     name: str
@@ -387,23 +420,8 @@ class Model:
             low, below, step = high, above, 2 * step
         else:
             raise ModelError(f"the follower's pair split has no bracket at {point}")
-        side = 0
-        for _ in range(60):
-            middle = (low * above - high * below) / (above - below)
-            found = error(middle)
-            if abs(found) < tolerance:
-                return middle
-            if (found > 0) == (below > 0):
-                low, below = middle, found
-                if side == -1:
-                    above /= 2
-                side = -1
-            else:
-                high, above = middle, found
-                if side == 1:
-                    below /= 2
-                side = 1
-        raise ModelError(f"the follower's pair split does not settle at {point}")
+        return false_position(error, low, high, below, above, tolerance=0.0,
+                              residual=tolerance, steps=60)
 
     def startup(self, design, point, gen):
         """Running state of the start-up: MSU1 (gate on vss) against MSU2 (gate on vbn) sets

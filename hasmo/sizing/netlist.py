@@ -113,14 +113,19 @@ def ota_subckt(design):
     return lines
 
 
-def netlist(design, source="python3 -m hasmo netlist"):
-    """Both subcircuits as one text, cgm_bias first."""
+def complete(design):
+    """Every device of the topology, and none besides."""
     missing = sorted(set(CONNECTIONS) - set(design.devices))
     if missing:
         raise NetlistError(f"the design has no {', '.join(missing)}")
     unknown = sorted(set(design.devices) - set(CONNECTIONS))
     if unknown:
         raise NetlistError(f"{', '.join(unknown)} has no connections")
+
+
+def netlist(design, source="python3 -m hasmo netlist"):
+    """Both subcircuits as one text, cgm_bias first."""
+    complete(design)
     lines = [f"* ota and cgm_bias, written by {source}"]
     lines += bias_subckt(design) + [""] + ota_subckt(design)
     return "\n".join(lines) + "\n"
@@ -162,12 +167,7 @@ def ota_with_cells(design):
 
 def schematics(design, source=COMMAND):
     """cells/ota.spice and cells/cgm_bias.spice as texts, by file name."""
-    missing = sorted(set(CONNECTIONS) - set(design.devices))
-    if missing:
-        raise NetlistError(f"the design has no {', '.join(missing)}")
-    unknown = sorted(set(design.devices) - set(CONNECTIONS))
-    if unknown:
-        raise NetlistError(f"{', '.join(unknown)} has no connections")
+    complete(design)
     written = f"written by {source} from the sized design"
     return {
         "cgm_bias.spice": "\n".join([f"* cgm_bias, {written}"] + bias_subckt(design)) + "\n",

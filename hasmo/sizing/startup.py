@@ -16,7 +16,7 @@ import numpy as np
 from ..devices.spice import DONE, SpiceError, corner_header, read_raw, run_deck
 from ..devices.sweep import DEVICES as MODELS
 from .checks import Refusal
-from .model import DEVICES, ModelError
+from .model import DEVICES, ModelError, false_position
 from .netlist import BIAS_PORTS, CONNECTIONS, NetlistError, bias_subckt, netlist
 from .spec import DesignError, Limits
 
@@ -78,33 +78,8 @@ def row_limit(path):
 
 
 def root(function, low, high, tolerance=1e-7, steps=100):
-    """Root of a function with opposite signs at low and high (Illinois false position)."""
-    f_low, f_high = function(low), function(high)
-    if f_low == 0:
-        return low
-    if f_high == 0:
-        return high
-    if (f_low > 0) == (f_high > 0):
-        raise ModelError(f"no sign change between {low:g} and {high:g}")
-    side = 0
-    for _ in range(steps):
-        middle = (low * f_high - high * f_low) / (f_high - f_low)
-        f_middle = function(middle)
-        if f_middle == 0 or high - low < tolerance:
-            return middle
-        if (f_middle > 0) == (f_low > 0):
-            low, f_low = middle, f_middle
-            if side == -1:
-                f_high /= 2
-            side = -1
-        else:
-            high, f_high = middle, f_middle
-            if side == 1:
-                f_low /= 2
-            side = 1
-        if high - low < tolerance:
-            break
-    return (low + high) / 2
+    """Root of a function with opposite signs at low and high."""
+    return false_position(function, low, high, tolerance=tolerance, steps=steps)
 
 
 def root_near(function, guess, width, low, high, tolerance):

@@ -1,0 +1,254 @@
+import csv
+import math
+import re
+import subprocess
+from dataclasses import dataclass
+from pathlib import Path
+
+from .spec import Limits
+
+GBW_TOLERANCE = 0.15
+PHASE_MARGIN_TOLERANCE = 5.0
+DC_GAIN_TOLERANCE = 6.0
+POWER_TOLERANCE = 0.10
+
+TYPICAL = ("tt", 1.8, 27.0)
+BENCHES = ("openloop", "op")
+COLUMNS = ("figure", "corner", "vdd", "temp", "value")
+SIGNOFF_TIMEOUT = 600
+
+
+class PredictionError(ValueError):
+    pass
+
+
+@dataclass(frozen=True)
+class Figure:
+    name: str
+    bench: str
+    printed: str
+    unit: str
+    tolerance: float
+    relative: bool
+
+    def limit(self):
+        return f"{self.tolerance * 100:g} %" if self.relative else f"{self.tolerance:g} {self.unit}"
+
+
+FIGURES = (
+    Figure("gbw", "openloop", "gbw_mhz", "MHz", GBW_TOLERANCE, True),
+    Figure("phase_margin", "openloop", "pm_deg", "deg", PHASE_MARGIN_TOLERANCE, False),
+    Figure("dc_gain", "openloop", "adm_db", "dB", DC_GAIN_TOLERANCE, False),
+    Figure("power", "op", "power_uw", "uW", POWER_TOLERANCE, True),
+)
+
+
+@dataclass
+class Row:
+    label: str
+    figure: Figure
+    point: tuple
+    predicted: float
+    simulated: float
+
+    @property
+    def error(self):
+        # relative errors are taken against the prediction, so the band is symmetric about it
+        if not self.figure.relative:
+            return self.simulated - self.predicted
+        if self.predicted <= 0:
+            return math.inf
+        return (self.simulated - self.predicted) / self.predicted
+
+    @property
+    def passed(self):
+        return abs(self.error) <= self.figure.tolerance
+
+    def shown_error(self):
+        if self.figure.relative:
+            return f"{self.error * 100:+.1f} %"
+        return f"{self.error:+.2f} {self.figure.unit}"
+
+    def verdict(self):
+        return "pass" if self.passed else "fail"
+
+
+def where(point):
+    corner, vdd, temp = point
+    return f"{corner}, {vdd:g} V, {temp:g} C"
+
+
+def grid(limits):
+    return [(point.corner, point.vdd, point.temp) for point in Limits(limits).points()]
+
+
+# predictions.csv of python3 -m hasmo size
+
+def read_predictions(path, points):
+    path = Path(path)
+    if not path.is_file():
+        raise PredictionError(f"{path} is missing")
+
+    values = {}
+    with path.open(newline="") as source:
+        reader = csv.DictReader(source)
+        absent = [column for column in COLUMNS if column not in (reader.fieldnames or [])]
+        if absent:
+            raise PredictionError(f"{path} lacks the column {', '.join(absent)}")
+        for row in reader:
+            line = f"{path}:{reader.line_num}"
+            try:
+                if None in row or not row["figure"].strip() or not row["corner"].strip():
+                    raise ValueError
+                figure, corner = row["figure"].strip(), row["corner"].strip()
+                vdd, temp, value = (float(row[column]) for column in ("vdd", "temp", "value"))
+                if not all(math.isfinite(number) for number in (vdd, temp, value)):
+                    raise ValueError
+            except (TypeError, ValueError, AttributeError):
+                raise PredictionError(f"{line}: cannot read the row {row}") from None
+            table = values.setdefault(figure, {})
+            if (corner, vdd, temp) in table:
+                raise PredictionError(f"{line}: {figure} at {where((corner, vdd, temp))} repeats")
+            table[(corner, vdd, temp)] = value
+
+    lacking = [f"{figure.name} at {where(point)}" for figure in FIGURES for point in points
+               if point not in values.get(figure.name, {})]
+    if lacking:
+        more = f" and {len(lacking) - 3} more" if len(lacking) > 3 else ""
+        raise PredictionError(f"{path} lacks {'; '.join(lacking[:3])}{more}")
+    return values
+
+
+def pick_points(predictions):
+    gbw = predictions.get("gbw")
+    if not gbw:
+        raise PredictionError("no gbw predictions to pick the slowest and fastest points from")
+    return [("typical", TYPICAL), ("slowest", min(gbw, key=gbw.get)),
+            ("fastest", max(gbw, key=gbw.get))]
+
+
+# signoff sim on the schematics
+
+def simulate(config, points, runs, jobs=1):
+    output = []
+    for corner, vdd, temp in dict.fromkeys(points):
+        command = ["signoff", "sim", str(config), *BENCHES, "--corner", corner, "--schematic",
+                   "--samples", "0", "--at", f"vdd={vdd:g}", "--at", f"temp={temp:g}",
+                   "--out", str(Path(runs) / f"{corner}_{vdd:g}_{temp:g}"), "-j", str(jobs)]
+        try:
+            done = subprocess.run(command, capture_output=True, text=True, timeout=SIGNOFF_TIMEOUT)
+        except FileNotFoundError:
+            raise PredictionError("signoff is not on PATH") from None
+        except subprocess.TimeoutExpired:
+            raise PredictionError(f"{' '.join(command)} ran past {SIGNOFF_TIMEOUT} s") from None
+        if done.returncode != 0:
+            tail = (done.stdout + done.stderr).strip().splitlines()[-4:]
+            raise PredictionError(f"{' '.join(command)} exited with {done.returncode}: "
+                                  + " / ".join(tail))
+        output.append(done.stdout)
+    return "".join(output)
+
+
+# bench lines such as "openloop tt temp=27.0 vdd=1.8: adm_db=113.65, gbw_mhz=15.117"
+LINE = re.compile(r"(\S+) (\S+) ([^:]+): (.+)")
+
+
+def settings(pairs):
+    values = {}
+    for pair in pairs:
+        name, equals, text = pair.partition("=")
+        value = float(text)
+        if not equals or not name or not math.isfinite(value):
+            raise ValueError(pair)
+        values[name] = value
+    return values
+
+
+def parse_sim(text, benches=BENCHES):
+    results = {}
+    for number, line in enumerate(text.splitlines(), 1):
+        line = line.strip()
+        words = line.split(maxsplit=1)
+        if not words or words[0] not in benches:
+            continue
+        try:
+            bench, corner, head, body = LINE.fullmatch(line).groups()
+            at = settings(head.split())
+            figures = settings(part.strip() for part in body.split(","))
+            key = (bench, corner, at["vdd"], at["temp"])
+        except (AttributeError, ValueError, KeyError):
+            raise PredictionError(f"bench output line {number} cannot be read: {line}") from None
+        if key in results:
+            raise PredictionError(f"bench output line {number} repeats {bench} at "
+                                  f"{where(key[1:])}: {line}")
+        results[key] = figures
+    return results
+
+
+# comparison
+
+def judge(predictions, simulated, points):
+    rows, failures = [], []
+    for label, point in points:
+        for figure in FIGURES:
+            predicted = predictions.get(figure.name, {}).get(point)
+            printed = simulated.get((figure.bench, *point), {})
+            if predicted is None:
+                failures.append(f"no predicted {figure.name} at {where(point)} ({label})")
+                continue
+            if figure.printed not in printed:
+                failures.append(f"{figure.bench} printed no {figure.printed} at {where(point)} "
+                                f"({label})")
+                continue
+            row = Row(label, figure, point, predicted, printed[figure.printed])
+            rows.append(row)
+            if not row.passed:
+                failures.append(f"{figure.name} at {where(point)} ({label}): schematic "
+                                f"{row.simulated:g} {figure.unit} against {predicted:g} predicted, "
+                                f"error {row.shown_error()} past {figure.limit()}")
+    return rows, failures
+
+
+def table(rows):
+    header = ("point", "figure", "corner", "vdd", "temp", "unit", "predicted", "schematic",
+              "error", "tolerance", "verdict")
+    lines = [header]
+    for row in rows:
+        corner, vdd, temp = row.point
+        lines.append((row.label, row.figure.name, corner, f"{vdd:g}", f"{temp:g}", row.figure.unit,
+                      f"{row.predicted:.5g}", f"{row.simulated:.5g}", row.shown_error(),
+                      row.figure.limit(), row.verdict()))
+    widths = [max(len(line[column]) for line in lines) for column in range(len(header))]
+    return "\n".join("  ".join(cell.ljust(width) for cell, width in zip(line, widths)).rstrip()
+                     for line in lines)
+
+
+def write_comparison(rows, path):
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    with path.open("w", newline="") as out:
+        writer = csv.writer(out)
+        writer.writerow(["figure", "corner", "vdd", "temp", "predicted", "simulated", "error",
+                         "tolerance", "verdict"])
+        for row in rows:
+            corner, vdd, temp = row.point
+            error = f"{row.error * 100:.3g}%" if row.figure.relative else f"{row.error:.4g}"
+            tolerance = (f"{row.figure.tolerance * 100:g}%" if row.figure.relative
+                         else f"{row.figure.tolerance:g}")
+            writer.writerow([row.figure.name, corner, f"{vdd:g}", f"{temp:g}",
+                             f"{row.predicted:.5g}", f"{row.simulated:.5g}", error, tolerance,
+                             row.verdict()])
+    return path
+
+
+def run(predictions_path, limits, config, out, runs, jobs=1):
+    predictions = read_predictions(predictions_path, grid(limits))
+    points = pick_points(predictions)
+    simulated = parse_sim(simulate(config, [point for _, point in points], runs, jobs))
+    rows, failures = judge(predictions, simulated, points)
+
+    print(table(rows))
+    print(f"predictions: {write_comparison(rows, out)}")
+    for failure in failures:
+        print(f"fail: {failure}")
+    return 1 if failures else 0

@@ -1,0 +1,136 @@
+import csv
+from pathlib import Path
+
+import pytest
+
+from hasmo.__main__ import main
+from hasmo.sizing.predict import (FIGURES, TYPICAL, PredictionError, judge, parse_sim,
+                                  pick_points, read_predictions, simulate)
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases" / "predict"
+SLOW = ("ss", 1.62, 125.0)
+FAST = ("ff", 1.98, -40.0)
+POINTS = [TYPICAL, SLOW]
+
+
+def write_predictions(path, rows):
+    with path.open("w", newline="") as out:
+        writer = csv.writer(out)
+        writer.writerow(["figure", "corner", "vdd", "temp", "value"])
+        writer.writerows(rows)
+    return path
+
+
+def full_rows(points=POINTS):
+    return [[figure.name, corner, f"{vdd:g}", f"{temp:g}", "100"]
+            for corner, vdd, temp in points for figure in FIGURES]
+
+
+def simulated_at(point, **printed):
+    values = {"gbw_mhz": 100.0, "pm_deg": 100.0, "adm_db": 100.0, "power_uw": 100.0}
+    values.update(printed)
+    benches = {"openloop": ("gbw_mhz", "pm_deg", "adm_db"), "op": ("power_uw",)}
+    return {(bench, *point): {name: values[name] for name in names}
+            for bench, names in benches.items()}
+
+
+# tolerance band about the prediction
+@pytest.mark.parametrize("figure", FIGURES, ids=lambda figure: figure.name)
+@pytest.mark.parametrize("side", [1, -1], ids=["high", "low"])
+def test_just_past_fails_and_just_inside_passes(figure, side):
+    predicted = {name.name: {TYPICAL: 100.0} for name in FIGURES}
+    points = [("typical", TYPICAL)]
+    step = figure.tolerance * (100.0 if figure.relative else 1.0)
+    for scale, passes in ((1.01, False), (0.99, True)):
+        simulated = simulated_at(TYPICAL, **{figure.printed: 100.0 + side * scale * step})
+        rows, failures = judge(predicted, simulated, points)
+        verdicts = {row.figure.name: row.passed for row in rows}
+        assert verdicts == {name.name: name is not figure or passes for name in FIGURES}
+        assert len(failures) == (0 if passes else 1)
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_slowest_and_fastest_in_either_row_order(reverse):
+    gbw = [(TYPICAL, 15.0), (SLOW, 11.0), (FAST, 20.0)]
+    predictions = {"gbw": dict(reversed(gbw) if reverse else gbw)}
+    assert pick_points(predictions) == [("typical", TYPICAL), ("slowest", SLOW), ("fastest", FAST)]
+
+
+def test_predictions_read_back(tmp_path):
+    values = read_predictions(write_predictions(tmp_path / "predictions.csv", full_rows()), POINTS)
+    assert values["gbw"][SLOW] == 100.0
+
+
+def test_missing_predictions_fail(tmp_path):
+    with pytest.raises(PredictionError, match="predictions.csv is missing"):
+        read_predictions(tmp_path / "predictions.csv", POINTS)
+
+
+@pytest.mark.parametrize("bad, message", [
+    (["gbw", "tt", "1.8", "27", "fast"], r"predictions.csv:10: cannot read"),
+    (["gbw", "tt", "1.8", "27"], r"predictions.csv:10: cannot read"),
+    (["gbw", "tt", "1.8", "27", "15"], r"gbw at tt, 1.8 V, 27 C repeats"),
+])
+def test_garbled_predictions_fail(tmp_path, bad, message):
+    path = write_predictions(tmp_path / "predictions.csv", full_rows() + [bad])
+    with pytest.raises(PredictionError, match=message):
+        read_predictions(path, POINTS)
+
+
+def test_predictions_missing_a_column_fail(tmp_path):
+    path = tmp_path / "predictions.csv"
+    path.write_text("figure,corner,vdd,value\ngbw,tt,1.8,15\n")
+    with pytest.raises(PredictionError, match="lacks the column temp"):
+        read_predictions(path, POINTS)
+
+
+def test_predictions_missing_a_point_fail(tmp_path):
+    rows = [row for row in full_rows() if not (row[0] == "power" and row[1] == "ss")]
+    path = write_predictions(tmp_path / "predictions.csv", rows)
+    with pytest.raises(PredictionError, match="lacks power at ss, 1.62 V, 125 C"):
+        read_predictions(path, POINTS)
+
+
+# bench output
+def test_bench_output_read():
+    simulated = parse_sim((CASES / "sim_tt.txt").read_text())
+    assert simulated[("openloop", *TYPICAL)]["pm_deg"] == 68.154
+    assert simulated[("op", *TYPICAL)]["power_uw"] == 767.18
+    assert len(simulated) == 2
+
+
+def test_garbled_bench_line_fails():
+    with pytest.raises(PredictionError, match="line 2 cannot be read: openloop tt"):
+        parse_sim((CASES / "sim_garbled.txt").read_text())
+
+
+def test_figure_missing_from_bench_output_fails():
+    predicted = {"gbw": {TYPICAL: 15.0}, "phase_margin": {TYPICAL: 68.0},
+                 "dc_gain": {TYPICAL: 113.0}, "power": {TYPICAL: 770.0}}
+    simulated = parse_sim((CASES / "sim_no_pm.txt").read_text())
+    rows, failures = judge(predicted, simulated, [("typical", TYPICAL)])
+    assert failures == ["openloop printed no pm_deg at tt, 1.8 V, 27 C (typical)"]
+
+
+def test_point_missing_from_bench_output_fails():
+    predicted = {figure.name: {SLOW: 100.0} for figure in FIGURES}
+    simulated = parse_sim((CASES / "sim_tt.txt").read_text())
+    rows, failures = judge(predicted, simulated, [("slowest", SLOW)])
+    assert rows == [] and len(failures) == 4
+
+
+def test_failing_signoff_sim_fails(tmp_path):
+    with pytest.raises(PredictionError, match="exited with"):
+        simulate(tmp_path / "absent.toml", [TYPICAL], tmp_path / "runs")
+
+
+# the real design through signoff sim
+def test_predictions_hold_on_the_schematic(tmp_path, monkeypatch):
+    monkeypatch.chdir(ROOT)
+    out = tmp_path / "predictions_vs_schematic.csv"
+    assert main(["predictions", "--out", str(out), "--runs", str(tmp_path / "runs"),
+                 "-j", "2"]) == 0
+    lines = out.read_text().splitlines()
+    assert len(lines) == 1 + 3 * len(FIGURES)
+    assert all(line.endswith(",pass") for line in lines[1:])
