@@ -105,6 +105,10 @@ def test_schematics_instantiate_the_matched_cells(design):
     assert found["Xmirror"][-1] == "ota_mirror_n" and found["Xcc"][-1] == "ota_cc"
     inside = {"XM1", "XM2", "XM9", "XM10", "XM15", "XM16"}
     assert not inside & set(found)
+    for text in texts.values():
+        body = [line for line in text.splitlines() if line and not line.startswith(("*", "."))]
+        assert all(line[0] == "X" for line in body)
+        assert not any(field.lower().startswith("m=") for line in body for field in line.split())
     assert ".subckt ota inp inn out vdd vss" in texts["ota.spice"]
     assert ".subckt cgm_bias vdd vss vbn vbp vbnt vbnm vbpc" in texts["cgm_bias.spice"]
 
