@@ -263,3 +263,40 @@ The nodal solve, the geometric table interpolation, the mismatch lines, the stac
      - ``tests/test_startup.py`` (settling just inside and past the row's limit after either ramp, a walk limit just inside and past the design's climb, a limits file without the row) and ``python3 -m hasmo.sizing.startup``.
 
 The reviewer found sound: GBW within 2.1 % of the predictions at all 63 points, phase margin within 0.17 deg (least 65.9 deg at ss_rclow, 1.62 V, 125 C), dc gain within 0.51 dB, every node of the tt operating point within 4 mV, the generator's current within 1.6 % of the model at all 63 points, and the quiescent saturation margins (least M5 at ss, 1.62 V, -40 C with 3.3 mV over its saturation voltage plus 20 mV). With every node at 0 V the whole amplifier started at all 63 points, 1.9 us to 2.9 us after the end of a 1 us ramp and before the end of a 1 ms ramp, and the walk found no second stable state. The reviewer did not check saturation with the whole tail in one input device, the slew rate, the output swing, the boost in transient, noise, distortion, Monte Carlo runs away from tt, start-up under mismatch or parasitics.
+
+Review of the schematics
+------------------------
+
+The schematics ``cells/ota.spice`` and ``cells/cgm_bias.spice``, the open-loop and op benches and the predictions were given with the plan and the locked limits to one reviewer who had no part in them. The reviewer ran the benches through ``signoff sim`` at all 63 points, decks of their own in ngspice with the sign-off's start-up lines (``ngbehavior=hsa``), and the open-loop bench with the extracted netlists of the drawn matched cells in place of their schematics. Those decks were scratch work and are not kept.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 26 26
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 26
+     - With the extracted netlists of ``ota_pair``, ``ota_mirror_p``, ``ota_mirror_n`` and ``ota_cc`` in place of their schematics, the phase margin falls by 3.6 deg to 5.0 deg and GBW by 4.5 % to 6.2 % at all 63 points. At ss_rclow, 1.62 V, 125 C the open-loop bench reads 55.14 deg and a closed follower 54.57 deg, against 55 deg. The drawn ``ota_mirror_p`` costs 4.5 deg (its junctions and 374 fF of wiring on the folding nodes) and ``ota_pair`` 2.2 deg. The least GBW is 10.56 MHz at ff_rchigh, 1.62 V, 125 C.
+     - high
+     - The sizing must budget the drawn folding-node capacitance and keep at least 5 deg of phase margin over the row at ss_rclow, 125 C, before the top cell is routed. Not done yet.
+     - not covered. The phase_margin and gbw rows after extraction stay open (pending rows ``ota:spec:phase_margin`` and ``ota:spec:gbw``).
+   * - 27
+     - The drawn cells' schematics carried no source and drain areas, so their devices had no junction capacitance in simulation, while the sizing counts them. The schematic read the phase margin 1.8 deg to 2.4 deg above the prediction (60.10 deg against 57.68 deg at ss_rclow, 1.62 V, 125 C).
+     - medium
+     - ``hasmo layout`` writes ad, as, pd and ps into the cells' schematics as the characterised tables count them.
+     - ``tests/test_layout.py`` and ``hasmo predictions``.
+   * - 28
+     - The open-loop bench grounds ``inn`` through 1 F, so the gate of M2 does not load ``out``. A closed follower read as A = h / (1 - h) gives the phase margin 0.17 deg to 0.52 deg lower and GBW up to 0.39 % lower over the 63 points.
+     - low
+     - Known bias of the bench that the plan prescribes, inside the 5 deg tolerance of ``hasmo predictions``. Not changed.
+     - not covered.
+   * - 29
+     - With the whole boost tail in MA1 (inp at 0.9 V, inn at 0.5 V) at ss_rclow, 125 C, MAT has 0.170 V across it against a saturation voltage of 0.156 V to 0.158 V, 6.6 mV to 7.0 mV short of the rule. The saturation check does not steer the boost.
+     - low
+     - MAT must join the steered devices of the saturation check, with the boost's steered state in the model, and MA1 and MA2 widened until it passes. Not done yet.
+     - not covered.
+
+The reviewer found sound: start-up from 0 V at all 63 points with 1 us, 1 ms and (at the cold low-supply and hot points) 100 ms ramps, the final state within 0.01 % of the operating point, ``su`` at 0.1 mV to 0.6 mV while running; the cascode gate voltages (vbnt 0.737 V to 0.825 V, vbnm 0.929 V to 1.205 V, vbpc 0.198 V to 0.747 V) and the quiescent and steered saturation margins of the main stack (least M5 with 3.0 mV under full steer); the boost off at rest at every point; the open-loop bench's operating point equal to the follower's, and a 1 TOhm and 1 F break giving the same GBW and phase margin; the op bench's power (767 uW at tt against 769 uW predicted) and offset (at most 4.32 mV at three sigma of 30 samples at any corner); and every device of the schematics equal to ``ota.json``. The reviewer did not check start-up under mismatch or with parasitics, slew, swing, rejection, noise, distortion, the effect of mismatch on the phase margin, or the routing of the top cell.

@@ -98,8 +98,10 @@ def test_schematic_has_one_line_per_device_and_no_multiplier(tmp_path):
     text = (tmp_path / "ota_pair.spice").read_text()
     lines = [line for line in text.splitlines() if line.startswith("X")]
     assert lines == [
-        "XM1 d1 inp tail tail sky130_fd_pr__nfet_01v8 W=8 L=0.5 nf=8",
-        "XM2 d2 inn tail tail sky130_fd_pr__nfet_01v8 W=8 L=0.5 nf=8",
+        "XM1 d1 inp tail tail sky130_fd_pr__nfet_01v8 W=8 L=0.5 nf=8 ad=2.32 as=2.32 pd=20.64 "
+        "ps=20.64",
+        "XM2 d2 inn tail tail sky130_fd_pr__nfet_01v8 W=8 L=0.5 nf=8 ad=2.32 as=2.32 pd=20.64 "
+        "ps=20.64",
     ]
     for path in tmp_path.glob("*.spice"):
         assert " m=" not in path.read_text().lower()

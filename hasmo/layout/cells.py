@@ -2,6 +2,7 @@ import json
 import tomllib
 from pathlib import Path
 
+from ..devices.sweep import SD_LENGTH
 from .array import Device, check_fingers, draw_array, interleave, ring_array
 from .draw import Drawing, LayoutError, new_layout, to_nm, write_gds
 from .mim import draw_mim
@@ -23,9 +24,15 @@ class Cell:
         out = [f"* {self.name}, written by {GENERATOR} from {source}",
                f".subckt {self.name} {' '.join(self.ports)}"]
         for device in self.devices:
+            # source and drain areas as the characterised tables count them, so that the
+            # schematic carries the junctions that the sizing predicted with
+            width = device.w * device.fingers / 1000
+            area = round(width * SD_LENGTH, 6)
+            perimeter = round(2 * (width + SD_LENGTH * device.fingers), 6)
             out.append(f"X{device.name} {device.drain} {device.gate} {device.source} {device.body} "
                        f"{device.model} W={_um(device.w * device.fingers)} L={_um(device.l)} "
-                       f"nf={device.fingers}")
+                       f"nf={device.fingers} ad={area:g} as={area:g} pd={perimeter:g} "
+                       f"ps={perimeter:g}")
         out.extend(self.lines)
         out.append(f".ends {self.name}")
         return "\n".join(out) + "\n"
