@@ -39,7 +39,7 @@ Cells
      - top, bot
      - capm on a metal 3 bottom plate with a connection tab on the left, via 3 array and a metal 4 top plate
 
-The sizes come from the sized design, ``python3 -m hasmo layout --design build/design/ota.json``: ``ota_pair`` holds M1 and M2, ``ota_mirror_p`` M9 and M10, ``ota_mirror_n`` M15 and M16, and ``ota_cc`` is Cc. A mirror with an odd finger count is interleaved finger by finger. ``cells/ota.spice`` instantiates these cells, so the drawn cells and the sized design cannot differ. The first-cut sizes of ``tests/cases/first_cut_sizes.toml`` remain a test case of the generators. Each generator is also signed off at the second sizes of ``tests/cases/alt_sizes.toml`` (cells with the suffix ``_alt``), which include the shortest gate, odd finger counts on separate diffusion and a capacitor of 8 um by 30 um.
+The sizes come from the sized design, ``python3 -m hasmo layout --design build/design/ota.json``: ``ota_pair`` holds M1 and M2, ``ota_mirror_p`` M9 and M10, ``ota_mirror_n`` M15 and M16, and ``ota_cc`` is Cc. The pair is drawn with fingers of half the width of the sizing's 4 um fingers, because two rows of 4 um fingers put the middle of the array more than 5 um from its body ring. A mirror with an odd finger count is interleaved finger by finger. ``cells/ota.spice`` instantiates these cells, so the drawn cells and the sized design cannot differ. The first-cut sizes of ``tests/cases/first_cut_sizes.toml`` remain a test case of the generators. Each generator is also signed off at the second sizes of ``tests/cases/alt_sizes.toml`` (cells with the suffix ``_alt``), which include the shortest gate, odd finger counts on separate diffusion and a capacitor of 8 um by 30 um.
 
 Guard-ring check
 ----------------

@@ -213,7 +213,7 @@ Schematics
 
 ``python3 -m hasmo netlist`` (``make netlist``) writes ``build/netlist/ota.spice`` and ``build/netlist/cgm_bias.spice`` from ``build/design/ota.json``, and ``make schematics`` copies them to ``cells/``, where the sign-off compares the committed copies with the built ones. ``cgm_bias`` holds the beta multiplier, its start-up and the three cascode lines. ``ota`` holds an instance of ``cgm_bias``, the amplifier and the slew boost, and instances of the drawn matched cells in place of their devices (``ota_pair`` for M1 and M2, ``ota_mirror_p`` for M9 and M10, ``ota_mirror_n`` for M15 and M16, ``ota_cc`` for Cc). Both hold kit devices only (nfet_01v8, pfet_01v8, res_high_po and cap_mim_m3_1), and MSU1 is written as 16 instances in series. Neither cell is drawn yet, so the sign-off holds their schematic to the rows.
 
-Two benches serve the rows that the schematic meets now. ``benches/openloop.sp`` closes the loop at DC through 1 GH from ``out`` to ``inn`` with 1 F from ``inn`` to ground, drives ``inp`` at 0.9 V with CL = 3 pF, and prints ``adm_db`` (at 1 Hz), ``gbw_mhz`` and ``pm_deg``. ``benches/op.sp`` runs a unity-gain follower at 0.9 V and prints ``power_uw`` and ``vos_mv``. In the run of ``signoff run signoff/ota.toml`` on this design, the schematic met gbw at all 63 points (least 11.05 MHz at ff_rchigh, 1.62 V, 125 C) and phase_margin (least 57.65 deg at ss_rclow, 1.62 V, 125 C). The stretch rows read dc_gain 105.2 dB to 116.2 dB, power 487 uW to 1255 uW and an offset of 4.24 mV at three sigma over 30 samples.
+Two benches serve the rows that the schematic meets now. ``benches/openloop.sp`` closes the loop at DC through 1 GH from ``out`` to ``inn`` with 1 F from ``inn`` to ground, drives ``inp`` at 0.9 V with CL = 3 pF, and prints ``adm_db`` (at 1 Hz), ``gbw_mhz`` and ``pm_deg``. ``benches/op.sp`` runs a unity-gain follower at 0.9 V and prints ``power_uw`` and ``vos_mv``. In the run of ``signoff run signoff/ota.toml`` on this design, the schematic met gbw at all 63 points (least 10.95 MHz at ff_rchigh, 1.62 V, -40 C) and phase_margin (least 57.55 deg at ss_rclow, 1.62 V, 125 C). The stretch rows read dc_gain 105.2 dB to 116.1 dB, power 487 uW to 1255 uW and an offset of 4.25 mV at three sigma over 30 samples.
 
 Predictions against the schematic
 ---------------------------------
@@ -231,18 +231,20 @@ Predictions against the schematic
    * - tt, 1.8 V, 27 C
      - gbw, phase_margin, dc_gain, power
      - 15.056 MHz, 66.31 deg, 113.52 dB, 769.3 uW
-     - 15.080 MHz, 66.32 deg, 113.65 dB, 767.2 uW
-     - +0.2 %, +0.01 deg, +0.13 dB, -0.3 %
+     - 15.027 MHz, 66.49 deg, 113.70 dB, 767.2 uW
+     - -0.2 %, +0.18 deg, +0.18 dB, -0.3 %
    * - ss, 1.62 V, 125 C (slowest)
      - gbw, phase_margin, dc_gain, power
      - 11.040 MHz, 70.10 deg, 108.41 dB, 694.7 uW
-     - 11.234 MHz, 70.04 deg, 108.46 dB, 704.5 uW
-     - +1.8 %, -0.06 deg, +0.05 dB, +1.4 %
+     - 11.370 MHz, 69.95 deg, 108.52 dB, 704.5 uW
+     - +3.0 %, -0.16 deg, +0.11 dB, +1.4 %
    * - ff, 1.98 V, 27 C (fastest)
      - gbw, phase_margin, dc_gain, power
      - 20.443 MHz, 61.00 deg, 114.34 dB, 1045.3 uW
-     - 20.251 MHz, 61.16 deg, 114.40 dB, 1033.0 uW
-     - -0.9 %, +0.16 deg, +0.06 dB, -1.2 %
+     - 20.186 MHz, 61.36 deg, 114.51 dB, 1033.0 uW
+     - -1.3 %, +0.35 deg, +0.17 dB, -1.2 %
+
+The pair is drawn with 24 fingers of 2 um where the sizing counts 12 of 4 um (see Layout), which moves the schematic's GBW by up to 3 % against the tables. The least GBW of the schematic (10.95 MHz at ff_rchigh, 1.62 V, -40 C) is not at the slowest point of the prediction.
 
 The drawn cells' schematics carry the source and drain areas that the tables count (0.29 um on each side of every finger). Without them the schematic read the phase margin about 2 deg above the prediction (see Design review, finding 27).
 

@@ -119,23 +119,24 @@ def test_unknown_cell_and_missing_table_fail(tmp_path):
 
 def test_sizes_from_the_sized_design(tmp_path):
     import json
+    from pathlib import Path
 
     from hasmo.layout.cells import load_design
 
-    data = {"devices": [
-        {"name": name, "type": kind, "w_um": w, "l_um": l, "fingers": round(w / 4)}
-        for name, kind, w, l in (("M1", "nfet_01v8", 48, 1), ("M2", "nfet_01v8", 48, 1),
-                                 ("M15", "nfet_01v8", 4, 4), ("M16", "nfet_01v8", 4, 4),
-                                 ("M9", "pfet_01v8", 80, 4), ("M10", "pfet_01v8", 80, 4))],
-        "cc": {"w_um": 21.2, "l_um": 21.2}}
-    path = tmp_path / "ota.json"
-    path.write_text(json.dumps(data))
-    sizes = load_design(path)
-    assert sizes["ota_pair"] == {"w": 48, "l": 1, "fingers": 12}
-    assert sizes["ota_mirror_n"]["unit"] == 1 and sizes["ota_mirror_p"]["unit"] == 2
-    assert sizes["ota_cc"] == {"w": 21.2, "l": 21.2}
+    sized = Path(__file__).resolve().parents[1] / "build" / "design" / "ota.json"
+    data = json.loads(sized.read_text())
+    devices = {entry["name"]: entry for entry in data["devices"]}
+    sizes = load_design(sized)
+    pair = devices["M1"]
+    assert sizes["ota_pair"] == {"w": pair["w_um"], "l": pair["l_um"],
+                                 "fingers": 2 * pair["fingers"]}
+    for cell, name in (("ota_mirror_n", "M15"), ("ota_mirror_p", "M9")):
+        assert sizes[cell]["fingers"] == devices[name]["fingers"]
+        assert sizes[cell]["unit"] == (2 if devices[name]["fingers"] % 2 == 0 else 1)
+    assert sizes["ota_cc"] == {"w": data["cc"]["w_um"], "l": data["cc"]["l_um"]}
 
-    data["devices"][1]["w_um"] = 52
+    path = tmp_path / "ota.json"
+    devices["M2"]["w_um"] += 4.0
     path.write_text(json.dumps(data))
     with pytest.raises(LayoutError, match="ota_pair"):
         load_design(path)

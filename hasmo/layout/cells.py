@@ -1,4 +1,3 @@
-import json
 import tomllib
 from pathlib import Path
 
@@ -124,13 +123,16 @@ BUILDERS = {
 
 def load_design(path):
     """Cell sizes from a TOML file of sizes, or from the sized design (ota.json) of
-    python3 -m hasmo size."""
+    python3 -m hasmo size, read by the routine that also feeds the netlist writer."""
     path = Path(path)
     if path.suffix == ".json":
+        from ..sizing.size import load_design as sized
+        from ..sizing.spec import DesignError
+
         try:
-            return matched_sizes(json.loads(path.read_text()))
-        except (OSError, ValueError, KeyError, TypeError) as error:
-            raise LayoutError(f"{path}: no cell sizes ({error!r})") from None
+            return matched_sizes(sized(path))
+        except DesignError as error:
+            raise LayoutError(f"{path}: no cell sizes ({error})") from None
     with open(path, "rb") as handle:
         return tomllib.load(handle)
 
@@ -140,19 +142,21 @@ MATCHED = {"ota_pair": ("M1", "M2"), "ota_mirror_n": ("M15", "M16"),
            "ota_mirror_p": ("M9", "M10")}
 
 
-def matched_sizes(data):
-    devices = {entry["name"]: entry for entry in data["devices"]}
+def matched_sizes(design):
     sizes = {}
     for cell, names in MATCHED.items():
-        first, second = (devices[name] for name in names)
-        keys = ("w_um", "l_um", "fingers", "type")
-        if any(first[key] != second[key] for key in keys):
+        first, second = (design.devices[name] for name in names)
+        if (first.kind, first.w, first.l) != (second.kind, second.w, second.l):
             raise LayoutError(f"{cell}: {names[0]} and {names[1]} differ in the sized design")
-        sizes[cell] = {"w": first["w_um"], "l": first["l_um"], "fingers": first["fingers"]}
-        if cell != "ota_pair":
+        sizes[cell] = {"w": first.w, "l": first.l, "fingers": first.fingers}
+        if cell == "ota_pair":
+            # two rows of 4 um fingers put the middle of the array over 5 um from the body
+            # ring, so the pair is drawn with fingers of half the width
+            sizes[cell]["fingers"] = 2 * first.fingers
+        else:
             # an odd count interleaves finger by finger
-            sizes[cell]["unit"] = 2 if first["fingers"] % 2 == 0 else 1
-    sizes["ota_cc"] = {"w": data["cc"]["w_um"], "l": data["cc"]["l_um"]}
+            sizes[cell]["unit"] = 2 if first.fingers % 2 == 0 else 1
+    sizes["ota_cc"] = {"w": design.cc_side, "l": design.cc_side}
     return sizes
 
 
