@@ -6,6 +6,10 @@ vin inp 0 dc 0.9
 cl out 0 3p
 xdut inp out out vdd vss ota
 
+* trapezoidal integration keeps the current that charged the supply's capacitance during the
+* ramp alternating from step to step, up to 5 % of the supply current, so gear is used
+.option method=gear
+
 * with uic, ngspice starts a node at its nodeset, so the .ic holds vbn and vbp at 0 V
 * for the ramps while the nodeset steers the operating point to the running state
 .nodeset v(xdut.vbn)=0.63 v(xdut.vbp)=0.66
@@ -16,6 +20,7 @@ xdut inp out out vdd vss ota
 * the generator, so it follows in proportion, and the bench's own source reads it on any
 * netlist, where a window on vbn would be a few millivolts that move with the corner
 set band = 0.05
+* supply current at tt, 1.8 V, 27 C; a reference below half of it has missed the running state
 set typical = 426e-6
 set run = 50e-6
 
@@ -23,6 +28,7 @@ set run = 50e-6
 op
 let reference = -i(vdd)
 set reference = "$&reference"
+echo "running supply current $reference A"
 let started = reference gt $typical / 2
 set started = "$&started"
 set later = 0

@@ -9,16 +9,21 @@ cl out 0 3p
 xdut inp inn out vdd vss ota
 
 .control
-* the sweep runs past both rails so every edge is inside it
-dc vin -0.3 2.1 0.5m
+* every point of this sweep falls back to gmin stepping, so the step is kept at 5 mV;
+* the sweep reaches past both rails at 1.98 V
+dc vin -0.2 1.8 5m
 let gain = deriv(v(out))
-
-* gain relative to its own value where out crosses 0.9 V, not to the ideal -1
-meas dc centre find gain when v(out)=0.9
-let outside = abs(gain / centre - 1) gt 0.01
 let distance = abs(v(out) - 0.9)
-let half = vecmin(distance + 10 * (1 - outside))
-let width = 2 * half
+
+* gain at the point nearest 0.9 V, the reference for the 1 % window
+let nearest = distance eq vecmin(distance)
+let centre = mean(gain * nearest) / mean(nearest)
+
+* edge halfway between the last point inside the window and the first outside
+let outside = abs(gain / centre - 1) gt 0.01
+let first = vecmin(distance + 10 * (1 - outside))
+let last = vecmax(distance * (1 - outside) * (distance lt first))
+let width = first + last
 echo "vout_pp = $&width"
 .endc
 .end

@@ -26,12 +26,12 @@ First review
      - In a class-A first stage SR / (2 pi GBW) = 2 ID1 / gm1 at every corner, so 30 V/us at gm/ID = 15 forces a typical GBW above 70 MHz, a second pole above 300 MHz and about 1.4 mW.
      - high
      - Slew enhancement in the first stage, with the GBW set by the 10 MHz row (15 MHz typical).
-     - slew_rate, phase_margin and the power stretch row: not built.
+     - phase_margin and the power stretch row on the schematic at all 63 points (power 487 uW to 1255 uW). slew_rate: not built.
    * - 3
      - A fault planted in the sizing input is sized away. Halving the Cc target makes the tool re-derive the tail, so GBW and SR stay and the phase margin moves by 3 deg.
      - high
      - Faults enter after sizing, in the routine that hands the sized devices to both the netlist and the layout writer.
-     - the ``[[fault]]`` entries halved_miller_cap and mis_sized_tail: listed in ``signoff/ota.toml``, patches not built.
+     - the ``[[fault]]`` entries halved_miller_cap and mis_sized_tail of ``signoff/ota.toml``. Their patches change ``load_design``, which hands the sized design to ``hasmo netlist`` and ``hasmo layout``, and the sign-off sees phase_margin and gbw fail on the rebuilt schematics.
    * - 4
      - An uncascoded tail at about 0.14 V in weak inversion gives R_SS under 1 MOhm, and folding sources at twice the pair current give a mismatch near 5 % in the worst of 30 samples. CMRR and psrr_vss come to 63 dB to 72 dB.
      - high
@@ -41,17 +41,17 @@ First review
      - With p2 taken as gm6 / (C2 + Cc), the C1 C2 / Cc term missed, a fastest GBW of 89 MHz and no phase left for the folding nodes or the mirror doublet, the phase margin comes to 42 deg to 55 deg at ff and ss_rclow.
      - medium
      - Full Miller expression for p2 with C1 from the tables, p2 at least 3 times the fastest GBW, a phase allowance for the other poles, Rz = (1 + (C1 + C2) / Cc) / gm6 in the bias resistor's type.
-     - phase_margin at all 63 points and the PM row of ``hasmo predictions`` at the fastest point: not built.
+     - phase_margin on the schematic at all 63 points (least 57.55 deg) and the phase-margin row of ``hasmo predictions`` at the fastest point. After extraction: not built (see finding 26).
    * - 6
      - gm ro falls by 7 dB to 14 dB from 27 C to 125 C, so an 85 dB to 90 dB design gives psrr_vdd of 78 dB to 83 dB at ss, 125 C and 1.62 V. Saturation voltages at 125 C are 1.7 times those at -40 C, which a headroom check at -40 C alone misses.
      - high
      - Gain target of 86 dB at 125 C and 1.62 V (94 dB typical), headroom checked at all 63 points with the whole tail in one device.
-     - psrr_vdd and psrr_vss at 125 C, the dc_gain stretch row and a headroom test just past the limit: not built.
+     - the dc_gain stretch row on the schematic at all 63 points (least 105.2 dB at ss_rclow, 1.62 V, 125 C), the rejection check of ``hasmo size`` at all 63 points, and ``tests/test_sizing.py`` (M5 at ss, 125 C, 1.62 V just past and just inside the headroom rule). psrr_vdd and psrr_vss on the schematic at all 63 points (least 99.6 dB and 96.5 dB).
    * - 7
      - A start-up bench that compares the bias current with the final value of its own transient reads settle_us = 0 for a generator that never starts, and every other bench starts from an operating point that finds the running state.
      - high
      - Running-state reference from a ``.nodeset`` operating point, settle_us printed as the length of the transient when the current never enters the 5 % window, ramps of 1 us and 1 ms.
-     - startup at all 63 points and the no_startup fault: not built.
+     - ``benches/startup.sp`` (settle_us at all 63 points on the schematic, at most 2.78 us) and the no_startup fault, which the sign-off catches. After extraction: not built.
    * - 8
      - A guard-ring check that starts from the rings it finds passes a cell whose generator dropped its ring, and never looks at devices in the top cell.
      - medium
@@ -193,7 +193,7 @@ The sizing method, its budgets and the sized design were given with the plan and
      - From a cold start the generator locks at a low current at 12 of the 63 points (tt, 1.62 V, -40 C: 0.30 uA against 4.23 uA predicted), because the start-up injector MSU3 ran from ``vbp`` to ``vbn``, and at low supply and cold ``vbp`` lies below ``vbn`` in the running state. The injector then tied the two lines together. The tool judged only the injector's current in the running state.
      - high
      - MSU3 pulls ``vbp`` towards ``vss`` and cannot conduct from ``vbn``, and MSU2 is four times wider. The sizing walks the generator loop from the lowest ``vbn`` of the tables to past its running state at all 63 points and refuses a second stable state or a climb slower than the startup row's 10 us.
-     - the start-up walk of ``hasmo size`` and ``tests/test_startup.py`` (the core without start-up and a pull-up too weak are refused). ``python3 -m hasmo.sizing.startup`` runs the whole ``ota`` as a follower in ngspice from 0 V with 1 us and 1 ms supply ramps at all 63 points and judges each against the startup row (see Sizing, section Start-up). The startup row on the whole amplifier and the no_startup fault are not built (pending row ``ota:spec:startup``).
+     - the start-up walk of ``hasmo size`` and ``tests/test_startup.py`` (the core without start-up and a pull-up too weak are refused). ``python3 -m hasmo.sizing.startup`` runs the whole ``ota`` as a follower in ngspice from 0 V with 1 us and 1 ms supply ramps at all 63 points and judges each against the startup row (see Sizing, section Start-up). ``benches/startup.sp`` holds the schematic to the startup row at all 63 points, and the no_startup fault is caught. After extraction: not built (pending row ``ota:spec:startup``).
    * - 16
      - The start-up pull-up MSU1 (4 by 4 um, gate on vss) carries 19 uA to 31 uA, so at 1.98 V and -40 C ``su`` sits near 1.3 V and the old injector carried 72 nA (2 % of the bias) at ff_rchigh, where the tool reported 0.0175 nA. The tool's own ``su`` was 1.06 V to 1.19 V.
      - medium
@@ -235,12 +235,12 @@ The nodal solve, the geometric table interpolation, the mismatch lines, the stac
      - psrr_vss under mismatch fails in 5 of 30 ``tt_mm`` samples (worst 77.9 dB, median 86.1 dB), while the tool let only the CMRR line refuse. psrr_vdd passed by 0.6 dB (worst 80.6 dB) and cmrr reached 87.0 dB at worst.
      - high
      - Every mismatch line refuses a design under its row, and the mirror M15, M16 moved to gm/ID 8 on L = 4 um.
-     - the mismatch lines of ``hasmo size``. The 30-sample rows are not built (pending rows ``ota:spec:*_mismatch``).
+     - the mismatch lines of ``hasmo size`` and the 30-sample rows on the schematic (``benches/rejection.sp``). psrr_vss_mismatch is still missed there, 79.67 dB in sample 4 (pending row ``ota:spec:psrr_vss_mismatch/schematic``).
    * - 21
      - At ss_rclow, 1.62 V, 125 C psrr_vss reads 79.89 dB and psrr_vdd 80.00 dB with no mismatch, against 80 dB, where 80.64 dB and 81.27 dB were predicted. No check compared the predicted rejection rows with their limits.
      - high
      - The sizing refuses a cmrr, psrr_vdd or psrr_vss prediction under its row plus ``rejection_margin_db`` (1 dB) at any of the 63 points. M6 moved to L = 1 um, which raises the second stage's gain and its rejection of both supplies.
-     - the rejection check of ``hasmo size`` and ``tests/test_nodal.py``. cmrr, psrr_vdd and psrr_vss on the schematic at 63 points: not built (pending rows ``ota:spec:cmrr``, ``ota:spec:psrr_vdd`` and ``ota:spec:psrr_vss``).
+     - the rejection check of ``hasmo size``, ``tests/test_nodal.py``, and cmrr, psrr_vdd and psrr_vss on the schematic at all 63 points (least psrr_vss 96.5 dB at ss_rclow, 1.62 V, 125 C). After extraction: not built.
    * - 22
      - The mismatch lines scaled gm, gds and the capacitances of one device of a pair while holding the operating point, whereas a real offset moves the DC currents and the follower's loop rebalances the pair. Per unit dI/I, the common-mode gain of an offset on M10 reads 674 in ngspice against 0.9 from the tool, and 476 against 139 on M16. The CMRR line was 9 dB optimistic and the supply lines 4 dB to 7 dB pessimistic.
      - high

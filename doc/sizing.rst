@@ -213,7 +213,106 @@ Schematics
 
 ``python3 -m hasmo netlist`` (``make netlist``) writes ``build/netlist/ota.spice`` and ``build/netlist/cgm_bias.spice`` from ``build/design/ota.json``, and ``make schematics`` copies them to ``cells/``, where the sign-off compares the committed copies with the built ones. ``cgm_bias`` holds the beta multiplier, its start-up and the three cascode lines. ``ota`` holds an instance of ``cgm_bias``, the amplifier and the slew boost, and instances of the drawn matched cells in place of their devices (``ota_pair`` for M1 and M2, ``ota_mirror_p`` for M9 and M10, ``ota_mirror_n`` for M15 and M16, ``ota_cc`` for Cc). Both hold kit devices only (nfet_01v8, pfet_01v8, res_high_po and cap_mim_m3_1), and MSU1 is written as 16 instances in series. Neither cell is drawn yet, so the sign-off holds their schematic to the rows.
 
-Two benches serve the rows that the schematic meets now. ``benches/openloop.sp`` closes the loop at DC through 1 GH from ``out`` to ``inn`` with 1 F from ``inn`` to ground, drives ``inp`` at 0.9 V with CL = 3 pF, and prints ``adm_db`` (at 1 Hz), ``gbw_mhz`` and ``pm_deg``. ``benches/op.sp`` runs a unity-gain follower at 0.9 V and prints ``power_uw`` and ``vos_mv``. In the run of ``signoff run signoff/ota.toml`` on this design, the schematic met gbw at all 63 points (least 10.95 MHz at ff_rchigh, 1.62 V, -40 C) and phase_margin (least 57.55 deg at ss_rclow, 1.62 V, 125 C). The stretch rows read dc_gain 105.2 dB to 116.1 dB, power 487 uW to 1255 uW and an offset of 4.25 mV at three sigma over 30 samples.
+The benches are plain ngspice decks in ``benches/`` that instantiate ``ota`` and take the supply from ``{vdd}``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench
+     - circuit
+     - prints
+   * - ``openloop.sp``
+     - loop closed at DC through 1 GH from ``out`` to ``inn``, 1 F from ``inn`` to ground, ``inp`` at 0.9 V, CL = 3 pF, read at 1 Hz and at the 0 dB crossing
+     - ``adm_db``, ``gbw_mhz``, ``pm_deg``
+   * - ``op.sp``
+     - unity-gain follower at 0.9 V
+     - ``power_uw``, ``vos_mv``
+   * - ``rejection.sp``
+     - the open-loop circuit with the far end of the 1 F on its own source, four runs at 1 Hz (``inp``, ``inp`` and the far end together, ``vdd``, ``vss``) with the same mismatch sample
+     - ``cmrr_db``, ``psrr_vdd_db``, ``psrr_vss_db``
+   * - ``swing.sp``
+     - gain -1 amplifier with 1 MOhm resistors, DC sweep of the input from -0.2 V to 1.8 V in 5 mV steps, incremental gain within 1 % of its value at 0.9 V
+     - ``vout_pp``
+   * - ``startup.sp``
+     - follower with every node at 0 V and vdd ramped in 1 us and in 1 ms (Gear integration), the supply current against an operating point solved with a ``.nodeset`` at the running state, settling within 5 % from the end of the ramp
+     - ``settle_us``, the later of the two ramps, or the length of the run where the current never settles or the reference is under half the typical supply current
+
+The supply current stands for the bias current in ``startup.sp`` because every branch of the amplifier mirrors the generator, and the bench's own source reads it on any netlist. With trapezoidal integration the current that charges the supply's capacitance during the ramp alternates from step to step by up to 5 %, so the bench uses Gear integration. Every point of the DC sweep of ``swing.sp`` falls back to gmin stepping, so one run takes about 25 s. The cause is in the amplifier core and is not found yet.
+
+In the run of ``signoff run signoff/ota.toml`` on this design the schematic read the figures below at all 63 points (the mismatch rows over 30 samples at tt).
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - least (greatest for startup)
+     - where
+     - limit
+   * - gbw
+     - 10.95 MHz
+     - ff_rchigh, 1.62 V, -40 C
+     - 10 MHz
+   * - phase_margin
+     - 57.55 deg
+     - ss_rclow, 1.62 V, 125 C
+     - 55 deg
+   * - cmrr
+     - 118.1 dB
+     - fs, 1.62 V, 125 C
+     - 80 dB
+   * - psrr_vdd
+     - 99.6 dB
+     - ss_rclow, 1.62 V, 125 C
+     - 80 dB
+   * - psrr_vss
+     - 96.5 dB
+     - ss_rclow, 1.62 V, 125 C
+     - 80 dB
+   * - output_swing
+     - 1.405 V
+     - ff, 1.62 V, 125 C
+     - 1 V
+   * - startup
+     - 2.78 us
+     - ss, 1.62 V, -40 C
+     - 10 us
+   * - cmrr_mismatch
+     - 91.0 dB
+     - sample 26
+     - 80 dB
+   * - psrr_vdd_mismatch
+     - 81.8 dB
+     - sample 14
+     - 80 dB
+   * - psrr_vss_mismatch
+     - 79.67 dB, missed
+     - sample 4
+     - 80 dB
+
+The stretch rows read dc_gain 105.2 dB to 116.1 dB, power 487 uW to 1255 uW and an offset of 4.25 mV at three sigma over 30 samples. The three planted faults (``tests/faults/``) halve the area of Cc, keep half of the fingers of M5 and widen MSU2 64 times in ``load_design``, which hands the sized design to both writers. In the same run the sign-off saw phase_margin, gbw and startup fail on the rebuilt schematics.
+
+Mismatch lines against samples
+------------------------------
+
+The sizing's lines at 3.5 sigma against the worst of the 30 samples of the same run:
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - line
+     - worst sample
+   * - cmrr_mismatch
+     - 82.5 dB
+     - 91.0 dB
+   * - psrr_vdd_mismatch
+     - 83.8 dB
+     - 81.8 dB
+   * - psrr_vss_mismatch
+     - 82.0 dB
+     - 79.67 dB
+
+The worst psrr_vss sample lies 2.3 dB under the line, and psrr_vdd 2.0 dB, within the 3 dB that would make it a finding. The psrr_vss_mismatch row is missed on the schematic. The first attempt to meet it was the mirror M15, M16 at gm/ID 8 on L = 4 um and the refusal of supply lines under 80 dB (see Mismatch lines), which took the line from 77.1 dB to 82.0 dB. The next step is a generator whose current does not follow the supply, because the pair, the folding sources and the mirror each turn the generator's 7.4 %/V into a differential signal.
 
 Predictions against the schematic
 ---------------------------------
