@@ -300,3 +300,21 @@ The schematics ``cells/ota.spice`` and ``cells/cgm_bias.spice``, the open-loop a
      - not covered.
 
 The reviewer found sound: start-up from 0 V at all 63 points with 1 us, 1 ms and (at the cold low-supply and hot points) 100 ms ramps, the final state within 0.01 % of the operating point, ``su`` at 0.1 mV to 0.6 mV while running; the cascode gate voltages (vbnt 0.737 V to 0.825 V, vbnm 0.929 V to 1.205 V, vbpc 0.198 V to 0.747 V) and the quiescent and steered saturation margins of the main stack (least M5 with 3.0 mV under full steer); the boost off at rest at every point; the open-loop bench's operating point equal to the follower's, and a 1 TOhm and 1 F break giving the same GBW and phase margin; the op bench's power (767 uW at tt against 769 uW predicted) and offset (at most 4.32 mV at three sigma of 30 samples at any corner); and every device of the schematics equal to ``ota.json``. The reviewer did not check start-up under mismatch or with parasitics, slew, swing, rejection, noise, distortion, the effect of mismatch on the phase margin, or the routing of the top cell.
+
+Found by the benches
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 26 26
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 30
+     - ``benches/slew.sp`` on the schematic reads sr_vus of 4.76 V/us at ff_rchigh, 1.62 V, -40 C and 6.3 V/us to 7.9 V/us at tt from -40 C to 27 C, against the 30 V/us row and a prediction of 33.6 V/us to 80 V/us. At 125 C the gain -1 output overshoots by 20 % to 41 % of its step on the rising edge, so the bench reads 0 there. Halving or quartering the feedback resistors leaves the overshoot, so the network is not its cause. In the waveforms at tt the boost's mirror input ``a1`` moves by only 0.45 V in 50 ns and ``nd`` stays near 0.05 V, so the boost adds little within the edge, and the follower's falling edge is the slowest.
+     - high
+     - The boost must be simulated in transient by the sizing's second route and resized (its mirror devices are wide and slow to turn on), and the overshoot at 125 C traced. Not done yet.
+     - ``benches/slew.sp`` at all 63 points and ``tests/test_bench_slew.py`` (the reading on loops of damping 0.7 and 0.3). The row stays open (pending row ``ota:spec:slew_rate/schematic``).

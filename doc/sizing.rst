@@ -233,6 +233,9 @@ The benches are plain ngspice decks in ``benches/`` that instantiate ``ota`` and
    * - ``swing.sp``
      - gain -1 amplifier with 1 MOhm resistors, DC sweep of the input from -0.2 V to 1.8 V in 5 mV steps, incremental gain within 1 % of its value at 0.9 V
      - ``vout_pp``
+   * - ``slew.sp``
+     - a gain -1 amplifier (50 kOhm resistors) stepping 0.4 V to 1.4 V and back and a follower stepping 0.9 V to 1.4 V and back, CL = 3 pF each, 1 ns input edges 1 us apart, a fixed step of 0.25 ns
+     - ``sr_vus`` (0.8 of the step over the 10 % to 90 % time of the slowest of the four edges, or 0 where an output overshoots by more than 10 % of its step or has not reached its level by the next edge) and ``settle_ns`` (the latest time from an input edge until the output stays within 5 % of the step)
    * - ``startup.sp``
      - follower with every node at 0 V and vdd ramped in 1 us and in 1 ms (Gear integration), the supply current against an operating point solved with a ``.nodeset`` at the running state, settling within 5 % from the end of the ramp
      - ``settle_us``, the later of the two ramps, or the length of the run where the current never settles or the reference is under half the typical supply current
@@ -268,6 +271,10 @@ In the run of ``signoff run signoff/ota.toml`` on this design the schematic read
      - 96.5 dB
      - ss_rclow, 1.62 V, 125 C
      - 80 dB
+   * - slew_rate
+     - 4.76 V/us, and 0 at 125 C (overshoot), missed
+     - ff_rchigh, 1.62 V, -40 C
+     - 30 V/us
    * - output_swing
      - 1.405 V
      - ff, 1.62 V, 125 C
@@ -289,7 +296,7 @@ In the run of ``signoff run signoff/ota.toml`` on this design the schematic read
      - sample 4
      - 80 dB
 
-The stretch rows read dc_gain 105.2 dB to 116.1 dB, power 487 uW to 1255 uW and an offset of 4.25 mV at three sigma over 30 samples. The three planted faults (``tests/faults/``) halve the area of Cc, keep half of the fingers of M5 and widen MSU2 64 times in ``load_design``, which hands the sized design to both writers. In the same run the sign-off saw phase_margin, gbw and startup fail on the rebuilt schematics.
+The slew figures come from a run of ``signoff sim`` of ``slew.sp`` on the schematic at the tt points and at ff_rchigh, 1.62 V, -40 C, where the sizing predicted its least slew rate (33.6 V/us). The sizing's slew prediction is 4 to 10 times the schematic's reading, because the boost adds little within the edge (see Design review, finding 30), and the settling time at tt is 125.6 ns. The stretch rows read dc_gain 105.2 dB to 116.1 dB, power 487 uW to 1255 uW and an offset of 4.25 mV at three sigma over 30 samples. The three planted faults (``tests/faults/``) halve the area of Cc, keep half of the fingers of M5 and widen MSU2 64 times in ``load_design``, which hands the sized design to both writers. In the same run the sign-off saw phase_margin, gbw and startup fail on the rebuilt schematics.
 
 Mismatch lines against samples
 ------------------------------
@@ -343,6 +350,8 @@ Predictions against the schematic
      - 20.186 MHz, 61.36 deg, 114.51 dB, 1033.0 uW
      - -1.3 %, +0.35 deg, +0.17 dB, -1.2 %
 
+Against the figures of the same ``signoff run`` at all 63 points (``build/signoff/ota/spec/values.csv`` beside ``predictions.csv``), the schematic differs from the prediction by -0.70 MHz to +0.48 MHz in GBW, -0.18 deg to +0.79 deg in phase margin, -0.10 dB to +0.28 dB in dc gain, -4.0 dB to +0.6 dB in cmrr, -2.8 dB to +21.6 dB in psrr_vdd, -1.2 dB to +6.0 dB in psrr_vss and -12 uW to +17 uW in power. The largest supply-rejection errors are at ff_rchigh, 1.98 V, 27 C, where the prediction is the lower. The predicted output swing is 0.23 V to 0.48 V under the bench's reading, because the sizing counts the output devices' saturation voltages while the bench's gain stays within 1 % well into triode. This comparison is not part of CI.
+
 The pair is drawn with 24 fingers of 2 um where the sizing counts 12 of 4 um (see Layout), which moves the schematic's GBW by up to 3 % against the tables. The least GBW of the schematic (10.95 MHz at ff_rchigh, 1.62 V, -40 C) is not at the slowest point of the prediction.
 
 The drawn cells' schematics carry the source and drain areas that the tables count (0.29 um on each side of every finger). Without them the schematic read the phase margin about 2 deg above the prediction (see Design review, finding 27).
@@ -352,6 +361,6 @@ With the extracted netlists of the matched cells in place of their schematics, a
 Predictions against ngspice
 ---------------------------
 
-A fresh review ran the written netlist of a design sized with the nodal solve in ngspice at all 63 points (see Design review, section Review of the nodal sizing). GBW was within 2.1 %, the phase margin within 0.17 deg and the dc gain within 0.51 dB at every point, and the generator's current within 1.6 %. The same review found the CMRR prediction 12 dB to 49 dB high and the supply rejection up to 6.4 dB high, because the operating point then held the pair currents equal and the cascodes at a fixed drain voltage. The balanced operating point above answers that, and at tt the rejection figures now agree with ngspice within 2 dB. The comparison at all 63 points is the work of ``hasmo predictions``, which is not built.
+A fresh review ran the written netlist of a design sized with the nodal solve in ngspice at all 63 points (see Design review, section Review of the nodal sizing). GBW was within 2.1 %, the phase margin within 0.17 deg and the dc gain within 0.51 dB at every point, and the generator's current within 1.6 %. The same review found the CMRR prediction 12 dB to 49 dB high and the supply rejection up to 6.4 dB high, because the operating point then held the pair currents equal and the cascodes at a fixed drain voltage. The balanced operating point above answers that, and the comparison with the schematic at all 63 points is in Predictions against the schematic.
 
 A 30-sample ``tt_mm`` run of that review's design gave psrr_vss 77.9 dB, psrr_vdd 80.6 dB and cmrr 87.0 dB in its worst samples. The present mismatch lines of that design would have been 77.1 dB, 83.1 dB and 79.6 dB, so the method refuses it. The 30-sample rows on the present design are not built.
