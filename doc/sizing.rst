@@ -236,6 +236,12 @@ The benches are plain ngspice decks in ``benches/`` that instantiate ``ota`` and
    * - ``slew.sp``
      - a gain -1 amplifier (50 kOhm resistors) stepping 0.4 V to 1.4 V and back and a follower stepping 0.9 V to 1.4 V and back, CL = 3 pF each, 1 ns input edges 1 us apart, a fixed step of 0.25 ns
      - ``sr_vus`` (0.8 of the step over the 10 % to 90 % time of the slowest of the four edges, or 0 where an output overshoots by more than 10 % of its step or has not reached its level by the next edge) and ``settle_ns`` (the latest time from an input edge until the output stays within 5 % of the step)
+   * - ``noise.sp``
+     - the open-loop circuit, ``.noise`` of ``out`` from 1 kHz to 10 GHz, the integrated output noise over the dc gain at 1 Hz
+     - ``vn_uvrms``
+   * - ``distortion.sp``
+     - the gain -1 amplifier of ``slew.sp`` with a 0.5 V, 5 MHz sine about 0.9 V at its input, 10 periods at 1 ns, the last 5 written to ``distortion.txt`` and read by ``benches/thd.py`` (FFT, harmonics 2 to 9), with ngspice's ``fourier`` on the same run
+     - ``thd_db``, ``thd_fourier_db``
    * - ``startup.sp``
      - follower with every node at 0 V and vdd ramped in 1 us and in 1 ms (Gear integration), the supply current against an operating point solved with a ``.nodeset`` at the running state, settling within 5 % from the end of the ramp
      - ``settle_us``, the later of the two ramps, or the length of the run where the current never settles or the reference is under half the typical supply current
@@ -296,7 +302,7 @@ In the run of ``signoff run signoff/ota.toml`` on this design the schematic read
      - sample 4
      - 80 dB
 
-The slew figures come from a run of ``signoff sim`` of ``slew.sp`` on the schematic at the tt points and at ff_rchigh, 1.62 V, -40 C, where the sizing predicted its least slew rate (33.6 V/us). The sizing's slew prediction is 4 to 10 times the schematic's reading, because the boost adds little within the edge (see Design review, finding 30), and the settling time at tt is 125.6 ns. The stretch rows read dc_gain 105.2 dB to 116.1 dB, power 487 uW to 1255 uW and an offset of 4.25 mV at three sigma over 30 samples. The three planted faults (``tests/faults/``) halve the area of Cc, keep half of the fingers of M5 and widen MSU2 64 times in ``load_design``, which hands the sized design to both writers. In the same run the sign-off saw phase_margin, gbw and startup fail on the rebuilt schematics.
+The slew figures come from a run of ``signoff sim`` of ``slew.sp`` on the schematic at the tt points and at ff_rchigh, 1.62 V, -40 C, where the sizing predicted its least slew rate (33.6 V/us). The sizing's slew prediction is 4 to 10 times the schematic's reading, because the boost adds little within the edge (see Design review, finding 30), and the settling time at tt is 125.6 ns. At tt, 1.8 V, 27 C (``signoff sim``) ``noise.sp`` reads 0.233 uV and ``distortion.sp`` -22.55 dB, with ``fourier`` giving the same -22.55 dB. The noise row divides the output noise integrated from 1 kHz by the dc gain, and with the dominant pole near 31 Hz that integral is set by the flicker noise near 1 kHz, so the figure is not the noise over the amplifier's bandwidth. The pair and the folding sources give 121 uV to 148 uV by hand over pi/2 times the GBW, and the simulated input-referred density is 40 nV/rtHz to 42 nV/rtHz between 1 MHz and 10 MHz, 1.4 times the hand value, which leaves out the mirror and the cascodes. The distortion reading is set by slewing, because the 0.5 V, 5 MHz sine needs 15.7 V/us and the output slews at about 8.6 V/us (see Design review, finding 30). The stretch rows read dc_gain 105.2 dB to 116.1 dB, power 487 uW to 1255 uW and an offset of 4.25 mV at three sigma over 30 samples. The three planted faults (``tests/faults/``) halve the area of Cc, keep half of the fingers of M5 and widen MSU2 64 times in ``load_design``, which hands the sized design to both writers. In the same run the sign-off saw phase_margin, gbw and startup fail on the rebuilt schematics.
 
 Mismatch lines against samples
 ------------------------------
