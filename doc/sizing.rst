@@ -170,8 +170,8 @@ Each kind of figure that the tool reports is recomputed at one point by ``tests/
      - result
    * - GBW
      - gm1 / (2 pi Cc) from the typical gm1 and Cc of ``ota.json``, which the poles near the crossing can only lower
-     - 0.9 to 1.0 of the hand value
-     - 15.056 MHz predicted against 16.242 MHz by hand
+     - 0.9 to 1.0 of gm1 / (2 pi Cc)
+     - 15.056 MHz predicted against 16.242 MHz from gm1 / (2 pi Cc)
    * - open loop and rejection
      - ngspice of the written netlist at tt, 1.8 V, 27 C, loop closed at DC through 1 GH
      - GBW 3 %, PM 1.5 deg, gain 1 dB, rejection 3 dB
@@ -278,7 +278,7 @@ In the run of ``signoff run signoff/ota.toml`` on this design the schematic read
      - ss_rclow, 1.62 V, 125 C
      - 80 dB
    * - slew_rate
-     - 4.76 V/us, and 0 at 125 C (overshoot), missed
+     - 4.76 V/us, and 0 at 17 of the 21 points at 125 C (overshoot), missed
      - ff_rchigh, 1.62 V, -40 C
      - 30 V/us
    * - output_swing
@@ -302,7 +302,7 @@ In the run of ``signoff run signoff/ota.toml`` on this design the schematic read
      - sample 4
      - 80 dB
 
-The slew figures come from a run of ``signoff sim`` of ``slew.sp`` on the schematic at the tt points and at ff_rchigh, 1.62 V, -40 C, where the sizing predicted its least slew rate (33.6 V/us). The sizing's slew prediction is 4 to 10 times the schematic's reading, because the boost adds little within the edge (see Design review, finding 30), and the settling time at tt is 125.6 ns. At tt, 1.8 V, 27 C (``signoff sim``) ``noise.sp`` reads 0.233 uV and ``distortion.sp`` -22.55 dB, with ``fourier`` giving the same -22.55 dB. The noise row divides the output noise integrated from 1 kHz by the dc gain, and with the dominant pole near 31 Hz that integral is set by the flicker noise near 1 kHz, so the figure is not the noise over the amplifier's bandwidth. The pair and the folding sources give 121 uV to 148 uV by hand over pi/2 times the GBW, and the simulated input-referred density is 40 nV/rtHz to 42 nV/rtHz between 1 MHz and 10 MHz, 1.4 times the hand value, which leaves out the mirror and the cascodes. The distortion reading is set by slewing, because the 0.5 V, 5 MHz sine needs 15.7 V/us and the output slews at about 8.6 V/us (see Design review, finding 30). The stretch rows read dc_gain 105.2 dB to 116.1 dB, power 487 uW to 1255 uW and an offset of 4.25 mV at three sigma over 30 samples. The three planted faults (``tests/faults/``) halve the area of Cc, keep half of the fingers of M5 and widen MSU2 64 times in ``load_design``, which hands the sized design to both writers. In the same run the sign-off saw phase_margin, gbw and startup fail on the rebuilt schematics.
+The slew figures come from the ``signoff run`` of the CI run on commit 5b727a4, which read 4.76 V/us to 11.6 V/us where the outputs settle without overshoot, and 0 at 17 of the 21 points at 125 C. The sizing's slew prediction is 4 to 10 times the schematic's reading, because the boost adds little within the edge (see Design review, finding 30), and the settling time at tt is 125.6 ns. At tt, 1.8 V, 27 C (``signoff sim``) ``noise.sp`` reads 0.233 uV and ``distortion.sp`` -22.55 dB, with ``fourier`` giving the same -22.55 dB. The noise row divides the output noise integrated from 1 kHz by the dc gain, and with the dominant pole near 31 Hz that integral is set by the flicker noise near 1 kHz, so the figure is not the noise over the amplifier's bandwidth. The thermal noise of the pair and the folding sources, 4kT gamma / gm with gamma from 2/3 to 1, integrated over pi/2 times the GBW, gives 121 uV to 148 uV, and the simulated input-referred density is 40 nV/rtHz to 42 nV/rtHz between 1 MHz and 10 MHz, 1.4 times that formula's, which leaves out the mirror and the cascodes. The distortion reading is set by slewing, because the 0.5 V, 5 MHz sine needs 15.7 V/us and the output slews at about 8.6 V/us (see Design review, finding 30). The stretch rows read dc_gain 105.2 dB to 116.1 dB, power 487 uW to 1255 uW and an offset of 4.25 mV at three sigma over 30 samples. The three planted faults (``tests/faults/``) halve the area of Cc, keep half of the fingers of M5 and widen MSU2 64 times in ``load_design``, which hands the sized design to both writers. In the same run the sign-off saw phase_margin, gbw and startup fail on the rebuilt schematics.
 
 Mismatch lines against samples
 ------------------------------

@@ -116,7 +116,7 @@ def test_schematics_instantiate_the_matched_cells(design):
 def test_cell_ports_follow_the_drawn_cells(design):
     cells = ROOT / "cells"
     found = instances(netlist.schematics(design)["ota.spice"])
-    for name, (_, instance, nodes) in netlist.CELLS.items():
+    for name, (_, instance, nodes, _) in netlist.CELLS.items():
         header = next(line for line in (cells / f"{name}.spice").read_text().splitlines()
                       if line.startswith(".subckt"))
         assert len(header.split()[2:]) == len(nodes) == len(found[instance]) - 2

@@ -17,7 +17,7 @@ BOUNDS = {"cmrr": 80.0, "psrr_vdd": 80.0, "psrr_vss": 80.0}
 @pytest.mark.parametrize("order", [1, -1])
 def test_rejection_line_just_past_is_refused_in_either_order(order):
     values = [("psrr_vss", 81.0, "a"), ("psrr_vss", 79.99, "b"), ("cmrr", 95.0, "a")][::order]
-    found, least = checks.rejection_lines(values, BOUNDS)
+    found, least = checks.least_over(values, BOUNDS, "under mismatch")
     assert least["psrr_vss"] == (79.99, "b") and least["cmrr"] == (95.0, "a")
     assert len(found) == 1 and "psrr_vss" in str(found[0]) and "b" in str(found[0])
 
@@ -25,15 +25,15 @@ def test_rejection_line_just_past_is_refused_in_either_order(order):
 @pytest.mark.parametrize("order", [1, -1])
 def test_rejection_line_just_inside_is_accepted(order):
     values = [("psrr_vdd", 80.01, "a"), ("psrr_vdd", 92.0, "b")][::order]
-    found, least = checks.rejection_lines(values, BOUNDS)
+    found, least = checks.least_over(values, BOUNDS, "under mismatch")
     assert not found and least["psrr_vdd"] == (80.01, "a")
 
 
 def test_rejection_lines_with_nothing_to_judge_or_no_bound_fail():
-    with pytest.raises(ValueError, match="no rejection figure"):
-        checks.rejection_lines([], BOUNDS)
+    with pytest.raises(ValueError, match="no figure to judge"):
+        checks.least_over([], BOUNDS, "under mismatch")
     with pytest.raises(ValueError, match="no bound for offset"):
-        checks.rejection_lines([("offset", 90.0, "a")], BOUNDS)
+        checks.least_over([("offset", 90.0, "a")], BOUNDS, "under mismatch")
 
 
 # the nodal solve against ngspice on the netlist of the sized design, at the typical point
@@ -157,3 +157,11 @@ def test_mismatch_slopes_against_ngspice(typical, tmp_path):
         print(f"\n{stimulus} gain per unit dI/I of M16: {slope:.4g} nodal, "
               f"{simulated_slope:.4g} ngspice")
         assert slope == pytest.approx(simulated_slope, rel=0.3)
+
+
+def test_phase_margin_floor_names_its_devices_and_unit():
+    found, least = checks.least_over([("phase_margin", 55.99, "a"), ("phase_margin", 60.0, "b")],
+                                     {"phase_margin": 56.0}, "with a 1 deg margin", "M6, Cc, Rz",
+                                     "deg")
+    assert least["phase_margin"] == (55.99, "a") and found[0].device == "M6, Cc, Rz"
+    assert "55.99 deg under 56 deg" in str(found[0])

@@ -12,6 +12,7 @@ import numpy as np
 from .sweep import LENGTHS, QUANTITIES, table_path
 
 OPERANDS = QUANTITIES + ("vgs", "w")
+INDEX = {name: k for k, name in enumerate(QUANTITIES)}
 NAMED = {"ft": ("gm", "cgg", 1 / (2 * math.pi))}
 AXES = ("temp_c", "vsb", "vds", "vgs")
 
@@ -244,31 +245,22 @@ class Tables:
         rows = bracket(table.vsb, vsb, "vsb", table.path)
         columns = bracket(table.vds, vds, "vds", table.path)
 
+        def surface(index, at):
+            # the quantities at index over the VGS points at, blended across VSB and VDS
+            block = table.stack[index, layer]
+            (b0, b1, tb), (d0, d1, td) = rows, columns
+
+            def row(b):
+                return blend(block[..., b, d0, at], block[..., b, d1, at], td)
+
+            return blend(row(b0), row(b1), tb)
+
         def curve(name, at=slice(None)):
             if name == "vgs":
                 return table.vgs[at]
             if name == "w":
                 return np.full(table.vgs[at].size, table.w)
-            values = table.data[name][layer]
-            (b0, b1, tb), (d0, d1, td) = rows, columns
-
-            def row(b):
-                return blend(values[b, d0][at].astype(float), values[b, d1][at].astype(float), td)
-
-            return blend(row(b0), row(b1), tb)
-
-        def every(at):
-            # all stored quantities at once, blended as curve() and pick() do one by one
-            block = table.stack[:, layer]
-            (b0, b1, tb), (d0, d1, td) = rows, columns
-
-            def row(b):
-                return blend(block[:, b, d0, at], block[:, b, d1, at], td)
-
-            values = blend(row(b0), row(b1), tb)
-            if weight in (0.0, 1.0):
-                return [float(v) for v in values[:, 1 - int(weight)]]
-            return [float(v) for v in blend(values[:, 1], values[:, 0], weight)]
+            return surface(INDEX[name], at)
 
         current = curve("id")
         valid = current > 0
@@ -306,19 +298,22 @@ class Tables:
         # only the two grid rows around the crossing are interpolated
         near = slice(upper - 1, upper + 1)
 
-        def pick(name, straight=False):
-            values = curve(name, near)
+        def along(values, straight=False):
+            # between the two grid rows, on the last axis
             if weight in (0.0, 1.0):
-                return float(values[1 - int(weight)])
+                return values[..., 1 - int(weight)]
             if straight:
-                return float((1 - weight) * values[1] + weight * values[0])
-            return float(blend(values[1], values[0], weight))
+                return (1 - weight) * values[..., 1] + weight * values[..., 0]
+            return blend(values[..., 1], values[..., 0], weight)
+
+        def pick(name):
+            return float(along(curve(name, near), straight=name == "vgs"))
 
         if names:
-            values = dict(zip(QUANTITIES, every(near)))
-            values["vgs"] = pick("vgs", straight=True)
+            values = dict(zip(QUANTITIES, along(surface(slice(None), near)).tolist()))
+            values["vgs"] = pick("vgs")
             return {name: values[name] for name in names}
-        value = pick(top, straight=top == "vgs")
+        value = pick(top)
         if bottom:
             below = pick(bottom)
             value = value / below if below else math.nan

@@ -82,10 +82,15 @@ class Plan:
                 for l in self.lengths for corner in self.corners]
 
 
+def junctions(width, fingers=1):
+    """Source (or drain) area and perimeter of a device of this total width in um, with
+    SD_LENGTH of diffusion beside every finger, as the tables are characterised."""
+    return round(width * SD_LENGTH, 6), round(2 * (width + SD_LENGTH * fingers), 6)
+
+
 def instance_line(device, l, w=FINGER_W):
     model, _ = DEVICES[device]
-    area = round(w * SD_LENGTH, 6)
-    perimeter = round(2 * (w + SD_LENGTH), 6)
+    area, perimeter = junctions(w)
     return (f"xm d g 0 b {model} w={w:g} l={l:g} nf=1 "
             f"ad={area:g} as={area:g} pd={perimeter:g} ps={perimeter:g}")
 

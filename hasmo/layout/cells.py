@@ -1,7 +1,7 @@
 import tomllib
 from pathlib import Path
 
-from ..devices.sweep import SD_LENGTH
+from ..devices.sweep import junctions
 from .array import Device, check_fingers, draw_array, interleave, ring_array
 from .draw import Drawing, LayoutError, new_layout, to_nm, write_gds
 from .mim import draw_mim
@@ -25,9 +25,7 @@ class Cell:
         for device in self.devices:
             # source and drain areas as the characterised tables count them, so that the
             # schematic carries the junctions that the sizing predicted with
-            width = device.w * device.fingers / 1000
-            area = round(width * SD_LENGTH, 6)
-            perimeter = round(2 * (width + SD_LENGTH * device.fingers), 6)
+            area, perimeter = junctions(device.w * device.fingers / 1000, device.fingers)
             out.append(f"X{device.name} {device.drain} {device.gate} {device.source} {device.body} "
                        f"{device.model} W={_um(device.w * device.fingers)} L={_um(device.l)} "
                        f"nf={device.fingers} ad={area:g} as={area:g} pd={perimeter:g} "
@@ -137,14 +135,11 @@ def load_design(path):
         return tomllib.load(handle)
 
 
-# matched cells and the devices of the sized design they hold
-MATCHED = {"ota_pair": ("M1", "M2"), "ota_mirror_n": ("M15", "M16"),
-           "ota_mirror_p": ("M9", "M10")}
-
-
 def matched_sizes(design):
+    from ..sizing.netlist import CELLS
+
     sizes = {}
-    for cell, names in MATCHED.items():
+    for cell, (names, *_) in CELLS.items():
         first, second = (design.devices[name] for name in names)
         if (first.kind, first.w, first.l) != (second.kind, second.w, second.l):
             raise LayoutError(f"{cell}: {names[0]} and {names[1]} differ in the sized design")

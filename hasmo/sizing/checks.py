@@ -170,11 +170,11 @@ def startup_off(values, limit):
     return [], worst
 
 
-def rejection_lines(values, bounds, what="under mismatch", device="M1 to M16", unit="dB"):
-    """Each (figure, dB, point): a rejection figure against its bound; returns the refusals
-    and the least value of each figure with its point."""
+def least_over(values, bounds, what, device="M1 to M16", unit="dB"):
+    """Each (figure, value, point) against the lower bound of its figure; returns the
+    refusals and the least value of each figure with its point."""
     if not values:
-        raise ValueError("no rejection figure to judge")
+        raise ValueError("no figure to judge")
     least = {}
     for name, value, point in values:
         if name not in bounds:

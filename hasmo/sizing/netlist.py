@@ -1,7 +1,7 @@
 """Connections of the OTA and cgm_bias, and their SPICE subcircuits from a sized design."""
 
 from ..devices import passives
-from ..devices.sweep import DEVICES as MODELS, SD_LENGTH
+from ..devices.sweep import DEVICES as MODELS, junctions
 from .model import DEVICES
 
 BIAS_PORTS = ("vdd", "vss", "vbn", "vbp", "vbnt", "vbnm", "vbpc")
@@ -74,8 +74,7 @@ def mos_lines(device):
         raise NetlistError(f"{device.name}: W = {device.w:g} um is not a whole number of fingers")
     if not isinstance(device.series, int) or device.series < 1:
         raise NetlistError(f"{device.name}: series = {device.series!r} is not a whole count")
-    area = round(device.w * SD_LENGTH, 6)
-    perimeter = round(2 * (device.w + SD_LENGTH * fingers), 6)
+    area, perimeter = junctions(device.w, fingers)
     geometry = (f"{model} w={device.w:g} l={device.l:g} nf={fingers} "
                 f"ad={area:g} as={area:g} pd={perimeter:g} ps={perimeter:g}")
     drain, gate, source, body = CONNECTIONS[device.name]
@@ -101,14 +100,42 @@ def bias_subckt(design):
     return lines
 
 
-def ota_subckt(design):
-    names = [name for name, device in design.devices.items() if device.block == "ota"]
+# the matched cells that cells/ota.spice instantiates in place of their devices, with the
+# nodes of their ports (ota_pair: inp inn d1 d2 tail vdd vss; a mirror: da db g s body) and
+# the ports that take the two devices' drains
+CELLS = {
+    "ota_pair": (("M1", "M2"), "Xpair", ("inp", "inn", "fb", "fa", "tail", "vdd", "vss"), (2, 3)),
+    "ota_mirror_p": (("M9", "M10"), "Xfold", ("fa", "fb", "vbp", "vdd", "vdd"), (0, 1)),
+    "ota_mirror_n": (("M15", "M16"), "Xmirror", ("m1n", "m2n", "x", "vss", "vss"), (0, 1)),
+}
+COMMAND = "python3 -m hasmo netlist"
+
+
+def ota_subckt(design, cells=False):
+    """The ota subcircuit, flat or with the matched cells drawn by python3 -m hasmo layout
+    in place of their devices and the Miller capacitor as ota_cc."""
     lines = [f".subckt ota {' '.join(OTA_PORTS)}",
              f"Xbias {' '.join(BIAS_PORTS)} cgm_bias"]
+    inside = set()
+    for cell, (names, instance, nodes, drains) in CELLS.items() if cells else ():
+        first, second = (design.devices[name] for name in names)
+        if (first.kind, first.w, first.l) != (second.kind, second.w, second.l):
+            raise NetlistError(f"{cell}: {names[0]} and {names[1]} differ")
+        for name, port in zip(names, drains):
+            if CONNECTIONS[name][0] != nodes[port]:
+                raise NetlistError(f"{cell}: {name} drains into {CONNECTIONS[name][0]}, "
+                                   f"not {nodes[port]}")
+        inside.update(names)
+        lines.append(f"{instance} {' '.join(nodes)} {cell}")
+    names = [name for name, device in design.devices.items()
+             if device.block == "ota" and name not in inside]
     lines += [line for name in names for line in mos_lines(design.devices[name])]
     lines.append(resistor_line("RZ", design.zero_resistor_l))
-    lines.append(f"XCC {MILLER[0]} {MILLER[1]} {passives.MIM_MODEL} "
-                 f"w={design.cc_side:g} l={design.cc_side:g}")
+    if cells:
+        lines.append(f"Xcc {MILLER[0]} {MILLER[1]} ota_cc")
+    else:
+        lines.append(f"XCC {MILLER[0]} {MILLER[1]} {passives.MIM_MODEL} "
+                     f"w={design.cc_side:g} l={design.cc_side:g}")
     lines.append(".ends ota")
     return lines
 
@@ -123,46 +150,12 @@ def complete(design):
         raise NetlistError(f"{', '.join(unknown)} has no connections")
 
 
-def netlist(design, source="python3 -m hasmo netlist"):
+def netlist(design, source=COMMAND):
     """Both subcircuits as one text, cgm_bias first."""
     complete(design)
     lines = [f"* ota and cgm_bias, written by {source}"]
     lines += bias_subckt(design) + [""] + ota_subckt(design)
     return "\n".join(lines) + "\n"
-
-
-# the matched cells that cells/ota.spice instantiates in place of their devices, with the
-# nodes of their ports (ota_pair: inp inn d1 d2 tail vdd vss; a mirror: da db g s body)
-CELLS = {
-    "ota_pair": (("M1", "M2"), "Xpair", ("inp", "inn", "fb", "fa", "tail", "vdd", "vss")),
-    "ota_mirror_p": (("M9", "M10"), "Xfold", ("fa", "fb", "vbp", "vdd", "vdd")),
-    "ota_mirror_n": (("M15", "M16"), "Xmirror", ("m1n", "m2n", "x", "vss", "vss")),
-}
-COMMAND = "python3 -m hasmo netlist"
-
-
-def ota_with_cells(design):
-    """The ota subcircuit with the matched cells drawn by python3 -m hasmo layout in place
-    of their devices, and the Miller capacitor as ota_cc."""
-    inside = set()
-    lines = [f".subckt ota {' '.join(OTA_PORTS)}",
-             f"Xbias {' '.join(BIAS_PORTS)} cgm_bias"]
-    for cell, (names, instance, nodes) in CELLS.items():
-        first, second = (design.devices[name] for name in names)
-        if (first.kind, first.w, first.l) != (second.kind, second.w, second.l):
-            raise NetlistError(f"{cell}: {names[0]} and {names[1]} differ")
-        for name, node in zip(names, (nodes[2], nodes[3]) if cell == "ota_pair" else nodes[:2]):
-            if CONNECTIONS[name][0] != node:
-                raise NetlistError(f"{cell}: {name} drains into {CONNECTIONS[name][0]}, not {node}")
-        inside.update(names)
-        lines.append(f"{instance} {' '.join(nodes)} {cell}")
-    names = [name for name, device in design.devices.items()
-             if device.block == "ota" and name not in inside]
-    lines += [line for name in names for line in mos_lines(design.devices[name])]
-    lines.append(resistor_line("RZ", design.zero_resistor_l))
-    lines.append(f"Xcc {MILLER[0]} {MILLER[1]} ota_cc")
-    lines.append(".ends ota")
-    return lines
 
 
 def schematics(design, source=COMMAND):
@@ -171,5 +164,5 @@ def schematics(design, source=COMMAND):
     written = f"written by {source} from the sized design"
     return {
         "cgm_bias.spice": "\n".join([f"* cgm_bias, {written}"] + bias_subckt(design)) + "\n",
-        "ota.spice": "\n".join([f"* ota, {written}"] + ota_with_cells(design)) + "\n",
+        "ota.spice": "\n".join([f"* ota, {written}"] + ota_subckt(design, cells=True)) + "\n",
     }

@@ -56,17 +56,25 @@ class Sizer:
         self.cc_aim = self.target("cc_pf")
         self.jobs = max(1, jobs)
         self.pool = None
+        # workers forked later find the tables already read
+        MODELS[self.root] = self.model
 
-    def over(self, design, points, balance=False):
-        """(operating point, figures) at each point, in worker processes when there are
-        several; a point without an operating point gives its ModelError."""
+    def across(self, function, design, points, *arguments):
+        """function(root, design, point, *arguments) at each point, in worker processes when
+        there are several."""
+        count = len(points)
+        columns = [[self.root] * count, [design] * count, points]
+        columns += [[argument] * count for argument in arguments]
         if self.jobs == 1:
-            return [figures_at(self.root, design, point, balance, self.model) for point in points]
+            return list(map(function, *columns))
         if self.pool is None:
             self.pool = ProcessPoolExecutor(max_workers=self.jobs)
-        count = len(points)
-        return list(self.pool.map(figures_at, [self.root] * count, [design] * count, points,
-                                  [balance] * count, chunksize=max(1, count // self.jobs)))
+        return list(self.pool.map(function, *columns, chunksize=max(1, count // self.jobs)))
+
+    def over(self, design, points, balance=False):
+        """(operating point, figures) at each point; a point without an operating point gives
+        its ModelError."""
+        return self.across(figures_at, design, points, balance)
 
     def close(self):
         if self.pool is not None:
@@ -275,19 +283,6 @@ class Sizer:
         design.devices[name] = Device(name, device.kind, fingers * FINGER_W, device.l,
                                       device.block, device.role, device.current)
 
-    def judged(self, design, stack, points):
-        """Least saturation margin of one stack at each point; -1 V where it has no
-        operating point."""
-        margin = self.target("saturation_margin_v")
-        count = len(points)
-        arguments = ([self.root] * count, [design] * count, points, [margin] * count,
-                     [stack] * count)
-        if self.jobs == 1:
-            return [judge_at(*values, model=self.model) for values in zip(*arguments)]
-        if self.pool is None:
-            self.pool = ProcessPoolExecutor(max_workers=self.jobs)
-        return list(self.pool.map(judge_at, *arguments, chunksize=max(1, count // self.jobs)))
-
     def line_feed(self, design, feed, stack, points, most=96):
         """The feed width (so the line current) whose least margin over the points is largest;
         the margin of a stack rises and then falls with the line voltage, so a ternary search
@@ -297,7 +292,8 @@ class Sizer:
         def worst(fingers):
             if fingers not in memo:
                 self.set_fingers(design, feed, fingers)
-                memo[fingers] = min(self.judged(design, stack, points))
+                memo[fingers] = min(self.across(judge_at, design, points,
+                                                self.target("saturation_margin_v"), stack))
             return memo[fingers]
 
         low, high = 1, most
@@ -445,27 +441,28 @@ class Sizer:
         return self.resistor_length(target)
 
 
-WALKERS = {}
+# the model of each table folder, one per process
+MODELS = {}
 
 
-def judge_at(root, design, point, margin, stack, model=None):
-    """Least saturation margin of one stack of checks.Judge at one point."""
-    if model is None:
-        if root not in WALKERS:
-            WALKERS[root] = Model(root)
-        model = WALKERS[root]
+def shared_model(root):
+    if root not in MODELS:
+        MODELS[root] = Model(root)
+    return MODELS[root]
+
+
+def judge_at(root, design, point, margin, stack):
+    """Least saturation margin of one stack of checks.Judge at one point; -1 V where the
+    stack has no operating point."""
     try:
-        return getattr(checks.Judge(model, margin), stack)(design, point)
+        return getattr(checks.Judge(shared_model(root), margin), stack)(design, point)
     except ModelError:
         return -1.0
 
 
-def figures_at(root, design, point, balance, model=None):
+def figures_at(root, design, point, balance):
     """Operating point and figures at one point, or the ModelError that stopped them."""
-    if model is None:
-        if root not in WALKERS:
-            WALKERS[root] = Model(root)
-        model = WALKERS[root]
+    model = shared_model(root)
     try:
         op = model.operating_point(design, point, balance=balance)
         return op, model.figures(design, op)
@@ -474,11 +471,9 @@ def figures_at(root, design, point, balance, model=None):
 
 
 def walk_at(root, design, point):
-    """The start-up walk at one point, in a worker with its own tables."""
-    if root not in WALKERS:
-        WALKERS[root] = Model(root)
+    """The start-up walk at one point."""
     try:
-        found = startup.walk(WALKERS[root], design, point)
+        found = startup.walk(shared_model(root), design, point)
     except startup.StartupError as error:
         return [checks.Refusal(", ".join(startup.STARTUP), startup.CHECK, str(point),
                                f"the walk cannot run: {error}")], None
@@ -597,7 +592,7 @@ class Result:
         self.refusals = []
         self.checks = {}
 
-    def evaluate(self, jobs=1):
+    def evaluate(self):
         sizer, design = self.sizer, self.design
         model = sizer.model
         margin = sizer.target("saturation_margin_v")
@@ -644,8 +639,9 @@ class Result:
         lines, parts = nodal.mismatch_lines(model, design, op,
                                             lambda state: pair_sigma(state, slopes), sigmas)
         bounds = {name: sizer.limits.bound(f"{name}_mismatch") for name in lines}
-        found, self.checks["rejection_lines"] = checks.rejection_lines(
-            [(name, value, str(sizer.nominal)) for name, value in lines.items()], bounds)
+        found, self.checks["rejection_lines"] = checks.least_over(
+            [(name, value, str(sizer.nominal)) for name, value in lines.items()], bounds,
+            "under mismatch")
         self.refusals += found
         self.checks["rejection_parts"] = parts
 
@@ -654,7 +650,7 @@ class Result:
         rows = [(name, value, str(point)) for name, point, value in self.rows
                 if name in REJECTION]
         bounds = {name: sizer.limits.bound(name) + extra for name in REJECTION}
-        found, self.checks["rejection"] = checks.rejection_lines(
+        found, self.checks["rejection"] = checks.least_over(
             rows, bounds, f"with a {extra:g} dB margin")
         self.refusals += found
 
@@ -662,7 +658,7 @@ class Result:
         extra = sizer.target("phase_margin_allowance_deg")
         rows = [("phase_margin", value, str(point)) for name, point, value in self.rows
                 if name == "phase_margin"]
-        found, self.checks["phase_margin"] = checks.rejection_lines(
+        found, self.checks["phase_margin"] = checks.least_over(
             rows, {"phase_margin": sizer.limits.bound("phase_margin") + extra},
             f"with a {extra:g} deg margin", "M6, Cc, Rz", "deg")
         self.refusals += found
@@ -670,16 +666,14 @@ class Result:
         self.refusals += found
         found, self.checks["startup"] = checks.startup_off(leaks, STARTUP_LEAK)
         self.refusals += found
-        self.walk(jobs)
+        self.walk()
         self.typical = figures
         return self
 
-    def walk(self, jobs):
+    def walk(self):
         """The start-up walk at every point; the slowest climb is kept for the summary."""
         points = self.sizer.points
-        with ProcessPoolExecutor(max_workers=max(1, jobs)) as pool:
-            found = list(pool.map(walk_at, [self.sizer.root] * len(points),
-                                  [self.design] * len(points), points))
+        found = self.sizer.across(walk_at, self.design, points)
         climbs = []
         for point, (refusals, climb) in zip(points, found):
             self.refusals += refusals
@@ -789,7 +783,7 @@ def run(design_path, out="build/design", limits="signoff/ota.limits.toml",
     sizer = Sizer(design_path, limits, tables, kit, jobs)
     try:
         design = sizer.size()
-        result = Result(sizer, design).evaluate(jobs)
+        result = Result(sizer, design).evaluate()
     finally:
         sizer.close()
     elapsed = time.monotonic() - started
