@@ -58,7 +58,8 @@ def size(args):
 def predictions(args):
     from .sizing.predict import run
 
-    return run(args.predictions, args.limits, args.config, args.out, args.runs, args.jobs)
+    return run(args.predictions, args.limits, args.config, args.out, args.runs, args.jobs,
+               args.pending)
 
 
 def check_rings(args):
@@ -117,6 +118,8 @@ def main(argv=None):
     compare.add_argument("--runs", default="build/design/schematic_sim",
                          help="signoff sim folders, one for each point, emptied by signoff")
     compare.add_argument("-j", "--jobs", type=int, default=os.cpu_count() or 1)
+    compare.add_argument("--pending", default="signoff/pending",
+                         help="rows hasmo:predict:ota:FIGURE list the figures that miss")
     compare.set_defaults(run=predictions)
 
     rings = commands.add_parser("check-rings", help="guard-ring check of a GDS cell")

@@ -4,8 +4,9 @@ from pathlib import Path
 import pytest
 
 from hasmo.__main__ import main
-from hasmo.sizing.predict import (FIGURES, TYPICAL, PredictionError, judge, parse_sim,
-                                  pick_points, read_predictions, simulate)
+from hasmo.sizing.predict import (FIGURES, LISTED, TYPICAL, PredictionError, judge,
+                                  listed_misses, parse_sim, pick_points, read_predictions,
+                                  simulate)
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "predict"
@@ -28,9 +29,11 @@ def full_rows(points=POINTS):
 
 
 def simulated_at(point, **printed):
-    values = {"gbw_mhz": 100.0, "pm_deg": 100.0, "adm_db": 100.0, "power_uw": 100.0}
+    values = {figure.printed: 100.0 for figure in FIGURES}
     values.update(printed)
-    benches = {"openloop": ("gbw_mhz", "pm_deg", "adm_db"), "op": ("power_uw",)}
+    benches = {}
+    for figure in FIGURES:
+        benches.setdefault(figure.bench, []).append(figure.printed)
     return {(bench, *point): {name: values[name] for name in names}
             for bench, names in benches.items()}
 
@@ -68,8 +71,8 @@ def test_missing_predictions_fail(tmp_path):
 
 
 @pytest.mark.parametrize("bad, message", [
-    (["gbw", "tt", "1.8", "27", "fast"], r"predictions.csv:10: cannot read"),
-    (["gbw", "tt", "1.8", "27"], r"predictions.csv:10: cannot read"),
+    (["gbw", "tt", "1.8", "27", "fast"], rf"predictions.csv:{2 + len(full_rows())}: cannot read"),
+    (["gbw", "tt", "1.8", "27"], rf"predictions.csv:{2 + len(full_rows())}: cannot read"),
     (["gbw", "tt", "1.8", "27", "15"], r"gbw at tt, 1.8 V, 27 C repeats"),
 ])
 def test_garbled_predictions_fail(tmp_path, bad, message):
@@ -97,7 +100,17 @@ def test_bench_output_read():
     simulated = parse_sim((CASES / "sim_tt.txt").read_text())
     assert simulated[("openloop", *TYPICAL)]["pm_deg"] == 68.154
     assert simulated[("op", *TYPICAL)]["power_uw"] == 767.18
-    assert len(simulated) == 2
+    assert simulated[("rejection", *TYPICAL)]["psrr_vss_db"] == 108.57
+    assert simulated[("swing", *TYPICAL)]["vout_pp"] == 1.7047
+    # the slew line prints a range for each value it measures on every edge
+    assert simulated[("slew", *TYPICAL)] == {"sr_vus": 7.7541, "settle_ns": 125.62}
+    assert len(simulated) == 5
+
+
+def test_needed_figure_printed_as_a_range_fails():
+    text = "slew tt temp=27.0 vdd=1.8: level=0.4..1.4, sr_vus=7.1..7.7, settle_ns=125.62\n"
+    with pytest.raises(PredictionError, match="line 1 cannot be read: slew tt"):
+        parse_sim(text)
 
 
 def test_garbled_bench_line_fails():
@@ -106,23 +119,74 @@ def test_garbled_bench_line_fails():
 
 
 def test_figure_missing_from_bench_output_fails():
-    predicted = {"gbw": {TYPICAL: 15.0}, "phase_margin": {TYPICAL: 68.0},
-                 "dc_gain": {TYPICAL: 113.0}, "power": {TYPICAL: 770.0}}
+    predicted = {figure.name: {TYPICAL: 100.0} for figure in FIGURES}
+    predicted.update({"gbw": {TYPICAL: 15.0}, "phase_margin": {TYPICAL: 68.0},
+                      "dc_gain": {TYPICAL: 113.0}, "power": {TYPICAL: 770.0}})
     simulated = parse_sim((CASES / "sim_no_pm.txt").read_text())
     rows, failures = judge(predicted, simulated, [("typical", TYPICAL)])
-    assert failures == ["openloop printed no pm_deg at tt, 1.8 V, 27 C (typical)"]
+    assert failures[0] == "openloop printed no pm_deg at tt, 1.8 V, 27 C (typical)"
+    assert not any("printed no" in failure for failure in failures[1:])
 
 
 def test_point_missing_from_bench_output_fails():
     predicted = {figure.name: {SLOW: 100.0} for figure in FIGURES}
     simulated = parse_sim((CASES / "sim_tt.txt").read_text())
     rows, failures = judge(predicted, simulated, [("slowest", SLOW)])
-    assert rows == [] and len(failures) == 4
+    assert rows == [] and len(failures) == len(FIGURES)
 
 
 def test_failing_signoff_sim_fails(tmp_path):
     with pytest.raises(PredictionError, match="exited with"):
         simulate(tmp_path / "absent.toml", [TYPICAL], tmp_path / "runs")
+
+
+# figures that signoff/pending lists as missing their tolerance
+def pending_file(tmp_path, *rows):
+    path = tmp_path / "pending"
+    path.write_text("ota:spec:gbw  not met after extraction yet\n" + "".join(
+        f"{row}\n" for row in rows))
+    return path
+
+
+def test_listed_figures_read(tmp_path):
+    path = pending_file(tmp_path, f"{LISTED}slew_rate  rings at 125 C",
+                        f"{LISTED}psrr_vdd  9 dB over at ff")
+    assert listed_misses(path) == {"slew_rate", "psrr_vdd"}
+
+
+@pytest.mark.parametrize("row, message", [
+    (f"{LISTED}slew  rings", "names no predicted figure"),
+    (f"{LISTED}slew_rate", "gives no reason"),
+])
+def test_garbled_listed_row_fails(tmp_path, row, message):
+    with pytest.raises(PredictionError, match=message):
+        listed_misses(pending_file(tmp_path, row))
+
+
+def test_missing_pending_list_fails(tmp_path):
+    with pytest.raises(PredictionError, match="pending is missing"):
+        listed_misses(tmp_path / "pending")
+
+
+def test_listed_miss_does_not_fail_but_an_unlisted_one_does():
+    predicted = {figure.name: {TYPICAL: 100.0} for figure in FIGURES}
+    simulated = simulated_at(TYPICAL, sr_vus=50.0, cmrr_db=80.0)
+    rows, failures = judge(predicted, simulated, [("typical", TYPICAL)], {"slew_rate"})
+    verdicts = {row.figure.name: row.verdict() for row in rows}
+    assert verdicts["slew_rate"] == "listed miss" and verdicts["cmrr"] == "fail"
+    assert len(failures) == 1 and failures[0].startswith("cmrr at tt")
+
+
+def test_listed_figure_within_tolerance_everywhere_fails():
+    predicted = {figure.name: {TYPICAL: 100.0, SLOW: 100.0} for figure in FIGURES}
+    simulated = {**simulated_at(TYPICAL), **simulated_at(SLOW)}
+    points = [("typical", TYPICAL), ("slowest", SLOW)]
+    rows, failures = judge(predicted, simulated, points, {"slew_rate"})
+    assert failures == [f"{LISTED}slew_rate is listed in the pending list, but slew_rate is "
+                        "within its tolerance at every point; its row must go"]
+    # a miss at one of the points keeps the row
+    simulated[("slew", *SLOW)]["sr_vus"] = 50.0
+    assert judge(predicted, simulated, points, {"slew_rate"})[1] == []
 
 
 # the real design through signoff sim
@@ -133,4 +197,7 @@ def test_predictions_hold_on_the_schematic(tmp_path, monkeypatch):
                  "-j", "2"]) == 0
     lines = out.read_text().splitlines()
     assert len(lines) == 1 + 3 * len(FIGURES)
-    assert all(line.endswith(",pass") for line in lines[1:])
+    listed = listed_misses(ROOT / "signoff" / "pending")
+    for line in lines[1:]:
+        figure, verdict = line.split(",")[0], line.split(",")[-1]
+        assert verdict == "pass" or (verdict == "listed miss" and figure in listed), line

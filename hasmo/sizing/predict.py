@@ -11,9 +11,14 @@ GBW_TOLERANCE = 0.15
 PHASE_MARGIN_TOLERANCE = 5.0
 DC_GAIN_TOLERANCE = 6.0
 POWER_TOLERANCE = 0.10
+SLEW_TOLERANCE = 0.20
+REJECTION_TOLERANCE = 6.0
+SWING_TOLERANCE = 0.05
 
 TYPICAL = ("tt", 1.8, 27.0)
-BENCHES = ("openloop", "op")
+BENCHES = ("openloop", "op", "rejection", "swing", "slew")
+# rows of signoff/pending that list a figure whose prediction misses its tolerance
+LISTED = "hasmo:predict:ota:"
 COLUMNS = ("figure", "corner", "vdd", "temp", "value")
 SIGNOFF_TIMEOUT = 600
 
@@ -40,6 +45,11 @@ FIGURES = (
     Figure("phase_margin", "openloop", "pm_deg", "deg", PHASE_MARGIN_TOLERANCE, False),
     Figure("dc_gain", "openloop", "adm_db", "dB", DC_GAIN_TOLERANCE, False),
     Figure("power", "op", "power_uw", "uW", POWER_TOLERANCE, True),
+    Figure("slew_rate", "slew", "sr_vus", "V/us", SLEW_TOLERANCE, True),
+    Figure("cmrr", "rejection", "cmrr_db", "dB", REJECTION_TOLERANCE, False),
+    Figure("psrr_vdd", "rejection", "psrr_vdd_db", "dB", REJECTION_TOLERANCE, False),
+    Figure("psrr_vss", "rejection", "psrr_vss_db", "dB", REJECTION_TOLERANCE, False),
+    Figure("output_swing", "swing", "vout_pp", "V", SWING_TOLERANCE, False),
 )
 
 
@@ -50,6 +60,7 @@ class Row:
     point: tuple
     predicted: float
     simulated: float
+    listed: bool = False
 
     @property
     def error(self):
@@ -70,7 +81,9 @@ class Row:
         return f"{self.error:+.2f} {self.figure.unit}"
 
     def verdict(self):
-        return "pass" if self.passed else "fail"
+        if self.passed:
+            return "pass"
+        return "listed miss" if self.listed else "fail"
 
 
 def where(point):
@@ -119,6 +132,27 @@ def read_predictions(path, points):
     return values
 
 
+def listed_misses(path):
+    """The figures that signoff/pending lists as predictions that miss their tolerance, one
+    row each, keyed hasmo:predict:ota:FIGURE."""
+    path = Path(path)
+    if not path.is_file():
+        raise PredictionError(f"{path} is missing")
+    names = {figure.name for figure in FIGURES}
+    listed = set()
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        key = line.split(maxsplit=1)[0] if line.strip() else ""
+        if not key.startswith(LISTED):
+            continue
+        figure = key[len(LISTED):]
+        if figure not in names:
+            raise PredictionError(f"{path}:{number}: {key} names no predicted figure")
+        if len(line.split(maxsplit=1)) < 2:
+            raise PredictionError(f"{path}:{number}: {key} gives no reason")
+        listed.add(figure)
+    return listed
+
+
 def pick_points(predictions):
     gbw = predictions.get("gbw")
     if not gbw:
@@ -141,7 +175,9 @@ def simulate(config, points, runs, jobs=1):
             raise PredictionError("signoff is not on PATH") from None
         except subprocess.TimeoutExpired:
             raise PredictionError(f"{' '.join(command)} ran past {SIGNOFF_TIMEOUT} s") from None
-        if done.returncode != 0:
+        # signoff sim exits 1 where a row is missed; a run that printed no figure fails in
+        # judge, so only other codes stop here
+        if done.returncode not in (0, 1):
             tail = (done.stdout + done.stderr).strip().splitlines()[-4:]
             raise PredictionError(f"{' '.join(command)} exited with {done.returncode}: "
                                   + " / ".join(tail))
@@ -153,18 +189,32 @@ def simulate(config, points, runs, jobs=1):
 LINE = re.compile(r"(\S+) (\S+) ([^:]+): (.+)")
 
 
-def settings(pairs):
+def settings(pairs, needed=()):
+    """name=value pairs; each needed name, and every setting of the head, must be a finite
+    number. Other figures may print a range (a..b) where a bench measures once per edge."""
     values = {}
     for pair in pairs:
         name, equals, text = pair.partition("=")
-        value = float(text)
-        if not equals or not name or not math.isfinite(value):
+        if not equals or not name:
             raise ValueError(pair)
+        try:
+            value = float(text)
+        except ValueError:
+            if name in needed:
+                raise
+            continue
+        if not math.isfinite(value):
+            if name in needed:
+                raise ValueError(pair)
+            continue
         values[name] = value
     return values
 
 
 def parse_sim(text, benches=BENCHES):
+    needed = {}
+    for figure in FIGURES:
+        needed.setdefault(figure.bench, set()).add(figure.printed)
     results = {}
     for number, line in enumerate(text.splitlines(), 1):
         line = line.strip()
@@ -173,8 +223,9 @@ def parse_sim(text, benches=BENCHES):
             continue
         try:
             bench, corner, head, body = LINE.fullmatch(line).groups()
-            at = settings(head.split())
-            figures = settings(part.strip() for part in body.split(","))
+            at = settings(head.split(), needed=("vdd", "temp"))
+            figures = settings((part.strip() for part in body.split(",")),
+                               needed=needed.get(bench, ()))
             key = (bench, corner, at["vdd"], at["temp"])
         except (AttributeError, ValueError, KeyError):
             raise PredictionError(f"bench output line {number} cannot be read: {line}") from None
@@ -187,7 +238,10 @@ def parse_sim(text, benches=BENCHES):
 
 # comparison
 
-def judge(predictions, simulated, points):
+def judge(predictions, simulated, points, listed=frozenset()):
+    """Rows of each figure at each point, and the failures: a missing value, an error past
+    the tolerance of a figure that is not listed, and a listed figure that meets its
+    tolerance at every point, whose row must then leave the pending list."""
     rows, failures = [], []
     for label, point in points:
         for figure in FIGURES:
@@ -200,12 +254,18 @@ def judge(predictions, simulated, points):
                 failures.append(f"{figure.bench} printed no {figure.printed} at {where(point)} "
                                 f"({label})")
                 continue
-            row = Row(label, figure, point, predicted, printed[figure.printed])
+            row = Row(label, figure, point, predicted, printed[figure.printed],
+                      figure.name in listed)
             rows.append(row)
-            if not row.passed:
+            if not row.passed and not row.listed:
                 failures.append(f"{figure.name} at {where(point)} ({label}): schematic "
                                 f"{row.simulated:g} {figure.unit} against {predicted:g} predicted, "
                                 f"error {row.shown_error()} past {figure.limit()}")
+    for name in sorted(listed):
+        judged = [row for row in rows if row.figure.name == name]
+        if judged and len(judged) == len(points) and all(row.passed for row in judged):
+            failures.append(f"{LISTED}{name} is listed in the pending list, but {name} is "
+                            "within its tolerance at every point; its row must go")
     return rows, failures
 
 
@@ -241,14 +301,20 @@ def write_comparison(rows, path):
     return path
 
 
-def run(predictions_path, limits, config, out, runs, jobs=1):
+def run(predictions_path, limits, config, out, runs, jobs=1, pending="signoff/pending"):
+    listed = listed_misses(pending)
     predictions = read_predictions(predictions_path, grid(limits))
     points = pick_points(predictions)
     simulated = parse_sim(simulate(config, [point for _, point in points], runs, jobs))
-    rows, failures = judge(predictions, simulated, points)
+    rows, failures = judge(predictions, simulated, points, listed)
 
     print(table(rows))
     print(f"predictions: {write_comparison(rows, out)}")
+    for row in rows:
+        if row.listed and not row.passed:
+            print(f"listed miss: {row.figure.name} at {where(row.point)} ({row.label}): "
+                  f"schematic {row.simulated:g} {row.figure.unit} against {row.predicted:g} "
+                  f"predicted, error {row.shown_error()} past {row.figure.limit()}")
     for failure in failures:
         print(f"fail: {failure}")
     return 1 if failures else 0

@@ -470,6 +470,14 @@ def figures_at(root, design, point, balance):
         return error
 
 
+def swing_at(root, design, point):
+    """The output swing at one point, or the ModelError that stopped it."""
+    try:
+        return shared_model(root).swing(design, point)
+    except ModelError as error:
+        return error
+
+
 def walk_at(root, design, point):
     """The start-up walk at one point."""
     try:
@@ -612,7 +620,8 @@ class Result:
                 continue
             op, figures = found
             for name in FIGURES:
-                self.rows.append((name, point, figures[name]))
+                if name != "output_swing":
+                    self.rows.append((name, point, figures[name]))
             detail = figures["detail"]
             resistances.append((detail["r_ss"], str(point)))
             poles.append((detail["p2"], figures["gbw"] * 1e6, str(point)))
@@ -623,6 +632,19 @@ class Result:
             leaks.append((op["startup"]["leak"], op["gen"]["current"], str(point)))
         if typical is None:
             raise DesignError("the typical point has no operating point")
+        for point, found in zip(sizer.points, sizer.across(swing_at, design, sizer.points)):
+            if isinstance(found, ModelError):
+                self.refusals.append(checks.Refusal("model", "output swing", str(point),
+                                                    str(found)))
+                continue
+            self.rows.append(("output_swing", point, found))
+            if point == sizer.nominal:
+                typical[1]["output_swing"] = found
+        found, self.checks["output_swing"] = checks.least_over(
+            [("output_swing", value, str(point)) for name, point, value in self.rows
+             if name == "output_swing"], {"output_swing": sizer.limits.bound("output_swing")},
+            "as the gain -1 amplifier keeps its gain within 1 %", "M6, M7", "V")
+        self.refusals += found
 
         found, self.checks["r_ss"] = checks.tail_resistance(
             resistances, sizer.target("tail_resistance_mohm") * 1e6)
@@ -725,6 +747,7 @@ class Result:
             *(f"{name}: least {value:.1f} dB at {point}"
               for name, (value, point) in c["rejection"].items()),
             "phase margin: least {0:.2f} deg at {1}".format(*c["phase_margin"]["phase_margin"]),
+            "output swing: least {0:.3f} V at {1}".format(*c["output_swing"]["output_swing"]),
             f"boost at rest: {c['boost'][0] * 1e9:.0f} nA below its threshold at {c['boost'][1]}",
             f"start-up while running: {c['startup'][0] * 1e9:.3g} nA out of vbp at {c['startup'][2]}",
             f"start-up walk: one stable state at every point, slowest climb {c['walk'][0] * 1e6:.2f} us "

@@ -1,0 +1,160 @@
+"""python3 -m hasmo.sizing.boost_study: the slew bench on the schematic with the slew boost
+resized, for the attempts of the sizing document (section Slew attempts).
+
+signoff sim writes the slew deck and the cells of the schematic at each point; each candidate
+rewrites the boost's devices in a copy of those cells and runs the same deck in ngspice, one
+thread per run, in its own folder. Nothing here changes the design or its netlists."""
+
+import argparse
+import re
+import shutil
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+from ..devices.sweep import junctions
+
+# corner, vdd, temp: the slowest and fastest boost currents and the points that rang
+POINTS = (("tt", 1.8, 27.0), ("ss", 1.62, 125.0), ("ss_rclow", 1.62, 125.0),
+          ("ff", 1.98, 125.0), ("ff_rchigh", 1.98, -40.0), ("ss", 1.62, -40.0),
+          ("ff_rchigh", 1.62, -40.0))
+# device: (W um, L um, fingers); the sized design's boost is the candidate "sized"
+CANDIDATES = {
+    "sized": {},
+    # a tail three times the main one, short diodes and outputs, a mirror ratio of 3
+    "short mirrors": {"MAT": (84, 4, 21), "MA1": (8, 0.5, 2), "MA2": (8, 0.5, 2),
+                      "MS1": (20, 1, 5), "MS2": (20, 1, 5), "MD1": (4, 0.15, 1),
+                      "MD2": (4, 0.15, 1), "MO1": (12, 0.15, 3), "MO2": (12, 0.15, 3),
+                      "MND": (12, 0.5, 3), "MNO": (12, 0.5, 3)},
+    # threshold sources at the generator's PMOS length, so that they track its diode
+    "long sources": {"MAT": (112, 4, 28), "MA1": (32, 0.5, 8), "MA2": (32, 0.5, 8),
+                     "MS1": (152, 4, 38), "MS2": (152, 4, 38), "MD1": (4, 0.15, 1),
+                     "MD2": (4, 0.15, 1), "MO1": (8, 0.15, 2), "MO2": (8, 0.15, 2),
+                     "MND": (4, 0.5, 1), "MNO": (4, 0.5, 1)},
+    # a threshold near the whole boost tail, so that the boost lets go early
+    "high threshold": {"MAT": (140, 4, 35), "MA1": (32, 0.5, 8), "MA2": (32, 0.5, 8),
+                       "MS1": (48, 1, 12), "MS2": (48, 1, 12), "MD1": (4, 0.15, 1),
+                       "MD2": (4, 0.15, 1), "MO1": (8, 0.15, 2), "MO2": (8, 0.15, 2),
+                       "MND": (4, 0.5, 1), "MNO": (4, 0.5, 1)},
+}
+EDGE = re.compile(r"(inverting|follower) edge (\d): (\S+) V/us, settled in (\S+) ns, "
+                  r"overshoot (\S+) V")
+STEPS = {"inverting": 1.0, "follower": 0.5}
+INSTANCE = re.compile(r"^X(\w+) (\S+ \S+ \S+ \S+) (sky130_fd_pr__[np]fet_01v8) w=\S+ l=\S+ "
+                      r"nf=\S+ .*$")
+
+
+class StudyError(RuntimeError):
+    pass
+
+
+def resize(cells, sizes):
+    """The cells' text with each named instance at its (W, L, fingers) and junctions."""
+    found = set()
+
+    def line(match):
+        name = match.group(1)
+        if name not in sizes:
+            return match.group(0)
+        found.add(name)
+        w, l, fingers = sizes[name]
+        area, perimeter = junctions(w, fingers)
+        return (f"X{name} {match.group(2)} {match.group(3)} w={w:g} l={l:g} nf={fingers} "
+                f"ad={area:g} as={area:g} pd={perimeter:g} ps={perimeter:g}")
+
+    text = "\n".join(INSTANCE.sub(line, row) for row in cells.splitlines()) + "\n"
+    missing = sorted(set(sizes) - found)
+    if missing:
+        raise StudyError(f"the cells hold no instance {', '.join(missing)}")
+    return text
+
+
+def edges(log):
+    """The four edges of one slew run: (circuit, edge, V/us, overshoot over the step)."""
+    found = []
+    for row in log.splitlines():
+        match = EDGE.search(row)
+        if match:
+            circuit, edge, rate, _, beyond = match.groups()
+            found.append((circuit, int(edge), float(rate), float(beyond) / STEPS[circuit]))
+    readings = [row for row in log.splitlines() if row.startswith("sr_vus = ")]
+    if len(found) != 4 or len(readings) != 1:
+        raise StudyError(f"the run printed {len(found)} of 4 edges and {len(readings)} readings")
+    return found, float(readings[0].split("=")[1])
+
+
+def templates(config, resistor, folder):
+    """The slew deck and cells at each point, from signoff sim."""
+    made = {}
+    for corner, vdd, temp in POINTS:
+        out = folder / f"sim_{corner}_{vdd:g}_{temp:g}"
+        command = ["signoff", "sim", str(config), "slew", "--corner", corner, "--schematic",
+                   "--samples", "0", "--at", f"vdd={vdd:g}", "--at", f"temp={temp:g}",
+                   "--out", str(out)]
+        done = subprocess.run(command, capture_output=True, text=True, timeout=600)
+        if done.returncode not in (0, 1):
+            raise StudyError(f"{' '.join(command)} exited with {done.returncode}")
+        runs = sorted((out / "spec" / "slew").glob("*/run.sp"))
+        if len(runs) != 1:
+            raise StudyError(f"{out} holds {len(runs)} slew decks")
+        deck = runs[0].read_text()
+        if "resistor=50k" not in deck:
+            raise StudyError(f"{runs[0]} has no resistor=50k to set")
+        deck = deck.replace("resistor=50k", f"resistor={resistor}")
+        made[(corner, vdd, temp)] = (deck, (runs[0].parent / "cells.spice").read_text(),
+                                     out / "spice" / ".spiceinit")
+    return made
+
+
+def run_one(job):
+    folder, deck, cells, init = job
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "run.sp").write_text(deck)
+    (folder / "cells.spice").write_text(cells)
+    if init.is_file():
+        shutil.copy(init, folder / ".spiceinit")
+    done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True,
+                          text=True, timeout=600)
+    (folder / "run.log").write_text(done.stdout + done.stderr)
+    return edges(done.stdout)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("--config", default="signoff/ota.toml")
+    parser.add_argument("--resistor", default="50k", help="the slew deck's feedback resistors")
+    parser.add_argument("--out", default="build/boost_study")
+    parser.add_argument("-j", "--jobs", type=int, default=8)
+    args = parser.parse_args(argv)
+    folder = Path(args.out) / args.resistor
+    if folder.exists():
+        shutil.rmtree(folder)
+    made = templates(args.config, args.resistor, folder)
+    jobs, keys = [], []
+    for index, (name, sizes) in enumerate(CANDIDATES.items()):
+        for point, (deck, cells, init) in made.items():
+            corner, vdd, temp = point
+            jobs.append((folder / f"candidate_{index}" / f"{corner}_{vdd:g}_{temp:g}", deck,
+                         resize(cells, sizes), init))
+            keys.append((name, point))
+    with ThreadPoolExecutor(max_workers=max(1, args.jobs)) as pool:
+        results = list(pool.map(run_one, jobs))
+    print(f"slew deck with {args.resistor} feedback resistors")
+    for name in CANDIDATES:
+        rows = [(point, found) for (candidate, point), found in zip(keys, results)
+                if candidate == name]
+        least = min(reading for _, (_, reading) in rows)
+        worst = max(beyond for _, (found, _) in rows for *_, beyond in found)
+        print(f"{name}: least sr_vus {least:.2f} V/us, worst overshoot {worst * 100:.0f} % "
+              "of the step")
+        for (corner, vdd, temp), (found, reading) in rows:
+            slowest = min(rate for _, _, rate, _ in found)
+            beyond = max(over for *_, over in found)
+            print(f"  {corner}, {vdd:g} V, {temp:g} C: sr_vus {reading:.2f}, slowest edge "
+                  f"{slowest:.1f} V/us, overshoot {beyond * 100:.0f} %")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
