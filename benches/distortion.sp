@@ -1,11 +1,12 @@
 * ota distortion: gain -1 amplifier, non-inverting input at 0.9 V, 0.5 V amplitude 5 MHz sine about 0.9 V, CL 3 pF
-.param frequency=5meg resistor=50k
+.param frequency=5meg resistor=10k
 .csparam frequency={frequency}
 vdd vdd 0 {vdd}
 vss vss 0 0
 
 vcm cm 0 dc 0.9
 vin in 0 dc 0.9 sin(0.9 0.5 {frequency})
+* the network of the slew bench: its pole with the input capacitance near 130 MHz
 rin in inn {resistor}
 rfb inn out {resistor}
 cl out 0 3p

@@ -1,13 +1,14 @@
 * ota slew: gain -1 amplifier stepping 0.4 V to 1.4 V and back, and unity-gain follower stepping 0.9 V to 1.4 V and back, CL 3 pF each
-.param delay=100n half=1u resistor=50k
+.param delay=100n half=1u resistor=10k
 .csparam delay={delay}
 .csparam half={half}
 vdd vdd 0 {vdd}
 vss vss 0 0
 
 * gain -1 amplifier
-* the resistors are kept at 50 kOhm because their pole with the input capacitance rings the
-* loop from about 200 kOhm (7 % overshoot there, 17 % at 400 kOhm)
+* with about 0.24 pF on inn (the gates of M2 and MA2 at tt), 10 kOhm puts the pole of the
+* network near 130 MHz, over ten times the crossing of this loop (half the GBW), where 50 kOhm
+* put it near 27 MHz; the 20 kOhm load on out draws at most 25 uA of the 330 uA of M7 and M6
 vcm cm 0 dc 0.9
 vin in 0 dc 1.4 pulse(1.4 0.4 {delay} 1n 1n {half - 1n} {2 * half})
 rin in inn_inverting {resistor}

@@ -45,13 +45,17 @@ The generator is solved first by bisection on its current, with the body effect 
 
 GBW, phase margin, dc gain, CMRR, PSRR(vdd) and PSRR(vss) come from a small-signal nodal solve of the whole netlist of ``ota`` and ``cgm_bias`` (``hasmo/sizing/nodal.py``). Each device enters with gm, gds and gmb and its full charge matrix (cgg, cgs, cgd, cdd, cdg, cds, cbg, cbd, cbs, with the overlap and junction terms), and the resistors and Cc with their corner values. GBW is the 0 dB crossing of the differential gain, found on a sweep of 20 points per decade and closed by bisection, and the phase margin is read at that crossing. The rejection figures are the ratios of the differential gain to the gains from the common mode and from each supply at 1 Hz.
 
+The output swing is read as the swing bench reads it. The operating point is solved with the output held at each voltage (the pair split solved as the loop sets it, so ``o1`` and M6, M7, M12 and M14 move with it), the nodal solve gives the open-loop gain A there, and an edge is the first output voltage from 0.9 V at which the incremental gain of the gain -1 amplifier, -A / (A + 2), leaves its value at 0.9 V by more than 1 %. A walk in steps of 0.1 V finds the bracket and bisection closes it to 1 mV; an output voltage without an operating point counts as outside. The swing is twice the nearer edge. With a dc gain near 110 dB the edge lies where A has fallen to about 200, far into the triode region of M6 or M7.
+
+The slew rate is the slowest of four 10 % to 90 % readings, the rising and falling output of the gain -1 amplifier (1 V) and of the follower (0.5 V), times ``slew_reading``. Each edge moves at the class-A rate min(I_tail, I9) / Cc until the boost is on, and from then on at that rate plus the boost's excess current (its tail less its threshold current) times its mirror ratio over Cc; a rising output moves no faster than I7 / (CL + Cc). The boost is on once its excess current has pulled the diode node from rest to the diode's voltage at that current, through the cgg and cdd of MD1, MO1, MS1 and MA1 from the tables, and for a rising output once MO1 has then charged the sink mirror's gate. The model does not follow the loop's large-signal response, so it cannot see an output that overshoots (see Slew attempts).
+
 The tool sizes in these steps.
 
 1. The pair's gm1 is set by the typical GBW and the first Cc (gm1 = 2 pi GBW Cc), and its current and width by its gm/ID and L. The width is cut down to a multiple of 4 fingers for the ABBA over BAAB pattern of ``ota_pair``, since a narrower pair loads the folding nodes less. The tail current is twice the pair's.
 2. The generator's devices take the gm/ID and L of the tail (NMOS) and of the folding sources (PMOS) at the core current, and RB is the resistor that gives that current at the typical point. Every copy of a line has the length and density of its diode, except M7, the line feeds and the boost threshold sources, whose widths come from their own density at the line's voltage.
 3. Every other device takes its width from its current and the gm/ID and L of its group. The start-up pull-up MSU1 is a stack of ``pull_up_series`` devices of one finger in series, which the tables take as one device of the same length and 1/16 of the width.
 4. Each cascode line's feed is chosen by a ternary search for the largest least saturation margin of its stack over the 21 points at 1.62 V, with the whole tail in one input device counted for the tail, the folding sources and the mirror.
-5. M6 and M7 grow together until p2 is at least the ``p2_ratio`` times the fastest GBW at every point and the output edge I7 / (CL + Cc) meets its slew target at every point. The boost gain is then raised until the first-stage edge meets its target at the ends of the supply and temperature ranges, and the two steps repeat because the boost outputs load ``o1``.
+5. M6 and M7 grow together until p2 is at least the ``p2_ratio`` times the fastest GBW at every point and the output edge I7 / (CL + Cc) meets its slew target at every point. The boost gain is then raised until the boosted first-stage rate, without its turn-on delay, meets its target at the ends of the supply and temperature ranges, and the two steps repeat because the boost outputs load ``o1``.
 6. Rz is set to (1 + (C1 + C2) / Cc) / gm6 at the typical point.
 7. Cc is trimmed by the ratio of the slowest GBW to ``gbw_slowest_mhz``, with 1 % to spare, and steps 5 and 6 are repeated until the GBW at its slowest point is at least ``gbw_slowest_mhz``. The tail current moves only in steps of one finger of M5 against MN1, so Cc is the finer setting.
 
@@ -123,6 +127,8 @@ Checks
      - cmrr, psrr_vdd and psrr_vss at least their rows plus 1 dB at all 63 points
    * - phase margin
      - at least its row plus 1 deg at all 63 points
+   * - output swing
+     - at least its row at all 63 points, read as the swing bench reads it (see Method)
    * - second pole
      - p2 = gm6 Cc / (C1 C2 + Cc (C1 + C2)) at every point at least 3 times the fastest GBW
    * - boost off
@@ -146,7 +152,7 @@ Epsilon is the root sum of squares of sigma(dI/I) of the pair, of the folding so
 Sized design
 ------------
 
-The device table and the predicted figures below were written by the run of ``make sizing-doc`` (``python3 -m hasmo size designs/ota.toml -j 8``), which took 206 s on this project's 8-core machine. The line searches, the figures at every point and the start-up walk run in 8 worker processes, and the rest on one core.
+The device table and the predicted figures below were written by the run of ``make sizing-doc`` (``python3 -m hasmo size designs/ota.toml -j 8``), which took 349 s on this project's 8-core machine. The line searches, the figures and the output swing at every point and the start-up walk run in 8 worker processes, and the rest on one core.
 
 .. include:: sizing/devices.rst
 
@@ -154,7 +160,7 @@ The device table and the predicted figures below were written by the run of ``ma
 
 .. include:: sizing/checks.rst
 
-Every binding row is predicted to hold at every point. The closest are output_swing (1.023 V against 1.0 V), the cmrr and psrr_vss mismatch lines (82.5 dB and 82.0 dB against 80 dB) and the phase margin (57.68 deg against 55 deg). Power is a stretch row, and at 769 uW typical it is well above the plan's 450 uW budget, because the p2 rule drives M6 and M7 to 331 uA at the typical point.
+Every binding row but slew_rate is predicted to hold at every point. The closest are the cmrr and psrr_vss mismatch lines (82.5 dB and 82.0 dB against 80 dB) and the phase margin (57.68 deg against 55 deg). The slew rate is predicted at 8.53 V/us at tt and 5.19 V/us at its worst point (ss, 1.62 V, -40 C) against its 30 V/us row, because the boost's diode node turns on after the edge is over. The sizing has no check on the slew rate, so the design is written, and the row stands in the pending list (see Slew attempts). Power is a stretch row, and at 769 uW typical it is well above the plan's 450 uW budget, because the p2 rule drives M6 and M7 to 331 uA at the typical point.
 
 Second routes
 -------------
@@ -234,7 +240,7 @@ The benches are plain ngspice decks in ``benches/`` that instantiate ``ota`` and
      - gain -1 amplifier with 1 MOhm resistors, DC sweep of the input from -0.2 V to 1.8 V in 5 mV steps, incremental gain within 1 % of its value at 0.9 V
      - ``vout_pp``
    * - ``slew.sp``
-     - a gain -1 amplifier (50 kOhm resistors) stepping 0.4 V to 1.4 V and back and a follower stepping 0.9 V to 1.4 V and back, CL = 3 pF each, 1 ns input edges 1 us apart, a fixed step of 0.25 ns
+     - a gain -1 amplifier (10 kOhm resistors) stepping 0.4 V to 1.4 V and back and a follower stepping 0.9 V to 1.4 V and back, CL = 3 pF each, 1 ns input edges 1 us apart, a fixed step of 0.25 ns
      - ``sr_vus`` (0.8 of the step over the 10 % to 90 % time of the slowest of the four edges, or 0 where an output overshoots by more than 10 % of its step or has not reached its level by the next edge) and ``settle_ns`` (the latest time from an input edge until the output stays within 5 % of the step)
    * - ``noise.sp``
      - the open-loop circuit, ``.noise`` of ``out`` from 1 kHz to 10 GHz, the integrated output noise over the dc gain at 1 Hz
@@ -326,6 +332,50 @@ The sizing's lines at 3.5 sigma against the worst of the 30 samples of the same 
      - 79.67 dB
 
 The worst psrr_vss sample lies 2.3 dB under the line, and psrr_vdd 2.0 dB, within the 3 dB that would make it a finding. The psrr_vss_mismatch row is missed on the schematic. The first attempt to meet it was the mirror M15, M16 at gm/ID 8 on L = 4 um and the refusal of supply lines under 80 dB (see Mismatch lines), which took the line from 77.1 dB to 82.0 dB. The next step is a generator whose current does not follow the supply, because the pair, the folding sources and the mirror each turn the generator's 7.4 %/V into a differential signal.
+
+Slew attempts
+-------------
+
+The slew_rate row is missed on the schematic. The attempts to meet it so far:
+
+1. The sized design. The boost tail equals the main tail, the threshold sources carry 0.75 of it, and the sizing raised the mirror ratio from 8 to 51 until the boosted rate met its target. The CI run on commit 5b727a4 read 4.76 V/us to 11.6 V/us, and 0 at 17 of the 21 points at 125 C, where the gain -1 output overshoots. The ratio of 51 hangs MO1 and MO2 (204 um by 0.5 um each) on diode nodes that the boost's excess current of about 2 uA must pull down, and the sizing's turn-on delay puts that at 94 ns to 630 ns, past the edge. A boost that lets go as slowly rings the loop at 125 C.
+2. A fast boost (``short mirrors``): a boost tail three times the main tail, diodes and outputs on L = 0.15 um with a mirror ratio of 3, the sink mirror on L = 0.5 um.
+3. Threshold sources at the PMOS line's length (``long sources``), so that the threshold tracks the generator's diode. In the model the threshold over the boost tail then spans 0.68 to 0.71 over the 63 points, against 0.70 to 0.92 for the sized design.
+4. A threshold near the whole boost tail (``high threshold``), so that the boost lets go earlier in the edge.
+
+``python3 -m hasmo.sizing.boost_study`` (commit 96262c1, ``--resistor 10k``) rewrote the boost in copies of the schematic's cells and ran the slew deck at seven points. The slowest edge and the largest overshoot of the four edges at three of them:
+
+.. list-table::
+   :header-rows: 1
+
+   * - boost
+     - tt, 1.8 V, 27 C
+     - ss, 1.62 V, -40 C
+     - ff, 1.98 V, 125 C
+   * - sized
+     - 7.6 V/us, 0 %
+     - 4.7 V/us, 0 %
+     - 11.4 V/us, 12 %
+   * - short mirrors
+     - 26.0 V/us, 16 %
+     - 10.9 V/us, 2 %
+     - 72.4 V/us, 35 %
+   * - long sources
+     - 20.7 V/us, 11 %
+     - 9.3 V/us, 2 %
+     - 57.2 V/us, 36 %
+   * - high threshold
+     - 8.0 V/us, 1 %
+     - 4.8 V/us, 0 %
+     - 23.0 V/us, 13 %
+
+No resized boost reads 30 V/us at the cold end without ringing at the hot one. Three causes stand against it:
+
+- The boost's current comes from the bias current, which the model puts at 0.70 to 1.51 times its typical value over the points, so a boost that gives 30 V/us at ss, 1.62 V, -40 C gives twice that or more at ff, 1.98 V, 125 C.
+- Once the boost lets go, the output keeps its slope for about one time constant of the second pole, 1 / (2 pi p2), near 2.5 ns. At 60 V/us that carries the output 0.15 V on, three times the 50 mV (10 % of 0.5 V) that the follower's step allows. A threshold that lets go earlier leaves the last part of the edge to the class-A rate, 4.7 V/us at the cold end.
+- The boost's diode node must move by about a threshold voltage on its excess current before the boost acts, and back before it lets go. Short devices bring this to a few nanoseconds, still comparable with the 13 ns of a 0.4 V rise at 30 V/us.
+
+So the row is out of reach by resizing this boost. The plan's class-AB output stage, or a boost whose current does not follow the bias current, is the next step, and either is a change of the architecture that needs the plan's review first. With the 50 kOhm network that the slew deck had before, the same boosts overshot 7 to 11 points of the step more on the gain -1 edge (``--resistor 50k``), because the network's pole with the 0.24 pF on ``inn`` sat near 27 MHz (see Design review, finding 31); the deck now has 10 kOhm.
 
 Predictions against the schematic
 ---------------------------------

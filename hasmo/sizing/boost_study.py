@@ -98,10 +98,9 @@ def templates(config, resistor, folder):
         runs = sorted((out / "spec" / "slew").glob("*/run.sp"))
         if len(runs) != 1:
             raise StudyError(f"{out} holds {len(runs)} slew decks")
-        deck = runs[0].read_text()
-        if "resistor=50k" not in deck:
-            raise StudyError(f"{runs[0]} has no resistor=50k to set")
-        deck = deck.replace("resistor=50k", f"resistor={resistor}")
+        deck, count = re.subn(r"\bresistor=\S+", f"resistor={resistor}", runs[0].read_text())
+        if count != 1:
+            raise StudyError(f"{runs[0]} sets the resistor {count} times, not once")
         made[(corner, vdd, temp)] = (deck, (runs[0].parent / "cells.spice").read_text(),
                                      out / "spice" / ".spiceinit")
     return made
@@ -123,7 +122,7 @@ def run_one(job):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--config", default="signoff/ota.toml")
-    parser.add_argument("--resistor", default="50k", help="the slew deck's feedback resistors")
+    parser.add_argument("--resistor", default="10k", help="the slew deck's feedback resistors")
     parser.add_argument("--out", default="build/boost_study")
     parser.add_argument("-j", "--jobs", type=int, default=8)
     args = parser.parse_args(argv)
