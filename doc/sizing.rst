@@ -190,6 +190,14 @@ Each kind of figure that the tool reports is recomputed at one point by ``tests/
      - ngspice run of M5 and M5c alone at their line voltages and the tail node, at tt, 1.8 V, 27 C and at the point of the least R_SS
      - 25 %
      - 13.43 MOhm against 14.00 MOhm, 6.68 MOhm against 6.70 MOhm (ss_rclow, 1.98 V, 125 C)
+   * - output swing
+     - twice the room left about 0.9 V by the saturation voltages of M6 and M7 plus 20 mV each, from the tables at the operating point (the sizing run on commit efddabb), which the gain window can only widen; and the swing bench itself in ``hasmo predictions``
+     - the bench within 50 mV
+     - 1.346 V at tt and 1.023 V at ss_rclow, 1.62 V, 125 C from the saturation voltages, against 1.704 V and 1.407 V (least, ff, 1.62 V, 125 C) from the gain window; the bench read 1.7047 V and 1.405 V
+   * - slew reading
+     - the 10 % to 90 % reading of an edge of 1 V at 10 V/us that turns to 50 V/us after 20 ns, 0.8 V over 24 ns (``tests/test_swing_slew.py``)
+     - 1e-9
+     - 33.33 V/us
    * - power
      - VDD times the sum of the branch currents of ``ota.json``
      - 10 %
@@ -254,7 +262,7 @@ The benches are plain ngspice decks in ``benches/`` that instantiate ``ota`` and
 
 The supply current stands for the bias current in ``startup.sp`` because every branch of the amplifier mirrors the generator, and the bench's own source reads it on any netlist. With trapezoidal integration the current that charges the supply's capacitance during the ramp alternates from step to step by up to 5 %, so the bench uses Gear integration. Every point of the DC sweep of ``swing.sp`` falls back to gmin stepping, so one run takes about 25 s. The cause is in the amplifier core and is not found yet.
 
-In the run of ``signoff run signoff/ota.toml`` on this design the schematic read the figures below at all 63 points (the mismatch rows over 30 samples at tt).
+In the run of ``signoff run signoff/ota.toml`` on commit ec7c918 the schematic read the figures below at all 63 points (the mismatch rows over 30 samples at tt).
 
 .. list-table::
    :header-rows: 1
@@ -284,7 +292,7 @@ In the run of ``signoff run signoff/ota.toml`` on this design the schematic read
      - ss_rclow, 1.62 V, 125 C
      - 80 dB
    * - slew_rate
-     - 4.76 V/us, and 0 at 17 of the 21 points at 125 C (overshoot), missed
+     - 4.61 V/us, and 0 at 17 of the 21 points at 125 C (overshoot), missed
      - ff_rchigh, 1.62 V, -40 C
      - 30 V/us
    * - output_swing
@@ -308,7 +316,7 @@ In the run of ``signoff run signoff/ota.toml`` on this design the schematic read
      - sample 4
      - 80 dB
 
-The slew figures come from the ``signoff run`` of the CI run on commit 5b727a4, which read 4.76 V/us to 11.6 V/us where the outputs settle without overshoot, and 0 at 17 of the 21 points at 125 C. The sizing's slew prediction is 4 to 10 times the schematic's reading, because the boost adds little within the edge (see Design review, finding 30), and the settling time at tt is 125.6 ns. At tt, 1.8 V, 27 C (``signoff sim``) ``noise.sp`` reads 0.233 uV and ``distortion.sp`` -22.55 dB, with ``fourier`` giving the same -22.55 dB. The noise row divides the output noise integrated from 1 kHz by the dc gain, and with the dominant pole near 31 Hz that integral is set by the flicker noise near 1 kHz, so the figure is not the noise over the amplifier's bandwidth. The thermal noise of the pair and the folding sources, 4kT gamma / gm with gamma from 2/3 to 1, integrated over pi/2 times the GBW, gives 121 uV to 148 uV, and the simulated input-referred density is 40 nV/rtHz to 42 nV/rtHz between 1 MHz and 10 MHz, 1.4 times that formula's, which leaves out the mirror and the cascodes. The distortion reading is set by slewing, because the 0.5 V, 5 MHz sine needs 15.7 V/us and the output slews at about 8.6 V/us (see Design review, finding 30). The stretch rows read dc_gain 105.2 dB to 116.1 dB, power 487 uW to 1255 uW and an offset of 4.25 mV at three sigma over 30 samples. The three planted faults (``tests/faults/``) halve the area of Cc, keep half of the fingers of M5 and widen MSU2 64 times in ``load_design``, which hands the sized design to both writers. In the same run the sign-off saw phase_margin, gbw and startup fail on the rebuilt schematics.
+Where the outputs settle without overshoot the slew bench reads 4.61 V/us to 11.0 V/us, and 0 at 17 of the 21 points at 125 C. The sizing's slew prediction, with the boost's turn-on delay counted, is 8 % to 23 % above the schematic at the 46 points that read a slope (see Slew attempts and Design review, finding 30), and the settling time at tt is 134.4 ns. At tt, 1.8 V, 27 C (``signoff sim``) ``noise.sp`` reads 0.233 uV and ``distortion.sp`` -22.95 dB, with ``fourier`` giving the same -22.95 dB. The noise row divides the output noise integrated from 1 kHz by the dc gain, and with the dominant pole near 31 Hz that integral is set by the flicker noise near 1 kHz, so the figure is not the noise over the amplifier's bandwidth. The thermal noise of the pair and the folding sources, 4kT gamma / gm with gamma from 2/3 to 1, integrated over pi/2 times the GBW, gives 121 uV to 148 uV, and the simulated input-referred density is 40 nV/rtHz to 42 nV/rtHz between 1 MHz and 10 MHz, 1.4 times that formula's, which leaves out the mirror and the cascodes. The distortion reading is set by slewing, because the 0.5 V, 5 MHz sine needs 15.7 V/us and the output slews at about 7.6 V/us at tt (see Design review, finding 30). The stretch rows read dc_gain 105.2 dB to 116.1 dB, power 487 uW to 1255 uW and an offset of 4.25 mV at three sigma over 30 samples. The three planted faults (``tests/faults/``) halve the area of Cc, keep half of the fingers of M5 and widen MSU2 64 times in ``load_design``, which hands the sized design to both writers. In the same run the sign-off saw phase_margin, gbw and startup fail on the rebuilt schematics.
 
 Mismatch lines against samples
 ------------------------------
@@ -380,33 +388,53 @@ So the row is out of reach by resizing this boost. The plan's class-AB output st
 Predictions against the schematic
 ---------------------------------
 
-``python3 -m hasmo predictions`` (``make predictions``, in CI) runs both benches through ``signoff sim --schematic`` at the typical point and at the slowest and fastest points of the GBW prediction, and fails where an error exceeds the plan's tolerance (GBW 15 %, phase margin 5 deg, gain 6 dB, power 10 %). Its run on this design printed:
+``python3 -m hasmo predictions`` (``make predictions``, in CI) runs the open-loop, op, rejection, swing and slew benches through ``signoff sim --schematic`` at the typical point and at the slowest and fastest points of the GBW prediction, and fails where an error exceeds the plan's tolerance (GBW 15 %, phase margin 5 deg, gain, CMRR and PSRR 6 dB, slew rate 20 %, swing 50 mV, power 10 %). A figure that ``signoff/pending`` lists as ``hasmo:predict:ota:FIGURE`` is printed as a listed miss and does not fail, and such a row fails once its figure is within tolerance at all three points, so that it must leave the list. Its run on commit ec7c918 printed:
 
 .. list-table::
    :header-rows: 1
 
-   * - point
-     - figure
-     - predicted
-     - schematic
-     - error
-   * - tt, 1.8 V, 27 C
-     - gbw, phase_margin, dc_gain, power
-     - 15.056 MHz, 66.31 deg, 113.52 dB, 769.3 uW
-     - 15.027 MHz, 66.49 deg, 113.70 dB, 767.2 uW
-     - -0.2 %, +0.18 deg, +0.18 dB, -0.3 %
-   * - ss, 1.62 V, 125 C (slowest)
-     - gbw, phase_margin, dc_gain, power
-     - 11.040 MHz, 70.10 deg, 108.41 dB, 694.7 uW
-     - 11.370 MHz, 69.95 deg, 108.52 dB, 704.5 uW
-     - +3.0 %, -0.16 deg, +0.11 dB, +1.4 %
-   * - ff, 1.98 V, 27 C (fastest)
-     - gbw, phase_margin, dc_gain, power
-     - 20.443 MHz, 61.00 deg, 114.34 dB, 1045.3 uW
-     - 20.186 MHz, 61.36 deg, 114.51 dB, 1033.0 uW
-     - -1.3 %, +0.35 deg, +0.17 dB, -1.2 %
+   * - figure
+     - tt, 1.8 V, 27 C
+     - ss, 1.62 V, 125 C (slowest)
+     - ff, 1.98 V, 27 C (fastest)
+   * - gbw
+     - 15.056 against 15.027 MHz, -0.2 %
+     - 11.040 against 11.370 MHz, +3.0 %
+     - 20.443 against 20.186 MHz, -1.3 %
+   * - phase_margin
+     - 66.31 against 66.49 deg, +0.18 deg
+     - 70.10 against 69.95 deg, -0.16 deg
+     - 61.00 against 61.36 deg, +0.35 deg
+   * - dc_gain
+     - 113.52 against 113.70 dB, +0.18 dB
+     - 108.41 against 108.52 dB, +0.11 dB
+     - 114.34 against 114.51 dB, +0.17 dB
+   * - cmrr
+     - 130.33 against 128.67 dB, -1.66 dB
+     - 124.34 against 121.67 dB, -2.67 dB
+     - 131.14 against 130.67 dB, -0.47 dB
+   * - psrr_vdd
+     - 112.19 against 113.85 dB, +1.66 dB
+     - 105.06 against 105.01 dB, -0.05 dB
+     - 115.74 against 124.70 dB, +8.96 dB, listed miss
+   * - psrr_vss
+     - 107.40 against 108.57 dB, +1.17 dB
+     - 101.14 against 101.37 dB, +0.23 dB
+     - 109.70 against 113.27 dB, +3.57 dB
+   * - output_swing
+     - 1.7039 against 1.7047 V
+     - 1.4256 against 1.4248 V
+     - 1.7008 against 1.7047 V
+   * - slew_rate
+     - 8.53 against 7.56 V/us, -11.4 %
+     - 7.87 against 0 V/us (the gain -1 output overshoots), listed miss
+     - 11.98 against 10.52 V/us, -12.2 %
+   * - power
+     - 769.3 against 767.2 uW, -0.3 %
+     - 694.7 against 704.5 uW, +1.4 %
+     - 1045.3 against 1033.0 uW, -1.2 %
 
-Against the figures of the same ``signoff run`` at all 63 points (``build/signoff/ota/spec/values.csv`` beside ``predictions.csv``), the schematic differs from the prediction by -0.70 MHz to +0.48 MHz in GBW, -0.18 deg to +0.79 deg in phase margin, -0.10 dB to +0.28 dB in dc gain, -4.0 dB to +0.6 dB in cmrr, -2.8 dB to +21.6 dB in psrr_vdd, -1.2 dB to +6.0 dB in psrr_vss and -12 uW to +17 uW in power. The largest supply-rejection errors are at ff_rchigh, 1.98 V, 27 C, where the prediction is the lower. The predicted output swing is 0.23 V to 0.48 V under the bench's reading, because the sizing counts the output devices' saturation voltages while the bench's gain stays within 1 % well into triode. This comparison is not part of CI.
+Each cell gives the prediction, then the schematic, then the error. Against the figures of the same ``signoff run`` at all 63 points (``build/signoff/ota/spec/values.csv`` beside ``predictions.csv``), the schematic differs from the prediction by -0.70 MHz to +0.48 MHz in GBW, -0.18 deg to +0.79 deg in phase margin, -0.10 dB to +0.28 dB in dc gain, -4.0 dB to +0.6 dB in cmrr, -2.8 dB to +21.6 dB in psrr_vdd, -1.2 dB to +6.0 dB in psrr_vss, -10.7 mV to +6.7 mV in output swing and -12 uW to +17 uW in power, and the slew rate by -23 % to -8 % where the bench reads a slope. The largest supply-rejection errors are at ff_rchigh, 1.98 V, 27 C, where the prediction is the lower; their cause is not traced. Only the three points above are part of CI.
 
 The pair is drawn with 24 fingers of 2 um where the sizing counts 12 of 4 um (see Layout), which moves the schematic's GBW by up to 3 % against the tables. The least GBW of the schematic (10.95 MHz at ff_rchigh, 1.62 V, -40 C) is not at the slowest point of the prediction.
 

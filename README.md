@@ -15,6 +15,9 @@ hasmo sizes analog blocks on the SkyWater SKY130 process from gm/ID tables and d
 |---|---|
 | `python3 -m hasmo characterise [-j N]` | transistor tables, level-1 parameters, model-fit errors and passive terms in `build/devices`, described in Characterisation |
 | `python3 -m hasmo size [designs/ota.toml]` | `build/design/ota.json` and `build/design/predictions.csv`, the sized OTA and cgm_bias with the predicted figure of every row at 63 points; refuses a design that fails a check, described in Sizing |
+| `python3 -m hasmo netlist` | `build/netlist/ota.spice` and `build/netlist/cgm_bias.spice`, the schematics of the sized design (`make schematics` copies them to `cells/`) |
+| `python3 -m hasmo predictions [-j N]` | the predicted gbw, phase margin, gain, rejection, swing, slew and power against the schematic in `signoff sim` at three points; fails past the plan's tolerances, except for figures that `signoff/pending` lists as `hasmo:predict:ota:FIGURE` |
+| `python3 -m hasmo.sizing.boost_study` | the slew bench on the schematic with the slew boost resized, for the attempts described in Sizing, section Slew attempts |
 | `python3 -m hasmo layout` | `build/gds/CELL.gds` and `build/cells/CELL.spice` of every cell, from the sizes given by `--design` |
 | `python3 -m hasmo check-rings GDS [CELL]` | the guard-ring check of one cell; exits non-zero and names the device group and the reason on a failure |
 
@@ -35,7 +38,7 @@ pytest, NumPy, Matplotlib and the KLayout module come from PyPI (`python3 -m pip
 
 ## Status
 
-The device and passive tables are built from source in every CI run, and their extraction is described in Characterisation. The sizing tool sizes the OTA and its bias generator from those tables in every CI run. A fresh review ran that design in ngspice and found the start-up and the GBW and rejection predictions wanting (Design review, section Review of the sizing), so its two sizing rows stay pending.
+The device and passive tables are built from source in every CI run, and their extraction is described in Characterisation. The sizing tool sizes the OTA and its bias generator from those tables in every CI run, writes their schematics, and `hasmo predictions` holds its predictions to the schematic at three points. The sign-off run holds the schematic to every row of the specification at the 63 points and under 30 mismatch samples; slew_rate and psrr_vss_mismatch are missed on the schematic, and the top cells are not drawn yet (Sizing, sections Schematics and Slew attempts).
 
 `signoff/pending` lists everything that is not met or not built yet, one row each, and CI prints it after every sign-off run. The matched cells `ota_pair`, `ota_mirror_n`, `ota_mirror_p` and `ota_cc` pass DRC, LVS and extraction. Each generator is also signed off at a second set of sizes (`tests/cases/alt_sizes.toml`, cells with the suffix `_alt`).
 
@@ -46,4 +49,4 @@ The device and passive tables are built from source in every CI run, and their e
 | `ota_mirror_p` | the same in PMOS, in an n+ ring inside its n-well |
 | `ota_cc` | the Miller capacitor, a MIM capacitor on metal 3 and metal 4 |
 
-The matched cells are drawn at first-cut sizes (`tests/cases/first_cut_sizes.toml`) taken from the budget of the plan, until the generators take the sizes of `python3 -m hasmo size`.
+The matched cells take their sizes from `build/design/ota.json` (Layout).
