@@ -296,8 +296,8 @@ The schematics ``cells/ota.spice`` and ``cells/cgm_bias.spice``, the open-loop a
    * - 29
      - With the whole boost tail in MA1 (inp at 0.9 V, inn at 0.5 V) at ss_rclow, 125 C, MAT has 0.170 V across it against a saturation voltage of 0.156 V to 0.158 V, 6.6 mV to 7.0 mV short of the rule. The saturation check does not steer the boost.
      - low
-     - MAT must join the steered devices of the saturation check, with the boost's steered state in the model, and MA1 and MA2 widened until it passes. Not done yet.
-     - not covered.
+     - MAT is judged in the steered states of the saturation check, with the whole boost tail in MA1 or MA2 and that device's gate at 0.9 V, and the sizing widens MA1 and MA2 a finger at a time until MAT keeps its margin at every point. The model read MAT 5.0 mV short at ss_rclow, 1.98 V, 125 C with the pair of 4 um.
+     - ``tests/test_sizing.py`` (the pair of 4 um refused for MAT with the tail steered at ss_rclow, 1.62 V, 125 C; the sized pair passes).
 
 The reviewer found sound: start-up from 0 V at all 63 points with 1 us, 1 ms and (at the cold low-supply and hot points) 100 ms ramps, the final state within 0.01 % of the operating point, ``su`` at 0.1 mV to 0.6 mV while running; the cascode gate voltages (vbnt 0.737 V to 0.825 V, vbnm 0.929 V to 1.205 V, vbpc 0.198 V to 0.747 V) and the quiescent and steered saturation margins of the main stack (least M5 with 3.0 mV under full steer); the boost off at rest at every point; the open-loop bench's operating point equal to the follower's, and a 1 TOhm and 1 F break giving the same GBW and phase margin; the op bench's power (767 uW at tt against 769 uW predicted) and offset (at most 4.32 mV at three sigma of 30 samples at any corner); and every device of the schematics equal to ``ota.json``. The reviewer did not check start-up under mismatch or with parasitics, slew, swing, rejection, noise, distortion, the effect of mismatch on the phase margin, or the routing of the top cell.
 

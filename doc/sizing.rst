@@ -55,9 +55,10 @@ The tool sizes in these steps.
 2. The generator's devices take the gm/ID and L of the tail (NMOS) and of the folding sources (PMOS) at the core current, and RB is the resistor that gives that current at the typical point. Every copy of a line has the length and density of its diode, except M7, the line feeds and the boost threshold sources, whose widths come from their own density at the line's voltage.
 3. Every other device takes its width from its current and the gm/ID and L of its group. The start-up pull-up MSU1 is a stack of ``pull_up_series`` devices of one finger in series, which the tables take as one device of the same length and 1/16 of the width.
 4. Each cascode line's feed is chosen by a ternary search for the largest least saturation margin of its stack over the 21 points at 1.62 V, with the whole tail in one input device counted for the tail, the folding sources and the mirror.
-5. M6 and M7 grow together until p2 is at least the ``p2_ratio`` times the fastest GBW at every point and the output edge I7 / (CL + Cc) meets its slew target at every point. The boost gain is then raised until the boosted first-stage rate, without its turn-on delay, meets its target at the ends of the supply and temperature ranges, and the two steps repeat because the boost outputs load ``o1``.
-6. Rz is set to (1 + (C1 + C2) / Cc) / gm6 at the typical point.
-7. Cc is trimmed by the ratio of the slowest GBW to ``gbw_slowest_mhz``, with 1 % to spare, and steps 5 and 6 are repeated until the GBW at its slowest point is at least ``gbw_slowest_mhz``. The tail current moves only in steps of one finger of M5 against MN1, so Cc is the finer setting.
+5. MA1 and MA2 widen a finger at a time until MAT, with the whole boost tail in one of them, keeps its saturation margin at every point.
+6. M6 and M7 grow together until p2 is at least the ``p2_ratio`` times the fastest GBW at every point and the output edge I7 / (CL + Cc) meets its slew target at every point. The boost gain is then raised until the boosted first-stage rate, without its turn-on delay, meets its target at the ends of the supply and temperature ranges, and the two steps repeat because the boost outputs load ``o1``.
+7. Rz is set to (1 + (C1 + C2) / Cc) / gm6 at the typical point.
+8. Cc is trimmed by the ratio of the slowest GBW to ``gbw_slowest_mhz``, with 1 % to spare, and steps 6 and 7 are repeated until the GBW at its slowest point is at least ``gbw_slowest_mhz``. The tail current moves only in steps of one finger of M5 against MN1, so Cc is the finer setting.
 
 The sizing input ``designs/ota.toml`` holds these targets and margins.
 
@@ -116,7 +117,7 @@ Checks
    * - check
      - limit
    * - saturation
-     - every device with current, bias branches included, has VDS at least its own saturation voltage from the tables plus 20 mV, and never less than 4kT/q plus 20 mV, at all 63 points. It is judged at the quiescent point and with the whole tail in M1 and in M2. In the steered states M1, M2, M5, M5c, M9, M10, M11, M13 and M15 are judged, because o1 leaves its quiescent value while the stage slews. The boost's switches and the start-up devices are judged by their own checks.
+     - every device with current, bias branches included, has VDS at least its own saturation voltage from the tables plus 20 mV, and never less than 4kT/q plus 20 mV, at all 63 points. It is judged at the quiescent point and with the whole tail in M1 and in M2. In the steered states M1, M2, M5, M5c, M9, M10, M11, M13 and M15 are judged, because o1 leaves its quiescent value while the stage slews, and MAT with the whole boost tail in MA1 or MA2. The boost's switches and the start-up devices are judged by their own checks.
    * - tail output resistance
      - R_SS = ro5c (1 + (gm5c + gmb5c) / gds5) + ro5 at least 4 MOhm at its worst point
    * - mismatch line

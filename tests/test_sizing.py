@@ -1,4 +1,5 @@
 import json
+from dataclasses import replace
 from pathlib import Path
 
 import pytest
@@ -73,6 +74,29 @@ def test_saturation_reports_the_least_margin_in_either_order():
         states = dict(list({"M5": state(0.30, 0.1), "M9": state(0.15, 0.1, "M9")}.items())[::order])
         _, least = checks.saturation(OnePoint(states), None, [SF_COLD], 0.02)
         assert least["M9"][0] < least["M5"][0]
+
+
+# MAT with the whole boost tail in one boost input device (design review, finding 29)
+SS_RCLOW_HOT = Point("ss_rclow", "ss", "low", "low", 1.62, 125.0)
+
+
+def boost_pair_at(design, width):
+    devices = dict(design.devices)
+    for name in ("MA1", "MA2"):
+        old = devices[name]
+        devices[name] = Device(name, old.kind, width, old.l, old.block, old.role, old.current)
+    return replace(design, devices=devices)
+
+
+def test_steered_boost_tail_is_judged_and_the_sized_pair_passes(sized):
+    sizer, design = sized
+    found, least = checks.saturation(sizer.model, design, [SS_RCLOW_HOT], 0.02)
+    assert not [refusal for refusal in found if refusal.device == "MAT"]
+    assert least["MAT"][0] >= 0
+    # the boost pair of 4 um that the review found short of the rule
+    found, _ = checks.saturation(sizer.model, boost_pair_at(design, 4.0), [SS_RCLOW_HOT], 0.02)
+    steered = [str(refusal) for refusal in found if refusal.device == "MAT"]
+    assert steered and all("tail in M" in text for text in steered)
 
 
 def test_switches_are_not_judged_for_saturation():

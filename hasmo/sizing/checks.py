@@ -19,9 +19,9 @@ SWITCHES = {
     "MSU2": "start-up pull-down, in triode while the generator runs",
     "MSU3": "start-up injector, off while the generator runs",
 }
-# devices judged with the whole tail in one input device; o1 and the output stage have
-# no quiescent value while the stage slews
-STEERED = ("M1", "M2", "M5", "M5c", "M9", "M10", "M11", "M13", "M15")
+# devices judged with the whole tail in one input device, MAT with the whole boost tail in
+# one boost input device; o1 and the output stage have no quiescent value while the stage slews
+STEERED = ("M1", "M2", "M5", "M5c", "M9", "M10", "M11", "M13", "M15", "MAT")
 
 
 @dataclass

@@ -403,6 +403,7 @@ class Model:
                   "tail_current": tail_states["M5"].id, "conducting": conducting}
         if steer:
             states.update({name: mirror_states[name] for name in ("M13", "M15")})
+            states.update(self.boost_steered(design, point, gen, steer))
             result["states"] = states
             return result
         states.update(output_states)
@@ -459,6 +460,25 @@ class Model:
                   "MSU3": self.state(d["MSU3"], point, vgs=su, vds=gen["vbp"])}
         # the injector pulls vbp towards vss, so it can never tie vbp to vbn
         return {"su": su, "leak": states["MSU3"].id, "states": states}
+
+    def boost_steered(self, design, point, gen, steer):
+        """MAT and the boost input device that carries the whole boost tail, with that
+        device's gate at the input common mode, as when the main pair is steered the same
+        way."""
+        d = design.devices
+        name = "MA1" if steer > 0 else "MA2"
+        at = 0.1
+        for _ in range(60):
+            tail = self.copy(d["MAT"], point, gen, at)
+            side = self.state(d[name], point, vds=1.0, vsb=at, current=tail.id)
+            update = design.input_cm - side.vgs
+            if update <= 0.005:
+                raise ModelError(f"MAT has no drain voltage with the boost tail in {name} at "
+                                 f"{point}")
+            if abs(update - at) < 1e-6:
+                break
+            at = update
+        return {"MAT": tail}
 
     def boost(self, design, point, gen, nodes):
         d = design.devices

@@ -358,6 +358,7 @@ class Sizer:
             for name, count in fingers.items():
                 self.set_fingers(design, name, count)
         design.extra["line_margins"] = dict(margins)
+        self.boost_pair(design)
         # the boost outputs load o1, so the second stage and the boost are sized in turn
         for _ in range(6):
             before = (design.devices["M6"].w, design.extra["boost_gain"])
@@ -371,6 +372,20 @@ class Sizer:
         for name, device in design.devices.items():
             device.current = states[name].id if name in states else 0.0
         return design
+
+    def boost_pair(self, design, most=32):
+        """MA1 and MA2 widen a finger at a time until MAT, with the whole boost tail in one
+        of them, keeps its saturation margin at every point (design review, finding 29)."""
+        margin = self.target("saturation_margin_v")
+        for _ in range(most):
+            least = min(self.across(boost_margin_at, design, self.points, margin))
+            if least >= 0:
+                return
+            fingers = design.devices["MA1"].fingers + 1
+            for name in ("MA1", "MA2"):
+                self.set_fingers(design, name, fingers)
+        raise DesignError(f"MAT stays out of saturation with the boost steered, MA1 and MA2 "
+                          f"at {design.devices['MA1'].w:g} um")
 
     def boost_gain(self, design):
         """Boost mirror ratio for the slew target at the slowest point."""
@@ -468,6 +483,17 @@ def figures_at(root, design, point, balance):
         return op, model.figures(design, op)
     except ModelError as error:
         return error
+
+
+def boost_margin_at(root, design, point, margin):
+    """Saturation margin of MAT with the whole boost tail in MA1 at one point; -1 V where
+    there is no operating point."""
+    model = shared_model(root)
+    try:
+        state = model.boost_steered(design, point, model.generator(design, point), 1)["MAT"]
+    except ModelError:
+        return -1.0
+    return checks.saturation_margin(state, point.temp, margin)
 
 
 def swing_at(root, design, point):
