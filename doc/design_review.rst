@@ -41,7 +41,7 @@ First review
      - With p2 taken as gm6 / (C2 + Cc), the C1 C2 / Cc term missed, a fastest GBW of 89 MHz and no phase left for the folding nodes or the mirror doublet, the phase margin comes to 42 deg to 55 deg at ff and ss_rclow.
      - medium
      - Full Miller expression for p2 with C1 from the tables, p2 at least 3 times the fastest GBW, a phase allowance for the other poles, Rz = (1 + (C1 + C2) / Cc) / gm6 in the bias resistor's type.
-     - phase_margin on the schematic at all 63 points (least 57.55 deg) and the phase-margin row of ``hasmo predictions`` at the fastest point. After extraction: not built (see finding 26).
+     - phase_margin on the schematic at all 63 points (least 57.47 deg) and the phase-margin row of ``hasmo predictions`` at the fastest point. After extraction: not built (see finding 26).
    * - 6
      - gm ro falls by 7 dB to 14 dB from 27 C to 125 C, so an 85 dB to 90 dB design gives psrr_vdd of 78 dB to 83 dB at ss, 125 C and 1.62 V. Saturation voltages at 125 C are 1.7 times those at -40 C, which a headroom check at -40 C alone misses.
      - high
@@ -316,10 +316,10 @@ Found by the benches
    * - 30
      - ``benches/slew.sp`` on the schematic reads sr_vus of 4.76 V/us at ff_rchigh, 1.62 V, -40 C and 6.3 V/us to 7.9 V/us at tt from -40 C to 27 C, against the 30 V/us row and a prediction of 33.6 V/us to 80 V/us. At 125 C the gain -1 output overshoots by 20 % to 41 % of its step on the rising edge, so the bench reads 0 there. Halving or quartering the feedback resistors leaves the overshoot, so the network is not its cause. In the waveforms at tt the boost's mirror input ``a1`` moves by only 0.45 V in 50 ns and ``nd`` stays near 0.05 V, so the boost adds little within the edge, and the follower's falling edge is the slowest.
      - high
-     - The cause is traced (see Sizing, section Slew attempts): the mirror ratio of 51 hangs 0.87 pF of gate on the boost's diode nodes, which its excess current of about 2 uA pulls down in 94 ns to 630 ns. The sizing now counts that turn-on delay, which brings its slew prediction within 9 % of the schematic at tt and at ff, 1.98 V, 27 C. Three resized boosts, run by ``python3 -m hasmo.sizing.boost_study``, either stayed under 11 V/us at ss, 1.62 V, -40 C or overshot by 11 % to 36 % at 125 C, because the boost follows the bias current (0.70 to 1.51 of typical) and the output coasts for about 1 / (2 pi p2) after the boost lets go. The row needs a change of the architecture (a class-AB output stage or a boost whose current does not follow the bias current). Not done yet.
+     - The cause is traced (see Sizing, section Slew attempts): the mirror ratio of 50 to 51 puts about 0.32 pF on each of the boost's diode nodes (the tables at tt, most of it the gate of MO1 or MO2), which the boost's excess current of 1.8 uA pulls down in 60 ns to 610 ns over the 63 points. The sizing now counts that turn-on delay, which brings its slew prediction within 9 % of the schematic at tt and at ff, 1.98 V, 27 C. Three resized boosts, run by ``python3 -m hasmo.sizing.boost_study``, either stayed under 11 V/us at ss, 1.62 V, -40 C or overshot by 11 % to 36 % at 125 C, because the boost follows the bias current (0.70 to 1.51 of typical) and the output coasts for about 1 / (2 pi p2) after the boost lets go. The row needs a change of the architecture (a class-AB output stage or a boost whose current does not follow the bias current). Not done yet.
      - ``benches/slew.sp`` at all 63 points, ``tests/test_bench_slew.py`` (the reading on loops of damping 0.7 and 0.3), ``tests/test_swing_slew.py`` (the reading of a boosted edge against the hand value) and the slew rows of ``hasmo predictions``. The row stays open (pending rows ``ota:spec:slew_rate/schematic`` and ``hasmo:predict:ota:slew_rate``).
    * - 31
-     - The gain -1 amplifier of ``benches/slew.sp`` and ``benches/distortion.sp`` had 50 kOhm resistors. With about 0.24 pF on ``inn`` (the gates of M2 and MA2 at tt) the network's pole sat near 27 MHz, within three times the gain -1 loop's crossing (half the GBW, up to 10 MHz), and cost it up to 20 deg of phase. With the fast boosts of the boost study the gain -1 edge overshot 7 to 11 points of its step more at 50 kOhm than at 10 kOhm; with the sized boost the difference was under 2 points.
+     - The gain -1 amplifier of ``benches/slew.sp`` and ``benches/distortion.sp`` had 50 kOhm resistors. With about 0.25 pF on ``inn`` (the gates of M2 and MA2 at tt) the network's pole sat near 26 MHz, within three times the gain -1 loop's crossing (half the GBW, up to 10 MHz), and cost it up to 20 deg of phase. With the fast boosts of the boost study the gain -1 edge overshot 7 to 11 points of its step more at 50 kOhm than at 10 kOhm; with the sized boost the difference was under 2 points.
      - medium
      - Both benches now use 10 kOhm, which puts the pole near 130 MHz and loads ``out`` with 20 kOhm (at most 25 uA of the 330 uA in M6 and M7).
      - ``python3 -m hasmo.sizing.boost_study --resistor 50k`` against ``--resistor 10k``, which is not run in CI. Not covered by a test.

@@ -263,7 +263,7 @@ The benches are plain ngspice decks in ``benches/`` that instantiate ``ota`` and
 
 The supply current stands for the bias current in ``startup.sp`` because every branch of the amplifier mirrors the generator, and the bench's own source reads it on any netlist. With trapezoidal integration the current that charges the supply's capacitance during the ramp alternates from step to step by up to 5 %, so the bench uses Gear integration. Every point of the DC sweep of ``swing.sp`` falls back to gmin stepping, so one run takes about 25 s. The cause is in the amplifier core and is not found yet.
 
-In the run of ``signoff run signoff/ota.toml`` on commit ec7c918 the schematic read the figures below at all 63 points (the mismatch rows over 30 samples at tt).
+In the run of ``signoff run signoff/ota.toml`` on commit 0438422 the schematic read the figures below at all 63 points (the mismatch rows over 30 samples at tt).
 
 .. list-table::
    :header-rows: 1
@@ -277,11 +277,11 @@ In the run of ``signoff run signoff/ota.toml`` on commit ec7c918 the schematic r
      - ff_rchigh, 1.62 V, -40 C
      - 10 MHz
    * - phase_margin
-     - 57.55 deg
+     - 57.47 deg
      - ss_rclow, 1.62 V, 125 C
      - 55 deg
    * - cmrr
-     - 118.1 dB
+     - 118.6 dB
      - fs, 1.62 V, 125 C
      - 80 dB
    * - psrr_vdd
@@ -293,7 +293,7 @@ In the run of ``signoff run signoff/ota.toml`` on commit ec7c918 the schematic r
      - ss_rclow, 1.62 V, 125 C
      - 80 dB
    * - slew_rate
-     - 4.61 V/us, and 0 at 17 of the 21 points at 125 C (overshoot), missed
+     - 4.62 V/us, and 0 at all 21 points at 125 C (overshoot), missed
      - ff_rchigh, 1.62 V, -40 C
      - 30 V/us
    * - output_swing
@@ -317,7 +317,7 @@ In the run of ``signoff run signoff/ota.toml`` on commit ec7c918 the schematic r
      - sample 4
      - 80 dB
 
-Where the outputs settle without overshoot the slew bench reads 4.61 V/us to 11.0 V/us, and 0 at 17 of the 21 points at 125 C. The sizing's slew prediction, with the boost's turn-on delay counted, is 8 % to 23 % above the schematic at the 46 points that read a slope (see Slew attempts and Design review, finding 30), and the settling time at tt is 134.4 ns. At tt, 1.8 V, 27 C (``signoff sim``) ``noise.sp`` reads 0.233 uV and ``distortion.sp`` -22.95 dB, with ``fourier`` giving the same -22.95 dB. The noise row divides the output noise integrated from 1 kHz by the dc gain, and with the dominant pole near 31 Hz that integral is set by the flicker noise near 1 kHz, so the figure is not the noise over the amplifier's bandwidth. The thermal noise of the pair and the folding sources, 4kT gamma / gm with gamma from 2/3 to 1, integrated over pi/2 times the GBW, gives 121 uV to 148 uV, and the simulated input-referred density is 40 nV/rtHz to 42 nV/rtHz between 1 MHz and 10 MHz, 1.4 times that formula's, which leaves out the mirror and the cascodes. The distortion reading is set by slewing, because the 0.5 V, 5 MHz sine needs 15.7 V/us and the output slews at about 7.6 V/us at tt (see Design review, finding 30). The stretch rows read dc_gain 105.2 dB to 116.1 dB, power 487 uW to 1255 uW and an offset of 4.25 mV at three sigma over 30 samples. The three planted faults (``tests/faults/``) halve the area of Cc, keep half of the fingers of M5 and widen MSU2 64 times in ``load_design``, which hands the sized design to both writers. In the same run the sign-off saw phase_margin, gbw and startup fail on the rebuilt schematics.
+Where the outputs settle without overshoot the slew bench reads 4.62 V/us to 10.8 V/us, and 0 at all 21 points at 125 C, where an output overshoots by 16 % to 51 % of its step. The sizing's slew prediction, with the boost's turn-on delay counted, is 8 % to 14 % above the schematic at the 42 points that read a slope (see Slew attempts and Design review, finding 30), and the settling time at tt is 134.4 ns. At tt, 1.8 V, 27 C (``signoff sim``) ``noise.sp`` reads 0.233 uV and ``distortion.sp`` -22.96 dB, with ``fourier`` giving the same -22.96 dB. The noise row divides the output noise integrated from 1 kHz by the dc gain, and with the dominant pole near 31 Hz that integral is set by the flicker noise near 1 kHz, so the figure is not the noise over the amplifier's bandwidth. The thermal noise of the pair and the folding sources, 4kT gamma / gm with gamma from 2/3 to 1, integrated over pi/2 times the GBW, gives 121 uV to 148 uV, and the simulated input-referred density is 40 nV/rtHz to 42 nV/rtHz between 1 MHz and 10 MHz, 1.4 times that formula's, which leaves out the mirror and the cascodes. The distortion reading is set by slewing, because the 0.5 V, 5 MHz sine needs 15.7 V/us and the output slews at about 7.6 V/us at tt (see Design review, finding 30). The stretch rows read dc_gain 105.2 dB to 116.1 dB, power 487 uW to 1255 uW and an offset of 4.25 mV at three sigma over 30 samples. The three planted faults (``tests/faults/``) halve the area of Cc, keep half of the fingers of M5 and widen MSU2 64 times in ``load_design``, which hands the sized design to both writers. In the same run the sign-off saw phase_margin, gbw and startup fail on the rebuilt schematics.
 
 Mismatch lines against samples
 ------------------------------
@@ -347,7 +347,7 @@ Slew attempts
 
 The slew_rate row is missed on the schematic. The attempts to meet it so far:
 
-1. The sized design. The boost tail equals the main tail, the threshold sources carry 0.75 of it, and the sizing raised the mirror ratio from 8 to 51 until the boosted rate met its target. The CI run on commit 5b727a4 read 4.76 V/us to 11.6 V/us, and 0 at 17 of the 21 points at 125 C, where the gain -1 output overshoots. The ratio of 51 hangs MO1 and MO2 (204 um by 0.5 um each) on diode nodes that the boost's excess current of about 2 uA must pull down, and the sizing's turn-on delay puts that at 94 ns to 630 ns, past the edge. A boost that lets go as slowly rings the loop at 125 C.
+1. The sized design. The boost tail equals the main tail, the threshold sources carry 0.75 of it, and the sizing raised the mirror ratio from 8 to 51 (50 since MA1 and MA2 were widened for Design review, finding 29) until the boosted rate met its target. The CI run on commit 5b727a4 read 4.76 V/us to 11.6 V/us, and 0 at 17 of the 21 points at 125 C, where the gain -1 output overshoots, and the run on commit 0438422 reads 4.62 V/us to 10.8 V/us and 0 at all 21. The ratio of 50 puts about 0.32 pF on each diode node (the tables at tt, most of it the gate of MO1 or MO2), which the boost's excess current of 1.8 uA must pull down, and the sizing's turn-on delay puts that at 60 ns to 610 ns over the 63 points, past the edge. A boost that lets go as slowly rings the loop at 125 C.
 2. A fast boost (``short mirrors``): a boost tail three times the main tail, diodes and outputs on L = 0.15 um with a mirror ratio of 3, the sink mirror on L = 0.5 um.
 3. Threshold sources at the PMOS line's length (``long sources``), so that the threshold tracks the generator's diode. In the model the threshold over the boost tail then spans 0.68 to 0.71 over the 63 points, against 0.70 to 0.92 for the sized design.
 4. A threshold near the whole boost tail (``high threshold``), so that the boost lets go earlier in the edge.
@@ -384,12 +384,12 @@ No resized boost reads 30 V/us at the cold end without ringing at the hot one. T
 - Once the boost lets go, the output keeps its slope for about one time constant of the second pole, 1 / (2 pi p2), near 2.5 ns. At 60 V/us that carries the output 0.15 V on, three times the 50 mV (10 % of 0.5 V) that the follower's step allows. A threshold that lets go earlier leaves the last part of the edge to the class-A rate, 4.7 V/us at the cold end.
 - The boost's diode node must move by about a threshold voltage on its excess current before the boost acts, and back before it lets go. Short devices bring this to a few nanoseconds, still comparable with the 13 ns of a 0.4 V rise at 30 V/us.
 
-So the row is out of reach by resizing this boost. The plan's class-AB output stage, or a boost whose current does not follow the bias current, is the next step, and either is a change of the architecture that needs the plan's review first. With the 50 kOhm network that the slew deck had before, the same boosts overshot 7 to 11 points of the step more on the gain -1 edge (``--resistor 50k``), because the network's pole with the 0.24 pF on ``inn`` sat near 27 MHz (see Design review, finding 31); the deck now has 10 kOhm.
+So the row is out of reach by resizing this boost. The plan's class-AB output stage, or a boost whose current does not follow the bias current, is the next step, and either is a change of the architecture that needs the plan's review first. With the 50 kOhm network that the slew deck had before, the same boosts overshot 7 to 11 points of the step more on the gain -1 edge (``--resistor 50k``), because the network's pole with the 0.25 pF on ``inn`` sat near 26 MHz (see Design review, finding 31); the deck now has 10 kOhm.
 
 Predictions against the schematic
 ---------------------------------
 
-``python3 -m hasmo predictions`` (``make predictions``, in CI) runs the open-loop, op, rejection, swing and slew benches through ``signoff sim --schematic`` at the typical point and at the slowest and fastest points of the GBW prediction, and fails where an error exceeds the plan's tolerance (GBW 15 %, phase margin 5 deg, gain, CMRR and PSRR 6 dB, slew rate 20 %, swing 50 mV, power 10 %). A figure that ``signoff/pending`` lists as ``hasmo:predict:ota:FIGURE`` is printed as a listed miss and does not fail, and such a row fails once its figure is within tolerance at all three points, so that it must leave the list. Its run on commit ec7c918 printed:
+``python3 -m hasmo predictions`` (``make predictions``, in CI) runs the open-loop, op, rejection, swing and slew benches through ``signoff sim --schematic`` at the typical point and at the slowest and fastest points of the GBW prediction, and fails where an error exceeds the plan's tolerance (GBW 15 %, phase margin 5 deg, gain, CMRR and PSRR 6 dB, slew rate 20 %, swing 50 mV, power 10 %). A figure that ``signoff/pending`` lists as ``hasmo:predict:ota:FIGURE`` is printed as a listed miss and does not fail, and such a row fails once its figure is within tolerance at all three points, so that it must leave the list. Its run on commit 0438422 printed:
 
 .. list-table::
    :header-rows: 1
@@ -399,43 +399,43 @@ Predictions against the schematic
      - ss, 1.62 V, 125 C (slowest)
      - ff, 1.98 V, 27 C (fastest)
    * - gbw
-     - 15.056 against 15.027 MHz, -0.2 %
-     - 11.040 against 11.370 MHz, +3.0 %
-     - 20.443 against 20.186 MHz, -1.3 %
+     - 15.055 against 15.023 MHz, -0.2 %
+     - 11.039 against 11.366 MHz, +3.0 %
+     - 20.440 against 20.179 MHz, -1.3 %
    * - phase_margin
-     - 66.31 against 66.49 deg, +0.18 deg
-     - 70.10 against 69.95 deg, -0.16 deg
-     - 61.00 against 61.36 deg, +0.35 deg
+     - 66.31 against 66.46 deg, +0.16 deg
+     - 70.08 against 69.90 deg, -0.18 deg
+     - 60.99 against 61.33 deg, +0.33 deg
    * - dc_gain
      - 113.52 against 113.70 dB, +0.18 dB
      - 108.41 against 108.52 dB, +0.11 dB
      - 114.34 against 114.51 dB, +0.17 dB
    * - cmrr
-     - 130.33 against 128.67 dB, -1.66 dB
-     - 124.34 against 121.67 dB, -2.67 dB
-     - 131.14 against 130.67 dB, -0.47 dB
+     - 130.33 against 128.63 dB, -1.70 dB
+     - 124.07 against 121.69 dB, -2.38 dB
+     - 131.14 against 130.56 dB, -0.58 dB
    * - psrr_vdd
-     - 112.19 against 113.85 dB, +1.66 dB
-     - 105.06 against 105.01 dB, -0.05 dB
-     - 115.74 against 124.70 dB, +8.96 dB, listed miss
+     - 112.19 against 113.78 dB, +1.59 dB
+     - 105.06 against 105.03 dB, -0.03 dB
+     - 115.74 against 124.19 dB, +8.45 dB, listed miss
    * - psrr_vss
-     - 107.40 against 108.57 dB, +1.17 dB
-     - 101.14 against 101.37 dB, +0.23 dB
-     - 109.70 against 113.27 dB, +3.57 dB
+     - 107.40 against 108.54 dB, +1.14 dB
+     - 101.16 against 101.38 dB, +0.22 dB
+     - 109.70 against 113.14 dB, +3.44 dB
    * - output_swing
      - 1.7039 against 1.7047 V
      - 1.4256 against 1.4248 V
      - 1.7008 against 1.7047 V
    * - slew_rate
-     - 8.53 against 7.56 V/us, -11.4 %
+     - 8.53 against 7.56 V/us, -11.3 %
      - 7.87 against 0 V/us (the gain -1 output overshoots), listed miss
-     - 11.98 against 10.52 V/us, -12.2 %
+     - 11.98 against 10.53 V/us, -12.1 %
    * - power
-     - 769.3 against 767.2 uW, -0.3 %
-     - 694.7 against 704.5 uW, +1.4 %
-     - 1045.3 against 1033.0 uW, -1.2 %
+     - 769.3 against 767.3 uW, -0.3 %
+     - 694.8 against 704.6 uW, +1.4 %
+     - 1045.4 against 1033.1 uW, -1.2 %
 
-Each cell gives the prediction, then the schematic, then the error. Against the figures of the same ``signoff run`` at all 63 points (``build/signoff/ota/spec/values.csv`` beside ``predictions.csv``), the schematic differs from the prediction by -0.70 MHz to +0.48 MHz in GBW, -0.18 deg to +0.79 deg in phase margin, -0.10 dB to +0.28 dB in dc gain, -4.0 dB to +0.6 dB in cmrr, -2.8 dB to +21.6 dB in psrr_vdd, -1.2 dB to +6.0 dB in psrr_vss, -10.7 mV to +6.7 mV in output swing and -12 uW to +17 uW in power, and the slew rate by -23 % to -8 % where the bench reads a slope. The largest supply-rejection errors are at ff_rchigh, 1.98 V, 27 C, where the prediction is the lower; their cause is not traced. Only the three points above are part of CI.
+Each cell gives the prediction, then the schematic, then the error. Against the figures of the same ``signoff run`` at all 63 points (``build/signoff/ota/spec/values.csv`` beside ``predictions.csv``), the schematic differs from the prediction by -0.70 MHz to +0.47 MHz in GBW, -0.20 deg to +0.78 deg in phase margin, -0.10 dB to +0.28 dB in dc gain, -3.3 dB to +0.5 dB in cmrr, -2.7 dB to +20.2 dB in psrr_vdd, -1.1 dB to +5.7 dB in psrr_vss, -10.7 mV to +6.7 mV in output swing and -12 uW to +17 uW in power, and the slew rate by -14 % to -8 % where the bench reads a slope. The largest supply-rejection errors are at 1.98 V (sf at 125 C and ff_rchigh at 27 C), where the prediction is the lower; their cause is not traced. Only the three points above are part of CI.
 
 The pair is drawn with 24 fingers of 2 um where the sizing counts 12 of 4 um (see Layout), which moves the schematic's GBW by up to 3 % against the tables. The least GBW of the schematic (10.95 MHz at ff_rchigh, 1.62 V, -40 C) is not at the slowest point of the prediction.
 
