@@ -281,7 +281,7 @@ The schematics ``cells/ota.spice`` and ``cells/cgm_bias.spice``, the open-loop a
    * - 26
      - With the extracted netlists of ``ota_pair``, ``ota_mirror_p``, ``ota_mirror_n`` and ``ota_cc`` in place of their schematics, the phase margin falls by 3.6 deg to 5.0 deg and GBW by 4.5 % to 6.2 % at all 63 points. At ss_rclow, 1.62 V, 125 C the open-loop bench reads 55.14 deg and a closed follower 54.57 deg, against 55 deg. The drawn ``ota_mirror_p`` costs 4.5 deg (its junctions and 374 fF of wiring on the folding nodes) and ``ota_pair`` 2.2 deg. The least GBW is 10.56 MHz at ff_rchigh, 1.62 V, 125 C.
      - high
-     - The sizing must budget the drawn folding-node capacitance and keep at least 5 deg of phase margin over the row at ss_rclow, 125 C, before the top cell is routed. Not done yet. A scratch run of the nodal solve on the design of commit 0438422 (not kept) with 100 fF added from each of ``fa`` and ``fb`` to ground read the phase margin at ss_rclow, 1.62 V, 125 C 5.3 deg lower (57.65 deg to 52.37 deg) and with 190 fF 9.5 deg lower, so the pole of M11 and M12 on the folding nodes lies near the crossing and sets the margin. The budget needs a capacitance on ``fa`` and ``fb`` in the sizing's solve, more current or gm in M11 and M12 to answer it, and a comparison with the schematic that leaves the budget out.
+     - The sizing must budget the drawn folding-node capacitance and keep at least 5 deg of phase margin over the row at ss_rclow, 125 C, before the top cell is routed. Not done yet. A scratch run of the nodal solve on the design of commit 0438422 (not kept) with 100 fF added from each of ``fa`` and ``fb`` to ground read the phase margin at ss_rclow, 1.62 V, 125 C 5.3 deg lower (57.65 deg to 52.37 deg) and with 190 fF 9.5 deg lower, so the pole of M11 and M12 on the folding nodes lies near the crossing and sets the margin. Two scratch sizings with that 100 fF in the solve (not kept) were refused at that point: a folding current of 2.0 times the tail gave 52.89 deg and put the psrr_vss mismatch line at 79.82 dB, and p2 at 3.6 times the fastest GBW (M6 at 420 uA) gave 52.49 deg, since Rz puts its zero on p2. The lever is the pole of the folding node, where M9's drain holds 61 fF, M2's 38 fF and M11 gives 114 uS at ss_rclow, 1.62 V, 125 C (tables), against the mismatch lines that shorter or narrower devices would lower. The budget also needs a comparison with the schematic that leaves it out.
      - not covered. The phase_margin and gbw rows after extraction stay open (pending rows ``ota:spec:phase_margin`` and ``ota:spec:gbw``).
    * - 27
      - The drawn cells' schematics carried no source and drain areas, so their devices had no junction capacitance in simulation, while the sizing counts them. The schematic read the phase margin 1.8 deg to 2.4 deg above the prediction (60.10 deg against 57.68 deg at ss_rclow, 1.62 V, 125 C).
