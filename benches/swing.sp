@@ -9,8 +9,8 @@ cl out 0 3p
 xdut inp inn out vdd vss ota
 
 .control
-* every point of this sweep falls back to gmin stepping, so the step is kept at 5 mV;
-* the sweep reaches past both rails at 1.98 V
+* under the sign-off's ngbehavior=hsa every point of this sweep falls back to gmin stepping,
+* so the step is kept at 5 mV; the sweep reaches past both rails at 1.98 V
 dc vin -0.2 1.8 5m
 let gain = deriv(v(out))
 let distance = abs(v(out) - 0.9)
