@@ -261,7 +261,7 @@ The benches are plain ngspice decks in ``benches/`` that instantiate ``ota`` and
      - follower with every node at 0 V and vdd ramped in 1 us and in 1 ms (Gear integration), the supply current against an operating point solved with a ``.nodeset`` at the running state, settling within 5 % from the end of the ramp
      - ``settle_us``, the later of the two ramps, or the length of the run where the current never settles or the reference is under half the typical supply current
 
-The supply current stands for the bias current in ``startup.sp`` because every branch of the amplifier mirrors the generator, and the bench's own source reads it on any netlist. With trapezoidal integration the current that charges the supply's capacitance during the ramp alternates from step to step by up to 5 %, so the bench uses Gear integration. Every point of the DC sweep of ``swing.sp`` falls back to gmin stepping, so one run takes about 20 s. It comes with ngspice's HSPICE compatibility mode (``set ngbehavior=hsa``), which the sign-off sets for every run: in a scratch run at tt of 41 points from 0.8 V to 1.0 V, the same deck took 2.1 s with 39 gmin steppings under that setting and 0.5 s with one, at the first point, without it. The boost, the start-up injector and a 1 GOhm load on ``nd``, ``a1``, ``a2`` or ``su`` each left the 387 steppings of the full sweep in place, and the swing read the same 1.7047 V throughout.
+The supply current stands for the bias current in ``startup.sp`` because every branch of the amplifier mirrors the generator, and the bench's own source reads it on any netlist. With trapezoidal integration the current that charges the supply's capacitance during the ramp alternates from step to step by up to 5 %, so the bench uses Gear integration. Every point of the DC sweep of ``swing.sp`` falls back to gmin stepping, so one run takes about 20 s. It comes with ngspice's HSPICE compatibility mode (``set ngbehavior=hsa``), which the sign-off sets for every run: in a scratch run at tt of 41 points from 0.8 V to 1.0 V, the same deck took 2.1 s with 39 gmin steppings under that setting and 0.5 s with one, at the first point, without it. The boost, the start-up injector and a 1 GOhm load on ``nd``, ``a1``, ``a2`` or ``su`` each left 379 to 392 of the 401 points of the full sweep stepping (387 with none of them), and the swing read the same 1.7047 V in each.
 
 In the run of ``signoff run signoff/ota.toml`` on commit 0438422 the schematic read the figures below at all 63 points (the mismatch rows over 30 samples at tt).
 
