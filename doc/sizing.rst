@@ -340,7 +340,7 @@ The sizing's lines at 3.5 sigma against the worst of the 30 samples of the same 
      - 82.0 dB
      - 79.67 dB
 
-The worst psrr_vss sample lies 2.3 dB under the line, and psrr_vdd 2.0 dB, within the 3 dB that would make it a finding. The psrr_vss_mismatch row is missed on the schematic. The first attempt to meet it was the mirror M15, M16 at gm/ID 8 on L = 4 um and the refusal of supply lines under 80 dB (see Mismatch lines), which took the line from 77.1 dB to 82.0 dB. The next step is a generator whose current does not follow the supply, because the pair, the folding sources and the mirror each turn the generator's 7.4 %/V into a differential signal.
+The worst psrr_vss sample lies 2.3 dB under the line, and psrr_vdd 2.0 dB, within the 3 dB that would make it a finding. The psrr_vss_mismatch row is missed on the schematic. The first attempt to meet it was the mirror M15, M16 at gm/ID 8 on L = 4 um and the refusal of supply lines under 80 dB (see Mismatch lines), which took the line from 77.1 dB to 82.0 dB. The next step is a generator whose current does not follow the supply, because the pair, the folding sources and the mirror each turn the generator's 7.4 %/V into a differential signal. In the sizing's line at tt the mirror M15, M16 holds 60 % of the variance of the vss gain, M11, M12 21 % and M9, M10 15 %. A second attempt, a scratch run of the model on the design of commit 0438422 (not kept), widened M15 and M16 from 4 um to 8 um and 16 um at L = 4 um: their sigma(dI/I) stayed at 0.93 % and 0.88 % against 0.92 %, since they run in strong inversion and L = 4 um is the longest length in the tables, while the psrr_vss line fell to 81.1 dB and 80.9 dB and the phase margin at ss_rclow, 1.62 V, 125 C to 55.9 deg and 53.1 deg. A longer mirror needs tables beyond L = 4 um or a stack of devices in series in ``ota_mirror_n``.
 
 Slew attempts
 -------------
