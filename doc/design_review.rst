@@ -317,7 +317,7 @@ Found by the benches
      - ``benches/slew.sp`` on the schematic reads sr_vus of 4.76 V/us at ff_rchigh, 1.62 V, -40 C and 6.3 V/us to 7.9 V/us at tt from -40 C to 27 C, against the 30 V/us row and a prediction of 33.6 V/us to 80 V/us. At 125 C the gain -1 output overshoots by 20 % to 41 % of its step on the rising edge, so the bench reads 0 there. Halving or quartering the feedback resistors leaves the overshoot, so the network is not its cause. In the waveforms at tt the boost's mirror input ``a1`` moves by only 0.45 V in 50 ns and ``nd`` stays near 0.05 V, so the boost adds little within the edge, and the follower's falling edge is the slowest.
      - high
      - The cause is traced (see Sizing, section Slew attempts): the mirror ratio of 50 to 51 puts about 0.32 pF on each of the boost's diode nodes (the tables at tt, most of it the gate of MO1 or MO2), which the boost's excess current of 1.8 uA pulls down in 60 ns to 610 ns over the 63 points. The sizing now counts that turn-on delay, which brings its slew prediction within 9 % of the schematic at tt and at ff, 1.98 V, 27 C. Three resized boosts, run by ``python3 -m hasmo.sizing.boost_study``, either stayed under 11 V/us at ss, 1.62 V, -40 C or overshot by 11 % to 36 % at 125 C, because the boost follows the bias current (0.70 to 1.51 of typical) and the output coasts for about 1 / (2 pi p2) after the boost lets go. The row needs a change of the architecture (a class-AB output stage or a boost whose current does not follow the bias current). Not done yet.
-     - ``benches/slew.sp`` at all 63 points, ``tests/test_bench_slew.py`` (the reading on loops of damping 0.7 and 0.3), ``tests/test_swing_slew.py`` (the reading of a boosted edge against the hand value) and the slew rows of ``hasmo predictions``. The row stays open (pending rows ``ota:spec:slew_rate/schematic`` and ``hasmo:predict:ota:slew_rate``).
+     - ``benches/slew.sp`` at all 63 points, ``tests/test_bench_slew.py`` (the reading on loops of damping 0.7 and 0.3), ``tests/test_swing_slew.py`` (the reading of a boosted edge against 0.8 V over 24 ns, worked out from its two slopes) and the slew rows of ``hasmo predictions``. The row stays open (pending rows ``ota:spec:slew_rate/schematic`` and ``hasmo:predict:ota:slew_rate``).
    * - 31
      - The gain -1 amplifier of ``benches/slew.sp`` and ``benches/distortion.sp`` had 50 kOhm resistors. With about 0.25 pF on ``inn`` (the gates of M2 and MA2 at tt) the network's pole sat near 26 MHz, within three times the gain -1 loop's crossing (half the GBW, up to 10 MHz), and cost it up to 20 deg of phase. With the fast boosts of the boost study the gain -1 edge overshot 7 to 11 points of its step more at 50 kOhm than at 10 kOhm; with the sized boost the difference was under 2 points.
      - medium

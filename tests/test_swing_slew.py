@@ -12,7 +12,7 @@ SIZED = ROOT / "build" / "design" / "ota.json"
 
 
 # the 10 % to 90 % reading of an edge whose slope rises once the boost is on
-def test_reading_of_a_boosted_edge_against_the_hand_value():
+def test_reading_of_a_boosted_edge_against_its_two_slopes():
     # 1 V at 10 V/us for 20 ns reaches 0.2 V; the 10 % point is at 10 ns and the 90 % point
     # at 20 ns + 0.7 V / (50 V/us) = 34 ns, so the reading is 0.8 V / 24 ns
     assert ramp_reading(1.0, 10e6, 50e6, 20e-9) == pytest.approx(0.8 / 24e-9, rel=1e-9)
