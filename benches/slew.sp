@@ -8,7 +8,8 @@ vss vss 0 0
 * gain -1 amplifier
 * with about 0.25 pF on inn (the gates of M2 and MA2 at tt), 10 kOhm puts the pole of the
 * network near 130 MHz, over ten times the crossing of this loop (half the GBW), where 50 kOhm
-* put it near 26 MHz; the 20 kOhm load on out draws at most 25 uA of the 330 uA of M7 and M6
+* put it near 26 MHz; the 20 kOhm network draws 50 uA from out while the output sits 1 V from
+* the input, 15 % of the 330 uA of M7 and M6
 vcm cm 0 dc 0.9
 vin in 0 dc 1.4 pulse(1.4 0.4 {delay} 1n 1n {half - 1n} {2 * half})
 rin in inn_inverting {resistor}

@@ -316,10 +316,47 @@ Found by the benches
    * - 30
      - ``benches/slew.sp`` on the schematic reads sr_vus of 4.76 V/us at ff_rchigh, 1.62 V, -40 C and 6.3 V/us to 7.9 V/us at tt from -40 C to 27 C, against the 30 V/us row and a prediction of 33.6 V/us to 80 V/us. At 125 C the gain -1 output overshoots by 20 % to 41 % of its step on the rising edge, so the bench reads 0 there. Halving or quartering the feedback resistors leaves the overshoot, so the network is not its cause. In the waveforms at tt the boost's mirror input ``a1`` moves by only 0.45 V in 50 ns and ``nd`` stays near 0.05 V, so the boost adds little within the edge, and the follower's falling edge is the slowest.
      - high
-     - The cause is traced (see Sizing, section Slew attempts): the mirror ratio of 50 to 51 puts about 0.32 pF on each of the boost's diode nodes (the tables at tt, most of it the gate of MO1 or MO2), which the boost's excess current of 1.8 uA pulls down in 60 ns to 610 ns over the 63 points. The sizing now counts that turn-on delay, which brings its slew prediction within 9 % of the schematic at tt and at ff, 1.98 V, 27 C. Three resized boosts, run by ``python3 -m hasmo.sizing.boost_study``, either stayed under 11 V/us at ss, 1.62 V, -40 C or overshot by 11 % to 36 % at 125 C, because the boost follows the bias current (0.70 to 1.51 of typical) and the output coasts for about 1 / (2 pi p2) after the boost lets go. The row needs a change of the architecture (a class-AB output stage or a boost whose current does not follow the bias current). Not done yet.
+     - The cause is traced (see Sizing, section Slew attempts): the mirror ratio of 50 to 51 puts about 0.32 pF on each of the boost's diode nodes (the tables at tt, most of it the gate of MO1 or MO2), which the boost's excess current of 1.8 uA pulls down in 60 ns to 610 ns over the 63 points. The sizing now counts that turn-on delay, and the schematic reads 11.3 % and 12.1 % under its slew prediction at tt and at ff, 1.98 V, 27 C. Three resized boosts, run by ``python3 -m hasmo.sizing.boost_study``, either stayed under 11 V/us at ss, 1.62 V, -40 C or overshot by 11 % to 36 % at 125 C, because the boost follows the bias current (0.70 to 1.51 of typical) and the output coasts for about 1 / (2 pi p2) after the boost lets go. The row needs a change of the architecture (a class-AB output stage or a boost whose current does not follow the bias current). Not done yet.
      - ``benches/slew.sp`` at all 63 points, ``tests/test_bench_slew.py`` (the reading on loops of damping 0.7 and 0.3), ``tests/test_swing_slew.py`` (the reading of a boosted edge against 0.8 V over 24 ns, worked out from its two slopes) and the slew rows of ``hasmo predictions``. The row stays open (pending rows ``ota:spec:slew_rate/schematic`` and ``hasmo:predict:ota:slew_rate``).
    * - 31
      - The gain -1 amplifier of ``benches/slew.sp`` and ``benches/distortion.sp`` had 50 kOhm resistors. With about 0.25 pF on ``inn`` (the gates of M2 and MA2 at tt) the network's pole sat near 26 MHz, within three times the gain -1 loop's crossing (half the GBW, up to 10 MHz), and cost it up to 20 deg of phase. With the fast boosts of the boost study the gain -1 edge overshot 7 to 11 points of its step more at 50 kOhm than at 10 kOhm; with the sized boost the difference was under 2 points.
      - medium
-     - Both benches now use 10 kOhm, which puts the pole near 130 MHz and loads ``out`` with 20 kOhm (at most 25 uA of the 330 uA in M6 and M7).
+     - Both benches now use 10 kOhm, which puts the pole near 130 MHz and loads ``out`` with 20 kOhm, 50 uA while the output sits 1 V from the input (15 % of the 330 uA in M6 and M7).
      - ``python3 -m hasmo.sizing.boost_study --resistor 50k`` against ``--resistor 10k``, which is not run in CI. Not covered by a test.
+
+Review of the predictions and the swing and slew models
+-------------------------------------------------------
+
+The predictions of nine figures, the listed misses of ``signoff/pending``, the swing and slew models of the sizing, the steered boost tail and the 10 kOhm networks of the slew and distortion benches were given with the plan and the locked limits to one reviewer who had no part in them. The reviewer ran ``signoff sim`` at tt, scripts of their own against the model, ``predict.judge`` and the stored runs of commit 0438422. Those scripts were scratch work and are not kept.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 26 26
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 32
+     - A pending row ``hasmo:predict:ota:FIGURE`` exempted its figure at all three points. With psrr_vdd set 30 dB under its prediction at tt and sr_vus at 2 V/us at tt and at ff, 1.98 V, 27 C, ``predict.judge`` printed listed misses and no failure, since the one real miss at another point kept each row alive.
+     - medium
+     - A row names its figure and point (``hasmo:predict:ota:FIGURE/CORNER_VDD_TEMP``). A miss at any point it does not name fails, and so does a row whose point is within tolerance or is not one of the three judged.
+     - ``tests/test_predict.py`` (a listed miss at one point leaves the others judged; a listed point within tolerance and one that is not judged fail).
+   * - 33
+     - The slew bench's comment and finding 31 put the load of the 10 kOhm network at 25 uA. A measure of ``i(vin)`` at tt reads 50 uA while the output sits at 1.4 V and the input at 0.4 V.
+     - low
+     - Both now say 50 uA, 15 % of the 330 uA of M6 and M7. The slew model leaves the network's current out of the rising edge's limit I7 / (CL + Cc), which stays near 80 V/us.
+     - not covered.
+   * - 34
+     - Finding 30 put the slew prediction within 9 % of the schematic at tt and at ff, 1.98 V, 27 C, where ``hasmo predictions`` reads -11.3 % and -12.1 %, and the sizing document gave the spread over 42 points against the schematic in one sentence and against the prediction in another.
+     - low
+     - Both documents take the error against the prediction, as ``hasmo predictions`` does.
+     - not covered.
+   * - 35
+     - At 45 of the 63 points the boost acts on neither gain -1 edge in the model, so the rising and falling readings tie and the model named the falling edge as the slowest by the order of its table. At tt the bench's slowest edge is the rising one (7.56 V/us against 8.06 V/us).
+     - low
+     - A tie names the rising edge, which also carries the network's current.
+     - not covered.
+
+The reviewer found sound: the edge directions of the slew model (a falling output through MO2, a rising one through MA1, MO1, MND and MNO and no faster than I7 / (CL + Cc)) against the netlist, the swing window 2 |A - A0| / (A0 (A + 2)) against the bench's reading, a gain that falls monotonically towards both rails at tt and at ss, 1.62 V, 125 C, the swing within -10.7 mV to +6.7 mV of the bench at all 63 points, the handling of signoff's exit codes and of ranges in bench output, the boost's excess current (1.78 uA), node capacitance (0.32 pF) and turn-on delays (60 ns to 614 ns) from the tables, and the figures of the sizing document that the stored runs hold. The reviewer did not check the boost study or its table, the overshoot at 50 kOhm against 10 kOhm, the widening of MA1 and MA2 against a simulation of MAT, or the distortion figure. In simulation at tt the diode node ``a1`` fell only to 1.03 V within the edge, against the 0.80 V at which the model turns the boost on, because the threshold source starts in triode; the turn-on delay is therefore an estimate that this review did not hold to a transient.

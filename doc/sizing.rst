@@ -317,7 +317,7 @@ In the run of ``signoff run signoff/ota.toml`` on commit 0438422 the schematic r
      - sample 4
      - 80 dB
 
-Where the outputs settle without overshoot the slew bench reads 4.62 V/us to 10.8 V/us, and 0 at all 21 points at 125 C, where an output overshoots by 16 % to 51 % of its step. The sizing's slew prediction, with the boost's turn-on delay counted, is 8 % to 14 % above the schematic at the 42 points that read a slope (see Slew attempts and Design review, finding 30), and the settling time at tt is 134.4 ns. At tt, 1.8 V, 27 C (``signoff sim``) ``noise.sp`` reads 0.233 uV and ``distortion.sp`` -22.96 dB, with ``fourier`` giving the same -22.96 dB. The noise row divides the output noise integrated from 1 kHz by the dc gain, and with the dominant pole near 31 Hz that integral is set by the flicker noise near 1 kHz, so the figure is not the noise over the amplifier's bandwidth. The thermal noise of the pair and the folding sources, 4kT gamma / gm with gamma from 2/3 to 1, integrated over pi/2 times the GBW, gives 121 uV to 148 uV, and the simulated input-referred density is 40 nV/rtHz to 42 nV/rtHz between 1 MHz and 10 MHz, 1.4 times that formula's, which leaves out the mirror and the cascodes. The distortion reading is set by slewing, because the 0.5 V, 5 MHz sine needs 15.7 V/us and the output slews at about 7.6 V/us at tt (see Design review, finding 30). The stretch rows read dc_gain 105.2 dB to 116.1 dB, power 487 uW to 1255 uW and an offset of 4.25 mV at three sigma over 30 samples. The three planted faults (``tests/faults/``) halve the area of Cc, keep half of the fingers of M5 and widen MSU2 64 times in ``load_design``, which hands the sized design to both writers. In the same run the sign-off saw phase_margin, gbw and startup fail on the rebuilt schematics.
+Where the outputs settle without overshoot the slew bench reads 4.62 V/us to 10.8 V/us, and 0 at all 21 points at 125 C, where an output overshoots by 16 % to 51 % of its step. With the boost's turn-on delay counted, the schematic reads 8 % to 14 % under the sizing's slew prediction at the 42 points that read a slope (the error taken against the prediction, as ``hasmo predictions`` takes it) (see Slew attempts and Design review, finding 30), and the settling time at tt is 134.4 ns. At tt, 1.8 V, 27 C (``signoff sim``) ``noise.sp`` reads 0.233 uV and ``distortion.sp`` -22.96 dB, with ``fourier`` giving the same -22.96 dB. The noise row divides the output noise integrated from 1 kHz by the dc gain, and with the dominant pole near 31 Hz that integral is set by the flicker noise near 1 kHz, so the figure is not the noise over the amplifier's bandwidth. The thermal noise of the pair and the folding sources, 4kT gamma / gm with gamma from 2/3 to 1, integrated over pi/2 times the GBW, gives 121 uV to 148 uV, and the simulated input-referred density is 40 nV/rtHz to 42 nV/rtHz between 1 MHz and 10 MHz, 1.4 times that formula's, which leaves out the mirror and the cascodes. The distortion reading is set by slewing, because the 0.5 V, 5 MHz sine needs 15.7 V/us and the output slews at about 7.6 V/us at tt (see Design review, finding 30). The stretch rows read dc_gain 105.2 dB to 116.1 dB, power 487 uW to 1255 uW and an offset of 4.25 mV at three sigma over 30 samples. The three planted faults (``tests/faults/``) halve the area of Cc, keep half of the fingers of M5 and widen MSU2 64 times in ``load_design``, which hands the sized design to both writers. In the same run the sign-off saw phase_margin, gbw and startup fail on the rebuilt schematics.
 
 Mismatch lines against samples
 ------------------------------
@@ -389,7 +389,7 @@ So the row is out of reach by resizing this boost. The plan's class-AB output st
 Predictions against the schematic
 ---------------------------------
 
-``python3 -m hasmo predictions`` (``make predictions``, in CI) runs the open-loop, op, rejection, swing and slew benches through ``signoff sim --schematic`` at the typical point and at the slowest and fastest points of the GBW prediction, and fails where an error exceeds the plan's tolerance (GBW 15 %, phase margin 5 deg, gain, CMRR and PSRR 6 dB, slew rate 20 %, swing 50 mV, power 10 %). A figure that ``signoff/pending`` lists as ``hasmo:predict:ota:FIGURE`` is printed as a listed miss and does not fail, and such a row fails once its figure is within tolerance at all three points, so that it must leave the list. Its run on commit 0438422 printed:
+``python3 -m hasmo predictions`` (``make predictions``, in CI) runs the open-loop, op, rejection, swing and slew benches through ``signoff sim --schematic`` at the typical point and at the slowest and fastest points of the GBW prediction, and fails where an error exceeds the plan's tolerance (GBW 15 %, phase margin 5 deg, gain, CMRR and PSRR 6 dB, slew rate 20 %, swing 50 mV, power 10 %). A figure at a point that ``signoff/pending`` lists as ``hasmo:predict:ota:FIGURE/CORNER_VDD_TEMP`` is printed as a listed miss and does not fail. Such a row fails once its figure is within tolerance at that point, or when the point is no longer one of the three, so that it must leave the list. Its run on commit 0438422 printed:
 
 .. list-table::
    :header-rows: 1

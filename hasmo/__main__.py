@@ -119,7 +119,7 @@ def main(argv=None):
                          help="signoff sim folders, one for each point, emptied by signoff")
     compare.add_argument("-j", "--jobs", type=int, default=os.cpu_count() or 1)
     compare.add_argument("--pending", default="signoff/pending",
-                         help="rows hasmo:predict:ota:FIGURE list the figures that miss")
+                         help="rows hasmo:predict:ota:FIGURE/CORNER_VDD_TEMP list the misses")
     compare.set_defaults(run=predictions)
 
     rings = commands.add_parser("check-rings", help="guard-ring check of a GDS cell")

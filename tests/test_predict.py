@@ -149,14 +149,16 @@ def pending_file(tmp_path, *rows):
 
 
 def test_listed_figures_read(tmp_path):
-    path = pending_file(tmp_path, f"{LISTED}slew_rate  rings at 125 C",
-                        f"{LISTED}psrr_vdd  9 dB over at ff")
-    assert listed_misses(path) == {"slew_rate", "psrr_vdd"}
+    path = pending_file(tmp_path, f"{LISTED}slew_rate/ss_1.62_125  rings at 125 C",
+                        f"{LISTED}psrr_vdd/ff_1.98_27  9 dB over at ff")
+    assert listed_misses(path) == {("slew_rate", "ss_1.62_125"), ("psrr_vdd", "ff_1.98_27")}
 
 
 @pytest.mark.parametrize("row, message", [
-    (f"{LISTED}slew  rings", "names no predicted figure"),
-    (f"{LISTED}slew_rate", "gives no reason"),
+    (f"{LISTED}slew/ss_1.62_125  rings", "names no predicted figure"),
+    (f"{LISTED}slew_rate  rings", "names no point"),
+    (f"{LISTED}slew_rate/  rings", "names no point"),
+    (f"{LISTED}slew_rate/ss_1.62_125", "gives no reason"),
 ])
 def test_garbled_listed_row_fails(tmp_path, row, message):
     with pytest.raises(PredictionError, match=message):
@@ -171,22 +173,39 @@ def test_missing_pending_list_fails(tmp_path):
 def test_listed_miss_does_not_fail_but_an_unlisted_one_does():
     predicted = {figure.name: {TYPICAL: 100.0} for figure in FIGURES}
     simulated = simulated_at(TYPICAL, sr_vus=50.0, cmrr_db=80.0)
-    rows, failures = judge(predicted, simulated, [("typical", TYPICAL)], {"slew_rate"})
+    rows, failures = judge(predicted, simulated, [("typical", TYPICAL)],
+                           {("slew_rate", "tt_1.8_27")})
     verdicts = {row.figure.name: row.verdict() for row in rows}
     assert verdicts["slew_rate"] == "listed miss" and verdicts["cmrr"] == "fail"
     assert len(failures) == 1 and failures[0].startswith("cmrr at tt")
 
 
-def test_listed_figure_within_tolerance_everywhere_fails():
+def test_listed_miss_at_one_point_leaves_the_others_judged():
     predicted = {figure.name: {TYPICAL: 100.0, SLOW: 100.0} for figure in FIGURES}
-    simulated = {**simulated_at(TYPICAL), **simulated_at(SLOW)}
+    simulated = {**simulated_at(TYPICAL, sr_vus=50.0), **simulated_at(SLOW, sr_vus=50.0)}
     points = [("typical", TYPICAL), ("slowest", SLOW)]
-    rows, failures = judge(predicted, simulated, points, {"slew_rate"})
-    assert failures == [f"{LISTED}slew_rate is listed in the pending list, but slew_rate is "
-                        "within its tolerance at every point; its row must go"]
-    # a miss at one of the points keeps the row
-    simulated[("slew", *SLOW)]["sr_vus"] = 50.0
-    assert judge(predicted, simulated, points, {"slew_rate"})[1] == []
+    rows, failures = judge(predicted, simulated, points, {("slew_rate", "ss_1.62_125")})
+    assert [row.verdict() for row in rows if row.figure.name == "slew_rate"] == [
+        "fail", "listed miss"]
+    assert len(failures) == 1 and failures[0].startswith("slew_rate at tt")
+
+
+def test_listed_point_within_tolerance_fails():
+    predicted = {figure.name: {TYPICAL: 100.0, SLOW: 100.0} for figure in FIGURES}
+    simulated = {**simulated_at(TYPICAL), **simulated_at(SLOW, sr_vus=50.0)}
+    points = [("typical", TYPICAL), ("slowest", SLOW)]
+    rows, failures = judge(predicted, simulated, points,
+                           {("slew_rate", "tt_1.8_27"), ("slew_rate", "ss_1.62_125")})
+    assert failures == [f"{LISTED}slew_rate/tt_1.8_27 is listed in the pending list, but "
+                        "slew_rate is within its tolerance at tt, 1.8 V, 27 C; its row must go"]
+
+
+def test_listed_point_that_is_not_judged_fails():
+    predicted = {figure.name: {TYPICAL: 100.0} for figure in FIGURES}
+    rows, failures = judge(predicted, simulated_at(TYPICAL), [("typical", TYPICAL)],
+                           {("psrr_vdd", "ff_1.98_27")})
+    assert failures == [f"{LISTED}psrr_vdd/ff_1.98_27 is listed in the pending list, but "
+                        "ff_1.98_27 is not one of the points judged; its row must go"]
 
 
 # the real design through signoff sim
@@ -199,5 +218,7 @@ def test_predictions_hold_on_the_schematic(tmp_path, monkeypatch):
     assert len(lines) == 1 + 3 * len(FIGURES)
     listed = listed_misses(ROOT / "signoff" / "pending")
     for line in lines[1:]:
-        figure, verdict = line.split(",")[0], line.split(",")[-1]
-        assert verdict == "pass" or (verdict == "listed miss" and figure in listed), line
+        figure, corner, vdd, temp = line.split(",")[:4]
+        verdict = line.split(",")[-1]
+        key = (figure, f"{corner}_{vdd}_{temp}")
+        assert verdict == "pass" or (verdict == "listed miss" and key in listed), line

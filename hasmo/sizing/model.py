@@ -562,9 +562,11 @@ class Model:
         # the sink mirror, and no faster than M7 can charge CL
         edges = {}
         for name, step in SLEW_STEPS.items():
-            edges[f"{name} falling"] = ramp_reading(step, class_a, boosted, delays["source"])
             edges[f"{name} rising"] = ramp_reading(step, min(class_a, second),
                                                    min(boosted, second), delays["sink"])
+            edges[f"{name} falling"] = ramp_reading(step, class_a, boosted, delays["source"])
+        # where the boost acts on neither edge the two tie, and the rising one is named, as
+        # it also carries the feedback network's current
         slowest = min(edges, key=edges.get)
         power = point.vdd * self.supply_current(design, op)
         found.update({"slew_rate": edges[slowest] * reading / 1e6, "power": power * 1e6,

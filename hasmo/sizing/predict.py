@@ -132,9 +132,14 @@ def read_predictions(path, points):
     return values
 
 
+def point_key(point):
+    corner, vdd, temp = point
+    return f"{corner}_{vdd:g}_{temp:g}"
+
+
 def listed_misses(path):
-    """The figures that signoff/pending lists as predictions that miss their tolerance, one
-    row each, keyed hasmo:predict:ota:FIGURE."""
+    """The figures and points that signoff/pending lists as predictions that miss their
+    tolerance, one row each, keyed hasmo:predict:ota:FIGURE/CORNER_VDD_TEMP."""
     path = Path(path)
     if not path.is_file():
         raise PredictionError(f"{path} is missing")
@@ -144,12 +149,14 @@ def listed_misses(path):
         key = line.split(maxsplit=1)[0] if line.strip() else ""
         if not key.startswith(LISTED):
             continue
-        figure = key[len(LISTED):]
+        figure, slash, point = key[len(LISTED):].partition("/")
         if figure not in names:
             raise PredictionError(f"{path}:{number}: {key} names no predicted figure")
+        if not slash or not point:
+            raise PredictionError(f"{path}:{number}: {key} names no point")
         if len(line.split(maxsplit=1)) < 2:
             raise PredictionError(f"{path}:{number}: {key} gives no reason")
-        listed.add(figure)
+        listed.add((figure, point))
     return listed
 
 
@@ -240,8 +247,8 @@ def parse_sim(text, benches=BENCHES):
 
 def judge(predictions, simulated, points, listed=frozenset()):
     """Rows of each figure at each point, and the failures: a missing value, an error past
-    the tolerance of a figure that is not listed, and a listed figure that meets its
-    tolerance at every point, whose row must then leave the pending list."""
+    the tolerance at a point that is not listed for that figure, and a listed figure and
+    point within tolerance, whose row must then leave the pending list."""
     rows, failures = [], []
     for label, point in points:
         for figure in FIGURES:
@@ -255,17 +262,21 @@ def judge(predictions, simulated, points, listed=frozenset()):
                                 f"({label})")
                 continue
             row = Row(label, figure, point, predicted, printed[figure.printed],
-                      figure.name in listed)
+                      (figure.name, point_key(point)) in listed)
             rows.append(row)
             if not row.passed and not row.listed:
                 failures.append(f"{figure.name} at {where(point)} ({label}): schematic "
                                 f"{row.simulated:g} {figure.unit} against {predicted:g} predicted, "
                                 f"error {row.shown_error()} past {figure.limit()}")
-    for name in sorted(listed):
-        judged = [row for row in rows if row.figure.name == name]
-        if judged and len(judged) == len(points) and all(row.passed for row in judged):
-            failures.append(f"{LISTED}{name} is listed in the pending list, but {name} is "
-                            "within its tolerance at every point; its row must go")
+            if row.passed and row.listed:
+                failures.append(f"{LISTED}{figure.name}/{point_key(point)} is listed in the "
+                                f"pending list, but {figure.name} is within its tolerance at "
+                                f"{where(point)}; its row must go")
+    judged = {point_key(point) for _, point in points}
+    for figure, point in sorted(listed):
+        if point not in judged:
+            failures.append(f"{LISTED}{figure}/{point} is listed in the pending list, but "
+                            f"{point} is not one of the points judged; its row must go")
     return rows, failures
 
 
