@@ -357,6 +357,6 @@ The predictions of nine figures, the listed misses of ``signoff/pending``, the s
      - At 45 of the 63 points the boost acts on neither gain -1 edge in the model, so the rising and falling readings tie and the model named the falling edge as the slowest by the order of its table. At tt the bench's slowest edge is the rising one (7.56 V/us against 8.06 V/us).
      - low
      - A tie names the rising edge, which also carries the network's current.
-     - not covered.
+     - ``tests/test_swing_slew.py`` (the rising gain -1 edge named at tt, where the boost acts on neither).
 
 The reviewer found sound: the edge directions of the slew model (a falling output through MO2, a rising one through MA1, MO1, MND and MNO and no faster than I7 / (CL + Cc)) against the netlist, the swing window 2 |A - A0| / (A0 (A + 2)) against the bench's reading, a gain that falls monotonically towards both rails at tt and at ss, 1.62 V, 125 C, the swing within -10.7 mV to +6.7 mV of the bench at all 63 points, the handling of signoff's exit codes and of ranges in bench output, the boost's excess current (1.78 uA), node capacitance (0.32 pF) and turn-on delays (60 ns to 614 ns) from the tables, and the figures of the sizing document that the stored runs hold. The reviewer did not check the boost study or its table, the overshoot at 50 kOhm against 10 kOhm, the widening of MA1 and MA2 against a simulation of MAT, or the distortion figure. In simulation at tt the diode node ``a1`` fell only to 1.03 V within the edge, against the 0.80 V at which the model turns the boost on, because the threshold source starts in triode; the turn-on delay is therefore an estimate that this review did not hold to a transient.

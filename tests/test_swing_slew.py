@@ -53,3 +53,11 @@ def test_swing_without_an_operating_point_fails(typical):
     with pytest.raises(ModelError):
         model.swing(design, Limits(ROOT / "signoff" / "ota.limits.toml").points()[0].__class__(
             "nokit", "nokit", "nom", "nom", 1.8, 27.0))
+
+
+def test_slowest_edge_without_the_boost_is_the_rising_one(typical):
+    design, model, point = typical
+    detail = model.figures(design, model.operating_point(design, point, balance=True))["detail"]
+    # the boost turns on after the gain -1 edge is over, so both of its edges read class A
+    assert min(detail["boost_delay"].values()) > 1.0 / (detail["class_a_edge"] * 1e6)
+    assert detail["slowest_edge"] == "gain -1 rising"
