@@ -40,3 +40,8 @@ def test_edges_read_with_the_overshoot_over_the_step():
 def test_run_with_an_edge_or_the_reading_missing_fails(log):
     with pytest.raises(StudyError, match="of 4 edges"):
         edges(log)
+
+
+def test_resize_with_fingers_that_do_not_match_the_width_fails():
+    with pytest.raises(StudyError, match="not 2 fingers"):
+        resize(CELLS, {"MO1": (12, 0.15, 2)})

@@ -5,7 +5,7 @@ import pytest
 
 from hasmo.sizing.model import Model, ModelError, ramp_reading
 from hasmo.sizing.size import load_design
-from hasmo.sizing.spec import Limits
+from hasmo.sizing.spec import Limits, Point
 
 ROOT = Path(__file__).resolve().parents[1]
 SIZED = ROOT / "build" / "design" / "ota.json"
@@ -51,8 +51,7 @@ def test_swing_narrows_with_a_tighter_window_and_stays_within_the_rails(typical)
 def test_swing_without_an_operating_point_fails(typical):
     design, model, point = typical
     with pytest.raises(ModelError):
-        model.swing(design, Limits(ROOT / "signoff" / "ota.limits.toml").points()[0].__class__(
-            "nokit", "nokit", "nom", "nom", 1.8, 27.0))
+        model.swing(design, Point("nokit", "nokit", "nom", "nom", 1.8, 27.0))
 
 
 def test_slowest_edge_without_the_boost_is_the_rising_one(typical):

@@ -8,12 +8,14 @@ thread per run, in its own folder. Nothing here changes the design or its netlis
 import argparse
 import re
 import shutil
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from ..devices.sweep import junctions
+from ..devices.spice import DONE, SpiceError, run_deck
+from .model import Device
+from .netlist import NetlistError, mos_lines
+from .predict import PredictionError, point_key, simulate
 
 # corner, vdd, temp: the slowest and fastest boost currents and the points that rang
 POINTS = (("tt", 1.8, 27.0), ("ss", 1.62, 125.0), ("ss_rclow", 1.62, 125.0),
@@ -50,7 +52,8 @@ class StudyError(RuntimeError):
 
 
 def resize(cells, sizes):
-    """The cells' text with each named instance at its (W, L, fingers) and junctions."""
+    """The cells' text with each named instance rewritten by the netlist writer at its
+    (W, L, fingers)."""
     found = set()
 
     def line(match):
@@ -59,9 +62,13 @@ def resize(cells, sizes):
             return match.group(0)
         found.add(name)
         w, l, fingers = sizes[name]
-        area, perimeter = junctions(w, fingers)
-        return (f"X{name} {match.group(2)} {match.group(3)} w={w:g} l={l:g} nf={fingers} "
-                f"ad={area:g} as={area:g} pd={perimeter:g} ps={perimeter:g}")
+        device = Device(name, "n" if "nfet" in match.group(3) else "p", w, l, "ota", "", 0.0)
+        if device.fingers != fingers:
+            raise StudyError(f"{name}: W = {w:g} um is not {fingers} fingers")
+        try:
+            return mos_lines(device)[0]
+        except NetlistError as error:
+            raise StudyError(str(error)) from None
 
     text = "\n".join(INSTANCE.sub(line, row) for row in cells.splitlines()) + "\n"
     missing = sorted(set(sizes) - found)
@@ -85,38 +92,37 @@ def edges(log):
 
 
 def templates(config, resistor, folder):
-    """The slew deck and cells at each point, from signoff sim."""
+    """The slew deck and cells at each point, from signoff sim, with the resistors set and
+    the deck closed by the marker that run_deck waits for."""
+    try:
+        simulate(config, POINTS, folder, benches=("slew",))
+    except PredictionError as error:
+        raise StudyError(str(error)) from None
     made = {}
-    for corner, vdd, temp in POINTS:
-        out = folder / f"sim_{corner}_{vdd:g}_{temp:g}"
-        command = ["signoff", "sim", str(config), "slew", "--corner", corner, "--schematic",
-                   "--samples", "0", "--at", f"vdd={vdd:g}", "--at", f"temp={temp:g}",
-                   "--out", str(out)]
-        done = subprocess.run(command, capture_output=True, text=True, timeout=600)
-        if done.returncode not in (0, 1):
-            raise StudyError(f"{' '.join(command)} exited with {done.returncode}")
+    for point in POINTS:
+        out = folder / point_key(point)
         runs = sorted((out / "spec" / "slew").glob("*/run.sp"))
         if len(runs) != 1:
             raise StudyError(f"{out} holds {len(runs)} slew decks")
         deck, count = re.subn(r"\bresistor=\S+", f"resistor={resistor}", runs[0].read_text())
         if count != 1:
             raise StudyError(f"{runs[0]} sets the resistor {count} times, not once")
-        made[(corner, vdd, temp)] = (deck, (runs[0].parent / "cells.spice").read_text(),
-                                     out / "spice" / ".spiceinit")
+        deck, count = re.subn(r"^\.endc$", f"echo {DONE}\n.endc", deck, flags=re.M)
+        if count != 1:
+            raise StudyError(f"{runs[0]} has {count} control sections, not one")
+        made[point] = (deck, (runs[0].parent / "cells.spice").read_text())
     return made
 
 
 def run_one(job):
-    folder, deck, cells, init = job
+    folder, deck, cells = job
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / "run.sp").write_text(deck)
     (folder / "cells.spice").write_text(cells)
-    if init.is_file():
-        shutil.copy(init, folder / ".spiceinit")
-    done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True,
-                          text=True, timeout=600)
-    (folder / "run.log").write_text(done.stdout + done.stderr)
-    return edges(done.stdout)
+    try:
+        log = run_deck(deck, folder, "run")
+    except SpiceError as error:
+        raise StudyError(str(error)) from None
+    return edges(log.read_text())
 
 
 def main(argv=None):
@@ -132,10 +138,9 @@ def main(argv=None):
     made = templates(args.config, args.resistor, folder)
     jobs, keys = [], []
     for index, (name, sizes) in enumerate(CANDIDATES.items()):
-        for point, (deck, cells, init) in made.items():
-            corner, vdd, temp = point
-            jobs.append((folder / f"candidate_{index}" / f"{corner}_{vdd:g}_{temp:g}", deck,
-                         resize(cells, sizes), init))
+        for point, (deck, cells) in made.items():
+            jobs.append((folder / f"candidate_{index}" / point_key(point), deck,
+                         resize(cells, sizes)))
             keys.append((name, point))
     with ThreadPoolExecutor(max_workers=max(1, args.jobs)) as pool:
         results = list(pool.map(run_one, jobs))

@@ -82,6 +82,11 @@ class Judge:
             worst = min(worst, self.least(steered["states"], ("M13", "M15"), point.temp))
         return worst
 
+    def boost_stack(self, design, point):
+        gen = self.model.generator(design, point)
+        return min(self.least(self.model.boost_steered(design, point, gen, steer), ("MAT",),
+                              point.temp) for steer in (1, -1))
+
 
 def saturation(model, design, points, margin):
     """Every device with current saturated at every point, and with the whole tail in one

@@ -1,7 +1,7 @@
 """Operating point and small-signal figures of the OTA and cgm_bias from the device tables."""
 
 import math
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 
 from ..devices import passives
 from ..devices.lookup import Tables
@@ -461,38 +461,33 @@ class Model:
         # the injector pulls vbp towards vss, so it can never tie vbp to vbn
         return {"su": su, "leak": states["MSU3"].id, "states": states}
 
-    def boost_steered(self, design, point, gen, steer):
-        """MAT and the boost input device that carries the whole boost tail, with that
-        device's gate at the input common mode, as when the main pair is steered the same
-        way."""
+    def boost_tail(self, design, point, gen, name, share):
+        """MAT's state and its drain voltage with the given share of its current in one
+        boost input device, whose gate is at the input common mode."""
         d = design.devices
-        name = "MA1" if steer > 0 else "MA2"
         at = 0.1
         for _ in range(60):
             tail = self.copy(d["MAT"], point, gen, at)
-            side = self.state(d[name], point, vds=1.0, vsb=at, current=tail.id)
+            side = self.state(d[name], point, vds=1.0, vsb=at, current=tail.id * share)
             update = design.input_cm - side.vgs
             if update <= 0.005:
-                raise ModelError(f"MAT has no drain voltage with the boost tail in {name} at "
-                                 f"{point}")
+                raise ModelError(f"MAT has no drain voltage with {share:g} of its current in "
+                                 f"{name} at {point}")
             if abs(update - at) < 1e-6:
                 break
             at = update
+        return tail, at
+
+    def boost_steered(self, design, point, gen, steer):
+        """MAT with the whole boost tail in one boost input device, as when the main pair is
+        steered the same way."""
+        tail, _ = self.boost_tail(design, point, gen, "MA1" if steer > 0 else "MA2", 1.0)
         return {"MAT": tail}
 
     def boost(self, design, point, gen, nodes):
         d = design.devices
         vdd = point.vdd
-        at = 0.1
-        for _ in range(60):
-            tail = self.copy(d["MAT"], point, gen, at)
-            side = self.state(d["MA1"], point, vds=1.0, vsb=at, current=tail.id / 2)
-            update = design.input_cm - side.vgs
-            if update <= 0.005:
-                raise ModelError(f"MAT has no drain voltage at {point}")
-            if abs(update - at) < 1e-6:
-                break
-            at = update
+        tail, at = self.boost_tail(design, point, gen, "MA1", 0.5)
         share = tail.id / 2
 
         # at rest the threshold source runs in triode and carries the pair's share, with
@@ -605,7 +600,6 @@ class Model:
         the quiescent output by more than the window. A point without an operating point
         is outside."""
         from . import nodal
-        from dataclasses import replace
 
         def open_loop(v):
             moved = replace(design, output_q=v)

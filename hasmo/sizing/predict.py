@@ -80,6 +80,11 @@ class Row:
             return f"{self.error * 100:+.1f} %"
         return f"{self.error:+.2f} {self.figure.unit}"
 
+    def miss(self):
+        return (f"{self.figure.name} at {where(self.point)} ({self.label}): schematic "
+                f"{self.simulated:g} {self.figure.unit} against {self.predicted:g} predicted, "
+                f"error {self.shown_error()} past {self.figure.limit()}")
+
     def verdict(self):
         if self.passed:
             return "pass"
@@ -170,12 +175,15 @@ def pick_points(predictions):
 
 # signoff sim on the schematics
 
-def simulate(config, points, runs, jobs=1):
+def simulate(config, points, runs, jobs=1, benches=BENCHES):
+    """The benches through signoff sim at each point, each in runs/CORNER_VDD_TEMP; returns
+    what they printed."""
     output = []
-    for corner, vdd, temp in dict.fromkeys(points):
-        command = ["signoff", "sim", str(config), *BENCHES, "--corner", corner, "--schematic",
+    for point in dict.fromkeys(points):
+        corner, vdd, temp = point
+        command = ["signoff", "sim", str(config), *benches, "--corner", corner, "--schematic",
                    "--samples", "0", "--at", f"vdd={vdd:g}", "--at", f"temp={temp:g}",
-                   "--out", str(Path(runs) / f"{corner}_{vdd:g}_{temp:g}"), "-j", str(jobs)]
+                   "--out", str(Path(runs) / point_key(point)), "-j", str(jobs)]
         try:
             done = subprocess.run(command, capture_output=True, text=True, timeout=SIGNOFF_TIMEOUT)
         except FileNotFoundError:
@@ -265,9 +273,7 @@ def judge(predictions, simulated, points, listed=frozenset()):
                       (figure.name, point_key(point)) in listed)
             rows.append(row)
             if not row.passed and not row.listed:
-                failures.append(f"{figure.name} at {where(point)} ({label}): schematic "
-                                f"{row.simulated:g} {figure.unit} against {predicted:g} predicted, "
-                                f"error {row.shown_error()} past {figure.limit()}")
+                failures.append(row.miss())
             if row.passed and row.listed:
                 failures.append(f"{LISTED}{figure.name}/{point_key(point)} is listed in the "
                                 f"pending list, but {figure.name} is within its tolerance at "
@@ -323,9 +329,7 @@ def run(predictions_path, limits, config, out, runs, jobs=1, pending="signoff/pe
     print(f"predictions: {write_comparison(rows, out)}")
     for row in rows:
         if row.listed and not row.passed:
-            print(f"listed miss: {row.figure.name} at {where(row.point)} ({row.label}): "
-                  f"schematic {row.simulated:g} {row.figure.unit} against {row.predicted:g} "
-                  f"predicted, error {row.shown_error()} past {row.figure.limit()}")
+            print(f"listed miss: {row.miss()}")
     for failure in failures:
         print(f"fail: {failure}")
     return 1 if failures else 0

@@ -378,7 +378,7 @@ class Sizer:
         of them, keeps its saturation margin at every point (design review, finding 29)."""
         margin = self.target("saturation_margin_v")
         for _ in range(most):
-            least = min(self.across(boost_margin_at, design, self.points, margin))
+            least = min(self.across(judge_at, design, self.points, margin, "boost_stack"))
             if least >= 0:
                 return
             fingers = design.devices["MA1"].fingers + 1
@@ -483,17 +483,6 @@ def figures_at(root, design, point, balance):
         return op, model.figures(design, op)
     except ModelError as error:
         return error
-
-
-def boost_margin_at(root, design, point, margin):
-    """Saturation margin of MAT with the whole boost tail in MA1 at one point; -1 V where
-    there is no operating point."""
-    model = shared_model(root)
-    try:
-        state = model.boost_steered(design, point, model.generator(design, point), 1)["MAT"]
-    except ModelError:
-        return -1.0
-    return checks.saturation_margin(state, point.temp, margin)
 
 
 def swing_at(root, design, point):
@@ -658,17 +647,18 @@ class Result:
             leaks.append((op["startup"]["leak"], op["gen"]["current"], str(point)))
         if typical is None:
             raise DesignError("the typical point has no operating point")
+        swings = []
         for point, found in zip(sizer.points, sizer.across(swing_at, design, sizer.points)):
             if isinstance(found, ModelError):
                 self.refusals.append(checks.Refusal("model", "output swing", str(point),
                                                     str(found)))
                 continue
             self.rows.append(("output_swing", point, found))
+            swings.append(("output_swing", found, str(point)))
             if point == sizer.nominal:
                 typical[1]["output_swing"] = found
         found, self.checks["output_swing"] = checks.least_over(
-            [("output_swing", value, str(point)) for name, point, value in self.rows
-             if name == "output_swing"], {"output_swing": sizer.limits.bound("output_swing")},
+            swings, {"output_swing": sizer.limits.bound("output_swing")},
             "as the gain -1 amplifier keeps its gain within 1 %", "M6, M7", "V")
         self.refusals += found
 
