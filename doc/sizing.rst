@@ -352,7 +352,7 @@ The slew_rate row is missed on the schematic. The attempts to meet it so far:
 3. Threshold sources at the PMOS line's length (``long sources``), so that the threshold tracks the generator's diode. In the model the threshold over the boost tail then spans 0.68 to 0.71 over the 63 points, against 0.70 to 0.92 for the sized design.
 4. A threshold near the whole boost tail (``high threshold``), so that the boost lets go earlier in the edge.
 
-``python3 -m hasmo.sizing.boost_study`` (commit 96262c1, ``--resistor 10k``) rewrote the boost in copies of the schematic's cells and ran the slew deck at seven points. The slowest edge and the largest overshoot of the four edges at three of them:
+``python3 -m hasmo.sizing.boost_study`` (commit e5c89c0, ``--resistor 10k``) rewrote the boost in copies of the schematic's cells and ran the slew deck at seven points; the three resized boosts read the same on commit 96262c1, where the sized boost still had MA1 and MA2 of 4 um. The slowest edge and the largest overshoot of the four edges at three of them:
 
 .. list-table::
    :header-rows: 1
@@ -364,7 +364,7 @@ The slew_rate row is missed on the schematic. The attempts to meet it so far:
    * - sized
      - 7.6 V/us, 0 %
      - 4.7 V/us, 0 %
-     - 11.4 V/us, 12 %
+     - 12.3 V/us, 30 %
    * - short mirrors
      - 26.0 V/us, 16 %
      - 10.9 V/us, 2 %
@@ -384,7 +384,7 @@ No resized boost reads 30 V/us at the cold end without ringing at the hot one. T
 - Once the boost lets go, the output keeps its slope for about one time constant of the second pole, 1 / (2 pi p2), near 2.5 ns. At 60 V/us that carries the output 0.15 V on, three times the 50 mV (10 % of 0.5 V) that the follower's step allows. A threshold that lets go earlier leaves the last part of the edge to the class-A rate, 4.7 V/us at the cold end.
 - The boost's diode node must move by about a threshold voltage on its excess current before the boost acts, and back before it lets go. Short devices bring this to a few nanoseconds, still comparable with the 13 ns of a 0.4 V rise at 30 V/us.
 
-So the row is out of reach by resizing this boost. The plan's class-AB output stage, or a boost whose current does not follow the bias current, is the next step, and either is a change of the architecture that needs the plan's review first. With the 50 kOhm network that the slew deck had before, the same boosts overshot 7 to 11 points of the step more on the gain -1 edge (``--resistor 50k``), because the network's pole with the 0.25 pF on ``inn`` sat near 26 MHz (see Design review, finding 31); the deck now has 10 kOhm.
+So the row is out of reach by resizing this boost. The plan's class-AB output stage, or a boost whose current does not follow the bias current, is the next step, and either is a change of the architecture that needs the plan's review first. With the 50 kOhm network that the slew deck had before, the same boosts overshot 7 to 11 points of the step more on the gain -1 edge (``--resistor 50k`` on commit 96262c1), because the network's pole with the 0.25 pF on ``inn`` sat near 26 MHz (see Design review, finding 31); the deck now has 10 kOhm.
 
 Predictions against the schematic
 ---------------------------------
