@@ -31,6 +31,20 @@ class TableError(RuntimeError):
     pass
 
 
+@dataclass(frozen=True)
+class Where:
+    """The bias of a lookup, for its error messages."""
+    device: str
+    l: float
+    vds: float
+    vsb: float
+    temp: float
+
+    def __str__(self):
+        return (f"{self.device} at L = {self.l:g} um, vds {self.vds:g} V, vsb {self.vsb:g} V, "
+                f"{self.temp:g} C")
+
+
 @dataclass
 class Table:
     path: Path
@@ -46,6 +60,20 @@ class Table:
     def __post_init__(self):
         if self.stack is None:
             self.stack = np.stack([self.data[name] for name in QUANTITIES]).astype(float)
+        # logarithms of the positive entries, taken once for the blends of every lookup
+        self.positive = self.stack > 0
+        self.logs = np.log(np.where(self.positive, self.stack, 1.0))
+        self.layers = {}
+
+    def layer(self, temp):
+        """Index of a stored temperature."""
+        if temp not in self.layers:
+            found = np.flatnonzero(np.abs(self.temps - temp) <= 1e-6)
+            if not found.size:
+                stored = ", ".join(f"{t:g}" for t in self.temps)
+                raise OffGrid("temp", f"{temp:g} C is not stored in {self.path} ({stored} C)")
+            self.layers[temp] = int(found[0])
+        return self.layers[temp]
 
 
 def parse_quantity(name):
@@ -90,6 +118,9 @@ def read_table(path, device, l, corner):
     w = float(fields["w_um"])
     if not w > 0:
         raise TableError(f"table {path}: width {w} um")
+    for quantity in QUANTITIES:
+        if not np.all(np.isfinite(fields[quantity])):
+            raise TableError(f"table {path}: {quantity} holds a value that is not finite")
 
     # the solver leaves residues near 1e-34 A at VDS = 0, which would give gm/ID
     # there a value; clear them because no current flows without drain voltage
@@ -108,11 +139,12 @@ def blend(first, second, weight):
         return first
     if weight == 1:
         return second
-    straight = (1 - weight) * first + weight * second
     positive = (first > 0) & (second > 0)
-    with np.errstate(divide="ignore", invalid="ignore"):
-        logarithmic = np.exp((1 - weight) * np.log(np.where(positive, first, 1.0))
-                             + weight * np.log(np.where(positive, second, 1.0)))
+    if positive.all():
+        return np.exp((1 - weight) * np.log(first) + weight * np.log(second))
+    straight = (1 - weight) * first + weight * second
+    logarithmic = np.exp((1 - weight) * np.log(np.where(positive, first, 1.0))
+                         + weight * np.log(np.where(positive, second, 1.0)))
     return np.where(positive, logarithmic, straight)
 
 
@@ -130,15 +162,17 @@ def bracket(axis, value, name, path):
 
 def crossing(ratio, valid, gm_id):
     """Segment and weight of the first crossing of gm_id, searched down from the highest VGS."""
-    for upper in range(ratio.size - 1, 0, -1):
-        lower = upper - 1
-        if not (valid[upper] and valid[lower]):
-            continue
-        if min(ratio[lower], ratio[upper]) <= gm_id <= max(ratio[lower], ratio[upper]):
-            if ratio[lower] == ratio[upper]:
-                return upper, 0.0
-            return upper, (gm_id - ratio[upper]) / (ratio[lower] - ratio[upper])
-    return None
+    lower, upper = ratio[:-1], ratio[1:]
+    with np.errstate(invalid="ignore"):
+        inside = (valid[:-1] & valid[1:] & (np.minimum(lower, upper) <= gm_id)
+                  & (gm_id <= np.maximum(lower, upper)))
+    found = np.flatnonzero(inside)
+    if not found.size:
+        return None
+    upper = int(found[-1]) + 1
+    if ratio[upper - 1] == ratio[upper]:
+        return upper, 0.0
+    return upper, (gm_id - ratio[upper]) / (ratio[upper - 1] - ratio[upper])
 
 
 class Tables:
@@ -237,41 +271,41 @@ class Tables:
                           f"(stored: {', '.join(sorted(corners))})")
 
     def at_length(self, table, device, top, bottom, temp, request, vds, vsb, names=None):
-        found = np.flatnonzero(np.abs(table.temps - temp) <= 1e-6)
-        if not found.size:
-            stored = ", ".join(f"{t:g}" for t in table.temps)
-            raise OffGrid("temp", f"{temp:g} C is not stored in {table.path} ({stored} C)")
-        layer = int(found[0])
-        rows = bracket(table.vsb, vsb, "vsb", table.path)
-        columns = bracket(table.vds, vds, "vds", table.path)
+        layer = table.layer(temp)
+        (b0, b1, tb), (d0, d1, td) = (bracket(table.vsb, vsb, "vsb", table.path),
+                                      bracket(table.vds, vds, "vds", table.path))
 
-        def surface(index, at):
-            # the quantities at index over the VGS points at, blended across VSB and VDS
-            block = table.stack[index, layer]
-            (b0, b1, tb), (d0, d1, td) = rows, columns
+        def surface(quantities, at):
+            # the stored quantities over the VGS points at, blended at the request's VSB
+            # and VDS; the first blend takes the stored logarithms
+            select = (quantities, layer, ((b0,), (b1,)), (d0, d1), at)
+            values = table.stack[select]
+            if td == 0:
+                rows = values[:, :, 0]
+            elif td == 1:
+                rows = values[:, :, 1]
+            else:
+                logs, positive = table.logs[select], table.positive[select]
+                both = positive[:, :, 0] & positive[:, :, 1]
+                rows = np.exp((1 - td) * logs[:, :, 0] + td * logs[:, :, 1])
+                if not both.all():
+                    rows = np.where(both, rows, (1 - td) * values[:, :, 0] + td * values[:, :, 1])
+            return blend(rows[:, 0], rows[:, 1], tb)
 
-            def row(b):
-                return blend(block[..., b, d0, at], block[..., b, d1, at], td)
-
-            return blend(row(b0), row(b1), tb)
-
-        def curve(name, at=slice(None)):
-            if name == "vgs":
-                return table.vgs[at]
-            if name == "w":
-                return np.full(table.vgs[at].size, table.w)
-            return surface(INDEX[name], at)
-
-        current = curve("id")
-        valid = current > 0
-        with np.errstate(divide="ignore", invalid="ignore"):
-            ratio = np.where(valid, curve("gm") / np.where(valid, current, 1.0), np.nan)
-        valid &= np.isfinite(ratio)
-        point = f"{device} at L = {table.l:g} um, vds {vds:g} V, vsb {vsb:g} V, {temp:g} C"
+        # the tables hold finite values only, so gm/ID is finite wherever current flows and
+        # the gm curve is needed for a gm/ID request alone
+        axis, target = request
+        if axis == "gm_id":
+            current, gain = surface(slice(0, 2), slice(None))
+            valid = current > 0
+            ratio = np.where(valid, gain / np.where(valid, current, 1.0), np.nan)
+        else:
+            current = surface(slice(0, 1), slice(None))[0]
+            valid = current > 0
+        point = Where(device, table.l, vds, vsb, temp)
         if not valid.any():
             raise OffGrid("vds", f"{vds:g} V carries no drain current, so no gm/ID "
                           f"({point})")
-        axis, target = request
         if axis == "id_w":
             ratio = np.where(valid, current / table.w, np.nan)
         elif axis == "vgs":
@@ -293,26 +327,35 @@ class Tables:
         if found is None:
             raise OffGrid(axis, f"{target:g} is not on the {label} curve of {point}")
 
-        upper, weight = found
-
         # only the two grid rows around the crossing are interpolated
+        upper, weight = found
         near = slice(upper - 1, upper + 1)
+        vgs = table.vgs[near]
+        if weight in (0.0, 1.0):
+            row = 1 - int(weight)
+            gate = vgs[row]
 
-        def along(values, straight=False):
-            # between the two grid rows, on the last axis
-            if weight in (0.0, 1.0):
-                return values[..., 1 - int(weight)]
-            if straight:
-                return (1 - weight) * values[..., 1] + weight * values[..., 0]
-            return blend(values[..., 1], values[..., 0], weight)
+            def along(values):
+                return values[..., row]
+        else:
+            gate = (1 - weight) * vgs[1] + weight * vgs[0]
 
-        def pick(name):
-            return float(along(curve(name, near), straight=name == "vgs"))
+            def along(values):
+                return blend(values[..., 1], values[..., 0], weight)
 
         if names:
             values = dict(zip(QUANTITIES, along(surface(slice(None), near)).tolist()))
-            values["vgs"] = pick("vgs")
+            values["vgs"] = float(gate)
             return {name: values[name] for name in names}
+
+        def pick(name):
+            if name == "vgs":
+                return float(gate)
+            if name == "w":
+                return float(along(np.full(2, table.w)))
+            index = INDEX[name]
+            return float(along(surface(slice(index, index + 1), near)[0]))
+
         value = pick(top)
         if bottom:
             below = pick(bottom)

@@ -16,6 +16,8 @@ SUPPLY_BRANCHES = ("MP1", "MP2", "MPT", "MPM", "MDP", "M9", "M10", "M7", "MSU1")
 SLEW_STEPS = {"gain -1": 1.0, "follower": 0.5}
 # the swing row's window on the gain of the gain -1 amplifier
 SWING_WINDOW = 0.01
+# device states kept for reuse; the searches ask for the same state many times over
+STATE_MEMORY = 200_000
 
 
 class ModelError(RuntimeError):
@@ -36,21 +38,49 @@ def ramp_reading(step, before, after, delay):
     return 0.8 * step / (time_at(0.9 * step) - time_at(0.1 * step))
 
 
-def falling_root(function, low, high, what, steps=60):
-    """Root of a function that falls from positive at low to negative at high."""
-    if function(low) <= 0:
+def falling_root(function, low, high, what, steps=60, tolerance=1e-9):
+    """Root of a function that falls from positive at low to negative at high, by Brent's
+    method: inverse quadratic or secant steps where they shrink the bracket fast enough,
+    bisection elsewhere. The gaps it solves step to plus or minus one outside the range in
+    which their devices have a state, and the bisection steps carry it across those."""
+    f_low, f_high = function(low), function(high)
+    if f_low <= 0:
         raise ModelError(f"{what}: no solution above {low:g} V")
-    if function(high) >= 0:
+    if f_high >= 0:
         raise ModelError(f"{what}: no solution below {high:g} V")
+    previous, f_previous = low, f_low
+    current, f_current = high, f_high
+    block, f_block = previous, f_previous
+    step = last = current - previous
     for _ in range(steps):
-        middle = (low + high) / 2
-        if function(middle) > 0:
-            low = middle
+        if (f_previous > 0) != (f_current > 0):
+            block, f_block = previous, f_previous
+            step = last = current - previous
+        if abs(f_block) < abs(f_current):
+            previous, current, block = current, block, current
+            f_previous, f_current, f_block = f_current, f_block, f_current
+        delta = tolerance / 2
+        half = (block - current) / 2
+        if f_current == 0 or abs(half) < delta:
+            return current
+        if abs(last) > delta and abs(f_current) < abs(f_previous):
+            if previous == block:
+                trial = -f_current * (current - previous) / (f_current - f_previous)
+            else:
+                slope_previous = (f_previous - f_current) / (previous - current)
+                slope_block = (f_block - f_current) / (block - current)
+                trial = (-f_current * (f_block * slope_block - f_previous * slope_previous)
+                         / (slope_block * slope_previous * (f_block - f_previous)))
+            if 2 * abs(trial) < min(abs(last), 3 * abs(half) - delta):
+                last, step = step, trial
+            else:
+                last = step = half
         else:
-            high = middle
-        if high - low < 1e-7:
-            break
-    return (low + high) / 2
+            last = step = half
+        previous, f_previous = current, f_current
+        current += step if abs(step) > delta else math.copysign(delta, half)
+        f_current = function(current)
+    return current
 
 
 def false_position(function, low, high, f_low=None, f_high=None, tolerance=1e-7, residual=0.0,
@@ -140,21 +170,34 @@ class Model:
         self.root = tables_root
         self.tables = Tables(tables_root)
         self.cache = {}
+        self.states = {}
+        self.passive_terms = None
 
     # device states
     def state(self, device, point, *, vds, vsb=0.0, vgs=None, current=None):
+        key = (device.kind, device.w, device.l, device.series, point, vds, vsb, vgs, current)
+        found = self.states.get(key)
+        if found is None:
+            found = self.states[key] = self.solve_state(device, point, vds, vsb, vgs, current)
+        if isinstance(found, ValueError):
+            raise ModelError(f"{device.name} at {point}: {found}")
+        return State(device, found["vgs"], vds, vsb, found)
+
+    def solve_state(self, device, point, vds, vsb, vgs, current):
+        """The table's quantities scaled to the device, or the table's error."""
+        if len(self.states) >= STATE_MEMORY:
+            self.states.clear()
         kwargs = {"vgs": vgs} if current is None else {"id_w": current / device.w}
         try:
             values = self.tables.state(DEVICES[device.kind], corner=point.process,
                                        temp=point.temp, l=device.l, vds=vds, vsb=vsb, **kwargs)
         except ValueError as error:
-            raise ModelError(f"{device.name} at {point}: {error}") from None
+            return error
         # a series stack is taken as one device of the same length and 1/series of the width,
         # as in the long-channel limit
         scale = device.w / FINGER_W / device.series
-        values = {name: value * scale if name in SCALED else value
-                  for name, value in values.items()}
-        return State(device, values["vgs"], vds, vsb, values)
+        return {name: value * scale if name in SCALED else value
+                for name, value in values.items()}
 
     def diode(self, device, point, current, vsb=0.0):
         """A diode-connected device: its gate voltage at a current, with VDS = VGS."""
@@ -166,11 +209,18 @@ class Model:
             vgs = state.vgs
         return state
 
+    @property
+    def terms(self):
+        """The passive terms of the table folder, read once."""
+        if self.passive_terms is None:
+            self.passive_terms = passives.read_terms(self.root)
+        return self.passive_terms
+
     def resistance(self, length, point):
-        return passives.resistance("res_high_po", point.res, point.temp, length, root=self.root)
+        return passives.resistor_value(self.terms, "res_high_po", point.res, point.temp, length)
 
     def capacitance(self, side, point):
-        return passives.capacitance(point.cap, point.temp, side, side, root=self.root)
+        return passives.mim_value(self.terms, point.cap, point.temp, side, side)
 
     # the generator
     def generator(self, design, point):

@@ -95,8 +95,20 @@ class Network:
             raise ModelError("the small-signal network is singular") from None
         return voltages[self.index[node]]
 
-    def response(self, frequencies, stimulus):
-        return np.array([self.solve(f, stimulus) for f in frequencies])
+    def response(self, frequencies, stimulus, node="out"):
+        """The same as solve at many frequencies, as one batched solve."""
+        frequencies = np.asarray(frequencies, dtype=float)
+        matrices = (self.conductance
+                    + (2j * math.pi * frequencies)[:, None, None] * self.capacitance)
+        driven = np.zeros(len(DRIVEN), dtype=complex)
+        for name, value in stimulus.items():
+            driven[DRIVEN.index(name)] = value
+        right = -matrices[:, :, self.size:] @ driven
+        try:
+            voltages = np.linalg.solve(matrices[:, :, :self.size], right[..., None])
+        except np.linalg.LinAlgError:
+            raise ModelError("the small-signal network is singular") from None
+        return voltages[:, self.index[node], 0]
 
 
 def network(model, design, op):

@@ -98,7 +98,7 @@ class Sizer:
         low, high = 1.0, 200.0
         for _ in range(60):
             middle = (low + high) / 2
-            if passives.capacitance("nom", 27, middle, middle, root=self.root) < capacitance:
+            if passives.mim_value(self.model.terms, "nom", 27, middle, middle) < capacitance:
                 low = middle
             else:
                 high = middle
@@ -108,7 +108,8 @@ class Sizer:
         low, high = 0.5, 2000.0
         for _ in range(60):
             middle = (low + high) / 2
-            if passives.resistance("res_high_po", "nom", 27, middle, root=self.root) < resistance:
+            if passives.resistor_value(self.model.terms, "res_high_po", "nom", 27,
+                                       middle) < resistance:
                 low = middle
             else:
                 high = middle
