@@ -264,6 +264,59 @@ def test_missing_raw_file_fails(tmp_path):
         read_raw(tmp_path / "none.raw")
 
 
+def binary_raw(values=((0.0, 1.0), (0.5, 2.0)), flags="real"):
+    head = ["Title: t", "Date: d", "Plotname: DC transfer characteristic", f"Flags: {flags}",
+            "No. Variables: 2", f"No. Points: {len(values)}", "Variables:",
+            "\t0\tv(v-sweep)\tvoltage", "\t1\tv(d)\tvoltage", "Binary:"]
+    return ("\n".join(head) + "\n").encode() + np.array(values, dtype="<f8").tobytes()
+
+
+def test_binary_raw_file_read(tmp_path):
+    path = tmp_path / "a.raw"
+    path.write_bytes(binary_raw())
+    vectors = read_raw(path)
+    assert list(vectors) == ["v(v-sweep)", "v(d)"]
+    assert list(vectors["v(v-sweep)"]) == [0.0, 0.5] and list(vectors["v(d)"]) == [1.0, 2.0]
+
+
+@pytest.mark.parametrize("data, reason", [
+    (binary_raw()[:60], "no Values or Binary"),
+    (binary_raw().replace(b"No. Points: 2", b"No. Points: x"), "point count"),
+    (binary_raw().replace(b"Flags: real\n", b"Flags real\n"), "garbled header"),
+    (binary_raw().replace(b"\t1\tv(d)\tvoltage\n", b""), "expected 2 real variables"),
+    (binary_raw().replace(b"\t1\tv(d)", b"\t2\tv(d)"), "garbled variable"),
+    (binary_raw()[:-8], "bytes of values where"),
+    (binary_raw()[:-3], "bytes of values where"),
+    (binary_raw() + bytes(8), "bytes of values where"),
+    (binary_raw(flags="complex"), "real variables"),
+    (binary_raw(values=((0.0, 1.0), (0.5, np.nan))), "not finite"),
+    (binary_raw(values=((0.0, 1.0), (0.5, -np.inf))), "not finite"),
+])
+def test_garbled_binary_raw_file_fails(tmp_path, data, reason):
+    path = tmp_path / "a.raw"
+    path.write_bytes(data)
+    with pytest.raises(SpiceError, match=reason):
+        read_raw(path)
+
+
+def test_binary_and_ascii_raw_files_of_one_run_agree(tmp_path):
+    probe = "@m.xm.msky130_fd_pr__nfet_01v8"
+    deck = "\n".join([
+        "* one run written both ways", f'.lib "{model_library()}" tt',
+        "vg g 0 0", "vd d 0 0.9", "vb b 0 0", instance_line("nfet_01v8", 0.5),
+        ".control", f"save v(g) {probe}[id] {probe}[gm] {probe}[cgg]",
+        "dc vg 0 1.8 0.1", "set filetype=binary", "write binary.raw",
+        "set filetype=ascii", "write ascii.raw", f"echo {DONE}", ".endc", ".end", ""])
+    run_deck(deck, tmp_path, "both")
+    binary, ascii = read_raw(tmp_path / "binary.raw"), read_raw(tmp_path / "ascii.raw")
+    assert list(binary) == list(ascii) and len(binary) == 5
+    for name, values in ascii.items():
+        assert binary[name].shape == (19,)
+        # the ASCII file holds 16 significant digits of the same doubles
+        np.testing.assert_allclose(binary[name], values, rtol=1e-15, atol=0)
+        assert np.array_equal(binary[name].astype(np.float32), values.astype(np.float32))
+
+
 def test_sweep_in_the_wrong_order_fails(tables, tmp_path):
     job = Job("nfet_01v8", 0.75, "tt")
     grid = Grid(temps=(27,))

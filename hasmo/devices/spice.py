@@ -1,5 +1,6 @@
-"""Batch ngspice runs and the ASCII raw files they write."""
+"""Batch ngspice runs and the raw files they write."""
 
+import re
 import subprocess
 from pathlib import Path
 
@@ -51,14 +52,26 @@ def run_deck(text, folder, name):
 
 
 def read_raw(path):
-    """Vectors of an ASCII raw file by name; a short, garbled or partial file fails."""
+    """Vectors of a raw file by name, ASCII or binary; a short, garbled or partial file fails."""
     path = Path(path)
     if not path.is_file():
         raise SpiceError(f"raw file missing: {path}")
-    text = path.read_text(errors="replace")
-    head, marker, body = text.partition("Values:\n")
+    data = path.read_bytes()
+    marker = re.search(rb"^(Values|Binary):\r?\n", data, re.MULTILINE)
     if not marker:
-        raise SpiceError(f"{path}: no Values section")
+        raise SpiceError(f"{path}: no Values or Binary section")
+    names, points = read_header(path, data[:marker.start()].decode(errors="replace"))
+    body = data[marker.end():]
+    if marker.group(1) == b"Binary":
+        table = binary_values(path, body, points, len(names))
+    else:
+        table = ascii_values(path, body.decode(errors="replace"), points, len(names))
+    if not np.all(np.isfinite(table)):
+        raise SpiceError(f"{path}: a value is not finite")
+    return {name: np.ascontiguousarray(table[:, k]) for k, name in enumerate(names)}
+
+
+def read_header(path, head):
     fields = {}
     names = []
     in_variables = False
@@ -82,6 +95,10 @@ def read_raw(path):
         raise SpiceError(f"{path}: header has no variable or point count") from None
     if fields.get("Flags") != "real" or len(names) != count:
         raise SpiceError(f"{path}: expected {count} real variables, found {len(names)}")
+    return names, points
+
+
+def ascii_values(path, body, points, count):
     tokens = body.split()
     if len(tokens) != points * (count + 1):
         raise SpiceError(f"{path}: {len(tokens)} values where {points} points of {count} "
@@ -92,9 +109,16 @@ def read_raw(path):
         raise SpiceError(f"{path}: a value is not a number") from None
     if not np.array_equal(table[:, 0], np.arange(points)):
         raise SpiceError(f"{path}: point indices out of order")
-    if not np.all(np.isfinite(table)):
-        raise SpiceError(f"{path}: a value is not finite")
-    return {name: table[:, k + 1] for k, name in enumerate(names)}
+    return table[:, 1:]
+
+
+def binary_values(path, body, points, count):
+    # ngspice writes native doubles, which are little-endian on every host of this flow
+    size = points * count * 8
+    if len(body) != size:
+        raise SpiceError(f"{path}: {len(body)} bytes of values where {points} points of "
+                         f"{count} variables ({size} bytes) were announced")
+    return np.frombuffer(body, dtype="<f8").reshape(points, count)
 
 
 # file names of the passive corners in the combined library: parameters, then rescap
