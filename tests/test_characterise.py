@@ -1,6 +1,7 @@
 import math
 import os
 import re
+import time
 from pathlib import Path
 
 import numpy as np
@@ -8,6 +9,7 @@ import pytest
 
 from hasmo.__main__ import main
 from hasmo.devices import extract, report
+from hasmo.devices.pool import run_tasks, worker_number
 from hasmo.devices.spice import DONE, SpiceError, model_library, read_raw, run_deck
 from hasmo.devices.sweep import (DEVICES, Grid, Job, Plan, instance_line, read_sweep, run_sweeps,
                                  sweep_deck, table_path)
@@ -326,8 +328,8 @@ def test_sweep_in_the_wrong_order_fails(tables, tmp_path):
     read_sweep(path, job, grid, 0.0)
     with pytest.raises(SpiceError, match="v.b. is not the expected sweep"):
         read_sweep(path, job, grid, 0.2)
-    text = path.read_text()
-    path.write_text(text[: len(text) // 2])
+    data = path.read_bytes()
+    path.write_bytes(data[: len(data) // 2])
     with pytest.raises(SpiceError, match="values where"):
         read_sweep(path, job, grid, 0.0)
 
@@ -378,6 +380,47 @@ def test_unknown_kit_fails():
 def test_command_with_unknown_kit_fails(tmp_path, capsys):
     assert main(["characterise", "--out", str(tmp_path), "--kit", "nokit"]) == 2
     assert "nokit" in capsys.readouterr().err
+
+
+def test_plan_without_the_tables_of_the_mismatch_decks_fails_at_once(tmp_path, capsys):
+    assert main(["characterise", "--out", str(tmp_path), "--devices", "nfet_01v8"]) == 2
+    assert "pfet_01v8_l0.5_tt" in capsys.readouterr().err
+    assert not (tmp_path / "run").exists()
+
+
+def stamp(pause):
+    time.sleep(pause)
+    return worker_number(), os.getpid(), time.monotonic()
+
+
+def fail():
+    raise SpiceError("deck failed")
+
+
+def test_every_worker_keeps_its_own_number():
+    results = run_tasks([(k, stamp, (0.05,)) for k in range(8)], 2)
+    numbers = {pid: number for number, pid, _ in results.values()}
+    assert set(numbers.values()) == {0, 1} and len(numbers) == 2
+
+
+def test_tasks_from_finished_start_ahead_of_the_waiting_ones():
+    def finished(key, result):
+        return [("added", stamp, (0,))] if key == "first" else []
+
+    tasks = [(name, stamp, (0,)) for name in ("first", "second", "third")]
+    results = run_tasks(tasks, 1, finished)
+    order = sorted(results, key=lambda key: results[key][2])
+    assert order == ["first", "added", "second", "third"]
+
+
+def test_failing_task_fails_the_run():
+    with pytest.raises(SpiceError, match="deck failed"):
+        run_tasks([("good", stamp, (0,)), ("bad", fail, ())], 2)
+
+
+def test_worker_number_outside_a_worker_fails():
+    with pytest.raises(RuntimeError, match="worker"):
+        worker_number()
 
 
 def test_missing_and_garbled_tables_fail(tmp_path):

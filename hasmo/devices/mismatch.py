@@ -3,13 +3,13 @@
 import csv
 import math
 import time
-from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
 from .lookup import OffGrid, Tables
+from .pool import run_tasks, worker_number
 from .spice import DONE, SpiceError, model_library, read_raw, run_deck
 from .sweep import DEVICES, FINGER_W, SD_LENGTH
 
@@ -166,16 +166,11 @@ def run_job(points, samples, seed, library, folder, name):
     return results
 
 
-def run_worker(jobs, samples, library, folder):
-    return [run_job(points, samples, seed, library, folder, name)
-            for name, points, seed in jobs]
+def mismatch_task(points, samples, seed, library, folder, name):
+    return run_job(points, samples, seed, library, Path(folder) / f"w{worker_number()}", name)
 
 
-def run_mismatch(root, folder, tables_root, kit="sky130A", samples=SAMPLES, seed=SEED,
-                 devices=tuple(DEVICES), sizes=SIZES, gm_ids=GM_IDS, workers=2):
-    """Monte Carlo pairs at every device, size and gm/ID; writes ROOT/mismatch.csv."""
-    started = time.monotonic()
-    library = model_library(kit)
+def check_request(samples, seed, devices, sizes, gm_ids):
     if isinstance(samples, bool) or not isinstance(samples, int) or samples < 2:
         raise ValueError(f"samples {samples!r}: a spread needs at least two pairs")
     if isinstance(seed, bool) or not isinstance(seed, int) or seed < 0:
@@ -191,9 +186,16 @@ def run_mismatch(root, folder, tables_root, kit="sky130A", samples=SAMPLES, seed
     for w, _ in sizes:
         fingers(w)
 
-    # gate voltages from the tables
+
+def needed_tables(devices=tuple(DEVICES), sizes=SIZES):
+    """(device, l, corner) of the tables that give the gate voltages."""
+    return {(device, float(l), CORNER) for device in devices for _, l in sizes}
+
+
+def plan_decks(tables_root, seed=SEED, devices=tuple(DEVICES), sizes=SIZES, gm_ids=GM_IDS):
+    """(name, points, deck seed) of every deck, the gate voltages from the tables."""
     tables = Tables(tables_root)
-    jobs = []
+    decks = []
     for device in devices:
         for w, l in sizes:
             points = [Point(device, float(w), float(l), float(gm_id),
@@ -201,24 +203,38 @@ def run_mismatch(root, folder, tables_root, kit="sky130A", samples=SAMPLES, seed
                                           gm_id=gm_id, l=l, vds=VDS))
                       for gm_id in gm_ids]
             name = f"{device}_w{w:g}_l{l:g}"
-            jobs.append((name, points, deck_seed(seed, len(jobs))))
+            decks.append((name, points, deck_seed(seed, len(decks))))
+    return decks
 
-    folder = Path(folder)
-    workers = max(1, min(workers, len(jobs)))
-    shares = [jobs[k::workers] for k in range(workers)]
-    with ProcessPoolExecutor(max_workers=workers) as pool:
-        futures = [pool.submit(run_worker, share, samples, library, folder / f"w{k}")
-                   for k, share in enumerate(shares)]
-        found = {name: results for share, future in zip(shares, futures)
-                 for (name, _, _), results in zip(share, future.result())}
 
+def deck_tasks(decks, samples, library, folder):
+    """Tasks of run_tasks, keyed ("mismatch", name), each deck in its worker's folder."""
+    return [(("mismatch", name), mismatch_task, (points, samples, seed, library, folder, name))
+            for name, points, seed in decks]
+
+
+def store(root, decks, results, samples, seed):
+    """Write ROOT/mismatch.csv from the results of deck_tasks."""
     rows = [Row(point.device, point.w, point.l, point.gm_id, samples, seed, sigma)
-            for name, points, _ in jobs
-            for point, (sigma, _) in zip(points, found[name])]
+            for name, points, _ in decks
+            for point, (sigma, _) in zip(points, results[("mismatch", name)])]
     path = Path(root) / "mismatch.csv"
     write_table(path, rows)
+    return path, len(rows)
+
+
+def run_mismatch(root, folder, tables_root, kit="sky130A", samples=SAMPLES, seed=SEED,
+                 devices=tuple(DEVICES), sizes=SIZES, gm_ids=GM_IDS, workers=2):
+    """Monte Carlo pairs at every device, size and gm/ID; writes ROOT/mismatch.csv."""
+    started = time.monotonic()
+    library = model_library(kit)
+    check_request(samples, seed, devices, sizes, gm_ids)
+    decks = plan_decks(tables_root, seed, devices, sizes, gm_ids)
+    workers = max(1, min(workers, len(decks)))
+    results = run_tasks(deck_tasks(decks, samples, library, folder), workers)
+    path, count = store(root, decks, results, samples, seed)
     elapsed = time.monotonic() - started
-    print(f"mismatch: {len(rows)} points of {samples} pairs in {len(jobs)} decks on "
+    print(f"mismatch: {count} points of {samples} pairs in {len(decks)} decks on "
           f"{workers} workers, {elapsed:.0f} s")
     return path
 

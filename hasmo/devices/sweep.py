@@ -1,12 +1,12 @@
 """Transistor sweeps: the decks, the runs and the stored tables of build/devices."""
 
 import shutil
-from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
 
+from .pool import run_tasks, worker_number
 from .spice import DONE, SpiceError, model_library, read_raw, run_deck
 
 DEVICES = {
@@ -108,7 +108,7 @@ def sweep_deck(job, grid, library):
         "vb b 0 0",
         instance_line(job.device, job.l),
         ".control",
-        "set filetype=ascii",
+        "set filetype=binary",
         "save v(g) v(d) v(b) " + " ".join(f"{probe}[{p}]" for p in DEVICE_PARAMS),
     ]
     for t, temp in enumerate(grid.temps):
@@ -191,26 +191,26 @@ def run_job(job, grid, library, folder, root):
     return target
 
 
-def run_worker(jobs, grid, library, folder, root):
-    return [run_job(job, grid, library, folder, root) for job in jobs]
+def sweep_task(job, grid, library, runs, root):
+    return run_job(job, grid, library, Path(runs) / f"w{worker_number()}", root)
+
+
+def sweep_tasks(plan, root, library, first=()):
+    """Tasks of run_tasks for every job of the plan, the jobs in first ahead of the rest."""
+    jobs = sorted(plan.jobs(), key=lambda job: job not in first)
+    return [(job, sweep_task, (job, plan.grid, library, Path(root) / "run", root))
+            for job in jobs]
 
 
 def run_sweeps(plan, root, workers=1, beside=()):
-    """Every job of the plan, spread over workers, each with a run folder of its own.
-    beside holds (function, arguments) pairs that run in the same pool, such as the
-    passives, which use a folder of their own."""
+    """Every job of the plan, one at a time on each worker, each worker with a run folder
+    of its own. beside holds (function, arguments) pairs that run first in the same pool,
+    such as the passives, which use a folder of their own."""
     library = model_library(plan.kit)
     root = Path(root)
-    jobs = plan.jobs()
-    workers = max(1, min(workers, len(jobs)))
-    shares = [jobs[k::workers] for k in range(workers)]
-    runs = root / "run"
-    shutil.rmtree(runs, ignore_errors=True)
-    with ProcessPoolExecutor(max_workers=workers) as pool:
-        others = [pool.submit(function, *arguments) for function, arguments in beside]
-        futures = [pool.submit(run_worker, share, plan.grid, library, runs / f"w{k}", root)
-                   for k, share in enumerate(shares)]
-        tables = [path for future in futures for path in future.result()]
-        for future in others:
-            future.result()
-    return tables
+    shutil.rmtree(root / "run", ignore_errors=True)
+    tasks = sweep_tasks(plan, root, library)
+    others = [(("beside", k), function, arguments)
+              for k, (function, arguments) in enumerate(beside)]
+    results = run_tasks(others + tasks, min(workers, len(tasks) + len(others)))
+    return [results[job] for job, _, _ in tasks]
