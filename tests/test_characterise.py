@@ -10,7 +10,8 @@ import pytest
 from hasmo.__main__ import main
 from hasmo.devices import extract, report
 from hasmo.devices.pool import run_tasks, worker_number
-from hasmo.devices.spice import DONE, SpiceError, model_library, read_raw, run_deck
+from hasmo.devices.spice import (DONE, SpiceError, library_section, model_library, read_raw,
+                                 run_deck)
 from hasmo.devices.sweep import (DEVICES, Grid, Job, Plan, instance_line, read_sweep, run_sweeps,
                                  sweep_deck, table_path)
 from hasmo.layout.tech import KitError
@@ -335,11 +336,56 @@ def test_sweep_in_the_wrong_order_fails(tables, tmp_path):
 
 
 def test_pmos_deck_sweeps_negative_with_the_body_above():
-    deck = sweep_deck(Job("pfet_01v8", 0.3, "ss"), Grid(temps=(27,)), "lib.spice")
+    library = model_library()
+    deck = sweep_deck(Job("pfet_01v8", 0.3, "ss"), Grid(temps=(27,)), library)
     assert "dc vg 0 -2 -0.025 vd 0 -2 -0.025" in deck
-    assert "alter vb dc=0.2" in deck and '.lib "lib.spice" ss' in deck
-    nmos = sweep_deck(Job("nfet_01v8", 0.3, "ss"), Grid(temps=(27,)), "lib.spice")
+    assert "alter vb dc=0.2" in deck
+    assert f'.include "{library.parent / "continuous" / "parameters_fet_ss.spice"}"' in deck
+    nmos = sweep_deck(Job("nfet_01v8", 0.3, "ss"), Grid(temps=(27,)), library)
     assert "alter vb dc=-0.2" in nmos
+
+
+def test_library_section_sweeps_as_the_lib_line(tmp_path):
+    library = model_library()
+    job = Job("pfet_01v8", 0.15, "sf")
+    grid = Grid(vgs_step=0.5, vds_step=0.5, vsb_step=1.0, temps=(27,))
+    deck = sweep_deck(job, grid, library)
+    section = "\n".join(library_section(library, "sf"))
+    assert section in deck and not any(line.startswith(".lib") for line in deck.splitlines())
+    run_deck(deck, tmp_path / "section", job.name)
+    run_deck(deck.replace(section, f'.lib "{library}" sf'), tmp_path / "lib", job.name)
+    for b in range(len(grid.vsb)):
+        inline = read_raw(tmp_path / "section" / f"sweep_0_{b}.raw")
+        named = read_raw(tmp_path / "lib" / f"sweep_0_{b}.raw")
+        assert list(inline) == list(named)
+        for name, values in named.items():
+            assert np.array_equal(inline[name], values), name
+
+
+def fake_library(folder, section):
+    (folder / "continuous").mkdir(parents=True, exist_ok=True)
+    (folder / "continuous" / "fets.spice").write_text("* fets\n")
+    library = folder / "sky130.lib.spice"
+    library.write_text(".lib tt\n* fets\n.param corner_factor=1\n" + section + "\n.endl tt\n")
+    return library
+
+
+def test_library_section_makes_includes_absolute(tmp_path):
+    library = fake_library(tmp_path, ".include continuous/fets.spice")
+    assert library_section(library, "tt") == [
+        f"* section tt of {library}", ".param corner_factor=1",
+        f'.include "{tmp_path / "continuous" / "fets.spice"}"']
+
+
+@pytest.mark.parametrize("section, name, error, reason", [
+    (".include continuous/fets.spice", "ss", SpiceError, "no section 'ss'"),
+    (".include continuous/none.spice", "tt", KitError, "model file missing"),
+    (".lib other.lib.spice tt", "tt", SpiceError, "names another section"),
+])
+def test_library_section_with_a_missing_part_fails(tmp_path, section, name, error, reason):
+    library = fake_library(tmp_path, section)
+    with pytest.raises(error, match=reason):
+        library_section(library, name)
 
 
 def test_a_deck_with_an_error_fails(tmp_path):

@@ -10,7 +10,7 @@ import numpy as np
 
 from .lookup import OffGrid, Tables
 from .pool import run_tasks, worker_number
-from .spice import DONE, SpiceError, model_library, read_raw, run_deck
+from .spice import DONE, SpiceError, library_section, model_library, read_raw, run_deck
 from .sweep import DEVICES, FINGER_W, SD_LENGTH
 
 GM_IDS = (6.0, 12.0, 20.0)
@@ -100,7 +100,7 @@ def pair_deck(points, samples, seed, library, raw):
     # the seed goes in the deck, because set rndseed in .spiceinit did not repeat the
     # AGAUSS draws of the kit's subcircuits from one ngspice 45 run to the next
     lines = [f"* {device} pairs, {samples} a point, tt_mm at {TEMP} C, ngspice seed {seed}",
-             f'.lib "{library}" {CORNER}_mm',
+             *library_section(library, f"{CORNER}_mm"),
              f".option seed={seed}"]
     currents, gains = [], []
     for p, point in enumerate(points):

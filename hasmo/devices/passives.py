@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from .spice import DONE, SpiceError, model_library, read_raw, run_deck
+from .spice import DONE, SpiceError, library_section, model_library, read_raw, run_deck
 from .sweep import TEMPS
 
 ROOT = Path("build/devices")
@@ -63,7 +63,7 @@ def passive_deck(corner, library):
     lines = [
         f"* poly resistors and MIM capacitor at corner {corner}, "
         "written by python3 -m hasmo characterise",
-        f'.lib "{library}" {SECTIONS[corner]}',
+        *library_section(library, SECTIONS[corner]),
     ]
 
     # r0 is driven and r1 is grounded with the body, because the substrate term of

@@ -121,6 +121,44 @@ def binary_values(path, body, points, count):
     return np.frombuffer(body, dtype="<f8").reshape(points, count)
 
 
+def section_lines(library, section):
+    lines, inside = [], False
+    for line in Path(library).read_text(errors="replace").splitlines():
+        words = line.split()
+        if words[:2] == [".lib", section]:
+            inside = True
+        elif inside and words[:1] == [".endl"]:
+            break
+        elif inside and words:
+            lines.append(line.strip())
+    if not inside or not lines:
+        raise SpiceError(f"{library} has no section {section!r}")
+    return lines
+
+
+def library_section(library, section):
+    """The lines of one section of the combined library, every include made absolute, to
+    stand in a deck for its .lib line. ngspice reads every section of the library that a
+    .lib line names, which costs more than the sweeps of a deck, while the section's own
+    lines give the same models."""
+    library = Path(library)
+    header = [f"* section {section} of {library}"]
+    for line in section_lines(library, section):
+        if line.startswith("*"):
+            continue
+        keyword, *rest = line.split(None, 1)
+        if keyword.lower() == ".lib":
+            raise SpiceError(f"section {section} of {library} names another section: {line}")
+        if keyword.lower() != ".include" or not rest:
+            header.append(line)
+            continue
+        path = library.parent / rest[0].strip().strip("\"'")
+        if not path.is_file():
+            raise KitError(f"model file missing for section {section}: {path}")
+        header.append(f'.include "{path}"')
+    return header
+
+
 # file names of the passive corners in the combined library: parameters, then rescap
 PASSIVE_FILES = {"nom": ("nom", "typical"), "low": ("low", "low"), "high": ("high", "high")}
 
@@ -134,17 +172,7 @@ def corner_header(point_process, res, cap, kit="sky130A"):
     for name, value in (("res", res), ("cap", cap)):
         if value not in PASSIVE_FILES:
             raise SpiceError(f"no {name} corner {value!r}; use one of {', '.join(PASSIVE_FILES)}")
-    lines, inside = [], False
-    for line in library.read_text(errors="replace").splitlines():
-        words = line.split()
-        if words[:2] == [".lib", point_process]:
-            inside = True
-        elif inside and words[:1] == [".endl"]:
-            break
-        elif inside and words:
-            lines.append(line.strip())
-    if not inside or not lines:
-        raise SpiceError(f"{library} has no section {point_process!r}")
+    lines = section_lines(library, point_process)
 
     swaps = {"parameters_res_nom.spice": f"parameters_res_{PASSIVE_FILES[res][0]}.spice",
              "parameters_cap_nom.spice": f"parameters_cap_{PASSIVE_FILES[cap][0]}.spice",

@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 
 from .pool import run_tasks, worker_number
-from .spice import DONE, SpiceError, model_library, read_raw, run_deck
+from .spice import DONE, SpiceError, library_section, model_library, read_raw, run_deck
 
 DEVICES = {
     "nfet_01v8": ("sky130_fd_pr__nfet_01v8", "n"),
@@ -102,7 +102,7 @@ def sweep_deck(job, grid, library):
     lines = [
         f"* {job.device} at L = {job.l:g} um, corner {job.corner}, "
         "written by python3 -m hasmo characterise",
-        f'.lib "{library}" {job.corner}',
+        *library_section(library, job.corner),
         "vg g 0 0",
         "vd d 0 0",
         "vb b 0 0",
