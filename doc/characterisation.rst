@@ -6,7 +6,7 @@ The sizing tool stands on tables of the kit's ``sky130_fd_pr__nfet_01v8`` and ``
 Transistor sweeps
 -----------------
 
-One deck is run for each device, channel length and process corner. It loads ``libs.tech/combined/sky130.lib.spice`` at that corner and steps through the three temperatures and the body voltages inside the deck, each step a nested DC sweep of VGS and VDS. A deck for a pMOS sweeps negative gate and drain voltages with the body above the source, and every table stores magnitudes.
+One deck is run for each device, channel length and process corner. It holds the lines of that corner's section of ``libs.tech/combined/sky130.lib.spice``, with every include made absolute, and steps through the three temperatures and the body voltages inside the deck, each step a nested DC sweep of VGS and VDS. A deck for a pMOS sweeps negative gate and drain voltages with the body above the source, and every table stores magnitudes.
 
 .. list-table::
    :header-rows: 1
@@ -183,25 +183,29 @@ The tests build their own small tables (both devices at 0.75 um and 3.0 um, tt, 
 Run time
 --------
 
-The whole characterisation (90 transistor decks, the passives and 6 decks of mismatch pairs) was timed on this project's 8-core machine, and the wall time is a benchmark, never a test.
+The workers take one deck at a time from a common queue, and each runs its decks in a run folder of its own (``build/devices/run/wN``). The six tt tables that give the gate voltages of the mismatch decks (both devices at 0.5, 1 and 4 um) are swept first. The mismatch decks start as soon as these tables are written, and the passives and the other sweeps fill the rest of the queue, so both workers stay busy until the last deck.
+
+A deck carries its section of the combined library in place of a ``.lib`` line, because ngspice reads every section of a library that a ``.lib`` line names. That took 3.2 s of the 5.6 s of one sweep deck (``ngspice -b`` on nfet_01v8, L = 0.5 um, tt, pinned to one core), and the section's own lines load in 0.16 s. ``test_library_section_sweeps_as_the_lib_line`` holds the two forms equal bit for bit. The sweeps write binary raw files, which ngspice writes about 1 s faster than ASCII ones and Python reads in 20 ms instead of 1.6 s. The tables built from them equal those built from ASCII files value for value after the cast to float32. A sweep deck now takes 3.0 s (cProfile of ``sweep.run_job`` on one core), of which ngspice takes 2.7 s and the compressed table 0.3 s.
+
+The whole characterisation (90 transistor decks, the passives and 6 decks of mismatch pairs) is timed with ``rm -rf build && time taskset -c 6,7 make devices JOBS=2``, which holds it to two cores of the 8-core machine. The wall time is a benchmark, never a test.
 
 .. list-table::
    :header-rows: 1
 
-   * - command
-     - cores
+   * - code
      - wall time
      - user CPU time
-   * - ``make devices`` (``python3 -m hasmo characterise -j 8``), sweeps, passives and pair mismatch
-     - 8
-     - 100 s
-     - 9 min 57 s
-   * - ``python3 -m hasmo characterise -j 2``, sweeps and passives, before the pair mismatch was added, with the unit tests running beside it
-     - 8, two workers
-     - 300 s
-     - 8 min 58 s
+     - printed stage times
+   * - one deck at a time, binary raw files, library sections
+     - 2 min 46 s
+     - 4 min 42 s
+     - all decks 159 s (the mismatch decks 29 s of it), extraction 5 s, report 2 s
+   * - two fixed shares of the decks, ASCII raw files, ``.lib`` lines
+     - 7 min 52 s
+     - 13 min 55 s
+     - sweeps and passives 421 s, mismatch 43 s, extraction and report 7 s
 
-Two workers finished the sweeps and passives within the 6 minutes that the CI budget gives this stage on 2 cores, and the pair mismatch adds 36 s on two workers. A deck takes about 6 s of CPU, of which loading the model library is 2.6 s.
+The present code stays well within the 6 minutes that CI gives this stage on 2 cores.
 
 Refreshing the documents
 ------------------------
