@@ -1,6 +1,7 @@
 import math
 import os
 import re
+import time
 from pathlib import Path
 
 import numpy as np
@@ -8,7 +9,9 @@ import pytest
 
 from hasmo.__main__ import main
 from hasmo.devices import extract, report
-from hasmo.devices.spice import DONE, SpiceError, model_library, read_raw, run_deck
+from hasmo.devices.pool import run_tasks, worker_number
+from hasmo.devices.spice import (DONE, SpiceError, library_section, model_library, read_raw,
+                                 run_deck)
 from hasmo.devices.sweep import (DEVICES, Grid, Job, Plan, instance_line, read_sweep, run_sweeps,
                                  sweep_deck, table_path)
 from hasmo.layout.tech import KitError
@@ -264,6 +267,59 @@ def test_missing_raw_file_fails(tmp_path):
         read_raw(tmp_path / "none.raw")
 
 
+def binary_raw(values=((0.0, 1.0), (0.5, 2.0)), flags="real"):
+    head = ["Title: t", "Date: d", "Plotname: DC transfer characteristic", f"Flags: {flags}",
+            "No. Variables: 2", f"No. Points: {len(values)}", "Variables:",
+            "\t0\tv(v-sweep)\tvoltage", "\t1\tv(d)\tvoltage", "Binary:"]
+    return ("\n".join(head) + "\n").encode() + np.array(values, dtype="<f8").tobytes()
+
+
+def test_binary_raw_file_read(tmp_path):
+    path = tmp_path / "a.raw"
+    path.write_bytes(binary_raw())
+    vectors = read_raw(path)
+    assert list(vectors) == ["v(v-sweep)", "v(d)"]
+    assert list(vectors["v(v-sweep)"]) == [0.0, 0.5] and list(vectors["v(d)"]) == [1.0, 2.0]
+
+
+@pytest.mark.parametrize("data, reason", [
+    (binary_raw()[:60], "no Values or Binary"),
+    (binary_raw().replace(b"No. Points: 2", b"No. Points: x"), "point count"),
+    (binary_raw().replace(b"Flags: real\n", b"Flags real\n"), "garbled header"),
+    (binary_raw().replace(b"\t1\tv(d)\tvoltage\n", b""), "expected 2 real variables"),
+    (binary_raw().replace(b"\t1\tv(d)", b"\t2\tv(d)"), "garbled variable"),
+    (binary_raw()[:-8], "bytes of values where"),
+    (binary_raw()[:-3], "bytes of values where"),
+    (binary_raw() + bytes(8), "bytes of values where"),
+    (binary_raw(flags="complex"), "real variables"),
+    (binary_raw(values=((0.0, 1.0), (0.5, np.nan))), "not finite"),
+    (binary_raw(values=((0.0, 1.0), (0.5, -np.inf))), "not finite"),
+])
+def test_garbled_binary_raw_file_fails(tmp_path, data, reason):
+    path = tmp_path / "a.raw"
+    path.write_bytes(data)
+    with pytest.raises(SpiceError, match=reason):
+        read_raw(path)
+
+
+def test_binary_and_ascii_raw_files_of_one_run_agree(tmp_path):
+    probe = "@m.xm.msky130_fd_pr__nfet_01v8"
+    deck = "\n".join([
+        "* one run written both ways", f'.lib "{model_library()}" tt',
+        "vg g 0 0", "vd d 0 0.9", "vb b 0 0", instance_line("nfet_01v8", 0.5),
+        ".control", f"save v(g) {probe}[id] {probe}[gm] {probe}[cgg]",
+        "dc vg 0 1.8 0.1", "set filetype=binary", "write binary.raw",
+        "set filetype=ascii", "write ascii.raw", f"echo {DONE}", ".endc", ".end", ""])
+    run_deck(deck, tmp_path, "both")
+    binary, ascii = read_raw(tmp_path / "binary.raw"), read_raw(tmp_path / "ascii.raw")
+    assert list(binary) == list(ascii) and len(binary) == 5
+    for name, values in ascii.items():
+        assert binary[name].shape == (19,)
+        # the ASCII file holds 16 significant digits of the same doubles
+        np.testing.assert_allclose(binary[name], values, rtol=1e-15, atol=0)
+        assert np.array_equal(binary[name].astype(np.float32), values.astype(np.float32))
+
+
 def test_sweep_in_the_wrong_order_fails(tables, tmp_path):
     job = Job("nfet_01v8", 0.75, "tt")
     grid = Grid(temps=(27,))
@@ -273,18 +329,63 @@ def test_sweep_in_the_wrong_order_fails(tables, tmp_path):
     read_sweep(path, job, grid, 0.0)
     with pytest.raises(SpiceError, match="v.b. is not the expected sweep"):
         read_sweep(path, job, grid, 0.2)
-    text = path.read_text()
-    path.write_text(text[: len(text) // 2])
+    data = path.read_bytes()
+    path.write_bytes(data[: len(data) // 2])
     with pytest.raises(SpiceError, match="values where"):
         read_sweep(path, job, grid, 0.0)
 
 
 def test_pmos_deck_sweeps_negative_with_the_body_above():
-    deck = sweep_deck(Job("pfet_01v8", 0.3, "ss"), Grid(temps=(27,)), "lib.spice")
+    library = model_library()
+    deck = sweep_deck(Job("pfet_01v8", 0.3, "ss"), Grid(temps=(27,)), library)
     assert "dc vg 0 -2 -0.025 vd 0 -2 -0.025" in deck
-    assert "alter vb dc=0.2" in deck and '.lib "lib.spice" ss' in deck
-    nmos = sweep_deck(Job("nfet_01v8", 0.3, "ss"), Grid(temps=(27,)), "lib.spice")
+    assert "alter vb dc=0.2" in deck
+    assert f'.include "{library.parent / "continuous" / "parameters_fet_ss.spice"}"' in deck
+    nmos = sweep_deck(Job("nfet_01v8", 0.3, "ss"), Grid(temps=(27,)), library)
     assert "alter vb dc=-0.2" in nmos
+
+
+def test_library_section_sweeps_as_the_lib_line(tmp_path):
+    library = model_library()
+    job = Job("pfet_01v8", 0.15, "sf")
+    grid = Grid(vgs_step=0.5, vds_step=0.5, vsb_step=1.0, temps=(27,))
+    deck = sweep_deck(job, grid, library)
+    section = "\n".join(library_section(library, "sf"))
+    assert section in deck and not any(line.startswith(".lib") for line in deck.splitlines())
+    run_deck(deck, tmp_path / "section", job.name)
+    run_deck(deck.replace(section, f'.lib "{library}" sf'), tmp_path / "lib", job.name)
+    for b in range(len(grid.vsb)):
+        inline = read_raw(tmp_path / "section" / f"sweep_0_{b}.raw")
+        named = read_raw(tmp_path / "lib" / f"sweep_0_{b}.raw")
+        assert list(inline) == list(named)
+        for name, values in named.items():
+            assert np.array_equal(inline[name], values), name
+
+
+def fake_library(folder, section):
+    (folder / "continuous").mkdir(parents=True, exist_ok=True)
+    (folder / "continuous" / "fets.spice").write_text("* fets\n")
+    library = folder / "sky130.lib.spice"
+    library.write_text(".lib tt\n* fets\n.param corner_factor=1\n" + section + "\n.endl tt\n")
+    return library
+
+
+def test_library_section_makes_includes_absolute(tmp_path):
+    library = fake_library(tmp_path, ".include continuous/fets.spice")
+    assert library_section(library, "tt") == [
+        f"* section tt of {library}", ".param corner_factor=1",
+        f'.include "{tmp_path / "continuous" / "fets.spice"}"']
+
+
+@pytest.mark.parametrize("section, name, error, reason", [
+    (".include continuous/fets.spice", "ss", SpiceError, "no section 'ss'"),
+    (".include continuous/none.spice", "tt", KitError, "model file missing"),
+    (".lib other.lib.spice tt", "tt", SpiceError, "names another section"),
+])
+def test_library_section_with_a_missing_part_fails(tmp_path, section, name, error, reason):
+    library = fake_library(tmp_path, section)
+    with pytest.raises(error, match=reason):
+        library_section(library, name)
 
 
 def test_a_deck_with_an_error_fails(tmp_path):
@@ -325,6 +426,47 @@ def test_unknown_kit_fails():
 def test_command_with_unknown_kit_fails(tmp_path, capsys):
     assert main(["characterise", "--out", str(tmp_path), "--kit", "nokit"]) == 2
     assert "nokit" in capsys.readouterr().err
+
+
+def test_plan_without_the_tables_of_the_mismatch_decks_fails_at_once(tmp_path, capsys):
+    assert main(["characterise", "--out", str(tmp_path), "--devices", "nfet_01v8"]) == 2
+    assert "pfet_01v8_l0.5_tt" in capsys.readouterr().err
+    assert not (tmp_path / "run").exists()
+
+
+def stamp(pause):
+    time.sleep(pause)
+    return worker_number(), os.getpid(), time.monotonic()
+
+
+def fail():
+    raise SpiceError("deck failed")
+
+
+def test_every_worker_keeps_its_own_number():
+    results = run_tasks([(k, stamp, (0.05,)) for k in range(8)], 2)
+    numbers = {pid: number for number, pid, _ in results.values()}
+    assert set(numbers.values()) == {0, 1} and len(numbers) == 2
+
+
+def test_tasks_from_finished_start_ahead_of_the_waiting_ones():
+    def finished(key, result):
+        return [("added", stamp, (0,))] if key == "first" else []
+
+    tasks = [(name, stamp, (0,)) for name in ("first", "second", "third")]
+    results = run_tasks(tasks, 1, finished)
+    order = sorted(results, key=lambda key: results[key][2])
+    assert order == ["first", "added", "second", "third"]
+
+
+def test_failing_task_fails_the_run():
+    with pytest.raises(SpiceError, match="deck failed"):
+        run_tasks([("good", stamp, (0,)), ("bad", fail, ())], 2)
+
+
+def test_worker_number_outside_a_worker_fails():
+    with pytest.raises(RuntimeError, match="worker"):
+        worker_number()
 
 
 def test_missing_and_garbled_tables_fail(tmp_path):

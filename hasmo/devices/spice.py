@@ -1,5 +1,6 @@
-"""Batch ngspice runs and the ASCII raw files they write."""
+"""Batch ngspice runs and the raw files they write."""
 
+import re
 import subprocess
 from pathlib import Path
 
@@ -51,14 +52,26 @@ def run_deck(text, folder, name):
 
 
 def read_raw(path):
-    """Vectors of an ASCII raw file by name; a short, garbled or partial file fails."""
+    """Vectors of a raw file by name, ASCII or binary; a short, garbled or partial file fails."""
     path = Path(path)
     if not path.is_file():
         raise SpiceError(f"raw file missing: {path}")
-    text = path.read_text(errors="replace")
-    head, marker, body = text.partition("Values:\n")
+    data = path.read_bytes()
+    marker = re.search(rb"^(Values|Binary):\r?\n", data, re.MULTILINE)
     if not marker:
-        raise SpiceError(f"{path}: no Values section")
+        raise SpiceError(f"{path}: no Values or Binary section")
+    names, points = read_header(path, data[:marker.start()].decode(errors="replace"))
+    body = data[marker.end():]
+    if marker.group(1) == b"Binary":
+        table = binary_values(path, body, points, len(names))
+    else:
+        table = ascii_values(path, body.decode(errors="replace"), points, len(names))
+    if not np.all(np.isfinite(table)):
+        raise SpiceError(f"{path}: a value is not finite")
+    return {name: np.ascontiguousarray(table[:, k]) for k, name in enumerate(names)}
+
+
+def read_header(path, head):
     fields = {}
     names = []
     in_variables = False
@@ -82,6 +95,10 @@ def read_raw(path):
         raise SpiceError(f"{path}: header has no variable or point count") from None
     if fields.get("Flags") != "real" or len(names) != count:
         raise SpiceError(f"{path}: expected {count} real variables, found {len(names)}")
+    return names, points
+
+
+def ascii_values(path, body, points, count):
     tokens = body.split()
     if len(tokens) != points * (count + 1):
         raise SpiceError(f"{path}: {len(tokens)} values where {points} points of {count} "
@@ -92,9 +109,54 @@ def read_raw(path):
         raise SpiceError(f"{path}: a value is not a number") from None
     if not np.array_equal(table[:, 0], np.arange(points)):
         raise SpiceError(f"{path}: point indices out of order")
-    if not np.all(np.isfinite(table)):
-        raise SpiceError(f"{path}: a value is not finite")
-    return {name: table[:, k + 1] for k, name in enumerate(names)}
+    return table[:, 1:]
+
+
+def binary_values(path, body, points, count):
+    # ngspice writes native doubles, which are little-endian on every host of this flow
+    size = points * count * 8
+    if len(body) != size:
+        raise SpiceError(f"{path}: {len(body)} bytes of values where {points} points of "
+                         f"{count} variables ({size} bytes) were announced")
+    return np.frombuffer(body, dtype="<f8").reshape(points, count)
+
+
+def section_lines(library, section):
+    lines, inside = [], False
+    for line in Path(library).read_text(errors="replace").splitlines():
+        words = line.split()
+        if words[:2] == [".lib", section]:
+            inside = True
+        elif inside and words[:1] == [".endl"]:
+            break
+        elif inside and words:
+            lines.append(line.strip())
+    if not inside or not lines:
+        raise SpiceError(f"{library} has no section {section!r}")
+    return lines
+
+
+def library_section(library, section):
+    """The lines of one section of the combined library, every include made absolute, to
+    stand in a deck for its .lib line. ngspice reads every section of the library that a
+    .lib line names, which costs more than the sweeps of a deck, while the section's own
+    lines give the same models."""
+    library = Path(library)
+    header = [f"* section {section} of {library}"]
+    for line in section_lines(library, section):
+        if line.startswith("*"):
+            continue
+        keyword, *rest = line.split(None, 1)
+        if keyword.lower() == ".lib":
+            raise SpiceError(f"section {section} of {library} names another section: {line}")
+        if keyword.lower() != ".include" or not rest:
+            header.append(line)
+            continue
+        path = library.parent / rest[0].strip().strip("\"'")
+        if not path.is_file():
+            raise KitError(f"model file missing for section {section}: {path}")
+        header.append(f'.include "{path}"')
+    return header
 
 
 # file names of the passive corners in the combined library: parameters, then rescap
@@ -110,17 +172,7 @@ def corner_header(point_process, res, cap, kit="sky130A"):
     for name, value in (("res", res), ("cap", cap)):
         if value not in PASSIVE_FILES:
             raise SpiceError(f"no {name} corner {value!r}; use one of {', '.join(PASSIVE_FILES)}")
-    lines, inside = [], False
-    for line in library.read_text(errors="replace").splitlines():
-        words = line.split()
-        if words[:2] == [".lib", point_process]:
-            inside = True
-        elif inside and words[:1] == [".endl"]:
-            break
-        elif inside and words:
-            lines.append(line.strip())
-    if not inside or not lines:
-        raise SpiceError(f"{library} has no section {point_process!r}")
+    lines = section_lines(library, point_process)
 
     swaps = {"parameters_res_nom.spice": f"parameters_res_{PASSIVE_FILES[res][0]}.spice",
              "parameters_cap_nom.spice": f"parameters_cap_{PASSIVE_FILES[cap][0]}.spice",
