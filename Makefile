@@ -5,9 +5,9 @@ MOS_CELLS = ota_pair ota_mirror_n ota_mirror_p
 ALT = tests/cases/alt_sizes.toml
 SIZED = build/design/ota.json
 
-.PHONY: all devices characterisation-doc size sizing-doc predictions netlist schematics layout cells rings signoff test clean
+.PHONY: all devices characterisation-doc size sizing-doc predictions netlist schematics layout cells rings signoff test test-all timings clean
 
-all: devices size netlist test layout rings signoff
+all: devices size netlist test-all layout rings signoff
 
 devices:
 	$(PYTHON) -m hasmo characterise --out build/devices --doc build/devices/doc -j $(JOBS)
@@ -60,9 +60,17 @@ rings: layout
 signoff: devices size netlist layout
 	signoff run signoff/ota.toml -j $(JOBS)
 
-# the sizing tests read the characterised tables and the sized design of build/
+# the sizing tests read the characterised tables and the sized design of build/; test runs the
+# fast ones, test-all every test on JOBS workers, as CI does
 test: build/devices/parameters.csv build/design/ota.json
-	$(PYTHON) -m pytest -q tests
+	$(PYTHON) -m pytest -q -m "not slow" tests
+
+test-all: build/devices/parameters.csv build/design/ota.json
+	$(PYTHON) -m pytest -q -n $(JOBS) tests
+
+# wall time of every stage of CI and the core count in build/timings.txt, a benchmark
+timings:
+	bash .ci/run
 
 clean:
 	rm -rf build

@@ -41,7 +41,7 @@ Method
 
 The operating point of every device at a point comes from the tables of that process corner and temperature, with the passives of that resistor and capacitor corner. Between grid values the tables are interpolated on the logarithm wherever both values are positive, because currents, conductances and capacitances vary near exponentially with the bias below threshold. Straight interpolation across VSB had put the generator's current 7 % high.
 
-The generator is solved first by bisection on its current, with the body effect of MN2 and the unequal drain voltages of MP1 and MP2 counted. Each line voltage is the diode's gate voltage at the current its source gives. The drain voltage under each cascode (M5 under M5c, each folding source under its PMOS cascode, M15 under M13 and M16 under M14) is found by bisection with each cascode at its own drain voltage, and o1 is the gate voltage of M6 at M7's current with ``out`` at 0.9 V. Because ``x`` and ``o1`` differ, M16 would not carry what M12 brings to ``o1`` with equal pair currents. For the figures the share of the tail that M1 takes is therefore solved, as the loop of a follower sets it, by regula falsi to 1e-7 of the current.
+The generator is solved first by bisection on its current, with the body effect of MN2 and the unequal drain voltages of MP1 and MP2 counted. Each line voltage is the diode's gate voltage at the current its source gives. The drain voltage under each cascode (M5 under M5c, each folding source under its PMOS cascode, M15 under M13 and M16 under M14) is found by Brent's method to 1e-9 V with each cascode at its own drain voltage, and o1 is the gate voltage of M6 at M7's current with ``out`` at 0.9 V. Because ``x`` and ``o1`` differ, M16 would not carry what M12 brings to ``o1`` with equal pair currents. For the figures the share of the tail that M1 takes is therefore solved, as the loop of a follower sets it, by regula falsi to 1e-7 of the current.
 
 GBW, phase margin, dc gain, CMRR, PSRR(vdd) and PSRR(vss) come from a small-signal nodal solve of the whole netlist of ``ota`` and ``cgm_bias`` (``hasmo/sizing/nodal.py``). Each device enters with gm, gds and gmb and its full charge matrix (cgg, cgs, cgd, cdd, cdg, cds, cbg, cbd, cbs, with the overlap and junction terms), and the resistors and Cc with their corner values. GBW is the 0 dB crossing of the differential gain, found on a sweep of 20 points per decade and closed by bisection, and the phase margin is read at that crossing. The rejection figures are the ratios of the differential gain to the gains from the common mode and from each supply at 1 Hz.
 
