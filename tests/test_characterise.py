@@ -424,12 +424,14 @@ def test_unknown_kit_fails():
 
 
 def test_command_with_unknown_kit_fails(tmp_path, capsys):
-    assert main(["characterise", "--out", str(tmp_path), "--kit", "nokit"]) == 2
+    assert main(["characterise", "--out", str(tmp_path), "--doc", str(tmp_path / "doc"),
+                 "--kit", "nokit"]) == 2
     assert "nokit" in capsys.readouterr().err
 
 
 def test_plan_without_the_tables_of_the_mismatch_decks_fails_at_once(tmp_path, capsys):
-    assert main(["characterise", "--out", str(tmp_path), "--devices", "nfet_01v8"]) == 2
+    assert main(["characterise", "--out", str(tmp_path), "--doc", str(tmp_path / "doc"),
+                 "--devices", "nfet_01v8"]) == 2
     assert "pfet_01v8_l0.5_tt" in capsys.readouterr().err
     assert not (tmp_path / "run").exists()
 

@@ -224,8 +224,8 @@ def test_unknown_kit_fails():
         Sizer(DESIGN, LIMITS, TABLES, kit="nokit")
 
 
-def test_command_with_unknown_kit_fails(capsys):
-    assert main(["size", str(DESIGN), "--kit", "nokit"]) == 2
+def test_command_with_unknown_kit_fails(tmp_path, capsys):
+    assert main(["size", str(DESIGN), "--kit", "nokit", "--out", str(tmp_path)]) == 2
     assert "nokit" in capsys.readouterr().err
 
 
