@@ -20,11 +20,9 @@ LENGTHS = (0.75, 3.0)
 
 
 @pytest.fixture(scope="module")
-def tables(tmp_path_factory):
-    root = tmp_path_factory.mktemp("devices")
+def tables(built_once):
     plan = Plan(lengths=LENGTHS, corners=("tt",), grid=Grid(temps=(27,)))
-    run_sweeps(plan, root, workers=2)
-    return root
+    return built_once("characterise_tables", lambda root: run_sweeps(plan, root, workers=2))
 
 
 def simulate(folder, device, lines, measure):

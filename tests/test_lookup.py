@@ -18,11 +18,9 @@ HUMP = np.array([30, 24, 18, 14, 15, 17, 12, 8, 5, 3, 4], dtype=float)
 
 
 @pytest.fixture(scope="module")
-def root(tmp_path_factory):
-    folder = tmp_path_factory.mktemp("devices")
+def root(built_once):
     plan = Plan(devices=("nfet_01v8",), lengths=LENGTHS, corners=("tt",), grid=Grid(temps=(27,)))
-    run_sweeps(plan, folder, workers=2)
-    return folder
+    return built_once("lookup_tables", lambda folder: run_sweeps(plan, folder, workers=2))
 
 
 def stored_curves(root, l, vds, vsb):

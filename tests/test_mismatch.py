@@ -17,32 +17,34 @@ GM_ID = 12.0
 
 
 @pytest.fixture(scope="module")
-def tables(tmp_path_factory):
-    root = tmp_path_factory.mktemp("devices")
+def tables(built_once):
     plan = Plan(devices=tuple(DEVICES), lengths=(SIZE[1],), corners=("tt",),
                 grid=Grid(temps=(27,)))
-    run_sweeps(plan, root, workers=2)
-    return root
+    return built_once("mismatch_tables", lambda root: run_sweeps(plan, root, workers=2))
 
 
 @pytest.fixture(scope="module")
-def pfet_runs(tables, tmp_path_factory):
+def pfet_runs(tables, built_once):
     """Three short runs of one pfet point: seed 3 twice, then seed 4."""
-    runs = []
-    for seed in (3, 3, 4):
-        root = tmp_path_factory.mktemp(f"seed{seed}")
-        path = run_mismatch(root, root / "run", tables, samples=20, seed=seed,
-                            devices=("pfet_01v8",), sizes=(SIZE,), gm_ids=(GM_ID,))
-        runs.append((path, root / "run" / "w0" / "pfet_01v8_w4_l0.5.raw"))
-    return runs
+    seeds = {f"run{index}": seed for index, seed in enumerate((3, 3, 4))}
+
+    def run(base):
+        for name, seed in seeds.items():
+            run_mismatch(base / name, base / name / "run", tables, samples=20, seed=seed,
+                         devices=("pfet_01v8",), sizes=(SIZE,), gm_ids=(GM_ID,))
+
+    base = built_once("mismatch_pfet_runs", run)
+    return [(base / name / "mismatch.csv", base / name / "run" / "w0" / "pfet_01v8_w4_l0.5.raw")
+            for name in seeds]
 
 
 @pytest.fixture(scope="module")
-def nfet_table(tables, tmp_path_factory):
-    root = tmp_path_factory.mktemp("table")
-    run_mismatch(root, root / "run", tables, devices=("nfet_01v8",), sizes=(SIZE,),
-                 gm_ids=(GM_ID,))
-    return root
+def nfet_table(tables, built_once):
+    def run(root):
+        run_mismatch(root, root / "run", tables, devices=("nfet_01v8",), sizes=(SIZE,),
+                     gm_ids=(GM_ID,))
+
+    return built_once("mismatch_nfet_table", run)
 
 
 def write_csv(path, rows):

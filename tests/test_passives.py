@@ -23,10 +23,8 @@ def kit_parameter(name, file):
 
 
 @pytest.fixture(scope="module")
-def built(tmp_path_factory):
-    base = tmp_path_factory.mktemp("passives")
-    run_passives(base / "root", base / "run")
-    return base
+def built(built_once):
+    return built_once("passives", lambda base: run_passives(base / "root", base / "run"))
 
 
 # second routes
