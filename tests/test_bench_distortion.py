@@ -82,6 +82,7 @@ def test_damaged_file_fails(tmp_path, damage, message):
     assert message in result.stderr
 
 
+@pytest.mark.slow
 def test_fft_agrees_with_fourier_on_a_real_run(tmp_path):
     title, body = BENCH.read_text().split("\n", 1)
     body = body.replace("{vdd}", "1.8").replace(".endc", f"echo {DONE}\n.endc")

@@ -15,6 +15,8 @@ EDGE = re.compile(r"^(\w+) edge (\d): (\S+) V/us, settled in (\S+) ns, overshoot
 # both stand-ins limit a 1 pF integrator to 40 uA
 HAND_VUS = 40e-6 / 1e-12 / 1e6
 
+pytestmark = pytest.mark.slow
+
 
 def slew_deck(case, edits=()):
     """The bench with both amplifiers replaced by the stand-ins of one case."""

@@ -5,6 +5,8 @@ import subprocess
 import tomllib
 from pathlib import Path
 
+import pytest
+
 from hasmo.devices.spice import SPICEINIT, model_library
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -12,6 +14,8 @@ BENCH = ROOT / "benches" / "startup.sp"
 LIMITS = ROOT / "signoff" / "ota.limits.toml"
 CELLS = ["ota", "cgm_bias", "ota_pair", "ota_mirror_p", "ota_mirror_n", "ota_cc"]
 FIGURE = re.compile(r"^settle_us = (\S+)$", re.M)
+
+pytestmark = pytest.mark.slow
 
 
 def row_limit():

@@ -39,6 +39,7 @@ def simulate(folder, device, lines, measure):
     return values
 
 
+@pytest.mark.slow
 @pytest.mark.parametrize("device", list(DEVICES))
 def test_threshold_against_a_measure_on_a_separate_deck(tables, tmp_path, device):
     table = extract.load(tables, device, 0.75, "tt")
@@ -54,6 +55,7 @@ def test_threshold_against_a_measure_on_a_separate_deck(tables, tmp_path, device
     assert abs(measured["vt"] - vt) < 0.002, (measured["vt"], vt)
 
 
+@pytest.mark.slow
 @pytest.mark.parametrize("device", list(DEVICES))
 def test_lambda_against_gds_over_id_of_ngspice(tables, tmp_path, device):
     table = extract.load(tables, device, 0.75, "tt")
@@ -83,6 +85,7 @@ def model_card(device, l, w):
     raise AssertionError(f"no bin for {device} {l} {w}")
 
 
+@pytest.mark.slow
 def test_ucox_against_mobility_and_oxide_of_the_model_card(tables):
     table = extract.load(tables, "nfet_01v8", 3.0, "tt")
     parameters = extract.extract(table, 27)
@@ -98,6 +101,7 @@ def test_ucox_against_mobility_and_oxide_of_the_model_card(tables):
     assert 0.75 < parameters.ucox_ua_per_v2 / computed < 1.0, (parameters.ucox_ua_per_v2, computed)
 
 
+@pytest.mark.slow
 def test_extraction_of_the_small_set(tables):
     rows, fits = extract.extract_all(tables, list(DEVICES), LENGTHS, ["tt"], [27])
     assert len(rows) == len(fits) == 4
@@ -300,6 +304,7 @@ def test_garbled_binary_raw_file_fails(tmp_path, data, reason):
         read_raw(path)
 
 
+@pytest.mark.slow
 def test_binary_and_ascii_raw_files_of_one_run_agree(tmp_path):
     probe = "@m.xm.msky130_fd_pr__nfet_01v8"
     deck = "\n".join([
@@ -318,6 +323,7 @@ def test_binary_and_ascii_raw_files_of_one_run_agree(tmp_path):
         assert np.array_equal(binary[name].astype(np.float32), values.astype(np.float32))
 
 
+@pytest.mark.slow
 def test_sweep_in_the_wrong_order_fails(tables, tmp_path):
     job = Job("nfet_01v8", 0.75, "tt")
     grid = Grid(temps=(27,))
@@ -343,6 +349,7 @@ def test_pmos_deck_sweeps_negative_with_the_body_above():
     assert "alter vb dc=-0.2" in nmos
 
 
+@pytest.mark.slow
 def test_library_section_sweeps_as_the_lib_line(tmp_path):
     library = model_library()
     job = Job("pfet_01v8", 0.15, "sf")
@@ -386,6 +393,7 @@ def test_library_section_with_a_missing_part_fails(tmp_path, section, name, erro
         library_section(library, name)
 
 
+@pytest.mark.slow
 def test_a_deck_with_an_error_fails(tmp_path):
     deck = "\n".join(["* bad", f'.lib "{model_library()}" tt', "xm d g 0 0 nokit_device w=1 l=1",
                       "vd d 0 1", "vg g 0 1", ".control", "op", f"echo {DONE}", ".endc", ".end"])
@@ -393,12 +401,14 @@ def test_a_deck_with_an_error_fails(tmp_path):
         run_deck(deck, tmp_path, "bad")
 
 
+@pytest.mark.slow
 def test_a_deck_that_does_not_finish_fails(tmp_path):
     deck = "\n".join(["* short", "r1 a 0 1k", "v1 a 0 1", ".control", "op", ".endc", ".end"])
     with pytest.raises(SpiceError, match="did not finish"):
         run_deck(deck, tmp_path, "short")
 
 
+@pytest.mark.slow
 def test_run_folder_gets_the_signoff_start_up_lines(tmp_path):
     deck = "\n".join(["* ok", "r1 a 0 1k", "v1 a 0 1", ".control", "op", f"echo {DONE}",
                       ".endc", ".end"])
@@ -479,6 +489,7 @@ def test_missing_and_garbled_tables_fail(tmp_path):
         extract.load(tmp_path, "nfet_01v8", 0.75, "tt")
 
 
+@pytest.mark.slow
 def test_gate_and_drain_capacitance_against_an_ac_run(tables, tmp_path):
     table = extract.load(tables, "nfet_01v8", 0.75, "tt")
     g = int(np.flatnonzero(np.isclose(table["vgs"], 0.7))[0])

@@ -61,6 +61,7 @@ def synthetic_lookup(tables, quantity, **changes):
 
 
 # edges of the grid
+@pytest.mark.slow
 @pytest.mark.parametrize("axis, inside, outside", [
     ("l", 0.75, 0.749), ("l", 1.5, 1.501),
     ("vds", 2.0, 2.001), ("vds", 0.001, -0.001), ("vds", 0.001, 0.0),
@@ -75,6 +76,7 @@ def test_past_an_edge_fails_naming_the_axis(root, axis, inside, outside):
     assert error.value.axis == axis
 
 
+@pytest.mark.slow
 def test_gm_id_edges_of_the_stored_curve(root):
     tables = Tables(root, LENGTHS)
     curves = stored_curves(root, 0.75, 0.6, 0.2)
@@ -88,6 +90,7 @@ def test_gm_id_edges_of_the_stored_curve(root):
             tables.lookup("nfet_01v8", "vgs", **(request | dict(gm_id=past)))
 
 
+@pytest.mark.slow
 def test_corner_and_device_without_tables_fail(root):
     tables = Tables(root, LENGTHS)
     with pytest.raises(OffGrid, match="^corner ss"):
@@ -97,6 +100,7 @@ def test_corner_and_device_without_tables_fail(root):
 
 
 # against the stored tables
+@pytest.mark.slow
 def test_stored_length_matches_the_table_at_a_grid_gate_voltage(root):
     curves = stored_curves(root, 1.5, 0.6, 0.2)
     k = int(np.flatnonzero(np.isclose(curves["vgs"], 0.6))[0])
@@ -116,6 +120,7 @@ def test_stored_length_matches_the_table_at_a_grid_gate_voltage(root):
         assert found == pytest.approx(value, rel=1e-9), quantity
 
 
+@pytest.mark.slow
 @pytest.mark.parametrize("gm_id", [5.0, 12.0, 20.0])
 def test_gm_id_returns_the_request(root, gm_id):
     tables = Tables(root, LENGTHS)
@@ -123,6 +128,7 @@ def test_gm_id_returns_the_request(root, gm_id):
     assert tables.lookup("nfet_01v8", "GM/ID", **request) == pytest.approx(gm_id, rel=1e-12)
 
 
+@pytest.mark.slow
 @pytest.mark.parametrize("quantity", ["foo", "gm/foo", "gm/id/id", ""])
 def test_unknown_quantity_fails(root, quantity):
     with pytest.raises(ValueError, match=f"unknown quantity '{re.escape(quantity)}'"):
@@ -220,6 +226,7 @@ def test_no_gm_id_without_drain_voltage(tmp_path):
 
 
 # second simulation
+@pytest.mark.slow
 def test_between_lengths_against_a_separate_simulation(root, tmp_path):
     tables = Tables(root, LENGTHS)
     request = POINT | dict(l=1.0, gm_id=12.0, vds=0.6)

@@ -60,6 +60,7 @@ def pelgrom_rows(a_by_gm_id, areas, device="nfet_01v8"):
 
 
 # seed
+@pytest.mark.slow
 def test_same_seed_same_table_other_seed_other_samples(pfet_runs):
     (first, first_raw), (again, again_raw), (other, other_raw) = pfet_runs
     assert first.read_text() == again.read_text()
@@ -97,6 +98,7 @@ def separate_run(folder, vgs, pairs, seed):
     return np.std((first - second) / ((first + second) / 2), ddof=1)
 
 
+@pytest.mark.slow
 def test_separate_run_of_100_pairs_against_the_table(tables, nfet_table, tmp_path):
     vgs = Tables(tables).lookup("nfet_01v8", "vgs", corner="tt", temp=27, gm_id=GM_ID,
                                 l=SIZE[1], vds=0.9)
@@ -106,6 +108,7 @@ def test_separate_run_of_100_pairs_against_the_table(tables, nfet_table, tmp_pat
     assert abs(separate / stored - 1) < 0.15
 
 
+@pytest.mark.slow
 def test_table_against_the_threshold_coefficient_of_the_kit(nfet_table):
     path = kit_path() / "libs.tech" / "combined" / "continuous" / "models_global.spice"
     text = path.read_text()
@@ -145,6 +148,7 @@ def test_garbled_table_fails_naming_it(tmp_path, text):
         sigma("nfet_01v8", GM_ID, 2.0, root=tmp_path)
 
 
+@pytest.mark.slow
 def test_truncated_raw_fails_naming_it(pfet_runs, tmp_path):
     source = pfet_runs[0][1]
     path = tmp_path / source.name
@@ -217,12 +221,14 @@ def test_pelgrom_fit_returns_the_coefficient_and_its_error(tmp_path):
 
 
 # runs that cannot start
+@pytest.mark.slow
 def test_unknown_kit_fails(tables, tmp_path):
     with pytest.raises(KitError, match="nokit"):
         run_mismatch(tmp_path, tmp_path / "run", tables, kit="nokit")
     assert not (tmp_path / "run").exists()
 
 
+@pytest.mark.slow
 @pytest.mark.parametrize("samples", [0, 1])
 def test_fewer_than_two_samples_fail(tables, tmp_path, samples):
     with pytest.raises(ValueError, match=f"samples {samples}"):
@@ -231,6 +237,7 @@ def test_fewer_than_two_samples_fail(tables, tmp_path, samples):
     assert not (tmp_path / "mismatch.csv").exists()
 
 
+@pytest.mark.slow
 def test_width_off_the_finger_fails(tables, tmp_path):
     with pytest.raises(ValueError, match="w 6 um"):
         run_mismatch(tmp_path, tmp_path / "run", tables, sizes=((6.0, 0.5),))

@@ -125,6 +125,7 @@ def typical():
     return design, model, point, model.operating_point(design, point, balance=True)
 
 
+@pytest.mark.slow
 def test_open_loop_against_ngspice(typical, tmp_path):
     design, model, point, op = typical
     table = nodal.figures(model, design, op)
@@ -138,6 +139,7 @@ def test_open_loop_against_ngspice(typical, tmp_path):
         assert table[name] == pytest.approx(spice[name], abs=3.0)
 
 
+@pytest.mark.slow
 def test_mismatch_slopes_against_ngspice(typical, tmp_path):
     """The slope of the common-mode and vss gains with a current offset of the mirror, from
     the nodal solve and from ngspice with M16 one per cent wider and narrower."""

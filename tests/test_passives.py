@@ -28,6 +28,7 @@ def built(built_once):
 
 
 # second routes
+@pytest.mark.slow
 def test_high_po_against_the_sheet_resistance(built):
     sheet = kit_parameter("sw_sky130_fd_pr__res_high_po_rs", "parameters_res_nom.spice")
     simulated = resistance("res_high_po", "nom", 27, 40, root=built / "root")
@@ -35,6 +36,7 @@ def test_high_po_against_the_sheet_resistance(built):
     assert simulated / (sheet * 40 / 1.41) == pytest.approx(1, abs=0.10)
 
 
+@pytest.mark.slow
 def test_mim_against_the_area_density(built):
     density = kit_parameter("sw_cap_mim_ca", "parameters_cap_nom.spice")
     simulated = capacitance("nom", 27, 40, 40, root=built / "root")
@@ -42,6 +44,7 @@ def test_mim_against_the_area_density(built):
     assert simulated / (density * 40 * 40) == pytest.approx(1, abs=0.05)
 
 
+@pytest.mark.slow
 def test_corners_order_the_terms(built):
     terms = read_terms(built / "root")
     assert len(terms) == 3 * len(CORNERS) * len(TEMPS) * 2
@@ -66,6 +69,7 @@ def damage(path, how):
     return path
 
 
+@pytest.mark.slow
 @pytest.mark.parametrize("how", ["missing", "truncated", "garbled"])
 def test_damaged_raw_fails(built, tmp_path, how):
     path = tmp_path / "passives_nom_1.raw"
@@ -74,6 +78,7 @@ def test_damaged_raw_fails(built, tmp_path, how):
         read_point(damage(path, how))
 
 
+@pytest.mark.slow
 @pytest.mark.parametrize("how", ["missing", "truncated", "garbled"])
 def test_damaged_csv_fails(built, tmp_path, how):
     shutil.copy(built / "root" / "passives.csv", tmp_path / "passives.csv")
@@ -82,6 +87,7 @@ def test_damaged_csv_fails(built, tmp_path, how):
         spread_range("cap_mim_m3_1", 40, 40, root=tmp_path)
 
 
+@pytest.mark.slow
 def test_csv_cut_at_a_line_end_fails(built, tmp_path):
     lines = (built / "root" / "passives.csv").read_text().splitlines(keepends=True)
     (tmp_path / "passives.csv").write_text("".join(lines[:20]))
@@ -89,6 +95,7 @@ def test_csv_cut_at_a_line_end_fails(built, tmp_path):
         spread_range("cap_mim_m3_1", 40, 40, root=tmp_path)
 
 
+@pytest.mark.slow
 def test_edited_value_fails(built, tmp_path):
     text = (built / "root" / "passives.csv").read_text()
     edited = re.sub(r"^(res_high_po,high,125,sheet,)\d", r"\g<1>9", text, flags=re.MULTILINE)
@@ -133,6 +140,7 @@ def test_spread_range_in_both_orders(tmp_path, order):
 
 
 # unknown names
+@pytest.mark.slow
 @pytest.mark.parametrize("device, corner, temp, name", [
     ("res_high_po", "ss", 27, "ss"),
     ("res_high_po", "nom", 85, "85"),

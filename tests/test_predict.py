@@ -135,6 +135,7 @@ def test_point_missing_from_bench_output_fails():
     assert rows == [] and len(failures) == len(FIGURES)
 
 
+@pytest.mark.slow
 def test_failing_signoff_sim_fails(tmp_path):
     with pytest.raises(PredictionError, match="exited with"):
         simulate(tmp_path / "absent.toml", [TYPICAL], tmp_path / "runs")
@@ -209,6 +210,7 @@ def test_listed_point_that_is_not_judged_fails():
 
 
 # the real design through signoff sim
+@pytest.mark.slow
 def test_predictions_hold_on_the_schematic(tmp_path, monkeypatch):
     monkeypatch.chdir(ROOT)
     out = tmp_path / "predictions_vs_schematic.csv"

@@ -136,6 +136,7 @@ def simulated_tail(folder, process, temp, nodes):
     return 1 / slope, amps[len(amps) // 2]
 
 
+@pytest.mark.slow
 @pytest.mark.parametrize("where", ["typical", "least"])
 def test_tail_resistance_against_ngspice(where, tmp_path):
     if where == "typical":

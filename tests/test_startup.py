@@ -210,6 +210,7 @@ def test_wrong_kit_and_corner_names_fail():
 
 
 # transients
+@pytest.mark.slow
 @pytest.mark.parametrize("where", [TT_COLD, FF_RC_HOT], ids=str)
 @pytest.mark.parametrize("ramp", startup.RAMPS)
 def test_ota_settles_on_the_model_current_within_the_limit(model, design, tmp_path, where,
@@ -234,6 +235,7 @@ def test_ota_bench_of_an_incomplete_design_fails(design, tmp_path):
     assert not (tmp_path / "startup.cir").exists()
 
 
+@pytest.mark.slow
 def test_without_injector_the_transient_and_the_walk_both_stay_at_zero(model, design,
                                                                        tmp_path):
     # the OTA netlist refuses a design without MSU3, so cgm_bias runs alone
@@ -245,6 +247,7 @@ def test_without_injector_the_transient_and_the_walk_both_stay_at_zero(model, de
     assert not startup.walk(model, design, TT_COLD, startup=False).passed
 
 
+@pytest.mark.slow
 def test_stacked_pull_up_carries_about_a_microamp(design, tmp_path):
     assert design.devices["MSU1"].series == 16
     trace = startup.transient(design, TT_COLD_HIGH, 1e-6, tmp_path)

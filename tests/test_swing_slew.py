@@ -39,6 +39,7 @@ def typical():
         ROOT / "signoff" / "ota.limits.toml").typical()
 
 
+@pytest.mark.slow
 def test_swing_narrows_with_a_tighter_window_and_stays_within_the_rails(typical):
     design, model, point = typical
     wide = model.swing(design, point)
