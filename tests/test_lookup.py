@@ -18,11 +18,9 @@ HUMP = np.array([30, 24, 18, 14, 15, 17, 12, 8, 5, 3, 4], dtype=float)
 
 
 @pytest.fixture(scope="module")
-def root(tmp_path_factory):
-    folder = tmp_path_factory.mktemp("devices")
+def root(built_once):
     plan = Plan(devices=("nfet_01v8",), lengths=LENGTHS, corners=("tt",), grid=Grid(temps=(27,)))
-    run_sweeps(plan, folder, workers=2)
-    return folder
+    return built_once("lookup_tables", lambda folder: run_sweeps(plan, folder, workers=2))
 
 
 def stored_curves(root, l, vds, vsb):
@@ -63,6 +61,7 @@ def synthetic_lookup(tables, quantity, **changes):
 
 
 # edges of the grid
+@pytest.mark.slow
 @pytest.mark.parametrize("axis, inside, outside", [
     ("l", 0.75, 0.749), ("l", 1.5, 1.501),
     ("vds", 2.0, 2.001), ("vds", 0.001, -0.001), ("vds", 0.001, 0.0),
@@ -77,6 +76,7 @@ def test_past_an_edge_fails_naming_the_axis(root, axis, inside, outside):
     assert error.value.axis == axis
 
 
+@pytest.mark.slow
 def test_gm_id_edges_of_the_stored_curve(root):
     tables = Tables(root, LENGTHS)
     curves = stored_curves(root, 0.75, 0.6, 0.2)
@@ -90,6 +90,7 @@ def test_gm_id_edges_of_the_stored_curve(root):
             tables.lookup("nfet_01v8", "vgs", **(request | dict(gm_id=past)))
 
 
+@pytest.mark.slow
 def test_corner_and_device_without_tables_fail(root):
     tables = Tables(root, LENGTHS)
     with pytest.raises(OffGrid, match="^corner ss"):
@@ -99,6 +100,7 @@ def test_corner_and_device_without_tables_fail(root):
 
 
 # against the stored tables
+@pytest.mark.slow
 def test_stored_length_matches_the_table_at_a_grid_gate_voltage(root):
     curves = stored_curves(root, 1.5, 0.6, 0.2)
     k = int(np.flatnonzero(np.isclose(curves["vgs"], 0.6))[0])
@@ -118,6 +120,7 @@ def test_stored_length_matches_the_table_at_a_grid_gate_voltage(root):
         assert found == pytest.approx(value, rel=1e-9), quantity
 
 
+@pytest.mark.slow
 @pytest.mark.parametrize("gm_id", [5.0, 12.0, 20.0])
 def test_gm_id_returns_the_request(root, gm_id):
     tables = Tables(root, LENGTHS)
@@ -125,6 +128,7 @@ def test_gm_id_returns_the_request(root, gm_id):
     assert tables.lookup("nfet_01v8", "GM/ID", **request) == pytest.approx(gm_id, rel=1e-12)
 
 
+@pytest.mark.slow
 @pytest.mark.parametrize("quantity", ["foo", "gm/foo", "gm/id/id", ""])
 def test_unknown_quantity_fails(root, quantity):
     with pytest.raises(ValueError, match=f"unknown quantity '{re.escape(quantity)}'"):
@@ -222,6 +226,7 @@ def test_no_gm_id_without_drain_voltage(tmp_path):
 
 
 # second simulation
+@pytest.mark.slow
 def test_between_lengths_against_a_separate_simulation(root, tmp_path):
     tables = Tables(root, LENGTHS)
     request = POINT | dict(l=1.0, gm_id=12.0, vds=0.6)
