@@ -10,11 +10,10 @@ from hasmo.devices.spice import SpiceError, corner_header, model_library
 from hasmo.layout.tech import KitError
 from hasmo.sizing import startup
 from hasmo.sizing.model import Model
-from hasmo.sizing.size import Sizer, load_design
+from hasmo.sizing.size import load_design
 from hasmo.sizing.spec import Limits
 
 ROOT = Path(__file__).resolve().parents[1]
-DESIGN = ROOT / "designs" / "ota.toml"
 LIMITS = ROOT / "signoff" / "ota.limits.toml"
 TABLES = ROOT / "build" / "devices"
 SIZED = ROOT / "build" / "design" / "ota.json"
@@ -49,10 +48,9 @@ def model():
 
 @pytest.fixture(scope="module")
 def design():
-    # the sized design when there is one; the first cut has the same generator devices
-    if SIZED.is_file():
-        return load_design(SIZED)
-    return Sizer(DESIGN, LIMITS, TABLES).first_cut()
+    if not SIZED.is_file():
+        pytest.fail("build/design/ota.json is missing, make size builds it")
+    return load_design(SIZED)
 
 
 def without(design, name):

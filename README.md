@@ -5,9 +5,11 @@ hasmo sizes analog blocks on the SkyWater SKY130 process from gm/ID tables and d
 ## Use
 
     make          # tests, the device tables, every layout and schematic from source, the ring check and the sign-off run
-    make test     # the unit tests
+    make test     # the fast unit tests, without those marked slow
+    make test-all # every test, on as many pytest-xdist workers as there are cores
     make devices  # the device and passive tables alone
     make size     # the sized design and its predictions
+    make timings  # CI's stages once, with their wall times and the core count in build/timings.txt
 
 `make` runs from a fresh clone. The Python package is run as `python3 -m hasmo`:
 
@@ -17,6 +19,7 @@ hasmo sizes analog blocks on the SkyWater SKY130 process from gm/ID tables and d
 | `python3 -m hasmo size [designs/ota.toml]` | `build/design/ota.json` and `build/design/predictions.csv`, the sized OTA and cgm_bias with the predicted figure of every row at 63 points; refuses a design that fails a check, described in Sizing |
 | `python3 -m hasmo netlist` | `build/netlist/ota.spice` and `build/netlist/cgm_bias.spice`, the schematics of the sized design (`make schematics` copies them to `cells/`) |
 | `python3 -m hasmo predictions [-j N]` | the predicted gbw, phase margin, gain, rejection, swing, slew and power against the schematic in `signoff sim` at three points; fails past the plan's tolerances, except at the points that `signoff/pending` lists as `hasmo:predict:ota:FIGURE/CORNER_VDD_TEMP` |
+| `python3 -m hasmo.sizing.reference check` | the sized design of `build/design` against `tests/cases/sized_reference.json` (ota.json within 0.1 %, the predictions at three points within 0.1 %, or 0.01 dB and 0.01 deg); `write` makes the reference from a build |
 | `python3 -m hasmo.sizing.boost_study` | the slew bench on the schematic with the slew boost resized, for the attempts described in Sizing, section Slew attempts |
 | `python3 -m hasmo layout` | `build/gds/CELL.gds` and `build/cells/CELL.spice` of every cell, from the sizes given by `--design` |
 | `python3 -m hasmo check-rings GDS [CELL]` | the guard-ring check of one cell; exits non-zero and names the device group and the reason on a failure |
@@ -32,9 +35,9 @@ The committed schematics in `cells/` are written by `make cells` (which runs `py
 | ngspice | the characterisation runs, and the benches through `signoff` |
 | Magic, Netgen | extraction and LVS, through `signoff` |
 | NumPy, Matplotlib | the device tables and their plots |
-| pytest | the unit tests |
+| pytest, pytest-xdist | the unit tests, in parallel in `make test-all` |
 
-pytest, NumPy, Matplotlib and the KLayout module come from PyPI (`python3 -m pip install pytest klayout numpy matplotlib`), which is what `.ci/run` does before it calls `make test`. The sky130A kit must be installed under `$PDK_ROOT`. Rule values and GDS layer numbers are read from the kit's KLayout DRC decks and Magic technology file at run time.
+pytest, pytest-xdist, NumPy, Matplotlib and the KLayout module come from PyPI (`python3 -m pip install pytest pytest-xdist klayout numpy matplotlib`), which is what `.ci/run` does before it calls the test command, `make test-all`. A test that runs ngspice or signoff, or takes more than about 2 s, is marked `slow`. The sky130A kit must be installed under `$PDK_ROOT`. Rule values and GDS layer numbers are read from the kit's KLayout DRC decks and Magic technology file at run time.
 
 ## Status
 
