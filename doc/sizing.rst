@@ -153,7 +153,7 @@ Epsilon is the root sum of squares of sigma(dI/I) of the pair, of the folding so
 Sized design
 ------------
 
-The device table and the predicted figures below were written by the run of ``make sizing-doc`` (``python3 -m hasmo size designs/ota.toml -j 8``), which took 349 s on this project's 8-core machine. The line searches, the figures and the output swing at every point and the start-up walk run in 8 worker processes, and the rest on one core.
+The device table and the predicted figures below were written by ``make sizing-doc`` (``python3 -m hasmo size designs/ota.toml -j 8``). The line searches, the figures and the output swing at every point and the start-up walk run in worker processes, and the rest on one core. The present code writes the same tables (see Run time).
 
 .. include:: sizing/devices.rst
 
@@ -162,6 +162,95 @@ The device table and the predicted figures below were written by the run of ``ma
 .. include:: sizing/checks.rst
 
 Every binding row but slew_rate is predicted to hold at every point. The closest are the cmrr and psrr_vss mismatch lines (82.5 dB and 82.0 dB against 80 dB) and the phase margin (57.68 deg against 55 deg). The slew rate is predicted at 8.53 V/us at tt and 5.19 V/us at its worst point (ss, 1.62 V, -40 C) against its 30 V/us row, because the boost's diode node turns on after the edge is over. The sizing has no check on the slew rate, so the design is written, and the row stands in the pending list (see Slew attempts). Power is a stretch row, and at 769 uW typical it is well above the plan's 450 uW budget, because the p2 rule drives M6 and M7 to 331 uA at the typical point.
+
+Run time
+--------
+
+Nearly all of the sizing's time goes to table lookups. A profile of the whole run on one worker (``python3 -m cProfile -m hasmo size designs/ota.toml -j 1``) gave these shares.
+
+.. list-table::
+   :header-rows: 1
+
+   * - part
+     - commit 4f6ca3f
+     - this code
+   * - whole run under the profiler
+     - 583 s
+     - 256 s
+   * - table lookups (``Tables.state``)
+     - 487 s, 2.03 million
+     - 207 s, 1.07 million
+   * - device states asked for
+     - 6.54 million
+     - 3.13 million
+   * - output swing at 63 points
+     - 298 s
+     - 99 s
+   * - start-up walk at 63 points
+     - 116 s
+     - 94 s
+   * - cascode-line searches
+     - 96 s
+     - 34 s
+   * - open-loop sweeps (``nodal.crossing``)
+     - 18.5 s
+     - 6.7 s
+
+These changes brought it down. Results are the same unless the entry says otherwise.
+
+- Each worker keeps the device states it has solved (up to 200,000, then starts afresh), because the searches ask for the same state about three times over. The output swing alone solved 17,600 distinct states of 62,400 requests at one point.
+- A lookup by current density or gate voltage blends the drain-current curve alone, since the tables hold finite values only (``read_table`` refuses any other), and the first blend across VDS takes logarithms stored with the table. A lookup gave the same value to the last bit on 20,000 requests recorded from a sizing run.
+- The drain voltage under each cascode, the start-up node and the boost's rest points are found by Brent's method to 1e-9 V. It takes 8 to 10 evaluations where bisection to 1e-7 V took 25 or 26, and its roots lie within 4e-8 V of the bisection's. This is the one change that moves the results. Against the sizing of commit 4f6ca3f one current of ``ota.json`` moved in its fifth digit (MSU1, 1.2145 uA to 1.2144 uA) and 13 of the 567 predicted figures moved by 0.01 dB in their last printed digit. Every device size and the tables above stayed as they were.
+- The open-loop sweep of 241 frequencies is one batched solve, which gives the same gains as the single solves at one third of the time.
+- The passive terms are read once for each model, not once a resistance.
+
+``tests/test_reference.py`` holds ``build/design`` to ``tests/cases/sized_reference.json``, written by ``python3 -m hasmo.sizing.reference write`` from the sizing of commit 4f6ca3f: every number of ``ota.json`` within 0.1 %, and the nine predicted figures at tt, 1.8 V, 27 C, at ss, 1.62 V, 125 C and at ss_rclow, 1.62 V, 125 C within 0.1 %, or 0.01 dB and 0.01 deg. A change of the sizing that means to move the design writes the reference again.
+
+The wall time of ``python3 -m hasmo size designs/ota.toml -j 2`` pinned to two cores (``taskset -c 0,1``) of the 8-core machine was 241 s with the kept states alone and 125 s with every change above. The same sizing of commit 4f6ca3f took 372 s on six workers (``taskset -c 2-7``).
+
+CI runs each stage under a time-out of at least 1.5 times its wall time on two cores, and writes the wall times with the core count to ``build/timings.txt`` (``make timings`` runs ``.ci/run`` for them). The two runs below are ``.ci/run`` on clean clones with an empty HOME: one pinned to two cores of the 8-core machine (``taskset -c 0,1``, so ``nproc`` reads 2) on commit cb13346, and one on all 8 cores on commit EIGHT_COMMIT. Both ended SIGNOFF OPEN with every failing item in the pending list, and the schematic figures of both equal those of the sign-off run above at every point.
+
+.. list-table::
+   :header-rows: 1
+
+   * - stage
+     - 2 cores
+     - 8 cores
+     - time-out
+   * - ``make devices``
+     - 163 s
+     - EIGHT_DEVICES
+     - 5 min
+   * - ``make size``
+     - 126 s
+     - EIGHT_SIZE
+     - 4 min
+   * - ``make netlist``
+     - 0 s
+     - EIGHT_NETLIST
+     - 1 min
+   * - ``make test-all`` (439 tests)
+     - 120 s
+     - EIGHT_TEST
+     - 4 min
+   * - ``make layout rings``
+     - 4 s
+     - EIGHT_LAYOUT
+     - 1 min
+   * - ``make predictions``
+     - 59 s
+     - EIGHT_PREDICTIONS
+     - 2 min
+   * - ``signoff run signoff/ota.toml``
+     - 1207 s
+     - EIGHT_SIGNOFF
+     - 31 min
+   * - whole run, with the install of pytest, pytest-xdist, KLayout, NumPy and Matplotlib
+     - 28 min 1 s
+     - EIGHT_WHOLE
+     - 51 min with 3 min for the install
+
+The sign-off run takes most of the time. On two cores its spec check took 946 s (the eight benches at 63 points and the 30 samples) and its fault runs 261 s, and its share will grow with the post-layout runs of the top cell.
 
 Second routes
 -------------
