@@ -173,7 +173,7 @@ The plan moved to a cascoded tail after finding 1 of the review of the first cel
      - Loading one section of the ``libs.tech/ngspice`` library takes about 15 s, which breaks the characterisation budget.
      - low
      - Every deck loads ``libs.tech/combined`` and loops over temperatures inside the deck.
-     - the run time in Characterisation (94 s on 8 cores, 300 s with two workers).
+     - the run time in Characterisation. A ``.lib`` line of the combined library still made ngspice read every section of it, 3.2 s of a 5.6 s sweep deck, so each deck now carries the lines of its own section, and the characterisation takes 163 s pinned to two cores in CI (Sizing, section Run time).
 
 Review of the sizing
 --------------------
@@ -360,3 +360,51 @@ The predictions of nine figures, the listed misses of ``signoff/pending``, the s
      - ``tests/test_swing_slew.py`` (the rising gain -1 edge named at tt, where the boost acts on neither).
 
 The reviewer found sound: the edge directions of the slew model (a falling output through MO2, a rising one through MA1, MO1, MND and MNO and no faster than I7 / (CL + Cc)) against the netlist, the swing window 2 |A - A0| / (A0 (A + 2)) against the bench's reading, a gain that falls monotonically towards both rails at tt and at ss, 1.62 V, 125 C, the swing within -10.7 mV to +6.7 mV of the bench at all 63 points, the handling of signoff's exit codes and of ranges in bench output, the boost's excess current (1.78 uA), node capacitance (0.32 pF) and turn-on delays (60 ns to 614 ns) from the tables, and the figures of the sizing document that the stored runs hold. The reviewer did not check the boost study or its table, the overshoot at 50 kOhm against 10 kOhm, the widening of MA1 and MA2 against a simulation of MAT, or the distortion figure. In simulation at tt the diode node ``a1`` fell only to 1.03 V within the edge, against the 0.80 V at which the model turns the boost on, because the threshold source starts in triode; the turn-on delay is therefore an estimate that this review did not hold to a transient.
+
+Run time against the plan
+-------------------------
+
+The plan's table of CI time on two cores gave the measurements of one clean-clone run of commit 4f6ca3f, which its own time-out stopped in the sizing. The measurements of the run of commit cb13346 pinned to two cores stand in their place, and each stage now has a time-out of at least 1.5 times its wall time there (Sizing, section Run time).
+
+.. list-table::
+   :header-rows: 1
+
+   * - stage
+     - plan, 2 cores
+     - measured, 2 cores
+     - plan's budget
+   * - characterisation
+     - 477 s
+     - 163 s
+     - 6 min
+   * - sizing with its checks at 63 points
+     - over 10 min
+     - 126 s
+     - 5 min
+   * - unit tests
+     - 327 s on one core, not reached
+     - 120 s on two workers
+     - 4 min
+   * - netlists, layout, ring check, predictions
+     - not reached
+     - 63 s
+     - 4 min
+   * - DRC, LVS and extraction of the cells
+     - not reached
+     - 15 s
+     - 8 min
+   * - benches at 63 points and 30 samples, schematic only
+     - not reached
+     - 946 s
+     - 14 min, with the extracted netlist
+   * - faults
+     - not reached
+     - 261 s
+     - 4 min
+   * - whole run
+     - stopped at 1080 s
+     - 28 min 1 s
+     - 45 min
+
+The benches on the schematic alone already take 15.8 min of the 14 min that the plan gives them with the extracted netlist, and the faults 4.4 min of 4 min. The post-layout runs of the top cell will roughly double the bench time, which would bring the two-core run near 45 min, so that stage needs its own measurement when the top cell is extracted.
+

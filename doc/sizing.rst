@@ -208,7 +208,7 @@ These changes brought it down. Results are the same unless the entry says otherw
 
 The wall time of ``python3 -m hasmo size designs/ota.toml -j 2`` pinned to two cores (``taskset -c 0,1``) of the 8-core machine was 241 s with the kept states alone and 125 s with every change above. The same sizing of commit 4f6ca3f took 372 s on six workers (``taskset -c 2-7``).
 
-CI runs each stage under a time-out of at least 1.5 times its wall time on two cores, and writes the wall times with the core count to ``build/timings.txt`` (``make timings`` runs ``.ci/run`` for them). The two runs below are ``.ci/run`` on clean clones with an empty HOME: one pinned to two cores of the 8-core machine (``taskset -c 0,1``, so ``nproc`` reads 2) on commit cb13346, and one on all 8 cores on commit EIGHT_COMMIT. Both ended SIGNOFF OPEN with every failing item in the pending list, and the schematic figures of both equal those of the sign-off run above at every point.
+CI runs each stage under a time-out of at least 1.5 times its wall time on two cores, and writes the wall times with the core count to ``build/timings.txt`` (``make timings`` runs ``.ci/run`` for them). The two runs below are ``.ci/run`` on clean clones with an empty HOME: one pinned to two cores of the 8-core machine (``taskset -c 0,1``, so ``nproc`` reads 2) on commit cb13346, and one on all 8 cores on commit 5b372fb. Both ended SIGNOFF OPEN with every failing item in the pending list. Their schematic figures are equal at every point, and the least of each row equals that of the run on commit 0438422 in section Schematics (gbw 10.95 MHz, phase_margin 57.47 deg, psrr_vss_mismatch 79.67 dB).
 
 .. list-table::
    :header-rows: 1
@@ -219,38 +219,38 @@ CI runs each stage under a time-out of at least 1.5 times its wall time on two c
      - time-out
    * - ``make devices``
      - 163 s
-     - EIGHT_DEVICES
+     - 51 s
      - 5 min
    * - ``make size``
      - 126 s
-     - EIGHT_SIZE
+     - 85 s
      - 4 min
    * - ``make netlist``
      - 0 s
-     - EIGHT_NETLIST
+     - 1 s
      - 1 min
    * - ``make test-all`` (439 tests)
      - 120 s
-     - EIGHT_TEST
+     - 67 s
      - 4 min
    * - ``make layout rings``
      - 4 s
-     - EIGHT_LAYOUT
+     - 4 s
      - 1 min
    * - ``make predictions``
      - 59 s
-     - EIGHT_PREDICTIONS
+     - 59 s
      - 2 min
    * - ``signoff run signoff/ota.toml``
      - 1207 s
-     - EIGHT_SIGNOFF
+     - 457 s
      - 31 min
    * - whole run, with the install of pytest, pytest-xdist, KLayout, NumPy and Matplotlib
      - 28 min 1 s
-     - EIGHT_WHOLE
+     - 12 min 6 s
      - 51 min with 3 min for the install
 
-The sign-off run takes most of the time. On two cores its spec check took 946 s (the eight benches at 63 points and the 30 samples) and its fault runs 261 s, and its share will grow with the post-layout runs of the top cell.
+The sign-off run takes most of the time. Its spec check (the eight benches at 63 points and the 30 samples) took 946 s on two cores and 236 s on eight, and its fault runs 261 s and 221 s. Its share will grow with the post-layout runs of the top cell.
 
 Second routes
 -------------

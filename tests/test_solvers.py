@@ -74,6 +74,11 @@ def test_root_just_past_either_end_fails():
         falling_root(lambda x: 0.5 - x, 0.1, 0.4999, "case")
 
 
+def test_root_not_closed_within_its_steps_fails():
+    with pytest.raises(ModelError, match="case: no root within 1e-09 V after 5 steps"):
+        falling_root(lambda x: 0.3 - x ** 3, 0.0, 1.0, "case", steps=5)
+
+
 def test_rising_function_fails():
     with pytest.raises(ModelError, match="no solution above"):
         falling_root(lambda x: x - 0.3, 0.0, 1.0, "rising")

@@ -38,7 +38,7 @@ def ramp_reading(step, before, after, delay):
     return 0.8 * step / (time_at(0.9 * step) - time_at(0.1 * step))
 
 
-def falling_root(function, low, high, what, steps=60, tolerance=1e-9):
+def falling_root(function, low, high, what, steps=100, tolerance=1e-9):
     """Root of a function that falls from positive at low to negative at high, by Brent's
     method: inverse quadratic or secant steps where they shrink the bracket fast enough,
     bisection elsewhere. The gaps it solves step to plus or minus one outside the range in
@@ -80,7 +80,7 @@ def falling_root(function, low, high, what, steps=60, tolerance=1e-9):
         previous, f_previous = current, f_current
         current += step if abs(step) > delta else math.copysign(delta, half)
         f_current = function(current)
-    return current
+    raise ModelError(f"{what}: no root within {tolerance:g} V after {steps} steps")
 
 
 def false_position(function, low, high, f_low=None, f_high=None, tolerance=1e-7, residual=0.0,
