@@ -326,7 +326,7 @@ The benches are plain ngspice decks in ``benches/`` that instantiate ``ota`` and
      - circuit
      - prints
    * - ``openloop.sp``
-     - loop closed at DC through 1 GH from ``out`` to ``inn``, 1 F from ``inn`` to ground, ``inp`` at 0.9 V, CL = 3 pF, read at 1 Hz and at the 0 dB crossing
+     - loop closed at DC through 1 GH from ``out`` to ``inn``, 1 F from ``inn`` to ground, ``inp`` at 0.9 V, CL = 3 pF, read at 1 Hz, GBW at the first falling 0 dB crossing and the phase margin at the last one, which reads 0 where the gain crosses 0 dB more than once on its sweep of 40 points per decade (``tests/test_bench_openloop.py`` holds it to loops with and without a gain bump)
      - ``adm_db``, ``gbw_mhz``, ``pm_deg``
    * - ``op.sp``
      - unity-gain follower at 0.9 V
