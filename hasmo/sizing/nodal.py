@@ -26,24 +26,30 @@ SWEEP = (1e-2, 1e10, 20)  # start, stop (Hz) and points per decade of the crossi
 class Network:
     """Conductances and capacitances between nodes, ready to solve at any frequency."""
 
-    def __init__(self, op, resistances, cc, cl):
+    def __init__(self, op, resistances, cc, cl, driven=DRIVEN, conductances=()):
+        """driven names the nodes held by sources, and conductances adds (first, second,
+        siemens) branches, such as a testbench's feedback network."""
         states = op["states"]
         missing = sorted(set(CONNECTIONS) - set(states))
         if missing:
             raise ModelError(f"no operating point for {', '.join(missing)} at {op['point']}")
         names = sorted({node for nodes in CONNECTIONS.values() for node in nodes}
-                       | {node for pair in RESISTORS.values() for node in pair} | set(MILLER))
-        self.free = [node for node in names if node not in DRIVEN]
+                       | {node for pair in RESISTORS.values() for node in pair} | set(MILLER)
+                       | {node for first, second, _ in conductances for node in (first, second)})
+        self.driven = tuple(driven)
+        self.free = [node for node in names if node not in self.driven]
         self.index = {node: k for k, node in enumerate(self.free)}
         self.size = len(self.free)
-        self.conductance = np.zeros((self.size, self.size + len(DRIVEN)))
+        self.conductance = np.zeros((self.size, self.size + len(self.driven)))
         self.capacitance = np.zeros_like(self.conductance)
         self.column = dict(self.index)
-        self.column.update({node: self.size + k for k, node in enumerate(DRIVEN)})
+        self.column.update({node: self.size + k for k, node in enumerate(self.driven)})
         for name, nodes in CONNECTIONS.items():
             self.mos(nodes, self.parameters(states[name]))
         for name, (first, second) in RESISTORS.items():
             self.branch(self.conductance, first, second, 1 / resistances[name])
+        for first, second, value in conductances:
+            self.branch(self.conductance, first, second, value)
         self.branch(self.capacitance, *MILLER, cc)
         self.branch(self.capacitance, "out", "vss", cl)
 
@@ -85,9 +91,9 @@ class Network:
 
     def solve(self, frequency, stimulus, node="out"):
         matrix = self.conductance + 2j * math.pi * frequency * self.capacitance
-        driven = np.zeros(len(DRIVEN), dtype=complex)
+        driven = np.zeros(len(self.driven), dtype=complex)
         for name, value in stimulus.items():
-            driven[DRIVEN.index(name)] = value
+            driven[self.driven.index(name)] = value
         right = -matrix[:, self.size:] @ driven
         try:
             voltages = np.linalg.solve(matrix[:, :self.size], right)
@@ -100,9 +106,9 @@ class Network:
         frequencies = np.asarray(frequencies, dtype=float)
         matrices = (self.conductance
                     + (2j * math.pi * frequencies)[:, None, None] * self.capacitance)
-        driven = np.zeros(len(DRIVEN), dtype=complex)
+        driven = np.zeros(len(self.driven), dtype=complex)
         for name, value in stimulus.items():
-            driven[DRIVEN.index(name)] = value
+            driven[self.driven.index(name)] = value
         right = -matrices[:, :, self.size:] @ driven
         try:
             voltages = np.linalg.solve(matrices[:, :, :self.size], right[..., None])
@@ -111,11 +117,14 @@ class Network:
         return voltages[:, self.index[node], 0]
 
 
-def network(model, design, op):
+def network(model, design, op, **bench):
+    """The network of the OTA at an operating point; bench holds Network's driven and
+    conductances for a testbench around it."""
     point = op["point"]
     resistances = {"RB": model.resistance(design.bias_resistor_l, point),
                    "RZ": model.resistance(design.zero_resistor_l, point)}
-    return Network(op, resistances, model.capacitance(design.cc_side, point), design.cl)
+    return Network(op, resistances, model.capacitance(design.cc_side, point), design.cl,
+                   **bench)
 
 
 def crossing(net):

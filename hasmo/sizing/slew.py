@@ -1,0 +1,264 @@
+"""The slew bench's reading from the nodal model: the gain -1 amplifier and the follower of the
+slew bench stepped in time around the operating point, with the large-signal limits of the
+first and second stages as clips on the transconductance of the input pair and of M6."""
+
+import math
+from dataclasses import dataclass
+
+import numpy as np
+
+from . import nodal
+from .model import ModelError, falling_root
+
+# the slew bench: 10 kOhm input and feedback resistors, 1 ns edges 1 us apart
+RESISTOR = 10e3
+RAMP = 1e-9
+HALF = 1e-6
+# a follower's inn is held to out by this conductance
+SHORT = 1e3
+# backward Euler: fine steps through the edge, coarse ones to the next
+SCHEDULE = ((300e-9, 50e-12), (HALF, 1e-9))
+BAND = 0.05
+OVERSHOOT = 0.1
+# each edge: circuit, the source that steps, its step and the output's step
+EDGES = (
+    ("gain -1 rising", "inverting", "in", -1.0, 1.0),
+    ("gain -1 falling", "inverting", "in", 1.0, -1.0),
+    ("follower rising", "follower", "inp", 0.5, 0.5),
+    ("follower falling", "follower", "inp", -0.5, -0.5),
+)
+
+
+@dataclass(frozen=True)
+class Clip:
+    """A device whose gm vgs may move its current only between low and high, in amperes
+    about its quiescent current."""
+    name: str
+    low: float
+    high: float
+
+
+@dataclass
+class Edge:
+    name: str
+    times: np.ndarray
+    out: np.ndarray
+    target: float
+
+    def reading(self):
+        """The edge as the slew bench reads it: slope in V/us, whether it settles within
+        BAND without overshooting past OVERSHOOT, and the overshoot in volts."""
+        level, final = self.out[0], self.out[-1]
+        size = abs(self.target)
+        reached = abs(final - self.target) < BAND * size
+        change = final - level
+        if not reached or change == 0:
+            return 0.0, False, 0.0
+        ten = crossing(self.times, self.out, level + 0.1 * change)
+        ninety = crossing(self.times, self.out, level + 0.9 * change)
+        slope = 0.8 * abs(change) / (ninety - ten) / 1e6
+        beyond = (self.out.max() - final) if change > 0 else (final - self.out.min())
+        return slope, beyond <= OVERSHOOT * size, beyond
+
+
+def crossing(times, values, level):
+    """First time at which values reaches level, interpolated between samples."""
+    above = values >= level if values[-1] >= values[0] else values <= level
+    found = np.flatnonzero(above)
+    if not found.size:
+        raise ModelError(f"the step never reaches {level:g} V")
+    k = int(found[0])
+    if k == 0:
+        return times[0]
+    share = (level - values[k - 1]) / (values[k] - values[k - 1])
+    return times[k - 1] + share * (times[k] - times[k - 1])
+
+
+def bench(model, design, op, circuit):
+    """The OTA's network inside one amplifier of the slew bench."""
+    if circuit == "inverting":
+        return nodal.network(model, design, op, driven=("vdd", "vss", "inp", "in"),
+                             conductances=(("in", "inn", 1 / RESISTOR),
+                                           ("inn", "out", 1 / RESISTOR)))
+    return nodal.network(model, design, op, driven=("vdd", "vss", "inp"),
+                         conductances=(("inn", "out", SHORT),))
+
+
+def limits(model, design, op):
+    """The clips: each side of the pair between no current and the smaller of the tail and
+    its folding source's current, and M6 between no current and its current with o1 at the
+    folding node it is fed from."""
+    s = op["states"]
+    point = op["point"]
+    tail = op["tail_current"]
+    clips = []
+    for name, fold in (("M1", "M10"), ("M2", "M9")):
+        quiescent = s[name].id
+        clips.append(Clip(name, -quiescent, min(tail, s[fold].id) - quiescent))
+    m6 = s["M6"]
+    top = model.state(design.devices["M6"], point, vgs=op["nodes"]["fb"], vds=design.output_q)
+    clips.append(Clip("M6", -m6.id, top.id - m6.id))
+    return clips
+
+
+def boost_side(model, design, op, side):
+    """The boost's current with its pair fully steered, from the tables: the excess of the
+    boost tail over the threshold source flows in the diode, and the output copies it into
+    o1 held at its quiescent voltage, through MO2 for the inn side ("source") or through MO1
+    and the sink mirror for the inp side ("sink")."""
+    d = design.devices
+    point, gen = op["point"], op["gen"]
+    vdd, o1 = point.vdd, op["nodes"]["o1"]
+    name = "MA2" if side == "source" else "MA1"
+    tail, at = model.boost_tail(design, point, gen, name, 1.0)
+
+    def gap(vsd):
+        return (tail.id - model.copy(d["MS1"], point, gen, vsd).id
+                - model.state(d["MD1"], point, vgs=vsd, vds=vsd).id)
+
+    vsd = falling_root(gap, 0.001, vdd - at - 0.05, f"boost diode steered at {point}")
+    if side == "source":
+        return model.state(d["MO2"], point, vgs=vsd, vds=vdd - o1).id
+
+    def sink(node):
+        return (model.state(d["MO1"], point, vgs=vsd, vds=vdd - node).id
+                - model.state(d["MND"], point, vgs=node, vds=node).id)
+
+    node = falling_root(sink, 0.05, vdd - 0.05, f"boost sink mirror steered at {point}")
+    return model.state(d["MNO"], point, vgs=node, vds=o1).id
+
+
+def first_stage_currents(model, design, op):
+    """The first stage's class-A current, the smaller of the tail and a folding source, and
+    the boost's current into o1 with its pair fully steered, by side."""
+    s = op["states"]
+    class_a = min(op["tail_current"], s["M9"].id, s["M10"].id)
+    return class_a, {side: boost_side(model, design, op, side) for side in ("source", "sink")}
+
+
+def boost_current(demand, class_a, boost):
+    """Current that the boost puts into o1 when the pair's gm times the differential input
+    asks for demand. The boost is taken as ideal: it gives what is asked beyond the class-A
+    current, up to its full current on that side, with no delay and no gain of its own, so a
+    design whose boost is slow reads slower on the bench than here. A positive demand pulls
+    o1 down, through the sink side."""
+    if demand > class_a:
+        return -min(demand - class_a, boost["sink"])
+    if demand < -class_a:
+        return min(-class_a - demand, boost["source"])
+    return 0.0
+
+
+class Step:
+    """Backward Euler of one amplifier of the bench; the clips and the boost act on the
+    voltages of the last step."""
+
+    def __init__(self, model, design, op, circuit, clipped):
+        net = bench(model, design, op, circuit)
+        self.net, self.op, self.design, self.clipped = net, op, design, clipped
+        n = net.size
+        self.conductance = net.conductance[:, :n]
+        self.capacitance = net.capacitance[:, :n]
+        self.clips = limits(model, design, op) if clipped else []
+        states = op["states"]
+        count = len(self.clips)
+        self.gates, self.sources = np.zeros(count, int), np.zeros(count, int)
+        self.gm = np.array([states[clip.name].gm for clip in self.clips])
+        self.low = np.array([clip.low for clip in self.clips])
+        self.high = np.array([clip.high for clip in self.clips])
+        # the clip's excess current leaves its drain and enters its source
+        self.incidence = np.zeros((n, count))
+        for k, clip in enumerate(self.clips):
+            drain, gate, source, _ = nodal.CONNECTIONS[clip.name]
+            self.gates[k], self.sources[k] = net.column[gate], net.column[source]
+            for node, sign in ((drain, -1.0), (source, 1.0)):
+                if node in net.index:
+                    self.incidence[net.index[node], k] += sign
+        self.o1 = np.zeros(n)
+        self.o1[net.index["o1"]] = 1.0
+        self.inputs = net.column["inp"], net.column["inn"]
+        self.class_a, self.boost = first_stage_currents(model, design, op)
+        self.gm1 = states["M1"].gm
+
+    def run(self, source, step):
+        """Times and output voltage, about the operating point, for a step of one source."""
+        net = self.net
+        n = net.size
+        column = net.column[source]
+        out = net.index["out"]
+        state = np.zeros(n + len(net.driven))
+        times, values = [0.0], [0.0]
+        now = 0.0
+        for until, size in SCHEDULE:
+            solve = np.linalg.inv(self.capacitance / size + self.conductance)
+            keep = solve @ (self.capacitance / size)
+            level = solve @ -net.conductance[:, column]
+            rate = solve @ -net.capacitance[:, column]
+            clipped = solve @ self.incidence
+            boosted = solve @ self.o1
+            for _ in range(int(round((until - now) / size))):
+                now += size
+                before = state[column]
+                state[column] = step * min(now / RAMP, 1.0)
+                free = keep @ state[:n] + level * state[column] + rate * (state[column] - before) / size
+                if self.clipped:
+                    linear = self.gm * (state[self.gates] - state[self.sources])
+                    free += clipped @ (np.clip(linear, self.low, self.high) - linear)
+                    first, second = self.inputs
+                    demand = self.gm1 * (state[first] - state[second])
+                    free += boosted * boost_current(demand, self.class_a, self.boost)
+                state[:n] = free
+                times.append(now)
+                values.append(free[out])
+        return np.array(times), np.array(values)
+
+
+def readings(model, design, op):
+    """The slew bench's reading with the clips, the same with no clip (the linear reading),
+    and each edge's slope, whether it settles, and its overshoot, as the bench reads them;
+    V/us and V. The linear rising and falling edges are one run each, mirrored."""
+    clipped, linear = {}, {}
+    for circuit in ("inverting", "follower"):
+        steps = {kind: Step(model, design, op, circuit, kind) for kind in (True, False)}
+        mirrored = None
+        for name, edge_circuit, source, step, target in EDGES:
+            if edge_circuit != circuit:
+                continue
+            times, out = steps[True].run(source, step)
+            clipped[name] = Edge(name, times, out, target).reading()
+            if mirrored is None:
+                mirrored = steps[False].run(source, 1.0)
+            times, out = mirrored
+            linear[name] = Edge(name, times, step * out, target).reading()
+    slowest = slowest_edge(clipped)
+    return {"reading": bench_reading(clipped), "linear": linear[slowest_edge(linear)][0],
+            "slowest_edge": slowest, "edges": clipped, "linear_edges": linear}
+
+
+def slowest_edge(edges):
+    """The name of the slowest edge; of equal ones the first in EDGES, a rising one."""
+    return min(edges, key=lambda name: edges[name][0])
+
+
+def bench_reading(edges):
+    """The slowest slope, or 0 where any edge fails to settle or overshoots, as the bench
+    prints sr_vus."""
+    if not all(counted for _, counted, _ in edges.values()):
+        return 0.0
+    return edges[slowest_edge(edges)][0]
+
+
+def bounds(model, design, op, network=1.0 / (2 * RESISTOR)):
+    """The two slewing bounds in V/us, each the slower of its rising and falling edge: the
+    first stage's current with the boost's over Cc, and the output's, I7 less the current
+    that the feedback network draws at the end of a rising 1 V edge, or the sink of M6, over
+    CL, Cc and the drain capacitance of M6 and M7."""
+    s = op["states"]
+    point = op["point"]
+    cc = model.capacitance(design.cc_side, point)
+    class_a, boost = first_stage_currents(model, design, op)
+    load = design.cl + cc + s["M6"].cdd + s["M7"].cdd
+    top = model.state(design.devices["M6"], point, vgs=op["nodes"]["fb"], vds=design.output_q)
+    output = min(s["M7"].id - network, top.id) / load
+    first = (class_a + min(boost.values())) / cc
+    return {"first_stage": first / 1e6, "output": output / 1e6}
