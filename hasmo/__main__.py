@@ -27,12 +27,14 @@ def layout(args):
 
 
 def netlist(args):
+    from .sizing.design import load_design
     from .sizing.netlist import schematics
-    from .sizing.size import load_design
+    from .sizing.topology import load
 
+    topology = load(args.topology) if args.topology else None
     out = Path(args.out)
     out.mkdir(parents=True, exist_ok=True)
-    for name, text in schematics(load_design(args.design)).items():
+    for name, text in schematics(load_design(args.design, topology)).items():
         (out / name).write_text(text)
         print(f"netlist: {out / name}")
     return 0
@@ -107,6 +109,9 @@ def main(argv=None):
     writer = commands.add_parser("netlist", help="schematics of ota and cgm_bias from ota.json")
     writer.add_argument("--design", default="build/design/ota.json")
     writer.add_argument("--out", default="build/netlist")
+    writer.add_argument("--topology",
+                        help="description of the connections, by default the one that "
+                             "designs/ota.toml names")
     writer.set_defaults(run=netlist)
 
     compare = commands.add_parser("predictions",

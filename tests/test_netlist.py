@@ -4,8 +4,7 @@ from pathlib import Path
 import pytest
 
 from hasmo.sizing import netlist
-from hasmo.sizing.model import Device
-from hasmo.sizing.size import load_design
+from hasmo.sizing.design import Device, load_design
 
 ROOT = Path(__file__).resolve().parents[1]
 SIZED = ROOT / "build" / "design" / "ota.json"
@@ -58,13 +57,13 @@ def test_device_lines_carry_the_sized_geometry(design):
         assert float(fields["l"]) == pytest.approx(device.l)
         assert int(fields["nf"]) == device.fingers
         nodes = found[f"X{name}"][1:5]
-        assert tuple(nodes) == netlist.CONNECTIONS[name]
+        assert tuple(nodes) == design.topology.connections[name].nodes
 
 
 def test_series_stack_runs_from_source_to_drain(design):
     device = design.devices["MSU1"]
     assert device.series == 16
-    drain, gate, source, body = netlist.CONNECTIONS["MSU1"]
+    drain, gate, source, body = design.topology.connections["MSU1"].nodes
     found = instances(netlist.netlist(design))
     chain = [found[f"XMSU1_{k}"] for k in range(1, device.series + 1)]
     assert chain[0][3] == source and chain[-1][1] == drain
@@ -116,10 +115,11 @@ def test_schematics_instantiate_the_matched_cells(design):
 def test_cell_ports_follow_the_drawn_cells(design):
     cells = ROOT / "cells"
     found = instances(netlist.schematics(design)["ota.spice"])
-    for name, (_, instance, nodes, _) in netlist.CELLS.items():
-        header = next(line for line in (cells / f"{name}.spice").read_text().splitlines()
+    for cell in design.topology.cells:
+        header = next(line for line in (cells / f"{cell.name}.spice").read_text().splitlines()
                       if line.startswith(".subckt"))
-        assert len(header.split()[2:]) == len(nodes) == len(found[instance]) - 2
+        assert header.split()[2:] == [port for port, _ in cell.ports]
+        assert found[cell.instance][1:-1] == list(cell.nodes)
 
 
 def test_unequal_halves_of_a_matched_cell_fail(design):

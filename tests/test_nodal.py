@@ -6,8 +6,8 @@ import pytest
 
 from hasmo.devices.spice import DONE, model_library, run_deck
 from hasmo.sizing import checks, netlist, nodal
+from hasmo.sizing.design import load_design
 from hasmo.sizing.model import Model
-from hasmo.sizing.size import load_design
 from hasmo.sizing.spec import Limits
 
 BOUNDS = {"cmrr": 80.0, "psrr_vdd": 80.0, "psrr_vss": 80.0}

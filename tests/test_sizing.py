@@ -7,8 +7,9 @@ import pytest
 from hasmo.__main__ import main
 from hasmo.layout.tech import KitError
 from hasmo.sizing import checks
-from hasmo.sizing.model import BOLTZMANN_OVER_Q, Device, State
-from hasmo.sizing.size import Sizer, load_design
+from hasmo.sizing.design import Device, load_design
+from hasmo.sizing.model import BOLTZMANN_OVER_Q, State
+from hasmo.sizing.size import Sizer
 from hasmo.sizing.spec import DesignError, Limits, Point, read_design
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -16,6 +17,14 @@ DESIGN = ROOT / "designs" / "ota.toml"
 LIMITS = ROOT / "signoff" / "ota.limits.toml"
 TABLES = ROOT / "build" / "devices"
 SIZED = ROOT / "build" / "design" / "ota.json"
+
+
+def changed_design(tmp_path, old, new):
+    """designs/ota.toml with one change, beside a link to the topology it names."""
+    (tmp_path / "topology").symlink_to(DESIGN.parent / "topology", target_is_directory=True)
+    path = tmp_path / "ota.toml"
+    path.write_text(DESIGN.read_text().replace(old, new))
+    return path
 
 
 def state(vds, vdsat, name="M5"):
@@ -173,15 +182,13 @@ def test_garbled_design_fails(tmp_path):
 
 
 def test_design_missing_a_key_names_it(tmp_path):
-    path = tmp_path / "ota.toml"
-    path.write_text(DESIGN.read_text().replace("cc_pf = 1.0", ""))
+    path = changed_design(tmp_path, "cc_pf = 1.0", "")
     with pytest.raises(DesignError, match="cc_pf"):
         Sizer(path, LIMITS, TABLES).first_cut()
 
 
 def test_design_with_a_text_value_names_it(tmp_path):
-    path = tmp_path / "ota.toml"
-    path.write_text(DESIGN.read_text().replace("gbw_typical_mhz = 15.0", 'gbw_typical_mhz = "fast"'))
+    path = changed_design(tmp_path, "gbw_typical_mhz = 15.0", 'gbw_typical_mhz = "fast"')
     with pytest.raises(DesignError, match="gbw_typical_mhz"):
         Sizer(path, LIMITS, TABLES).first_cut()
 
@@ -265,8 +272,7 @@ def test_worst_prediction_in_either_order(order):
 
 @pytest.mark.parametrize("value", ["2.5", "0", '"many"'])
 def test_pull_up_stack_must_be_a_whole_count(tmp_path, value):
-    path = tmp_path / "ota.toml"
-    path.write_text(DESIGN.read_text().replace("pull_up_series = 16", f"pull_up_series = {value}"))
+    path = changed_design(tmp_path, "pull_up_series = 16", f"pull_up_series = {value}")
     with pytest.raises(DesignError, match="pull_up_series"):
         Sizer(path, LIMITS, TABLES).first_cut()
 

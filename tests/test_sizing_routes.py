@@ -9,8 +9,8 @@ import pytest
 
 from hasmo.devices.spice import DONE, model_library, read_raw, run_deck
 from hasmo.devices.sweep import FINGER_W
+from hasmo.sizing.design import load_design
 from hasmo.sizing.model import Model
-from hasmo.sizing.size import load_design
 from hasmo.sizing.spec import Limits
 
 ROOT = Path(__file__).resolve().parents[1]

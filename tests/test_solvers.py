@@ -8,8 +8,8 @@ from hasmo.devices.lookup import TableError, Tables
 from hasmo.devices.sweep import QUANTITIES, table_path
 from hasmo.sizing import model as sizing_model
 from hasmo.sizing import nodal
-from hasmo.sizing.model import Device, Model, ModelError, falling_root
-from hasmo.sizing.size import load_design
+from hasmo.sizing.design import Device, load_design
+from hasmo.sizing.model import Model, ModelError, falling_root
 from hasmo.sizing.spec import Limits
 
 ROOT = Path(__file__).resolve().parent.parent

@@ -9,8 +9,8 @@ import pytest
 from hasmo.devices.spice import SpiceError, corner_header, model_library
 from hasmo.layout.tech import KitError
 from hasmo.sizing import startup
+from hasmo.sizing.design import load_design
 from hasmo.sizing.model import Model
-from hasmo.sizing.size import load_design
 from hasmo.sizing.spec import Limits
 
 ROOT = Path(__file__).resolve().parents[1]

@@ -3,8 +3,8 @@ from pathlib import Path
 
 import pytest
 
+from hasmo.sizing.design import load_design
 from hasmo.sizing.model import Model, ModelError, ramp_reading
-from hasmo.sizing.size import load_design
 from hasmo.sizing.spec import Limits, Point
 
 ROOT = Path(__file__).resolve().parents[1]

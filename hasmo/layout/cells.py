@@ -124,7 +124,7 @@ def load_design(path):
     python3 -m hasmo size, read by the routine that also feeds the netlist writer."""
     path = Path(path)
     if path.suffix == ".json":
-        from ..sizing.size import load_design as sized
+        from ..sizing.design import load_design as sized
         from ..sizing.spec import DesignError
 
         try:
@@ -136,21 +136,20 @@ def load_design(path):
 
 
 def matched_sizes(design):
-    from ..sizing.netlist import CELLS
-
     sizes = {}
-    for cell, (names, *_) in CELLS.items():
-        first, second = (design.devices[name] for name in names)
+    for cell in design.topology.cells:
+        first, second = (design.devices[name] for name in cell.devices)
         if (first.kind, first.w, first.l) != (second.kind, second.w, second.l):
-            raise LayoutError(f"{cell}: {names[0]} and {names[1]} differ in the sized design")
-        sizes[cell] = {"w": first.w, "l": first.l, "fingers": first.fingers}
-        if cell == "ota_pair":
+            raise LayoutError(f"{cell.name}: {cell.devices[0]} and {cell.devices[1]} differ in "
+                              "the sized design")
+        sizes[cell.name] = {"w": first.w, "l": first.l, "fingers": first.fingers}
+        if cell.name == "ota_pair":
             # two rows of 4 um fingers put the middle of the array over 5 um from the body
             # ring, so the pair is drawn with fingers of half the width
-            sizes[cell]["fingers"] = 2 * first.fingers
+            sizes[cell.name]["fingers"] = 2 * first.fingers
         else:
             # an odd count interleaves finger by finger
-            sizes[cell]["unit"] = 2 if first.fingers % 2 == 0 else 1
+            sizes[cell.name]["unit"] = 2 if first.fingers % 2 == 0 else 1
     sizes["ota_cc"] = {"w": design.cc_side, "l": design.cc_side}
     return sizes
 

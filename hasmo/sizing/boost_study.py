@@ -13,7 +13,7 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from ..devices.spice import DONE, SpiceError, run_deck
-from .model import Device
+from .design import Device
 from .netlist import NetlistError, mos_lines
 from .predict import PredictionError, point_key, simulate
 
@@ -66,7 +66,7 @@ def resize(cells, sizes):
         if device.fingers != fingers:
             raise StudyError(f"{name}: W = {w:g} um is not {fingers} fingers")
         try:
-            return mos_lines(device)[0]
+            return mos_lines(device, match.group(2).split())[0]
         except NetlistError as error:
             raise StudyError(str(error)) from None
 

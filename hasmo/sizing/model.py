@@ -1,27 +1,23 @@
 """Operating point and small-signal figures of the OTA and cgm_bias from the device tables."""
 
 import math
-from dataclasses import dataclass, field, replace
+from dataclasses import dataclass, replace
 
 from ..devices import passives
 from ..devices.lookup import Tables
 from ..devices.sweep import FINGER_W
+from . import nodal
+from .design import DEVICES, Device
+from .nodal import ModelError
 
-DEVICES = {"n": "nfet_01v8", "p": "pfet_01v8"}
 BOLTZMANN_OVER_Q = 8.617333e-5
 SCALED = ("id", "gm", "gds", "gmb", "cgg", "cgs", "cgd", "cdd", "cdg", "cds", "cbg", "cbd", "cbs")
-# devices whose drain current comes from vdd at the quiescent point, the boost tail aside
-SUPPLY_BRANCHES = ("MP1", "MP2", "MPT", "MPM", "MDP", "M9", "M10", "M7", "MSU1")
 # output steps of the slew bench: the gain -1 amplifier and the follower
 SLEW_STEPS = {"gain -1": 1.0, "follower": 0.5}
 # the swing row's window on the gain of the gain -1 amplifier
 SWING_WINDOW = 0.01
 # device states kept for reuse; the searches ask for the same state many times over
 STATE_MEMORY = 200_000
-
-
-class ModelError(RuntimeError):
-    pass
 
 
 def ramp_reading(step, before, after, delay):
@@ -117,26 +113,6 @@ def false_position(function, low, high, f_low=None, f_high=None, tolerance=1e-7,
 
 
 @dataclass
-class Device:
-    name: str
-    kind: str
-    w: float
-    l: float
-    block: str
-    role: str
-    current: float = 0.0
-    series: int = 1             # identical devices in series, gates and bodies common
-
-    @property
-    def fingers(self):
-        return round(self.w / FINGER_W)
-
-
-def fingers_for(width):
-    return max(1, round(width / FINGER_W))
-
-
-@dataclass
 class State:
     """One device at one operating point; currents and capacitances for its whole width."""
     device: Device
@@ -150,19 +126,6 @@ class State:
             return self.__dict__["values"][name]
         except KeyError:
             raise AttributeError(name) from None
-
-
-@dataclass
-class Design:
-    devices: dict
-    bias_resistor_l: float
-    zero_resistor_l: float
-    cc_side: float
-    cl: float
-    input_cm: float
-    output_q: float
-    k_ratio: float
-    extra: dict = field(default_factory=dict)
 
 
 class Model:
@@ -563,8 +526,13 @@ class Model:
             nd = falling_root(sink, nd, 0.6, f"boost sink mirror at rest at {point}")
         states["MO1"] = self.state(d["MO1"], point, vgs=vsd, vds=vdd - nd)
         states["MND"] = self.state(d["MND"], point, vgs=nd, vds=nd)
-        states["MO2"] = self.state(d["MO2"], point, vgs=vsd, vds=vdd - nodes["o1"])
-        states["MNO"] = self.state(d["MNO"], point, vgs=nd, vds=nodes["o1"])
+        # PMOS outputs mirror the boost diodes and NMOS ones the sink mirror, each into the
+        # node that the topology gives it
+        for name, node in design.topology.boost:
+            if d[name].kind == "p":
+                states[name] = self.state(d[name], point, vgs=vsd, vds=vdd - nodes[node])
+            else:
+                states[name] = self.state(d[name], point, vgs=nd, vds=nodes[node])
         # the threshold source as it would carry its current, out of its triode state at rest
         threshold = self.copy(d["MS1"], point, gen, 0.3)
         return {"tail": tail.id, "threshold": threshold.id, "source": threshold, "node": at,
@@ -574,19 +542,18 @@ class Model:
     def figures(self, design, op):
         """The open-loop and rejection figures from the nodal solve, the second-stage poles
         that the sizing aims at, and the large-signal figures."""
-        from . import nodal
-
         s = op["states"]
         point = op["point"]
+        topology = design.topology
         cc = self.capacitance(design.cc_side, point)
-        rz = self.resistance(design.zero_resistor_l, point)
+        rz = self.resistance(design.zero_resistor_l, point) if topology.rz else None
         cl = design.cl
         found = nodal.figures(self, design, op)
 
-        # o1 and out, for p2 and Rz
-        c1 = s["M12"].cdd + s["M14"].cdd + s["M6"].cgs + s["MO2"].cdd + s["MNO"].cdd
-        c2 = cl + s["M6"].cdd + s["M7"].cdd
-        gm6 = s["M6"].gm
+        # first-stage output and output, for p2 and Rz
+        c1 = sum(node_capacitances(topology, s, topology.first_stage))
+        c2 = sum(node_capacitances(topology, s, topology.output), cl)
+        gm6 = s[topology.driver].gm
         p2 = gm6 * cc / (c1 * c2 + cc * (c1 + c2)) / (2 * math.pi)
 
         # cascoded tail
@@ -649,7 +616,6 @@ class Model:
         gain -1 amplifier, -A / (A + 2) with A the open-loop gain there, leaves its value at
         the quiescent output by more than the window. A point without an operating point
         is outside."""
-        from . import nodal
 
         def open_loop(v):
             moved = replace(design, output_q=v)
@@ -686,4 +652,20 @@ class Model:
 
     def supply_current(self, design, op):
         s = op["states"]
-        return sum(s[name].id for name in SUPPLY_BRANCHES) + op["boost"]["tail"]
+        return sum(s[name].id for name in design.topology.supply_branches) + op["boost"]["tail"]
+
+
+def node_capacitances(topology, states, node):
+    """cdd of every drain on a node and cgs of every gate, in the topology's order."""
+    for name, terminal in topology.terminals_on(node):
+        yield states[name].cdd if terminal == "drain" else states[name].cgs
+
+
+# the model of each table folder, one per process
+MODELS = {}
+
+
+def shared_model(root):
+    if root not in MODELS:
+        MODELS[root] = Model(root)
+    return MODELS[root]

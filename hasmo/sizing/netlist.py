@@ -1,73 +1,18 @@
-"""Connections of the OTA and cgm_bias, and their SPICE subcircuits from a sized design."""
+"""SPICE subcircuits of the OTA and cgm_bias from a sized design and its topology."""
 
 from ..devices import passives
 from ..devices.sweep import DEVICES as MODELS, junctions
-from .model import DEVICES
-
-BIAS_PORTS = ("vdd", "vss", "vbn", "vbp", "vbnt", "vbnm", "vbpc")
-OTA_PORTS = ("inp", "inn", "out", "vdd", "vss")
-
-# drain, gate, source and body of every device
-CONNECTIONS = {
-    # beta multiplier
-    "MP2": ("vbp", "vbp", "vdd", "vdd"),
-    "MN2": ("vbp", "vbn", "rs", "vss"),
-    "MP1": ("vbn", "vbp", "vdd", "vdd"),
-    "MN1": ("vbn", "vbn", "vss", "vss"),
-    # cascode lines
-    "MPT": ("vbnt", "vbp", "vdd", "vdd"),
-    "MDT": ("vbnt", "vbnt", "vss", "vss"),
-    "MPM": ("vbnm", "vbp", "vdd", "vdd"),
-    "MDM": ("vbnm", "vbnm", "vss", "vss"),
-    "MNP": ("vbpc", "vbn", "vss", "vss"),
-    "MDP": ("vbpc", "vbpc", "vdd", "vdd"),
-    # start-up
-    "MSU1": ("su", "vss", "vdd", "vdd"),
-    "MSU2": ("su", "vbn", "vss", "vss"),
-    "MSU3": ("vbp", "su", "vss", "vss"),
-    # tail and pair; the pair sits in its own p-well on the tail
-    "M5": ("t1", "vbn", "vss", "vss"),
-    "M5c": ("tail", "vbnt", "t1", "vss"),
-    "M1": ("fb", "inp", "tail", "tail"),
-    "M2": ("fa", "inn", "tail", "tail"),
-    # folding sources, PMOS cascodes in their own n-wells, NMOS mirror
-    "M9": ("fa", "vbp", "vdd", "vdd"),
-    "M10": ("fb", "vbp", "vdd", "vdd"),
-    "M11": ("x", "vbpc", "fa", "fa"),
-    "M12": ("o1", "vbpc", "fb", "fb"),
-    "M13": ("x", "vbnm", "m1n", "vss"),
-    "M14": ("o1", "vbnm", "m2n", "vss"),
-    "M15": ("m1n", "x", "vss", "vss"),
-    "M16": ("m2n", "x", "vss", "vss"),
-    # second stage
-    "M6": ("out", "o1", "vss", "vss"),
-    "M7": ("out", "vbp", "vdd", "vdd"),
-    # slew boost
-    "MAT": ("at", "vbn", "vss", "vss"),
-    "MA1": ("a1", "inp", "at", "vss"),
-    "MA2": ("a2", "inn", "at", "vss"),
-    "MS1": ("a1", "vbp", "vdd", "vdd"),
-    "MS2": ("a2", "vbp", "vdd", "vdd"),
-    "MD1": ("a1", "a1", "vdd", "vdd"),
-    "MD2": ("a2", "a2", "vdd", "vdd"),
-    "MO1": ("nd", "a1", "vdd", "vdd"),
-    "MND": ("nd", "nd", "vss", "vss"),
-    "MNO": ("o1", "nd", "vss", "vss"),
-    "MO2": ("o1", "a2", "vdd", "vdd"),
-}
-# the resistors and the Miller capacitor: (first, second) node
-RESISTORS = {"RB": ("rs", "vss"), "RZ": ("o1", "z")}
-MILLER = ("z", "out")
+from .design import DEVICES
+from .topology import BIAS_INSTANCE, TopologyError
 
 
 class NetlistError(ValueError):
     pass
 
 
-def mos_lines(device):
-    """One instance, or a chain of them from the source to the drain for a series stack."""
-    if device.name not in CONNECTIONS:
-        raise NetlistError(f"{device.name} has no connections")
+def mos_lines(device, nodes):
+    """One instance on its drain, gate, source and body, or a chain of them from the
+    source to the drain for a series stack."""
     model, _ = MODELS[DEVICES[device.kind]]
     fingers = device.fingers
     if fingers < 1 or abs(device.w - fingers * 4.0) > 1e-6:
@@ -77,7 +22,7 @@ def mos_lines(device):
     area, perimeter = junctions(device.w, fingers)
     geometry = (f"{model} w={device.w:g} l={device.l:g} nf={fingers} "
                 f"ad={area:g} as={area:g} pd={perimeter:g} ps={perimeter:g}")
-    drain, gate, source, body = CONNECTIONS[device.name]
+    drain, gate, source, body = nodes
     if device.series == 1:
         return [f"X{device.name} {drain} {gate} {source} {body} {geometry}"]
     count = device.series
@@ -86,55 +31,53 @@ def mos_lines(device):
             for k in range(count)]
 
 
-def resistor_line(name, length):
-    first, second = RESISTORS[name]
-    return (f"X{name} {first} {second} vss {passives.RESISTORS['res_high_po']} "
-            f"w={passives.RES_W:g} l={length:g}")
+def device_lines(design, block, inside=()):
+    connections = design.topology.connections
+    for name in design.devices:
+        if name not in connections:
+            raise NetlistError(f"{name} has no connections")
+    names = [name for name in design.devices
+             if connections[name].block == block and name not in inside]
+    return [line for name in names
+            for line in mos_lines(design.devices[name], connections[name].nodes)]
+
+
+def resistor_lines(design, block):
+    lengths = design.resistors
+    return [f"X{resistor.name} {resistor.first} {resistor.second} vss "
+            f"{passives.RESISTORS['res_high_po']} w={passives.RES_W:g} "
+            f"l={lengths[resistor.name]:g}"
+            for resistor in design.topology.resistors_in(block)]
 
 
 def bias_subckt(design):
-    names = [name for name, device in design.devices.items() if device.block == "cgm_bias"]
-    lines = [f".subckt cgm_bias {' '.join(BIAS_PORTS)}"]
-    lines += [line for name in names for line in mos_lines(design.devices[name])]
-    lines += [resistor_line("RB", design.bias_resistor_l), ".ends cgm_bias"]
-    return lines
+    lines = [f".subckt cgm_bias {' '.join(design.topology.bias_ports)}"]
+    lines += device_lines(design, "cgm_bias") + resistor_lines(design, "cgm_bias")
+    return lines + [".ends cgm_bias"]
 
 
-# the matched cells that cells/ota.spice instantiates in place of their devices, with the
-# nodes of their ports (ota_pair: inp inn d1 d2 tail vdd vss; a mirror: da db g s body) and
-# the ports that take the two devices' drains
-CELLS = {
-    "ota_pair": (("M1", "M2"), "Xpair", ("inp", "inn", "fb", "fa", "tail", "vdd", "vss"), (2, 3)),
-    "ota_mirror_p": (("M9", "M10"), "Xfold", ("fa", "fb", "vbp", "vdd", "vdd"), (0, 1)),
-    "ota_mirror_n": (("M15", "M16"), "Xmirror", ("m1n", "m2n", "x", "vss", "vss"), (0, 1)),
-}
 COMMAND = "python3 -m hasmo netlist"
 
 
 def ota_subckt(design, cells=False):
     """The ota subcircuit, flat or with the matched cells drawn by python3 -m hasmo layout
     in place of their devices and the Miller capacitor as ota_cc."""
-    lines = [f".subckt ota {' '.join(OTA_PORTS)}",
-             f"Xbias {' '.join(BIAS_PORTS)} cgm_bias"]
+    topology = design.topology
+    lines = [f".subckt ota {' '.join(topology.ota_ports)}",
+             f"{BIAS_INSTANCE} {' '.join(topology.bias_ports)} cgm_bias"]
     inside = set()
-    for cell, (names, instance, nodes, drains) in CELLS.items() if cells else ():
-        first, second = (design.devices[name] for name in names)
+    for cell in topology.cells if cells else ():
+        first, second = (design.devices[name] for name in cell.devices)
         if (first.kind, first.w, first.l) != (second.kind, second.w, second.l):
-            raise NetlistError(f"{cell}: {names[0]} and {names[1]} differ")
-        for name, port in zip(names, drains):
-            if CONNECTIONS[name][0] != nodes[port]:
-                raise NetlistError(f"{cell}: {name} drains into {CONNECTIONS[name][0]}, "
-                                   f"not {nodes[port]}")
-        inside.update(names)
-        lines.append(f"{instance} {' '.join(nodes)} {cell}")
-    names = [name for name, device in design.devices.items()
-             if device.block == "ota" and name not in inside]
-    lines += [line for name in names for line in mos_lines(design.devices[name])]
-    lines.append(resistor_line("RZ", design.zero_resistor_l))
+            raise NetlistError(f"{cell.name}: {cell.devices[0]} and {cell.devices[1]} differ")
+        inside.update(cell.devices)
+        lines.append(f"{cell.instance} {' '.join(cell.nodes)} {cell.name}")
+    lines += device_lines(design, "ota", inside) + resistor_lines(design, "ota")
+    top, bottom = topology.cc
     if cells:
-        lines.append(f"Xcc {MILLER[0]} {MILLER[1]} ota_cc")
+        lines.append(f"Xcc {top} {bottom} ota_cc")
     else:
-        lines.append(f"XCC {MILLER[0]} {MILLER[1]} {passives.MIM_MODEL} "
+        lines.append(f"XCC {top} {bottom} {passives.MIM_MODEL} "
                      f"w={design.cc_side:g} l={design.cc_side:g}")
     lines.append(".ends ota")
     return lines
@@ -142,12 +85,10 @@ def ota_subckt(design, cells=False):
 
 def complete(design):
     """Every device of the topology, and none besides."""
-    missing = sorted(set(CONNECTIONS) - set(design.devices))
-    if missing:
-        raise NetlistError(f"the design has no {', '.join(missing)}")
-    unknown = sorted(set(design.devices) - set(CONNECTIONS))
-    if unknown:
-        raise NetlistError(f"{', '.join(unknown)} has no connections")
+    try:
+        design.topology.check(design)
+    except TopologyError as error:
+        raise NetlistError(str(error)) from None
 
 
 def netlist(design, source=COMMAND):

@@ -6,11 +6,7 @@ from dataclasses import replace
 
 import numpy as np
 
-from .model import ModelError
-from .netlist import CONNECTIONS, MILLER, RESISTORS
-
-# nodes held by sources: the supplies and the inputs
-DRIVEN = ("vdd", "vss", "inp", "inn")
+# sources on the ports of ota for each gain
 STIMULI = {
     "differential": {"inp": 0.5, "inn": -0.5},
     "common": {"inp": 1.0, "inn": 1.0},
@@ -23,29 +19,39 @@ LOW_FREQUENCY = 1.0
 SWEEP = (1e-2, 1e10, 20)  # start, stop (Hz) and points per decade of the crossing search
 
 
-class Network:
-    """Conductances and capacitances between nodes, ready to solve at any frequency."""
+class ModelError(RuntimeError):
+    pass
 
-    def __init__(self, op, resistances, cc, cl):
+
+class Network:
+    """Conductances and capacitances between nodes, ready to solve at any frequency. The
+    ports of ota but its output are held by sources."""
+
+    def __init__(self, topology, op, resistances, cc, cl):
         states = op["states"]
-        missing = sorted(set(CONNECTIONS) - set(states))
+        missing = sorted(set(topology.connections) - set(states))
         if missing:
             raise ModelError(f"no operating point for {', '.join(missing)} at {op['point']}")
-        names = sorted({node for nodes in CONNECTIONS.values() for node in nodes}
-                       | {node for pair in RESISTORS.values() for node in pair} | set(MILLER))
-        self.free = [node for node in names if node not in DRIVEN]
+        self.output = topology.output
+        self.driven = tuple(port for port in topology.ota_ports if port != self.output)
+        names = sorted({node for device in topology.devices for node in device.nodes}
+                       | {node for resistor in topology.resistors
+                          for node in (resistor.first, resistor.second)}
+                       | set(topology.cc))
+        self.free = [node for node in names if node not in self.driven]
         self.index = {node: k for k, node in enumerate(self.free)}
         self.size = len(self.free)
-        self.conductance = np.zeros((self.size, self.size + len(DRIVEN)))
+        self.conductance = np.zeros((self.size, self.size + len(self.driven)))
         self.capacitance = np.zeros_like(self.conductance)
         self.column = dict(self.index)
-        self.column.update({node: self.size + k for k, node in enumerate(DRIVEN)})
-        for name, nodes in CONNECTIONS.items():
-            self.mos(nodes, self.parameters(states[name]))
-        for name, (first, second) in RESISTORS.items():
-            self.branch(self.conductance, first, second, 1 / resistances[name])
-        self.branch(self.capacitance, *MILLER, cc)
-        self.branch(self.capacitance, "out", "vss", cl)
+        self.column.update({node: self.size + k for k, node in enumerate(self.driven)})
+        for device in topology.devices:
+            self.mos(device.nodes, self.parameters(states[device.name]))
+        for resistor in topology.resistors:
+            self.branch(self.conductance, resistor.first, resistor.second,
+                        1 / resistances[resistor.name])
+        self.branch(self.capacitance, *topology.cc, cc)
+        self.branch(self.capacitance, self.output, "vss", cl)
 
     @staticmethod
     def parameters(state):
@@ -83,39 +89,43 @@ class Network:
             for column, value in zip(terminals, values):
                 self.add(self.capacitance, row, column, value)
 
-    def solve(self, frequency, stimulus, node="out"):
-        matrix = self.conductance + 2j * math.pi * frequency * self.capacitance
-        driven = np.zeros(len(DRIVEN), dtype=complex)
+    def sources(self, stimulus):
+        driven = np.zeros(len(self.driven), dtype=complex)
         for name, value in stimulus.items():
-            driven[DRIVEN.index(name)] = value
-        right = -matrix[:, self.size:] @ driven
+            if name not in self.driven:
+                raise ModelError(f"{name} is not a driven port of ota")
+            driven[self.driven.index(name)] = value
+        return driven
+
+    def solve(self, frequency, stimulus, node=None):
+        matrix = self.conductance + 2j * math.pi * frequency * self.capacitance
+        right = -matrix[:, self.size:] @ self.sources(stimulus)
         try:
             voltages = np.linalg.solve(matrix[:, :self.size], right)
         except np.linalg.LinAlgError:
             raise ModelError("the small-signal network is singular") from None
-        return voltages[self.index[node]]
+        return voltages[self.index[node or self.output]]
 
-    def response(self, frequencies, stimulus, node="out"):
+    def response(self, frequencies, stimulus, node=None):
         """The same as solve at many frequencies, as one batched solve."""
         frequencies = np.asarray(frequencies, dtype=float)
         matrices = (self.conductance
                     + (2j * math.pi * frequencies)[:, None, None] * self.capacitance)
-        driven = np.zeros(len(DRIVEN), dtype=complex)
-        for name, value in stimulus.items():
-            driven[DRIVEN.index(name)] = value
-        right = -matrices[:, :, self.size:] @ driven
+        right = -matrices[:, :, self.size:] @ self.sources(stimulus)
         try:
             voltages = np.linalg.solve(matrices[:, :, :self.size], right[..., None])
         except np.linalg.LinAlgError:
             raise ModelError("the small-signal network is singular") from None
-        return voltages[:, self.index[node], 0]
+        return voltages[:, self.index[node or self.output], 0]
 
 
 def network(model, design, op):
     point = op["point"]
-    resistances = {"RB": model.resistance(design.bias_resistor_l, point),
-                   "RZ": model.resistance(design.zero_resistor_l, point)}
-    return Network(op, resistances, model.capacitance(design.cc_side, point), design.cl)
+    lengths = design.resistors
+    resistances = {resistor.name: model.resistance(lengths[resistor.name], point)
+                   for resistor in design.topology.resistors}
+    return Network(design.topology, op, resistances, model.capacitance(design.cc_side, point),
+                   design.cl)
 
 
 def crossing(net):

@@ -11,8 +11,10 @@ from ..devices import passives
 from ..devices.spice import model_library
 from ..devices.sweep import FINGER_W
 from . import checks, nodal, startup
-from .model import DEVICES, SUPPLY_BRANCHES, Design, Device, Model, ModelError, fingers_for
+from .design import DEVICES, Design, Device, design_json, fingers_for
+from .model import MODELS, Model, ModelError, shared_model
 from .spec import DesignError, Limits, need, read_design
+from .topology import named_by
 
 FIGURES = ("gbw", "phase_margin", "dc_gain", "cmrr", "psrr_vdd", "psrr_vss", "output_swing",
            "slew_rate", "power")
@@ -46,6 +48,7 @@ class Sizer:
                  kit="sky130A", jobs=1):
         self.path = Path(design_path)
         self.data = read_design(design_path)
+        self.topology = named_by(self.path, self.data)
         self.limits = Limits(limits_path)
         self.model = Model(tables)
         self.tables = self.model.tables
@@ -258,7 +261,9 @@ class Sizer:
         design = Design(devices, 0.0, 0.0, self.mim_side(self.cc_aim * 1e-12),
                         t("cl_pf") * 1e-12,
                         t("input_cm_v"), t("output_v"), k_ratio,
-                        {"boost_gain": gain, "slew_reading": t("slew_reading")})
+                        {"boost_gain": gain, "slew_reading": t("slew_reading")},
+                        topology=self.topology)
+        self.topology.check(design)
         design.bias_resistor_l = self.bias_resistor(design, core)
         return design
 
@@ -457,16 +462,6 @@ class Sizer:
         return self.resistor_length(target)
 
 
-# the model of each table folder, one per process
-MODELS = {}
-
-
-def shared_model(root):
-    if root not in MODELS:
-        MODELS[root] = Model(root)
-    return MODELS[root]
-
-
 def judge_at(root, design, point, margin, stack):
     """Least saturation margin of one stack of checks.Judge at one point; -1 V where the
     stack has no operating point."""
@@ -510,7 +505,7 @@ def typical_json(design, sizer):
     figures = sizer.model.figures(design, op)
     detail = figures["detail"]
     s = op["states"]
-    branches = {name: s[name].id * 1e6 for name in SUPPLY_BRANCHES}
+    branches = {name: s[name].id * 1e6 for name in design.topology.supply_branches}
     branches["MAT"] = op["boost"]["tail"] * 1e6
     return {"point": str(sizer.nominal), "gm1_us": detail["gm1"] * 1e6,
             "cc_pf": detail["cc"] * 1e12, "gbw_mhz": figures["gbw"],
@@ -520,54 +515,6 @@ def typical_json(design, sizer):
             "vdd_v": sizer.nominal.vdd, "power_uw": figures["power"],
             "supply_branches_ua": branches,
             "nodes_v": {name: round(value, 5) for name, value in op["nodes"].items()}}
-
-
-def design_json(design, sizer):
-    devices = []
-    for device in design.devices.values():
-        devices.append({"name": device.name, "block": device.block, "type": DEVICES[device.kind],
-                        "w_um": device.w, "l_um": device.l, "fingers": device.fingers,
-                        "series": device.series,
-                        "current_ua": round(device.current * 1e6, 4), "role": device.role})
-    nominal = sizer.nominal
-    return {
-        "written_by": "python3 -m hasmo size",
-        "devices": devices,
-        "cc": {"type": "cap_mim_m3_1", "w_um": design.cc_side, "l_um": design.cc_side,
-               "pf": round(passives.capacitance("nom", 27, design.cc_side, design.cc_side,
-                                                root=sizer.root) * 1e12, 4),
-               "aimed_pf": round(design.extra["cc_aimed_pf"], 4)},
-        "rz": {"type": "res_high_po", "w_um": passives.RES_W, "l_um": design.zero_resistor_l,
-               "ohm": round(sizer.model.resistance(design.zero_resistor_l, nominal), 1)},
-        "rb": {"type": "res_high_po", "w_um": passives.RES_W, "l_um": design.bias_resistor_l,
-               "ohm": round(sizer.model.resistance(design.bias_resistor_l, nominal), 1)},
-        "k_ratio": design.k_ratio,
-        "cl_pf": design.cl * 1e12,
-        "input_cm_v": design.input_cm,
-        "output_v": design.output_q,
-        "boost_gain": design.extra["boost_gain"],
-        "slew_reading": design.extra["slew_reading"],
-    }
-
-
-def load_design(path):
-    """The sized design of an ota.json, as the model takes it."""
-    path = Path(path)
-    if not path.is_file():
-        raise DesignError(f"{path} is missing")
-    try:
-        data = json.loads(path.read_text())
-        kinds = {name: kind for kind, name in DEVICES.items()}
-        devices = {entry["name"]: Device(entry["name"], kinds[entry["type"]], entry["w_um"],
-                                         entry["l_um"], entry["block"], entry["role"],
-                                         entry["current_ua"] * 1e-6, entry["series"])
-                   for entry in data["devices"]}
-        return Design(devices, data["rb"]["l_um"], data["rz"]["l_um"], data["cc"]["w_um"],
-                      data["cl_pf"] * 1e-12, data["input_cm_v"], data["output_v"],
-                      data["k_ratio"], {"boost_gain": data["boost_gain"],
-                                        "slew_reading": data["slew_reading"]})
-    except (ValueError, KeyError, TypeError) as error:
-        raise DesignError(f"{path} is garbled: {error!r}") from None
 
 
 def mismatch_slope(device, root):
@@ -833,7 +780,7 @@ def run(design_path, out="build/design", limits="signoff/ota.limits.toml",
         return result, None
     out = Path(out)
     out.mkdir(parents=True, exist_ok=True)
-    data = design_json(design, sizer)
+    data = design_json(design, sizer.model, sizer.nominal)
     data["typical"] = typical_json(design, sizer)
     data["seconds"] = round(elapsed, 1)
     (out / "ota.json").write_text(json.dumps(data, indent=1) + "\n")

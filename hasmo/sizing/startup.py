@@ -16,8 +16,9 @@ import numpy as np
 from ..devices.spice import DONE, SpiceError, corner_header, read_raw, run_deck
 from ..devices.sweep import DEVICES as MODELS
 from .checks import Refusal
-from .model import DEVICES, ModelError, false_position
-from .netlist import BIAS_PORTS, CONNECTIONS, NetlistError, bias_subckt, netlist
+from .design import DEVICES, load_design
+from .model import Model, ModelError, false_position
+from .netlist import NetlistError, bias_subckt, netlist
 from .spec import DesignError, Limits
 
 STARTUP = ("MSU1", "MSU2", "MSU3")
@@ -145,8 +146,9 @@ class Loop:
         self.startup = startup
         self.resistance = model.resistance(design.bias_resistor_l, point)
         self.guess = {"source": None, "vbp": None}
+        connections = design.topology.connections
         self.gates = [name for name in design.devices
-                      if name in CONNECTIONS and CONNECTIONS[name][1] == "vbn"]
+                      if name in connections and connections[name].gate == "vbn"]
 
     def current(self, name, vgs, vds, vsb=0.0):
         return self.model.state(self.devices[name], self.point, vgs=vgs, vds=vds, vsb=vsb).id
@@ -318,7 +320,7 @@ def transient_deck(design, point, ramp, stop, kit="sky130A", alone=False):
     source = "python3 -m hasmo.sizing.startup"
     if alone:
         title = f"* cgm_bias start-up at {point}, supply ramp {ramp:g} s, written by {source}"
-        ports = " ".join("0" if port == "vss" else port for port in BIAS_PORTS)
+        ports = " ".join("0" if port == "vss" else port for port in design.topology.bias_ports)
         circuit = bias_subckt(design) + ["", f"xbias {ports} cgm_bias"]
     else:
         title = (f"* ota start-up as a unity-gain follower at {point}, supply ramp {ramp:g} s, "
@@ -447,9 +449,6 @@ def run_point(design, point, ramp, folder, target, window, kit="sky130A"):
 
 
 def main(argv=None):
-    from .model import Model
-    from .size import load_design
-
     parser = argparse.ArgumentParser(prog="python3 -m hasmo.sizing.startup",
                                      description="OTA start-up transients at every point")
     parser.add_argument("design", help="sized design, such as build/design/ota.json")
