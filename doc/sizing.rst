@@ -36,6 +36,10 @@ Circuit
    * - MSU1, MSU2, MSU3
      - start-up: MSU1 (16 devices in series, gates on ``vss``) pulls ``su`` up with about 1 uA, MSU2 (gate on ``vbn``) pulls it down once the generator runs, and MSU3 (gate on ``su``) pulls ``vbp`` towards ``vss`` while ``su`` is high
 
+The connections of both cells are held in one description, ``designs/topology/folded_cascode_miller.toml``, which the sizing input names by its key ``topology``. It gives the ports of ``ota`` and ``cgm_bias``, the drain, gate, source and body of every device in each block, the resistors, the nodes of Cc and Rz, the first-stage output and the output, the node that each boost output drives, the supply branches and the matched cells of the schematic. The netlist writer and the nodal solve take every connection from it, and the model takes the capacitances on the first-stage output and the output, the driver, the supply branches and the nodes of the boost outputs, so a route that moves connections is another description. The operating point is still solved device by device by name, so a route with other devices also needs its own solve. ``python3 -m hasmo netlist --topology FILE`` writes the schematics of the sized design with another description, and ``tests/cases/topology/cascode_compensation.toml`` (Cc from ``out`` to ``m2n``, the source of M14, and no Rz) is such a route, written and solved by the tests but not sized.
+
+A description is refused when it is missing or cannot be read, when it names a device that the design lacks or leaves a device of the design without connections, and when a node joins fewer than two parts of its block (a port counts as one) or a named node is on no device. The first-stage output and the output may carry drains and gates only, and exactly one device, the driver, must have its gate on the one and its drain on the other.
+
 Method
 ------
 
@@ -57,7 +61,7 @@ The tool sizes in these steps.
 4. Each cascode line's feed is chosen by a ternary search for the largest least saturation margin of its stack over the 21 points at 1.62 V, with the whole tail in one input device counted for the tail, the folding sources and the mirror.
 5. MA1 and MA2 widen a finger at a time until MAT, with the whole boost tail in one of them, keeps its saturation margin at every point.
 6. M6 and M7 grow together until p2 is at least the ``p2_ratio`` times the fastest GBW at every point and the output edge I7 / (CL + Cc) meets its slew target at every point. The boost gain is then raised until the boosted first-stage rate, without its turn-on delay, meets its target at the ends of the supply and temperature ranges, and the two steps repeat because the boost outputs load ``o1``.
-7. Rz is set to (1 + (C1 + C2) / Cc) / gm6 at the typical point.
+7. Rz is set to (1 + (C1 + C2) / Cc) / gm6 at the typical point. C1 and C2 are the capacitances on the first-stage output and on the output, the cdd of every drain and the cgs of every gate there, with CL added on the output, and gm6 is the driver's.
 8. Cc is trimmed by the ratio of the slowest GBW to ``gbw_slowest_mhz``, with 1 % to spare, and steps 6 and 7 are repeated until the GBW at its slowest point is at least ``gbw_slowest_mhz``. The tail current moves only in steps of one finger of M5 against MN1, so Cc is the finer setting.
 
 The sizing input ``designs/ota.toml`` holds these targets and margins.
