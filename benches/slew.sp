@@ -1,7 +1,9 @@
-* ota slew: gain -1 amplifier stepping 0.4 V to 1.4 V and back, and unity-gain follower stepping 0.9 V to 1.4 V and back, CL 3 pF each
-.param delay=100n half=1u resistor=10k
+* ota slew: gain -1 amplifier stepping swing (1 V) about 0.9 V and back, and unity-gain follower stepping rise (0.5 V) up from 0.9 V and back, CL 3 pF each
+.param delay=100n half=1u resistor=10k swing=1 rise=0.5
 .csparam delay={delay}
 .csparam half={half}
+.csparam swing={swing}
+.csparam rise={rise}
 vdd vdd 0 {vdd}
 vss vss 0 0
 
@@ -11,14 +13,14 @@ vss vss 0 0
 * put it near 26 MHz; the 20 kOhm network draws 50 uA from out while the output sits 1 V from
 * the input, 15 % of the 330 uA of M7 and M6
 vcm cm 0 dc 0.9
-vin in 0 dc 1.4 pulse(1.4 0.4 {delay} 1n 1n {half - 1n} {2 * half})
+vin in 0 dc {0.9 + swing / 2} pulse({0.9 + swing / 2} {0.9 - swing / 2} {delay} 1n 1n {half - 1n} {2 * half})
 rin in inn_inverting {resistor}
 rfb inn_inverting out_inverting {resistor}
 cinv out_inverting 0 3p
 xinv cm inn_inverting out_inverting vdd vss ota
 
 * follower
-vlift lift 0 dc 0.9 pulse(0.9 1.4 {delay} 1n 1n {half - 1n} {2 * half})
+vlift lift 0 dc 0.9 pulse(0.9 {0.9 + rise} {delay} 1n 1n {half - 1n} {2 * half})
 cfol out_follower 0 3p
 xfol lift out_follower out_follower vdd vss ota
 
@@ -40,6 +42,10 @@ let windows = 0
 let flaws = 0
 let slowest = 1e12
 let latest = 0
+* each slope scaled to the default steps, 1 V and 0.5 V, for a run with smaller ones
+let scale_inverting = 1 / swing
+let scale_follower = 0.5 / rise
+let scaled = 1e12
 
 foreach circuit inverting follower
   foreach edge 1 2
@@ -78,6 +84,7 @@ foreach circuit inverting follower
     let windows = windows + 1 + 0 * (level + final + low + high + slope + beyond + settled)
     let flaws = flaws + flawed
     let slowest = (slowest + slope - abs(slowest - slope)) / 2
+    let scaled = (scaled + slope * scale_$circuit - abs(scaled - slope * scale_$circuit)) / 2
     let latest = (latest + settled + abs(latest - settled)) / 2
     unlet level final low high size reached ten ninety t10 t90 top bottom slope beyond outside settled flawed
   end
@@ -87,6 +94,7 @@ if windows eq 4
   let rate = slowest * (flaws eq 0)
   echo "sr_vus = $&rate"
   echo "settle_ns = $&latest"
+  echo "sr_scaled_vus = $&scaled"
 else
   echo "slew: only $&windows of 4 edges measured"
 end

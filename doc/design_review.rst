@@ -361,6 +361,41 @@ The predictions of nine figures, the listed misses of ``signoff/pending``, the s
 
 The reviewer found sound: the edge directions of the slew model (a falling output through MO2, a rising one through MA1, MO1, MND and MNO and no faster than I7 / (CL + Cc)) against the netlist, the swing window 2 |A - A0| / (A0 (A + 2)) against the bench's reading, a gain that falls monotonically towards both rails at tt and at ss, 1.62 V, 125 C, the swing within -10.7 mV to +6.7 mV of the bench at all 63 points, the handling of signoff's exit codes and of ranges in bench output, the boost's excess current (1.78 uA), node capacitance (0.32 pF) and turn-on delays (60 ns to 614 ns) from the tables, and the figures of the sizing document that the stored runs hold. The reviewer did not check the boost study or its table, the overshoot at 50 kOhm against 10 kOhm, the widening of MA1 and MA2 against a simulation of MAT, or the distortion figure. In simulation at tt the diode node ``a1`` fell only to 1.03 V within the edge, against the 0.80 V at which the model turns the boost on, because the threshold source starts in triode; the turn-on delay is therefore an estimate that this review did not hold to a transient.
 
+Review of the slew change
+-------------------------
+
+The 63-point schematic run showed that the slew reading is bounded by the closed loop's linear step as well as by the slewing current, and the plan was changed and given to one reviewer who had no part in it (the plan's own review, findings 15 to 18). The tool answers each finding as the last column says, and the slew study (the next piece of work) answers the rest.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 26 26
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - plan 15
+     - More folding current raises the bandwidth but costs the rejection rows at nominal, not through the gain alone: a probe with three times the folding current missed psrr_vdd at 31 of 63 points (65.75 dB at ss_rclow, 125 C, 1.62 V).
+     - high
+     - Nominal rejection tracks the gain times I_pair / I_fold, and every route of the study must show nominal psrr_vdd and psrr_vss at ss_rclow, 125 C, 1.62 V.
+     - the rejection rows of ``hasmo size`` at all 63 points with a 1 dB margin (a refusal), and the slew study, which runs each route in ngspice: not built.
+   * - plan 16
+     - The first stage cannot give more than its folding current: past it the folding node collapses, so a boost into the tail alone is capped near the folding current.
+     - high
+     - The step model clips each side of the pair at the smaller of the tail and its folding source's current, and the boost's own current comes from the tables with its pair fully steered.
+     - ``tests/test_slew_routes.py``: a DC run with ``o1`` held and 0.3 V across the inputs gives the class-A current within 2.6 %, the boost's within 7 %, and with the tail raised past the folding current ngspice reads 3.46 uA against the 8.61 uA folding current, under the model's cap.
+   * - plan 17
+     - The output's current budget left out the output node's own capacitance: M7's drain junction is about 1.6 fF per uA.
+     - low
+     - The output's slewing bound is I7 less the network's 50 uA over CL, Cc and the drain capacitance of M6 and M7 from the tables. The sizing's aim for M6 and M7 is still I7 / (CL + Cc), so that the committed design stays as it is until it is sized again.
+     - ``tests/test_slew_routes.py``: the rising output with M6 off at ff_rchigh, -40 C, 1.62 V, 52.42 V/us against 52.29 V/us in ngspice, where the bound without the drain capacitance (58.64 V/us) misses the 5 % tolerance.
+   * - plan 18
+     - The open-loop bench read the phase margin at the first 0 dB crossing, so a loop whose gain comes back above 0 dB passed the row while its follower overshot by 34 %.
+     - high
+     - ``benches/openloop.sp`` reads the margin at the last falling crossing and prints 0 where the gain crosses 0 dB more than once; the nodal solve of the sizing reads 0 in the same case.
+     - ``tests/test_bench_openloop.py`` (a loop with a gain bump reads 0, a plain two-pole loop its margin within 0.1 deg, a bump just under 0 dB its margin and one just over 0), ``tests/test_solvers.py`` (the crossing count of the nodal solve), and the committed design's gbw and phase_margin, equal at all 63 points with the old and the new bench.
+
 Run time against the plan
 -------------------------
 

@@ -51,7 +51,7 @@ GBW, phase margin, dc gain, CMRR, PSRR(vdd) and PSRR(vss) come from a small-sign
 
 The output swing is read as the swing bench reads it. The operating point is solved with the output held at each voltage (the pair split solved as the loop sets it, so ``o1`` and M6, M7, M12 and M14 move with it), the nodal solve gives the open-loop gain A there, and an edge is the first output voltage from 0.9 V at which the incremental gain of the gain -1 amplifier, -A / (A + 2), leaves its value at 0.9 V by more than 1 %. A walk in steps of 0.1 V finds the bracket and bisection closes it to 1 mV; an output voltage without an operating point counts as outside. The swing is twice the nearer edge. With a dc gain near 110 dB the edge lies where A has fallen to about 200, far into the triode region of M6 or M7.
 
-The slew rate is the slowest of four 10 % to 90 % readings, the rising and falling output of the gain -1 amplifier (1 V) and of the follower (0.5 V), times ``slew_reading``. Each edge moves at the class-A rate min(I_tail, I9) / Cc until the boost is on, and from then on at that rate plus the boost's excess current (its tail less its threshold current) times its mirror ratio over Cc; a rising output moves no faster than I7 / (CL + Cc). The boost is on once its excess current has pulled the diode node from rest to the diode's voltage at that current, through the cgg and cdd of MD1, MO1, MS1 and MA1 from the tables, and for a rising output once MO1 has then charged the sink mirror's gate. The model does not follow the loop's large-signal response, so it cannot see an output that overshoots (see Slew attempts).
+The slew rate is predicted as the slew bench reads it (``hasmo/sizing/slew.py``). The nodal network of the OTA is placed in each amplifier of the bench, the gain -1 amplifier with its two 10 kOhm resistors and the follower, each with CL = 3 pF, and stepped in time by backward Euler (50 ps steps to 300 ns, then 1 ns steps to 1 us) from the operating point: 1 V with a 1 ns edge at the gain -1 amplifier's input and 0.5 V at the follower's, both ways. Three clips stand for the large-signal limits. Each side of the input pair carries between no current and the smaller of the tail current and its folding source's current, which is where the folding node collapses (plan's review, finding 16). M6 carries between no current, so that a rising output has I7 alone, and its current with its gate at the folding node that feeds ``o1``. The boost is taken as ideal: it gives ``o1`` what the pair's gm times the input difference asks for beyond the class-A current, up to its own current with its pair fully steered, which comes from the tables (the boost tail less the threshold source's current at the diode's voltage, copied by MO2, or by MO1 and the sink mirror, into ``o1`` at its quiescent voltage). It has no delay and no gain of its own, so a boost that turns on late, as the committed one does, reads slower on the bench than in the model. Each edge is read as the bench reads it, 10 % to 90 % of the way from its level at the step to its value 1 us later, and the reading is the slowest of the four edges, or 0 where an edge overshoots by more than 10 % of its step or ends more than 5 % from its target. The linear reading is the same step with no clip. ``predictions.csv`` holds both at every point, with two slewing bounds: the first stage's class-A and boost current over Cc, and the output's, the smaller of I7 less the 50 uA that the network draws at the end of a rising edge and M6's largest current, over CL, Cc and the drain capacitance of M6 and M7 (plan's review, finding 17). The step model takes about 0.6 s a point on one core.
 
 The tool sizes in these steps.
 
@@ -60,7 +60,7 @@ The tool sizes in these steps.
 3. Every other device takes its width from its current and the gm/ID and L of its group. The start-up pull-up MSU1 is a stack of ``pull_up_series`` devices of one finger in series, which the tables take as one device of the same length and 1/16 of the width.
 4. Each cascode line's feed is chosen by a ternary search for the largest least saturation margin of its stack over the 21 points at 1.62 V, with the whole tail in one input device counted for the tail, the folding sources and the mirror.
 5. MA1 and MA2 widen a finger at a time until MAT, with the whole boost tail in one of them, keeps its saturation margin at every point.
-6. M6 and M7 grow together until p2 is at least the ``p2_ratio`` times the fastest GBW at every point and the output edge I7 / (CL + Cc) meets its slew target at every point. The boost gain is then raised until the boosted first-stage rate, without its turn-on delay, meets its target at the ends of the supply and temperature ranges, and the two steps repeat because the boost outputs load ``o1``.
+6. M6 and M7 grow together until p2 is at least the ``p2_ratio`` times the fastest GBW at every point and I7 / (CL + Cc) meets its aim at every point. The boost gain is then raised until the class-A current plus the boost's excess current (its tail less its threshold current) times its mirror ratio, over Cc, meets its aim at the ends of the supply and temperature ranges, and the two steps repeat because the boost outputs load ``o1``. These aims are those of the committed design, so the step model did not move it. The slewing bounds of ``predictions.csv`` count more than the aims do, and a design whose slew reading is under its row at any point is refused with the point named, unless ``signoff/pending`` holds ``ota:spec:slew_rate/schematic``. The design is then written and the miss is printed (``hasmo size --pending``).
 7. Rz is set to (1 + (C1 + C2) / Cc) / gm6 at the typical point. C1 and C2 are the capacitances on the first-stage output and on the output, the cdd of every drain and the cgs of every gate there, with CL added on the output, and gm6 is the driver's.
 8. Cc is trimmed by the ratio of the slowest GBW to ``gbw_slowest_mhz``, with 1 % to spare, and steps 6 and 7 are repeated until the GBW at its slowest point is at least ``gbw_slowest_mhz``. The tail current moves only in steps of one finger of M5 against MN1, so Cc is the finer setting.
 
@@ -87,9 +87,6 @@ The sizing input ``designs/ota.toml`` holds these targets and margins.
    * - ``p2_ratio``
      - 3
      - p2 over the fastest GBW, a refusal
-   * - ``slew_reading``
-     - 0.95
-     - 10 % to 90 % reading of an edge against its slewing slope
    * - ``mismatch_sigmas``
      - 3.5
      - the mismatch line and the boost's offset
@@ -106,8 +103,8 @@ The sizing input ``designs/ota.toml`` holds these targets and margins.
      - gm/ID and L of each group
      - widths follow from the currents
    * - ``driver.slew_vus``, ``boost.slew_vus``
-     - 36, 33
-     - output and first-stage edges at the slowest point
+     - 37.89, 34.74
+     - aims of I7 / (CL + Cc) at every point and of the boosted first-stage current over Cc at the ends of the ranges; they were 36 and 33 V/us times a reading factor of 0.95 until the step model took the place of that factor
    * - ``startup.pull_up_series``
      - 16
      - devices of MSU1 in series, for about 1 uA while the generator runs
@@ -165,7 +162,7 @@ The device table and the predicted figures below were written by ``make sizing-d
 
 .. include:: sizing/checks.rst
 
-Every binding row but slew_rate is predicted to hold at every point. The closest are the cmrr and psrr_vss mismatch lines (82.5 dB and 82.0 dB against 80 dB) and the phase margin (57.68 deg against 55 deg). The slew rate is predicted at 8.53 V/us at tt and 5.19 V/us at its worst point (ss, 1.62 V, -40 C) against its 30 V/us row, because the boost's diode node turns on after the edge is over. The sizing has no check on the slew rate, so the design is written, and the row stands in the pending list (see Slew attempts). Power is a stretch row, and at 769 uW typical it is well above the plan's 450 uW budget, because the p2 rule drives M6 and M7 to 331 uA at the typical point.
+Every binding row but slew_rate is predicted to hold at every point. The closest are the cmrr and psrr_vss mismatch lines (82.5 dB and 82.0 dB against 80 dB) and the phase margin (57.65 deg against 55 deg). The slew reading is predicted at 17.99 V/us at tt and 11.97 V/us at its worst point (ss, 1.62 V, -40 C) against its 30 V/us row, even with the boost taken as ideal, and the linear reading at 23.62 V/us at tt and 15.78 V/us at its worst point (ff_rchigh, 1.62 V, 125 C). The closed loop's own step is too slow, so no boost can bring this design to the row (plan, section Slew rate). The design is written because the pending list holds the schematic row of slew_rate, and the sizing prints the miss (see Slew attempts). Power is a stretch row, and at 769 uW typical it is well above the plan's 450 uW budget, because the p2 rule drives M6 and M7 to 331 uA at the typical point.
 
 Run time
 --------
@@ -288,10 +285,22 @@ Each kind of figure that the tool reports is recomputed at one point by ``tests/
      - twice the room left about 0.9 V by the saturation voltages of M6 and M7 plus 20 mV each, from the tables at the operating point (the sizing run on commit efddabb), which the gain window can only widen; and the swing bench itself in ``hasmo predictions``
      - the bench within 50 mV
      - 1.346 V at tt and 1.023 V at ss_rclow, 1.62 V, 125 C from the saturation voltages, against 1.704 V and 1.407 V (least, ff, 1.62 V, 125 C) from the gain window; the bench read 1.7047 V and 1.405 V
+   * - linear slew reading
+     - a 10 mV step of the gain -1 amplifier and of the follower of the slew bench on the committed schematics in ngspice, scaled to 1 V and 0.5 V, at tt, 1.8 V, 27 C and at ff_rchigh, 1.62 V, -40 C (``tests/test_slew_routes.py``)
+     - 10 %
+     - gain -1: 23.62 against 23.53 V/us at tt and 16.07 against 15.33 V/us at ff_rchigh; follower: 30.66 against 30.55 V/us and 20.55 against 19.52 V/us
+   * - first stage's current
+     - ngspice of the flat netlist at ff_rchigh, 1.62 V, -40 C with ``o1`` held at its quiescent voltage and 0.3 V across the inputs, both ways, without and with the boost, and with more current pulled from the tail (``tests/test_slew_routes.py``)
+     - 10 %
+     - class A 5.65 against 5.51 uA, with the boost 26.37 against 28.08 uA (MNO) and 25.87 against 27.56 uA (MO2), 6.89 against 6.73 uA with the tail raised to 0.8 of the folding current; with the tail raised to 1.6 times the folding current of 8.61 uA the folding node collapses and ngspice gives 3.46 uA
+   * - output's slewing bound
+     - ngspice of the flat netlist at ff_rchigh, 1.62 V, -40 C with ``o1`` driven to vss, so that M6 is off and Cc is held, and no feedback network; the output's slope from 0.5 V to 1.3 V (``tests/test_slew_routes.py``)
+     - 5 %, which I7 / (CL + Cc) without the drain capacitance of M6 and M7 misses
+     - 52.42 against 52.29 V/us, and 58.64 V/us without the drain capacitance
    * - slew reading
-     - the 10 % to 90 % reading of an edge of 1 V at 10 V/us that turns to 50 V/us after 20 ns, 0.8 V over 24 ns (``tests/test_swing_slew.py``)
-     - 1e-9
-     - 33.33 V/us
+     - edges of known slope, an overshoot and a settling band just inside and past the bench's 10 % and 5 %, and the slowest of four edges in either order (``tests/test_slew.py``)
+     - 1e-3
+     - 20 V/us and 6 V/us ramps read back
    * - power
      - VDD times the sum of the branch currents of ``ota.json``
      - 10 %
@@ -342,8 +351,8 @@ The benches are plain ngspice decks in ``benches/`` that instantiate ``ota`` and
      - gain -1 amplifier with 1 MOhm resistors, DC sweep of the input from -0.2 V to 1.8 V in 5 mV steps, incremental gain within 1 % of its value at 0.9 V
      - ``vout_pp``
    * - ``slew.sp``
-     - a gain -1 amplifier (10 kOhm resistors) stepping 0.4 V to 1.4 V and back and a follower stepping 0.9 V to 1.4 V and back, CL = 3 pF each, 1 ns input edges 1 us apart, a fixed step of 0.25 ns
-     - ``sr_vus`` (0.8 of the step over the 10 % to 90 % time of the slowest of the four edges, or 0 where an output overshoots by more than 10 % of its step or has not reached its level by the next edge) and ``settle_ns`` (the latest time from an input edge until the output stays within 5 % of the step)
+     - a gain -1 amplifier (10 kOhm resistors) stepping ``swing`` (1 V) about 0.9 V, 0.4 V to 1.4 V and back, and a follower stepping ``rise`` (0.5 V) up from 0.9 V and back, CL = 3 pF each, 1 ns input edges 1 us apart, a fixed step of 0.25 ns
+     - ``sr_vus`` (0.8 of the step over the 10 % to 90 % time of the slowest of the four edges, or 0 where an output overshoots by more than 10 % of its step or has not reached its level by the next edge), ``settle_ns`` (the latest time from an input edge until the output stays within 5 % of the step) and ``sr_scaled_vus`` (the slowest edge with each slope scaled to steps of 1 V and 0.5 V and none set to 0, which ``hasmo predictions`` reads from a run with ``swing`` and ``rise`` at 10 mV as the linear reading)
    * - ``noise.sp``
      - the open-loop circuit, ``.noise`` of ``out`` from 1 kHz to 10 GHz, the integrated output noise over the dc gain at 1 Hz
      - ``vn_uvrms``
@@ -410,7 +419,7 @@ In the run of ``signoff run signoff/ota.toml`` on commit 0438422 the schematic r
      - sample 4
      - 80 dB
 
-Where the outputs settle without overshoot the slew bench reads 4.62 V/us to 10.8 V/us, and 0 at all 21 points at 125 C, where an output overshoots by 16 % to 51 % of its step. With the boost's turn-on delay counted, the schematic reads 8 % to 14 % under the sizing's slew prediction at the 42 points that read a slope (the error taken against the prediction, as ``hasmo predictions`` takes it) (see Slew attempts and Design review, finding 30), and the settling time at tt is 134.4 ns. At tt, 1.8 V, 27 C (``signoff sim``) ``noise.sp`` reads 0.233 uV and ``distortion.sp`` -22.96 dB, with ``fourier`` giving the same -22.96 dB. The noise row divides the output noise integrated from 1 kHz by the dc gain, and with the dominant pole near 31 Hz that integral is set by the flicker noise near 1 kHz, so the figure is not the noise over the amplifier's bandwidth. The thermal noise of the pair and the folding sources, 4kT gamma / gm with gamma from 2/3 to 1, integrated over pi/2 times the GBW, gives 121 uV to 148 uV, and the simulated input-referred density is 40 nV/rtHz to 42 nV/rtHz between 1 MHz and 10 MHz, 1.4 times that formula's, which leaves out the mirror and the cascodes. The distortion reading is set by slewing, because the 0.5 V, 5 MHz sine needs 15.7 V/us and the output slews at about 7.6 V/us at tt (see Design review, finding 30). The stretch rows read dc_gain 105.2 dB to 116.1 dB, power 487 uW to 1255 uW and an offset of 4.25 mV at three sigma over 30 samples. The three planted faults (``tests/faults/``) halve the area of Cc, keep half of the fingers of M5 and widen MSU2 64 times in ``load_design``, which hands the sized design to both writers. In the same run the sign-off saw phase_margin, gbw and startup fail on the rebuilt schematics.
+Where the outputs settle without overshoot the slew bench reads 4.62 V/us to 10.8 V/us, and 0 at all 21 points at 125 C, where an output overshoots by 16 % to 51 % of its step. The slew model of that run, which counted the boost's turn-on delay, predicted 8 % to 14 % more than the schematic read at the 42 points that read a slope (the error taken against the prediction, as ``hasmo predictions`` takes it). The step model that has replaced it takes the boost as ideal (see Method, Slew attempts and Design review, finding 30). The settling time at tt is 134.4 ns. At tt, 1.8 V, 27 C (``signoff sim``) ``noise.sp`` reads 0.233 uV and ``distortion.sp`` -22.96 dB, with ``fourier`` giving the same -22.96 dB. The noise row divides the output noise integrated from 1 kHz by the dc gain, and with the dominant pole near 31 Hz that integral is set by the flicker noise near 1 kHz, so the figure is not the noise over the amplifier's bandwidth. The thermal noise of the pair and the folding sources, 4kT gamma / gm with gamma from 2/3 to 1, integrated over pi/2 times the GBW, gives 121 uV to 148 uV, and the simulated input-referred density is 40 nV/rtHz to 42 nV/rtHz between 1 MHz and 10 MHz, 1.4 times that formula's, which leaves out the mirror and the cascodes. The distortion reading is set by slewing, because the 0.5 V, 5 MHz sine needs 15.7 V/us and the output slews at about 7.6 V/us at tt (see Design review, finding 30). The stretch rows read dc_gain 105.2 dB to 116.1 dB, power 487 uW to 1255 uW and an offset of 4.25 mV at three sigma over 30 samples. The three planted faults (``tests/faults/``) halve the area of Cc, keep half of the fingers of M5 and widen MSU2 64 times in ``load_design``, which hands the sized design to both writers. In the same run the sign-off saw phase_margin, gbw and startup fail on the rebuilt schematics.
 
 Mismatch lines against samples
 ------------------------------
@@ -482,7 +491,7 @@ So the row is out of reach by resizing this boost. The plan's class-AB output st
 Predictions against the schematic
 ---------------------------------
 
-``python3 -m hasmo predictions`` (``make predictions``, in CI) runs the open-loop, op, rejection, swing and slew benches through ``signoff sim --schematic`` at the typical point and at the slowest and fastest points of the GBW prediction, and fails where an error exceeds the plan's tolerance (GBW 15 %, phase margin 5 deg, gain, CMRR and PSRR 6 dB, slew rate 20 %, swing 50 mV, power 10 %). A figure at a point that ``signoff/pending`` lists as ``hasmo:predict:ota:FIGURE/CORNER_VDD_TEMP`` is printed as a listed miss and does not fail. Such a row fails once its figure is within tolerance at that point, or when the point is no longer one of the three, so that it must leave the list. Its run on commit 0438422 printed:
+``python3 -m hasmo predictions`` (``make predictions``, in CI) runs the open-loop, op, rejection, swing and slew benches through ``signoff sim --schematic`` at the typical point and at the slowest and fastest points of the GBW prediction, and the slew bench once more with steps of 10 mV (``--at swing=0.01 --at rise=0.01``) for the linear reading. It fails where an error exceeds the plan's tolerance (GBW 15 %, phase margin 5 deg, gain, CMRR and PSRR 6 dB, slew rate and linear reading 20 %, swing 50 mV, power 10 %). A figure at a point that ``signoff/pending`` lists as ``hasmo:predict:ota:FIGURE/CORNER_VDD_TEMP`` is printed as a listed miss and does not fail. Such a row fails once its figure is within tolerance at that point, or when the point is no longer one of the three, so that it must leave the list. Its run with the step model (``make predictions`` on the design that ``tests/cases/sized_reference.json`` holds) printed:
 
 .. list-table::
    :header-rows: 1
@@ -520,15 +529,19 @@ Predictions against the schematic
      - 1.4256 against 1.4248 V
      - 1.7008 against 1.7047 V
    * - slew_rate
-     - 8.53 against 7.56 V/us, -11.3 %
-     - 7.87 against 0 V/us (the gain -1 output overshoots), listed miss
-     - 11.98 against 10.53 V/us, -12.1 %
+     - 17.99 against 7.56 V/us, -58.0 %, listed miss
+     - 13.13 against 0 V/us (the gain -1 output overshoots), listed miss
+     - 28.00 against 10.53 V/us, -62.4 %, listed miss
+   * - slew_linear
+     - 23.62 against 23.51 V/us, -0.5 %
+     - 15.96 against 16.52 V/us, +3.5 %
+     - 36.46 against 35.73 V/us, -2.0 %
    * - power
      - 769.3 against 767.3 uW, -0.3 %
      - 694.8 against 704.6 uW, +1.4 %
      - 1045.4 against 1033.1 uW, -1.2 %
 
-Each cell gives the prediction, then the schematic, then the error. Against the figures of the same ``signoff run`` at all 63 points (``build/signoff/ota/spec/values.csv`` beside ``predictions.csv``), the schematic differs from the prediction by -0.70 MHz to +0.47 MHz in GBW, -0.20 deg to +0.78 deg in phase margin, -0.10 dB to +0.28 dB in dc gain, -3.3 dB to +0.5 dB in cmrr, -2.7 dB to +20.2 dB in psrr_vdd, -1.1 dB to +5.7 dB in psrr_vss, -10.7 mV to +6.7 mV in output swing and -12 uW to +17 uW in power, and the slew rate by -14 % to -8 % where the bench reads a slope. The largest supply-rejection errors are at 1.98 V (sf at 125 C and ff_rchigh at 27 C), where the prediction is the lower; their cause is not traced. Only the three points above are part of CI.
+Each cell gives the prediction, then the schematic, then the error. The linear reading holds, and the slew reading misses at all three points because the model's boost is ideal while the committed boost turns on 60 ns to 610 ns after the step (see Design review, finding 30), so the step model is an upper bound for this design. Against the figures of the ``signoff run`` of commit 0438422 at all 63 points (``build/signoff/ota/spec/values.csv`` beside ``predictions.csv``), the schematic differs from the prediction by -0.70 MHz to +0.47 MHz in GBW, -0.20 deg to +0.78 deg in phase margin, -0.10 dB to +0.28 dB in dc gain, -3.3 dB to +0.5 dB in cmrr, -2.7 dB to +20.2 dB in psrr_vdd, -1.1 dB to +5.7 dB in psrr_vss, -10.7 mV to +6.7 mV in output swing and -12 uW to +17 uW in power, and the slew model of that commit, with the boost's turn-on delay, by -14 % to -8 % where the bench reads a slope. The largest supply-rejection errors are at 1.98 V (sf at 125 C and ff_rchigh at 27 C), where the prediction is the lower; their cause is not traced. Only the three points above are part of CI.
 
 The pair is drawn with 24 fingers of 2 um where the sizing counts 12 of 4 um (see Layout), which moves the schematic's GBW by up to 3 % against the tables. The least GBW of the schematic (10.95 MHz at ff_rchigh, 1.62 V, -40 C) is not at the slowest point of the prediction.
 

@@ -53,7 +53,8 @@ def characterise(args):
 def size(args):
     from .sizing.size import run
 
-    result, out = run(args.design, args.out, args.limits, args.tables, args.kit, args.jobs)
+    result, out = run(args.design, args.out, args.limits, args.tables, args.kit, args.jobs,
+                      args.pending)
     return 0 if out else 1
 
 
@@ -103,7 +104,10 @@ def main(argv=None):
     sizing.add_argument("--tables", default="build/devices")
     sizing.add_argument("--kit", default="sky130A")
     sizing.add_argument("-j", "--jobs", type=int, default=os.cpu_count() or 1,
-                        help="workers for the start-up walk")
+                        help="worker processes for the checks at every point")
+    sizing.add_argument("--pending", default="signoff/pending",
+                        help="a slew reading under its row is written while this list holds "
+                             "ota:spec:slew_rate/schematic")
     sizing.set_defaults(run=size)
 
     writer = commands.add_parser("netlist", help="schematics of ota and cgm_bias from ota.json")

@@ -107,6 +107,25 @@ def test_bench_output_read():
     assert len(simulated) == 5
 
 
+def small_step():
+    return parse_sim((CASES / "sim_small_tt.txt").read_text(), ("slew",), {"slew": "slew_small"})
+
+
+def test_small_step_output_read_under_its_own_name():
+    simulated = small_step()
+    assert simulated == {("slew_small", *TYPICAL): {"sr_vus": 0.23508, "settle_ns": 52.125,
+                                                    "sr_scaled_vus": 23.509}}
+
+
+def test_small_step_without_its_scaled_figure_fails():
+    predicted = {figure.name: {TYPICAL: 100.0} for figure in FIGURES}
+    text = (CASES / "sim_small_tt.txt").read_text().replace(", sr_scaled_vus=23.509", "")
+    simulated = simulated_at(TYPICAL)
+    simulated.update(parse_sim(text, ("slew",), {"slew": "slew_small"}))
+    rows, failures = judge(predicted, simulated, [("typical", TYPICAL)])
+    assert failures == ["slew_small printed no sr_scaled_vus at tt, 1.8 V, 27 C (typical)"]
+
+
 def test_needed_figure_printed_as_a_range_fails():
     text = "slew tt temp=27.0 vdd=1.8: level=0.4..1.4, sr_vus=7.1..7.7, settle_ns=125.62\n"
     with pytest.raises(PredictionError, match="line 1 cannot be read: slew tt"):
@@ -123,6 +142,7 @@ def test_figure_missing_from_bench_output_fails():
     predicted.update({"gbw": {TYPICAL: 15.0}, "phase_margin": {TYPICAL: 68.0},
                       "dc_gain": {TYPICAL: 113.0}, "power": {TYPICAL: 770.0}})
     simulated = parse_sim((CASES / "sim_no_pm.txt").read_text())
+    simulated.update(small_step())
     rows, failures = judge(predicted, simulated, [("typical", TYPICAL)])
     assert failures[0] == "openloop printed no pm_deg at tt, 1.8 V, 27 C (typical)"
     assert not any("printed no" in failure for failure in failures[1:])

@@ -252,7 +252,8 @@ def test_predictions_hold_63_points_of_every_figure():
     rows = [line.split(",") for line in lines[1:]]
     figures = {row[0] for row in rows}
     assert figures == {"gbw", "phase_margin", "dc_gain", "cmrr", "psrr_vdd", "psrr_vss",
-                       "output_swing", "slew_rate", "power"}
+                       "output_swing", "slew_rate", "slew_linear", "slew_bound_first_stage",
+                       "slew_bound_output", "power"}
     for figure in figures:
         assert len({tuple(row[1:4]) for row in rows if row[0] == figure}) == 63
 

@@ -3,10 +3,10 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from hasmo.sizing import slew
+from hasmo.sizing import size, slew
+from hasmo.sizing.design import load_design
 from hasmo.sizing.model import Model, ModelError
-from hasmo.sizing.size import load_design
-from hasmo.sizing.spec import Limits
+from hasmo.sizing.spec import DesignError, Limits
 
 ROOT = Path(__file__).resolve().parents[1]
 SIZED = ROOT / "build" / "design" / "ota.json"
@@ -86,8 +86,9 @@ def test_one_flawed_edge_reads_zero():
     (10.5e-6, -0.5e-6), (-10.5e-6, 0.5e-6),
     (100e-6, -20e-6), (-100e-6, 30e-6)])
 def test_boost_gives_the_demand_past_class_a_up_to_its_side(demand, current):
-    found = slew.boost_current(demand, 10e-6, {"sink": 20e-6, "source": 30e-6})
+    side, found = slew.boost_current(demand, 10e-6, {"sink": 20e-6, "source": 30e-6})
     assert found == pytest.approx(current, abs=1e-15)
+    assert side == ("sink" if demand > 0 else "source") or found == 0.0
 
 
 # the committed design
@@ -123,3 +124,56 @@ def test_bounds_are_currents_over_capacitance(typical):
     rising = (s["M7"].id - 50e-6) / (design.cl + cc + s["M6"].cdd + s["M7"].cdd) / 1e6
     assert found["output"] == pytest.approx(rising, rel=1e-9)
     assert slew.bounds(model, design, op, network=0.0)["output"] > found["output"]
+
+
+# the slew reading against its row
+def pending_list(tmp_path, *rows):
+    path = tmp_path / "pending"
+    path.write_text("ota:spec:gbw                 not met after extraction yet\n"
+                    + "".join(f"{row}\n" for row in rows))
+    return path
+
+
+LISTED = f"{size.SLEW_PENDING}  missed on the schematic"
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_reading_just_under_the_row_is_refused(tmp_path, order):
+    readings = [("slew_rate", 30.2, "tt, 1.8 V, 27 C"), ("slew_rate", 29.99, "ss, 1.62 V, 125 C")]
+    refused, listed, least = size.judge_slew(readings[::order], 30.0, pending_list(tmp_path))
+    assert len(refused) == 1 and listed == []
+    assert "ss, 1.62 V, 125 C" in str(refused[0]) and "29.99 V/us under 30 V/us" in str(refused[0])
+    assert least["slew_rate"] == (29.99, "ss, 1.62 V, 125 C")
+
+
+def test_reading_just_over_the_row_is_written(tmp_path):
+    readings = [("slew_rate", 30.01, "tt, 1.8 V, 27 C"), ("slew_rate", 45.0, "ss, 1.62 V, 125 C")]
+    refused, listed, _ = size.judge_slew(readings, 30.0, pending_list(tmp_path, LISTED))
+    assert refused == [] and listed == []
+
+
+def test_reading_under_the_row_is_written_as_a_listed_miss(tmp_path):
+    readings = [("slew_rate", 12.0, "ff_rchigh, 1.62 V, -40 C")]
+    refused, listed, _ = size.judge_slew(readings, 30.0, pending_list(tmp_path, LISTED))
+    assert refused == [] and len(listed) == 1
+    assert "ff_rchigh, 1.62 V, -40 C" in str(listed[0])
+
+
+def test_pending_row_of_another_item_does_not_list_the_miss(tmp_path):
+    readings = [("slew_rate", 12.0, "tt, 1.8 V, 27 C")]
+    path = pending_list(tmp_path, "ota:spec:slew_rate  not met after extraction yet")
+    refused, listed, _ = size.judge_slew(readings, 30.0, path)
+    assert len(refused) == 1 and listed == []
+
+
+def test_missing_or_garbled_pending_list_fails(tmp_path):
+    readings = [("slew_rate", 12.0, "tt, 1.8 V, 27 C")]
+    with pytest.raises(DesignError, match="pending list missing"):
+        size.judge_slew(readings, 30.0, tmp_path / "none")
+    with pytest.raises(DesignError, match="gives no reason"):
+        size.judge_slew(readings, 30.0, pending_list(tmp_path, size.SLEW_PENDING))
+
+
+def test_no_reading_to_judge_fails(tmp_path):
+    with pytest.raises(ValueError, match="no figure to judge"):
+        size.judge_slew([], 30.0, pending_list(tmp_path, LISTED))

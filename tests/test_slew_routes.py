@@ -1,14 +1,13 @@
 import math
 import re
-from dataclasses import replace
 from pathlib import Path
 
 import pytest
 
 from hasmo.devices.spice import DONE, corner_header, run_deck
 from hasmo.sizing import netlist, slew
+from hasmo.sizing.design import load_design
 from hasmo.sizing.model import Model
-from hasmo.sizing.size import load_design
 from hasmo.sizing.spec import Limits
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -123,7 +122,8 @@ def small_step_deck(where, circuit):
     lines += [f"vdd vdd 0 {where.vdd:g}", "vss vss 0 0", "cl out 0 3p"]
     high, low = 0.9 + SMALL_STEP / 2, 0.9 - SMALL_STEP / 2
     if circuit == "inverting":
-        lines += ["vcm cm 0 dc 0.9", f"vin in 0 dc {high:g} pulse({high:g} {low:g} 100n 1n 1n 999n 2u)",
+        lines += ["vcm cm 0 dc 0.9",
+                  f"vin in 0 dc {high:g} pulse({high:g} {low:g} 100n 1n 1n 999n 2u)",
                   f"rin in inn {slew.RESISTOR:g}", f"rfb inn out {slew.RESISTOR:g}",
                   "xdut cm inn out vdd vss ota"]
     else:

@@ -159,3 +159,15 @@ def test_table_with_a_value_that_is_not_finite_fails(tmp_path, value):
     with pytest.raises(TableError, match="gm holds a value that is not finite"):
         Tables(tmp_path, (1.0,)).lookup("nfet_01v8", "gm", corner="tt", temp=27, gm_id=1.0,
                                         l=1.0, vds=0.5)
+
+
+# crossings of the open-loop gain, as the open-loop bench counts them
+@pytest.mark.parametrize("magnitude, count", [
+    ([1e5, 10.0, 1.01, 0.99, 0.1], 1),
+    ([1e5, 10.0, 0.9, 1.2, 0.5, 0.1], 3),
+    ([1e5, 0.99, 1.01], 2),
+    ([1e5, 10.0, 1.0, 0.5], 1),
+    ([1e5, 1e3, 2.0], 0),
+])
+def test_crossings_of_one(magnitude, count):
+    assert nodal.crossings(magnitude) == count

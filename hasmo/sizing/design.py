@@ -68,8 +68,7 @@ def load_design(path, topology=None):
                    for entry in data["devices"]}
         design = Design(devices, data["rb"]["l_um"], data["rz"]["l_um"], data["cc"]["w_um"],
                         data["cl_pf"] * 1e-12, data["input_cm_v"], data["output_v"],
-                        data["k_ratio"], {"boost_gain": data["boost_gain"],
-                                          "slew_reading": data["slew_reading"]},
+                        data["k_ratio"], {"boost_gain": data["boost_gain"]},
                         topology=topology)
     except (ValueError, KeyError, TypeError) as error:
         raise DesignError(f"{path} is garbled: {error!r}") from None
@@ -101,5 +100,4 @@ def design_json(design, model, point):
         "input_cm_v": design.input_cm,
         "output_v": design.output_q,
         "boost_gain": design.extra["boost_gain"],
-        "slew_reading": design.extra["slew_reading"],
     }

@@ -12,26 +12,10 @@ from .nodal import ModelError
 
 BOLTZMANN_OVER_Q = 8.617333e-5
 SCALED = ("id", "gm", "gds", "gmb", "cgg", "cgs", "cgd", "cdd", "cdg", "cds", "cbg", "cbd", "cbs")
-# output steps of the slew bench: the gain -1 amplifier and the follower
-SLEW_STEPS = {"gain -1": 1.0, "follower": 0.5}
 # the swing row's window on the gain of the gain -1 amplifier
 SWING_WINDOW = 0.01
 # device states kept for reuse; the searches ask for the same state many times over
 STATE_MEMORY = 200_000
-
-
-def ramp_reading(step, before, after, delay):
-    """10 % to 90 % slope of an edge of the given step that moves at the slope before until
-    delay and at the slope after from then on."""
-    if min(step, before, after) <= 0 or delay < 0:
-        raise ModelError(f"an edge of {step:g} V at {before:g} V/s, then {after:g} V/s after "
-                         f"{delay:g} s has no reading")
-    reach = before * delay
-
-    def time_at(x):
-        return x / before if x <= reach else delay + (x - reach) / after
-
-    return 0.8 * step / (time_at(0.9 * step) - time_at(0.1 * step))
 
 
 def falling_root(function, low, high, what, steps=100, tolerance=1e-9):
@@ -560,55 +544,20 @@ class Model:
         m5, m5c = s["M5"], s["M5c"]
         r_ss = (1 / m5c.gds) * (1 + (m5c.gm + m5c.gmb) / m5.gds) + 1 / m5.gds
 
-        # slew and power; the output swing needs operating points away from the quiescent
-        # output, so swing() gives it apart
+        # power, and the slewing aims of the sizing: the first stage's current with the boost's
+        # excess times its mirror ratio over Cc, and I7 over CL and Cc. The slew reading and
+        # its bounds come from slew.py, and the output swing from swing(), both apart.
         boost = op["boost"]
         excess = max(boost["tail"] - boost["threshold"], 0.0)
-        gain = design.extra["boost_gain"]
         class_a = min(op["tail_current"], s["M9"].id) / cc
-        boosted = class_a + excess * gain / cc
+        boosted = class_a + excess * design.extra["boost_gain"] / cc
         second = s["M7"].id / (cl + cc)
-        delays = self.boost_delays(design, op, excess)
-        reading = design.extra["slew_reading"]
-        # a falling output takes the boost through MO2 alone; a rising one through MO1 and
-        # the sink mirror, and no faster than M7 can charge CL
-        edges = {}
-        for name, step in SLEW_STEPS.items():
-            edges[f"{name} rising"] = ramp_reading(step, min(class_a, second),
-                                                   min(boosted, second), delays["sink"])
-            edges[f"{name} falling"] = ramp_reading(step, class_a, boosted, delays["source"])
-        # where the boost acts on neither edge the two tie, and the rising one is named, as
-        # it also carries the feedback network's current
-        slowest = min(edges, key=edges.get)
         power = point.vdd * self.supply_current(design, op)
-        found.update({"slew_rate": edges[slowest] * reading / 1e6, "power": power * 1e6,
+        found.update({"power": power * 1e6,
                       "detail": {"gm1": s["M1"].gm, "gm6": gm6, "cc": cc, "rz": rz, "c1": c1,
                                  "c2": c2, "p2": p2, "r_ss": r_ss,
-                                 "output_edge": second * reading / 1e6,
-                                 "first_edge": boosted * reading / 1e6,
-                                 "class_a_edge": class_a * reading / 1e6,
-                                 "boost_delay": delays, "slowest_edge": slowest}})
+                                 "output_edge": second / 1e6, "first_edge": boosted / 1e6}})
         return found
-
-    def boost_delays(self, design, op, excess):
-        """Time for the boost to turn on after a full step of the input: the excess current
-        of the boost pair pulls the diode node from rest to the diode's voltage at that
-        current, and for the sink side MO1 then charges the sink mirror's gate."""
-        s = op["states"]
-        point = op["point"]
-        d = design.devices
-        if excess <= 0:
-            return {"source": math.inf, "sink": math.inf}
-        rest = op["boost"]["rest"]
-        node = (s["MD1"].cgg + s["MD1"].cdd + s["MO1"].cgg + s["MS1"].cdd + s["MA1"].cdd)
-        on = self.diode(d["MD1"], point, excess)
-        swing = max(on.vgs - (point.vdd - rest["a1"]), 0.0)
-        diode = node * swing / excess
-        out = excess * design.extra["boost_gain"]
-        sink = s["MND"].cgg + s["MND"].cdd + s["MNO"].cgg + s["MO1"].cdd
-        gate = self.diode(d["MND"], point, out)
-        mirror = sink * max(gate.vgs - rest["nd"], 0.0) / out
-        return {"source": diode, "sink": diode + mirror}
 
     def swing(self, design, point, window=SWING_WINDOW, coarse=0.1, fine=1e-3):
         """Output swing as the swing bench reads it: twice the smaller distance from the

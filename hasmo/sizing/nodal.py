@@ -136,8 +136,16 @@ def network(model, design, op, **bench):
                    design.cl, **bench)
 
 
+def crossings(magnitude):
+    """How often a swept gain magnitude passes through one, in either direction."""
+    above = np.asarray(magnitude) > 1
+    return int(np.count_nonzero(above[1:] != above[:-1]))
+
+
 def crossing(net):
-    """Unity-gain frequency and phase margin of the differential open-loop gain."""
+    """Unity-gain frequency and phase margin of the differential open-loop gain. As the
+    open-loop bench reads it, the margin is 0 where the gain crosses one more than once on
+    the sweep, because a gain that comes back above one can ring whatever the margin."""
     start, stop, per_decade = SWEEP
     count = int(round(math.log10(stop / start) * per_decade)) + 1
     frequencies = np.logspace(math.log10(start), math.log10(stop), count)
@@ -161,6 +169,8 @@ def crossing(net):
     # the phase at the crossing, unwrapped from the last swept point below it
     lag = phase[upper - 1] + np.angle(net.solve(unity, STIMULI["differential"])
                                       / gains[upper - 1])
+    if crossings(magnitude) > 1:
+        return unity, 0.0
     return unity, 180 + math.degrees(lag - phase[0])
 
 

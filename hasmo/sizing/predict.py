@@ -17,6 +17,9 @@ SWING_TOLERANCE = 0.05
 
 TYPICAL = ("tt", 1.8, 27.0)
 BENCHES = ("openloop", "op", "rejection", "swing", "slew")
+# the slew bench run again with 10 mV steps, whose slopes it scales to its 1 V and 0.5 V,
+# for the linear reading; its figures are stored under the bench name slew_small
+SMALL_STEP = ("swing=0.01", "rise=0.01")
 # rows of signoff/pending that list a figure whose prediction misses its tolerance
 LISTED = "hasmo:predict:ota:"
 COLUMNS = ("figure", "corner", "vdd", "temp", "value")
@@ -50,6 +53,7 @@ FIGURES = (
     Figure("psrr_vdd", "rejection", "psrr_vdd_db", "dB", REJECTION_TOLERANCE, False),
     Figure("psrr_vss", "rejection", "psrr_vss_db", "dB", REJECTION_TOLERANCE, False),
     Figure("output_swing", "swing", "vout_pp", "V", SWING_TOLERANCE, False),
+    Figure("slew_linear", "slew_small", "sr_scaled_vus", "V/us", SLEW_TOLERANCE, True),
 )
 
 
@@ -175,14 +179,15 @@ def pick_points(predictions):
 
 # signoff sim on the schematics
 
-def simulate(config, points, runs, jobs=1, benches=BENCHES):
-    """The benches through signoff sim at each point, each in runs/CORNER_VDD_TEMP; returns
-    what they printed."""
+def simulate(config, points, runs, jobs=1, benches=BENCHES, settings=()):
+    """The benches through signoff sim at each point, each in runs/CORNER_VDD_TEMP, with the
+    deck parameters of settings (NAME=VALUE); returns what they printed."""
     output = []
+    extra = [word for setting in settings for word in ("--at", setting)]
     for point in dict.fromkeys(points):
         corner, vdd, temp = point
         command = ["signoff", "sim", str(config), *benches, "--corner", corner, "--schematic",
-                   "--samples", "0", "--at", f"vdd={vdd:g}", "--at", f"temp={temp:g}",
+                   "--samples", "0", "--at", f"vdd={vdd:g}", "--at", f"temp={temp:g}", *extra,
                    "--out", str(Path(runs) / point_key(point)), "-j", str(jobs)]
         try:
             done = subprocess.run(command, capture_output=True, text=True, timeout=SIGNOFF_TIMEOUT)
@@ -226,7 +231,10 @@ def settings(pairs, needed=()):
     return values
 
 
-def parse_sim(text, benches=BENCHES):
+def parse_sim(text, benches=BENCHES, rename=None):
+    """The figures of each bench at each point; rename stores a bench's figures under another
+    name, as the slew bench's run with small steps."""
+    rename = rename or {}
     needed = {}
     for figure in FIGURES:
         needed.setdefault(figure.bench, set()).add(figure.printed)
@@ -238,6 +246,7 @@ def parse_sim(text, benches=BENCHES):
             continue
         try:
             bench, corner, head, body = LINE.fullmatch(line).groups()
+            bench = rename.get(bench, bench)
             at = settings(head.split(), needed=("vdd", "temp"))
             figures = settings((part.strip() for part in body.split(",")),
                                needed=needed.get(bench, ()))
@@ -322,7 +331,10 @@ def run(predictions_path, limits, config, out, runs, jobs=1, pending="signoff/pe
     listed = listed_misses(pending)
     predictions = read_predictions(predictions_path, grid(limits))
     points = pick_points(predictions)
-    simulated = parse_sim(simulate(config, [point for _, point in points], runs, jobs))
+    at = [point for _, point in points]
+    simulated = parse_sim(simulate(config, at, runs, jobs))
+    simulated.update(parse_sim(simulate(config, at, Path(runs) / "small_step", jobs, ("slew",),
+                                        SMALL_STEP), ("slew",), {"slew": "slew_small"}))
     rows, failures = judge(predictions, simulated, points, listed)
 
     print(table(rows))

@@ -10,19 +10,24 @@ from pathlib import Path
 from ..devices import passives
 from ..devices.spice import model_library
 from ..devices.sweep import FINGER_W
-from . import checks, nodal, startup
+from . import checks, nodal, slew, startup
 from .design import DEVICES, Design, Device, design_json, fingers_for
 from .model import MODELS, Model, ModelError, shared_model
 from .spec import DesignError, Limits, need, read_design
 from .topology import named_by
 
 FIGURES = ("gbw", "phase_margin", "dc_gain", "cmrr", "psrr_vdd", "psrr_vss", "output_swing",
-           "slew_rate", "power")
+           "slew_rate", "slew_linear", "power")
+# figures of the step model, the two slewing bounds among them
+SLEW = ("slew_rate", "slew_linear", "slew_bound_first_stage", "slew_bound_output")
 REJECTION = ("cmrr", "psrr_vdd", "psrr_vss")
 # injector current while the generator runs, over the bias current
 STARTUP_LEAK = 0.01
 UNITS = {"gbw": "MHz", "phase_margin": "deg", "dc_gain": "dB", "cmrr": "dB", "psrr_vdd": "dB",
-         "psrr_vss": "dB", "output_swing": "V", "slew_rate": "V/us", "power": "uW"}
+         "psrr_vss": "dB", "output_swing": "V", "slew_rate": "V/us", "slew_linear": "V/us",
+         "power": "uW"}
+# the pending row under which a slew reading under its row is written, with the miss printed
+SLEW_PENDING = "ota:spec:slew_rate/schematic"
 
 
 def width(current, density):
@@ -45,8 +50,9 @@ def group(data, path, name):
 
 class Sizer:
     def __init__(self, design_path, limits_path="signoff/ota.limits.toml", tables="build/devices",
-                 kit="sky130A", jobs=1):
+                 kit="sky130A", jobs=1, pending="signoff/pending"):
         self.path = Path(design_path)
+        self.pending = Path(pending)
         self.data = read_design(design_path)
         self.topology = named_by(self.path, self.data)
         self.limits = Limits(limits_path)
@@ -261,7 +267,7 @@ class Sizer:
         design = Design(devices, 0.0, 0.0, self.mim_side(self.cc_aim * 1e-12),
                         t("cl_pf") * 1e-12,
                         t("input_cm_v"), t("output_v"), k_ratio,
-                        {"boost_gain": gain, "slew_reading": t("slew_reading")},
+                        {"boost_gain": gain},
                         topology=self.topology)
         self.topology.check(design)
         design.bias_resistor_l = self.bias_resistor(design, core)
@@ -481,6 +487,31 @@ def figures_at(root, design, point, balance):
         return error
 
 
+def judge_slew(readings, bound, pending):
+    """The slew reading of every point, (figure, value, point), against its row: the
+    refusals, the misses written under the pending row SLEW_PENDING, and the least reading."""
+    found, least = checks.least_over(readings, {"slew_rate": bound}, "as the slew bench reads it",
+                                     "M1, M2, M6, M7, Cc and the boost", "V/us")
+    if found and checks.listed(pending, SLEW_PENDING):
+        return [], found, least
+    return found, [], least
+
+
+def slew_at(root, design, point):
+    """The slew reading, the linear reading and the two slewing bounds at one point, or the
+    ModelError that stopped them."""
+    model = shared_model(root)
+    try:
+        op = model.operating_point(design, point, balance=True)
+        found = slew.readings(model, design, op)
+        bounds = slew.bounds(model, design, op)
+    except ModelError as error:
+        return error
+    return {"slew_rate": found["reading"], "slew_linear": found["linear"],
+            "slew_bound_first_stage": bounds["first_stage"],
+            "slew_bound_output": bounds["output"]}
+
+
 def swing_at(root, design, point):
     """The output swing at one point, or the ModelError that stopped it."""
     try:
@@ -561,6 +592,7 @@ class Result:
         self.design = design
         self.rows = []
         self.refusals = []
+        self.listed = []
         self.checks = {}
 
     def evaluate(self):
@@ -583,7 +615,7 @@ class Result:
                 continue
             op, figures = found
             for name in FIGURES:
-                if name != "output_swing":
+                if name != "output_swing" and name not in SLEW:
                     self.rows.append((name, point, figures[name]))
             detail = figures["detail"]
             resistances.append((detail["r_ss"], str(point)))
@@ -609,6 +641,25 @@ class Result:
             swings, {"output_swing": sizer.limits.bound("output_swing")},
             "as the gain -1 amplifier keeps its gain within 1 %", "M6, M7", "V")
         self.refusals += found
+
+        # the slew reading at every point; under its row it is refused, or written with the
+        # miss printed while the pending list holds the schematic row of slew_rate
+        readings = []
+        for point, found in zip(sizer.points, sizer.across(slew_at, design, sizer.points)):
+            if isinstance(found, ModelError):
+                self.refusals.append(checks.Refusal("model", "slew reading", str(point),
+                                                    str(found)))
+                continue
+            for name in SLEW:
+                self.rows.append((name, point, found[name]))
+                if point == sizer.nominal:
+                    typical[1][name] = found[name]
+            readings.append(("slew_rate", found["slew_rate"], str(point)))
+        if readings:
+            refused, listed, self.checks["slew_rate"] = judge_slew(
+                readings, sizer.limits.bound("slew_rate"), sizer.pending)
+            self.refusals += refused
+            self.listed += listed
 
         found, self.checks["r_ss"] = checks.tail_resistance(
             resistances, sizer.target("tail_resistance_mohm") * 1e6)
@@ -712,6 +763,10 @@ class Result:
               for name, (value, point) in c["rejection"].items()),
             "phase margin: least {0:.2f} deg at {1}".format(*c["phase_margin"]["phase_margin"]),
             "output swing: least {0:.3f} V at {1}".format(*c["output_swing"]["output_swing"]),
+            "slew reading: least {0:.2f} V/us at {1}".format(*c["slew_rate"]["slew_rate"])
+            + (f", under its row and listed in the pending list ({SLEW_PENDING})"
+               if self.listed else ""),
+            "linear slew reading: least {0:.2f} V/us at {1}".format(*self.worst("slew_linear")),
             f"boost at rest: {c['boost'][0] * 1e9:.0f} nA below its threshold at {c['boost'][1]}",
             f"start-up while running: {c['startup'][0] * 1e9:.3g} nA out of vbp at {c['startup'][2]}",
             f"start-up walk: one stable state at every point, slowest climb {c['walk'][0] * 1e6:.2f} us "
@@ -765,9 +820,9 @@ def write_doc(result, data, folder):
 
 
 def run(design_path, out="build/design", limits="signoff/ota.limits.toml",
-        tables="build/devices", kit="sky130A", jobs=1):
+        tables="build/devices", kit="sky130A", jobs=1, pending="signoff/pending"):
     started = time.monotonic()
-    sizer = Sizer(design_path, limits, tables, kit, jobs)
+    sizer = Sizer(design_path, limits, tables, kit, jobs, pending)
     try:
         design = sizer.size()
         result = Result(sizer, design).evaluate()
@@ -778,6 +833,8 @@ def run(design_path, out="build/design", limits="signoff/ota.limits.toml",
         for refusal in result.refusals:
             print(f"size: refused: {refusal}")
         return result, None
+    for miss in result.listed:
+        print(f"size: listed miss ({SLEW_PENDING} in {sizer.pending}): {miss}")
     out = Path(out)
     out.mkdir(parents=True, exist_ok=True)
     data = design_json(design, sizer.model, sizer.nominal)

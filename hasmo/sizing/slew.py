@@ -2,7 +2,6 @@
 slew bench stepped in time around the operating point, with the large-signal limits of the
 first and second stages as clips on the transconductance of the input pair and of M6."""
 
-import math
 from dataclasses import dataclass
 
 import numpy as np
@@ -20,6 +19,8 @@ SHORT = 1e3
 SCHEDULE = ((300e-9, 50e-12), (HALF, 1e-9))
 BAND = 0.05
 OVERSHOOT = 0.1
+# the boost's output on each side
+BOOST_OUTPUTS = {"source": "MO2", "sink": "MNO"}
 # each edge: circuit, the source that steps, its step and the output's step
 EDGES = (
     ("gain -1 rising", "inverting", "in", -1.0, 1.0),
@@ -76,12 +77,13 @@ def crossing(times, values, level):
 
 def bench(model, design, op, circuit):
     """The OTA's network inside one amplifier of the slew bench."""
+    out = design.topology.output
     if circuit == "inverting":
         return nodal.network(model, design, op, driven=("vdd", "vss", "inp", "in"),
                              conductances=(("in", "inn", 1 / RESISTOR),
-                                           ("inn", "out", 1 / RESISTOR)))
+                                           ("inn", out, 1 / RESISTOR)))
     return nodal.network(model, design, op, driven=("vdd", "vss", "inp"),
-                         conductances=(("inn", "out", SHORT),))
+                         conductances=(("inn", out, SHORT),))
 
 
 def limits(model, design, op):
@@ -108,7 +110,7 @@ def boost_side(model, design, op, side):
     and the sink mirror for the inp side ("sink")."""
     d = design.devices
     point, gen = op["point"], op["gen"]
-    vdd, o1 = point.vdd, op["nodes"]["o1"]
+    vdd, o1 = point.vdd, op["nodes"][design.topology.first_stage]
     name = "MA2" if side == "source" else "MA1"
     tail, at = model.boost_tail(design, point, gen, name, 1.0)
 
@@ -137,16 +139,17 @@ def first_stage_currents(model, design, op):
 
 
 def boost_current(demand, class_a, boost):
-    """Current that the boost puts into o1 when the pair's gm times the differential input
-    asks for demand. The boost is taken as ideal: it gives what is asked beyond the class-A
-    current, up to its full current on that side, with no delay and no gain of its own, so a
-    design whose boost is slow reads slower on the bench than here. A positive demand pulls
-    o1 down, through the sink side."""
+    """The boost's side and the current it puts into the node that side drives, when the
+    pair's gm times the differential input asks for demand. The boost is taken as ideal: it
+    gives what is asked beyond the class-A current, up to its full current on that side, with
+    no delay and no gain of its own, so a design whose boost is slow reads slower on the
+    bench than here. A positive demand pulls the first-stage output down, through the sink
+    side."""
     if demand > class_a:
-        return -min(demand - class_a, boost["sink"])
+        return "sink", -min(demand - class_a, boost["sink"])
     if demand < -class_a:
-        return min(-class_a - demand, boost["source"])
-    return 0.0
+        return "source", min(-class_a - demand, boost["source"])
+    return "source", 0.0
 
 
 class Step:
@@ -167,16 +170,22 @@ class Step:
         self.low = np.array([clip.low for clip in self.clips])
         self.high = np.array([clip.high for clip in self.clips])
         # the clip's excess current leaves its drain and enters its source
+        topology = design.topology
         self.incidence = np.zeros((n, count))
         for k, clip in enumerate(self.clips):
-            drain, gate, source, _ = nodal.CONNECTIONS[clip.name]
+            drain, gate, source, _ = topology.connections[clip.name].nodes
             self.gates[k], self.sources[k] = net.column[gate], net.column[source]
             for node, sign in ((drain, -1.0), (source, 1.0)):
                 if node in net.index:
                     self.incidence[net.index[node], k] += sign
-        self.o1 = np.zeros(n)
-        self.o1[net.index["o1"]] = 1.0
+        # the boost's two outputs and the nodes they drive
+        drives = dict(topology.boost)
+        self.injection = {}
+        for side, name in BOOST_OUTPUTS.items():
+            self.injection[side] = np.zeros(n)
+            self.injection[side][net.index[drives[name]]] = 1.0
         self.inputs = net.column["inp"], net.column["inn"]
+        self.out = net.index[topology.output]
         self.class_a, self.boost = first_stage_currents(model, design, op)
         self.gm1 = states["M1"].gm
 
@@ -185,7 +194,7 @@ class Step:
         net = self.net
         n = net.size
         column = net.column[source]
-        out = net.index["out"]
+        out = self.out
         state = np.zeros(n + len(net.driven))
         times, values = [0.0], [0.0]
         now = 0.0
@@ -195,18 +204,21 @@ class Step:
             level = solve @ -net.conductance[:, column]
             rate = solve @ -net.capacitance[:, column]
             clipped = solve @ self.incidence
-            boosted = solve @ self.o1
+            boosted = {side: solve @ vector for side, vector in self.injection.items()}
             for _ in range(int(round((until - now) / size))):
                 now += size
                 before = state[column]
                 state[column] = step * min(now / RAMP, 1.0)
-                free = keep @ state[:n] + level * state[column] + rate * (state[column] - before) / size
+                free = (keep @ state[:n] + level * state[column]
+                        + rate * (state[column] - before) / size)
                 if self.clipped:
                     linear = self.gm * (state[self.gates] - state[self.sources])
                     free += clipped @ (np.clip(linear, self.low, self.high) - linear)
                     first, second = self.inputs
                     demand = self.gm1 * (state[first] - state[second])
-                    free += boosted * boost_current(demand, self.class_a, self.boost)
+                    side, current = boost_current(demand, self.class_a, self.boost)
+                    if current:
+                        free += boosted[side] * current
                 state[:n] = free
                 times.append(now)
                 values.append(free[out])
