@@ -628,11 +628,7 @@ class Result:
         if typical is None:
             raise DesignError("the typical point has no operating point")
         swings = []
-        for point, found in zip(sizer.points, sizer.across(swing_at, design, sizer.points)):
-            if isinstance(found, ModelError):
-                self.refusals.append(checks.Refusal("model", "output swing", str(point),
-                                                    str(found)))
-                continue
+        for point, found in self.solved(swing_at, "output swing"):
             self.rows.append(("output_swing", point, found))
             swings.append(("output_swing", found, str(point)))
             if point == sizer.nominal:
@@ -645,11 +641,7 @@ class Result:
         # the slew reading at every point; under its row it is refused, or written with the
         # miss printed while the pending list holds the schematic row of slew_rate
         readings = []
-        for point, found in zip(sizer.points, sizer.across(slew_at, design, sizer.points)):
-            if isinstance(found, ModelError):
-                self.refusals.append(checks.Refusal("model", "slew reading", str(point),
-                                                    str(found)))
-                continue
+        for point, found in self.solved(slew_at, "slew reading"):
             for name in SLEW:
                 self.rows.append((name, point, found[name]))
                 if point == sizer.nominal:
@@ -706,6 +698,16 @@ class Result:
         self.walk()
         self.typical = figures
         return self
+
+    def solved(self, function, what):
+        """(point, result) of a worker function at every point; a point whose result is a
+        ModelError is refused and left out."""
+        points = self.sizer.points
+        for point, found in zip(points, self.sizer.across(function, self.design, points)):
+            if isinstance(found, ModelError):
+                self.refusals.append(checks.Refusal("model", what, str(point), str(found)))
+                continue
+            yield point, found
 
     def walk(self):
         """The start-up walk at every point; the slowest climb is kept for the summary."""
