@@ -6,8 +6,8 @@ from pathlib import Path
 
 from ..devices import passives
 from ..devices.sweep import FINGER_W
-from . import topology as topologies
 from .spec import DesignError
+from .topology import ZERO_RESISTOR, Topology, default_topology
 
 DEVICES = {"n": "nfet_01v8", "p": "pfet_01v8"}
 
@@ -43,12 +43,12 @@ class Design:
     output_q: float
     k_ratio: float
     extra: dict = field(default_factory=dict)
-    topology: topologies.Topology = field(kw_only=True)
+    topology: Topology = field(kw_only=True)
 
     @property
-    def resistors(self):
+    def resistor_lengths(self):
         """Length of each resistor, by its name in the topology."""
-        return {"RB": self.bias_resistor_l, topologies.ZERO_RESISTOR: self.zero_resistor_l}
+        return {"RB": self.bias_resistor_l, ZERO_RESISTOR: self.zero_resistor_l}
 
 
 def load_design(path, topology=None):
@@ -58,7 +58,7 @@ def load_design(path, topology=None):
     if not path.is_file():
         raise DesignError(f"{path} is missing")
     if topology is None:
-        topology = topologies.default()
+        topology = default_topology()
     try:
         data = json.loads(path.read_text())
         kinds = {name: kind for kind, name in DEVICES.items()}

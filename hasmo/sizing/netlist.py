@@ -43,7 +43,7 @@ def device_lines(design, block, inside=()):
 
 
 def resistor_lines(design, block):
-    lengths = design.resistors
+    lengths = design.resistor_lengths
     return [f"X{resistor.name} {resistor.first} {resistor.second} vss "
             f"{passives.RESISTORS['res_high_po']} w={passives.RES_W:g} "
             f"l={lengths[resistor.name]:g}"

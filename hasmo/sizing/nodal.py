@@ -121,7 +121,7 @@ class Network:
 
 def network(model, design, op):
     point = op["point"]
-    lengths = design.resistors
+    lengths = design.resistor_lengths
     resistances = {resistor.name: model.resistance(lengths[resistor.name], point)
                    for resistor in design.topology.resistors}
     return Network(design.topology, op, resistances, model.capacitance(design.cc_side, point),

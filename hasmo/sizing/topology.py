@@ -96,7 +96,7 @@ class Topology:
         """Refuses a design whose devices or resistors are not those of the description."""
         missing = sorted(set(self.connections) - set(design.devices))
         missing += [resistor.name for resistor in self.resistors
-                    if resistor.name not in design.resistors]
+                    if resistor.name not in design.resistor_lengths]
         if missing:
             raise TopologyError(f"{self.path}: the design has no {', '.join(missing)}")
         unknown = sorted(set(design.devices) - set(self.connections))
@@ -138,7 +138,7 @@ def named_by(path, data=None):
     return load(path.parent / name)
 
 
-def default():
+def default_topology():
     return named_by(SIZING_INPUT)
 
 
