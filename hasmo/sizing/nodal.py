@@ -129,7 +129,7 @@ def network(model, design, op, **bench):
     """The network of the OTA at an operating point; bench holds Network's driven and
     conductances for a testbench around it."""
     point = op["point"]
-    lengths = design.resistors
+    lengths = design.resistor_lengths
     resistances = {resistor.name: model.resistance(lengths[resistor.name], point)
                    for resistor in design.topology.resistors}
     return Network(design.topology, op, resistances, model.capacitance(design.cc_side, point),
