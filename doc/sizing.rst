@@ -251,6 +251,8 @@ CI runs each stage under a time-out of at least 1.5 times its wall time on two c
      - 12 min 6 s
      - 51 min with 3 min for the install
 
+The slew reading's step model, added after these runs, took the sizing to 154 s and the tests to 144 s in a run of commit e0a1c78 pinned to two cores in the same way (29 min 29 s in all, the sign-off run 1221 s), within the time-outs, and left every schematic figure of the sign-off run as it was.
+
 The sign-off run takes most of the time. Its spec check (the eight benches at 63 points and the 30 samples) took 946 s on two cores and 236 s on eight, and its fault runs 261 s and 221 s. Its share will grow with the post-layout runs of the top cell.
 
 Second routes
