@@ -119,8 +119,9 @@ def test_bounds_are_currents_over_capacitance(typical):
     found = slew.bounds(model, design, op)
     s = op["states"]
     cc = model.capacitance(design.cc_side, op["point"])
-    class_a, boost = slew.first_stage_currents(model, design, op)
-    assert found["first_stage"] == pytest.approx((class_a + min(boost.values())) / cc / 1e6)
+    limits = slew.currents(model, design, op)
+    assert found["first_stage"] == pytest.approx(
+        (limits.class_a + min(limits.boost.values())) / cc / 1e6)
     rising = (s["M7"].id - 50e-6) / (design.cl + cc + s["M6"].cdd + s["M7"].cdd) / 1e6
     assert found["output"] == pytest.approx(rising, rel=1e-9)
     assert slew.bounds(model, design, op, network=0.0)["output"] > found["output"]
@@ -168,7 +169,7 @@ def test_pending_row_of_another_item_does_not_list_the_miss(tmp_path):
 
 def test_missing_or_garbled_pending_list_fails(tmp_path):
     readings = [("slew_rate", 12.0, "tt, 1.8 V, 27 C")]
-    with pytest.raises(DesignError, match="pending list missing"):
+    with pytest.raises(DesignError, match="none is missing"):
         size.judge_slew(readings, 30.0, tmp_path / "none")
     with pytest.raises(DesignError, match="gives no reason"):
         size.judge_slew(readings, 30.0, pending_list(tmp_path, size.SLEW_PENDING))

@@ -192,7 +192,8 @@ def test_first_stage_current_against_a_dc_run(sized, steer, tmp_path):
     design, model = sized
     where = SLOWEST
     op = operating(sized, where)
-    class_a, boost = slew.first_stage_currents(model, design, op)
+    found = slew.currents(model, design, op)
+    class_a, boost = found.class_a, found.boost
     side = "sink" if steer > 0 else "source"
     folding = min(op["states"]["M9"].id, op["states"]["M10"].id)
     o1 = op["nodes"]["o1"]

@@ -2,10 +2,9 @@
 
 import math
 from dataclasses import dataclass
-from pathlib import Path
 
 from .model import BOLTZMANN_OVER_Q, ModelError
-from .spec import DesignError
+from .spec import DesignError, pending_rows
 
 # off or in triode at the quiescent point by design; the boost check judges them
 SWITCHES = {
@@ -197,15 +196,11 @@ def least_over(values, bounds, what, device="M1 to M16", unit="dB"):
 def listed(path, key):
     """Whether the pending list holds a row of this key; a missing list, or a row of the key
     that gives no reason, fails."""
-    path = Path(path)
-    if not path.is_file():
-        raise DesignError(f"pending list missing: {path}")
     found = False
-    for number, line in enumerate(path.read_text().splitlines(), 1):
-        words = line.split(maxsplit=1)
-        if not words or words[0] != key:
+    for number, name, reason in pending_rows(path):
+        if name != key:
             continue
-        if len(words) < 2:
+        if not reason:
             raise DesignError(f"{path}:{number}: {key} gives no reason")
         found = True
     return found

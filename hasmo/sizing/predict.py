@@ -5,7 +5,7 @@ import subprocess
 from dataclasses import dataclass
 from pathlib import Path
 
-from .spec import Limits
+from .spec import DesignError, Limits, pending_rows
 
 GBW_TOLERANCE = 0.15
 PHASE_MARGIN_TOLERANCE = 5.0
@@ -149,13 +149,13 @@ def point_key(point):
 def listed_misses(path):
     """The figures and points that signoff/pending lists as predictions that miss their
     tolerance, one row each, keyed hasmo:predict:ota:FIGURE/CORNER_VDD_TEMP."""
-    path = Path(path)
-    if not path.is_file():
-        raise PredictionError(f"{path} is missing")
+    try:
+        rows = pending_rows(path)
+    except DesignError as error:
+        raise PredictionError(str(error)) from None
     names = {figure.name for figure in FIGURES}
     listed = set()
-    for number, line in enumerate(path.read_text().splitlines(), 1):
-        key = line.split(maxsplit=1)[0] if line.strip() else ""
+    for number, key, reason in rows:
         if not key.startswith(LISTED):
             continue
         figure, slash, point = key[len(LISTED):].partition("/")
@@ -163,7 +163,7 @@ def listed_misses(path):
             raise PredictionError(f"{path}:{number}: {key} names no predicted figure")
         if not slash or not point:
             raise PredictionError(f"{path}:{number}: {key} names no point")
-        if len(line.split(maxsplit=1)) < 2:
+        if not reason:
             raise PredictionError(f"{path}:{number}: {key} gives no reason")
         listed.add((figure, point))
     return listed

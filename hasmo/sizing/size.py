@@ -503,8 +503,9 @@ def slew_at(root, design, point):
     model = shared_model(root)
     try:
         op = model.operating_point(design, point, balance=True)
-        found = slew.readings(model, design, op)
-        bounds = slew.bounds(model, design, op)
+        currents = slew.currents(model, design, op)
+        found = slew.readings(model, design, op, currents)
+        bounds = slew.bounds(model, design, op, found=currents)
     except ModelError as error:
         return error
     return {"slew_rate": found["reading"], "slew_linear": found["linear"],

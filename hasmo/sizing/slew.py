@@ -86,20 +86,16 @@ def bench(model, design, op, circuit):
                          conductances=(("inn", out, SHORT),))
 
 
-def limits(model, design, op):
+def limits(op, found):
     """The clips: each side of the pair between no current and the smaller of the tail and
-    its folding source's current, and M6 between no current and its current with o1 at the
-    folding node it is fed from."""
+    its folding source's current, and M6 between no current and its largest current."""
     s = op["states"]
-    point = op["point"]
     tail = op["tail_current"]
     clips = []
     for name, fold in (("M1", "M10"), ("M2", "M9")):
         quiescent = s[name].id
         clips.append(Clip(name, -quiescent, min(tail, s[fold].id) - quiescent))
-    m6 = s["M6"]
-    top = model.state(design.devices["M6"], point, vgs=op["nodes"]["fb"], vds=design.output_q)
-    clips.append(Clip("M6", -m6.id, top.id - m6.id))
+    clips.append(Clip("M6", -s["M6"].id, found.sink - s["M6"].id))
     return clips
 
 
@@ -130,12 +126,24 @@ def boost_side(model, design, op, side):
     return model.state(d["MNO"], point, vgs=node, vds=o1).id
 
 
-def first_stage_currents(model, design, op):
-    """The first stage's class-A current, the smaller of the tail and a folding source, and
-    the boost's current into o1 with its pair fully steered, by side."""
+@dataclass(frozen=True)
+class Currents:
+    """The large-signal currents of one point: the first stage's class-A current, the
+    smaller of the tail and a folding source; the boost's current into o1 with its pair
+    fully steered, by side; and M6's current with its gate at the folding node that feeds
+    o1."""
+    class_a: float
+    boost: dict
+    sink: float
+
+
+def currents(model, design, op):
     s = op["states"]
     class_a = min(op["tail_current"], s["M9"].id, s["M10"].id)
-    return class_a, {side: boost_side(model, design, op, side) for side in ("source", "sink")}
+    boost = {side: boost_side(model, design, op, side) for side in ("source", "sink")}
+    sink = model.state(design.devices["M6"], op["point"], vgs=op["nodes"]["fb"],
+                       vds=design.output_q).id
+    return Currents(class_a, boost, sink)
 
 
 def boost_current(demand, class_a, boost):
@@ -156,13 +164,14 @@ class Step:
     """Backward Euler of one amplifier of the bench; the clips and the boost act on the
     voltages of the last step."""
 
-    def __init__(self, model, design, op, circuit, clipped):
+    def __init__(self, model, design, op, circuit, found=None):
+        """found holds the point's Currents for a clipped run, or None for a linear one."""
         net = bench(model, design, op, circuit)
-        self.net, self.op, self.design, self.clipped = net, op, design, clipped
+        self.net, self.clipped = net, found is not None
         n = net.size
         self.conductance = net.conductance[:, :n]
         self.capacitance = net.capacitance[:, :n]
-        self.clips = limits(model, design, op) if clipped else []
+        self.clips = limits(op, found) if self.clipped else []
         states = op["states"]
         count = len(self.clips)
         self.gates, self.sources = np.zeros(count, int), np.zeros(count, int)
@@ -186,7 +195,7 @@ class Step:
             self.injection[side][net.index[drives[name]]] = 1.0
         self.inputs = net.column["inp"], net.column["inn"]
         self.out = net.index[topology.output]
-        self.class_a, self.boost = first_stage_currents(model, design, op)
+        self.found = found
         self.gm1 = states["M1"].gm
 
     def run(self, source, step):
@@ -216,7 +225,8 @@ class Step:
                     free += clipped @ (np.clip(linear, self.low, self.high) - linear)
                     first, second = self.inputs
                     demand = self.gm1 * (state[first] - state[second])
-                    side, current = boost_current(demand, self.class_a, self.boost)
+                    side, current = boost_current(demand, self.found.class_a,
+                                                  self.found.boost)
                     if current:
                         free += boosted[side] * current
                 state[:n] = free
@@ -225,13 +235,16 @@ class Step:
         return np.array(times), np.array(values)
 
 
-def readings(model, design, op):
+def readings(model, design, op, found=None):
     """The slew bench's reading with the clips, the same with no clip (the linear reading),
     and each edge's slope, whether it settles, and its overshoot, as the bench reads them;
-    V/us and V. The linear rising and falling edges are one run each, mirrored."""
+    V/us and V. The linear rising and falling edges are one run each, mirrored. found gives
+    the point's Currents where they are known."""
+    found = found or currents(model, design, op)
     clipped, linear = {}, {}
     for circuit in ("inverting", "follower"):
-        steps = {kind: Step(model, design, op, circuit, kind) for kind in (True, False)}
+        steps = {True: Step(model, design, op, circuit, found),
+                 False: Step(model, design, op, circuit)}
         mirrored = None
         for name, edge_circuit, source, step, target in EDGES:
             if edge_circuit != circuit:
@@ -260,17 +273,15 @@ def bench_reading(edges):
     return edges[slowest_edge(edges)][0]
 
 
-def bounds(model, design, op, network=1.0 / (2 * RESISTOR)):
+def bounds(model, design, op, network=1.0 / (2 * RESISTOR), found=None):
     """The two slewing bounds in V/us, each the slower of its rising and falling edge: the
     first stage's current with the boost's over Cc, and the output's, I7 less the current
     that the feedback network draws at the end of a rising 1 V edge, or the sink of M6, over
     CL, Cc and the drain capacitance of M6 and M7."""
+    found = found or currents(model, design, op)
     s = op["states"]
-    point = op["point"]
-    cc = model.capacitance(design.cc_side, point)
-    class_a, boost = first_stage_currents(model, design, op)
+    cc = model.capacitance(design.cc_side, op["point"])
     load = design.cl + cc + s["M6"].cdd + s["M7"].cdd
-    top = model.state(design.devices["M6"], point, vgs=op["nodes"]["fb"], vds=design.output_q)
-    output = min(s["M7"].id - network, top.id) / load
-    first = (class_a + min(boost.values())) / cc
+    output = min(s["M7"].id - network, found.sink) / load
+    first = (found.class_a + min(found.boost.values())) / cc
     return {"first_stage": first / 1e6, "output": output / 1e6}

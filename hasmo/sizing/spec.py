@@ -93,3 +93,17 @@ def read_design(path):
         if not isinstance(data.get(section), dict):
             raise DesignError(f"{path} lacks the [{section}] table")
     return data
+
+
+def pending_rows(path):
+    """(line number, key, reason) of every row of a pending list such as signoff/pending;
+    the reason is empty where the row gives none. A missing list fails."""
+    path = Path(path)
+    if not path.is_file():
+        raise DesignError(f"{path} is missing")
+    rows = []
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        words = line.split(maxsplit=1)
+        if words:
+            rows.append((number, words[0], words[1] if len(words) > 1 else ""))
+    return rows
