@@ -11,6 +11,7 @@ from .sizing.model import ModelError
 from .sizing.netlist import NetlistError
 from .sizing.predict import PredictionError
 from .sizing.spec import DesignError
+from .sizing.study import StudyError
 from .devices.spice import SpiceError
 from .devices.sweep import CORNERS, DEVICES, LENGTHS, TEMPS
 from .layout.draw import LayoutError
@@ -56,6 +57,14 @@ def size(args):
     result, out = run(args.design, args.out, args.limits, args.tables, args.kit, args.jobs,
                       args.pending)
     return 0 if out else 1
+
+
+def study(args):
+    from .sizing.study import run
+
+    run(args.study, args.out, args.limits, args.tables, args.jobs, args.pending,
+        args.routes or None, args.reuse, not args.no_simulate)
+    return 0
 
 
 def predictions(args):
@@ -110,6 +119,21 @@ def main(argv=None):
                              "ota:spec:slew_rate/schematic")
     sizing.set_defaults(run=size)
 
+    routes = commands.add_parser("study", help="the slew study: routes sized over their "
+                                 "variants, the best of each run in ngspice")
+    routes.add_argument("study", nargs="?", default="designs/study.toml")
+    routes.add_argument("--out", default="build/study")
+    routes.add_argument("--limits", default="signoff/ota.limits.toml")
+    routes.add_argument("--tables", default="build/devices")
+    routes.add_argument("-j", "--jobs", type=int, default=os.cpu_count() or 1)
+    routes.add_argument("--pending", default="signoff/pending")
+    routes.add_argument("--routes", nargs="+", help="the routes to run, by name")
+    routes.add_argument("--reuse", action="store_true",
+                        help="keep a variant that an earlier run sized with the same overrides")
+    routes.add_argument("--no-simulate", action="store_true",
+                        help="size and judge the variants without running ngspice")
+    routes.set_defaults(run=study)
+
     writer = commands.add_parser("netlist", help="schematics of ota and cgm_bias from ota.json")
     writer.add_argument("--design", default="build/design/ota.json")
     writer.add_argument("--out", default="build/netlist")
@@ -142,7 +166,8 @@ def main(argv=None):
     try:
         return args.run(args)
     except (LayoutError, KitError, SpiceError, ExtractionError, PassiveError, MismatchError,
-            TableError, ModelError, DesignError, NetlistError, PredictionError, OSError) as error:
+            TableError, ModelError, DesignError, NetlistError, PredictionError, StudyError,
+            OSError) as error:
         print(f"hasmo {args.command}: {error}", file=sys.stderr)
         return 2
 

@@ -41,6 +41,28 @@ def in_steps(width, step):
     return units * step * FINGER_W
 
 
+def override(data, key, value, path):
+    """Sets a dotted key of the sizing input (targets.cc_pf, devices.fold.ratio) that the
+    input already holds, to the same kind of value; a key it lacks fails, so that a misspelt
+    one is not sized as a new entry."""
+    *sections, last = key.split(".")
+    table = data
+    for section in sections:
+        table = table.get(section)
+        if not isinstance(table, dict):
+            raise DesignError(f"{path}: the override {key} names no table of the input")
+    if last not in table or isinstance(table[last], dict):
+        raise DesignError(f"{path}: the override {key} names no value of the input")
+    before = table[last]
+    numbers = (int, float)
+    if isinstance(before, bool) or isinstance(value, bool) or (
+            not (isinstance(before, numbers) and isinstance(value, numbers))
+            and type(before) is not type(value)):
+        raise DesignError(f"{path}: the override {key} = {value!r} is not of the kind of "
+                          f"{before!r}")
+    table[last] = value
+
+
 def group(data, path, name):
     devices = data["devices"]
     if not isinstance(devices.get(name), dict):
@@ -50,10 +72,12 @@ def group(data, path, name):
 
 class Sizer:
     def __init__(self, design_path, limits_path="signoff/ota.limits.toml", tables="build/devices",
-                 kit="sky130A", jobs=1, pending="signoff/pending"):
+                 kit="sky130A", jobs=1, pending="signoff/pending", overrides=None):
         self.path = Path(design_path)
         self.pending = Path(pending)
         self.data = read_design(design_path)
+        for key, value in (overrides or {}).items():
+            override(self.data, key, value, self.path)
         self.topology = named_by(self.path, self.data)
         self.limits = Limits(limits_path)
         self.model = Model(tables)
@@ -823,9 +847,9 @@ def write_doc(result, data, folder):
 
 
 def run(design_path, out="build/design", limits="signoff/ota.limits.toml",
-        tables="build/devices", kit="sky130A", jobs=1, pending="signoff/pending"):
+        tables="build/devices", kit="sky130A", jobs=1, pending="signoff/pending", overrides=None):
     started = time.monotonic()
-    sizer = Sizer(design_path, limits, tables, kit, jobs, pending)
+    sizer = Sizer(design_path, limits, tables, kit, jobs, pending, overrides)
     try:
         design = sizer.size()
         result = Result(sizer, design).evaluate()

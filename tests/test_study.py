@@ -1,0 +1,196 @@
+import math
+
+import pytest
+
+from hasmo.sizing import study
+from hasmo.sizing.size import override
+from hasmo.sizing.spec import DesignError, Limits
+
+LIMITS = "signoff/ota.limits.toml"
+TT = "tt_1.8_27"
+COLD = "ff_rchigh_1.62_-40"
+POINTS = [("tt", 1.8, 27.0), ("ff_rchigh", 1.62, -40.0)]
+ROWS = [("gbw", 10.0, 1), ("slew_rate", 30.0, 1), ("psrr_vss_mismatch", 80.0, 1)]
+
+
+def write(folder, text, design=True):
+    if design:
+        (folder / "route.toml").write_text("[targets]\n[bias]\n[devices]\n")
+    path = folder / "study.toml"
+    path.write_text(text)
+    return path
+
+
+STUDY = """samples = 30
+points = [["tt", 1.8, 27], ["ff_rchigh", 1.62, -40]]
+[[route]]
+name = "one"
+design = "route.toml"
+variants = [{}, { "targets.cc_pf" = 0.8 }]
+"""
+
+
+def test_study_input_is_read(tmp_path):
+    found = study.read_study(write(tmp_path, STUDY), LIMITS)
+    assert found.points == POINTS
+    assert found.samples == 30
+    assert [route.name for route in found.routes] == ["one"]
+    assert found.routes[0].variants == [{}, {"targets.cc_pf": 0.8}]
+
+
+@pytest.mark.parametrize("broken, message", [
+    (STUDY.replace('["ff_rchigh", 1.62, -40]', '["ff_rchigh", 1.7, -40]'), "not a point"),
+    (STUDY.replace('["ff_rchigh", 1.62, -40]', '["nokit", 1.62, -40]'), "not a point"),
+    (STUDY.replace('["ff_rchigh", 1.62, -40]', '["tt", 1.8, 27]'), "repeats"),
+    (STUDY.replace('["ff_rchigh", 1.62, -40]', '["ff_rchigh", 1.62]'), "not [corner"),
+    (STUDY.replace("samples = 30", "samples = 0"), "whole count"),
+    (STUDY.replace("samples = 30", 'samples = "30"'), "whole count"),
+    (STUDY.replace('"route.toml"', '"absent.toml"'), "no sizing input"),
+    (STUDY.replace('variants = [{}, { "targets.cc_pf" = 0.8 }]', "variants = []"), "no variants"),
+    (STUDY.replace('name = "one"', 'name = "a/b"'), "no name"),
+    (STUDY + STUDY[STUDY.index("[[route]]"):], "repeats"),
+    (STUDY[:STUDY.index("[[route]]")], "no routes"),
+    (STUDY.replace("points = [", "points = [[").replace("]]\n[[route", "]]]\n[[route"),
+     "not [corner"),
+    ("samples = 30\npoints = [\n", "not valid TOML"),
+])
+def test_garbled_study_input_fails(tmp_path, broken, message):
+    with pytest.raises(study.StudyError, match=message.replace("[", r"\[")):
+        study.read_study(write(tmp_path, broken), LIMITS)
+
+
+def test_missing_study_input_fails(tmp_path):
+    with pytest.raises(study.StudyError, match="missing"):
+        study.read_study(tmp_path / "study.toml", LIMITS)
+
+
+# overrides of the sizing input
+
+def test_override_sets_a_value_the_input_holds():
+    data = {"targets": {"cc_pf": 1.0}, "devices": {"fold": {"ratio": 1.5}}}
+    override(data, "targets.cc_pf", 0.5, "x")
+    override(data, "devices.fold.ratio", 2, "x")
+    assert data == {"targets": {"cc_pf": 0.5}, "devices": {"fold": {"ratio": 2}}}
+
+
+@pytest.mark.parametrize("key, value, message", [
+    ("targets.cc", 0.5, "names no value"),
+    ("target.cc_pf", 0.5, "names no table"),
+    ("devices.fold", 0.5, "names no value"),
+    ("targets.cc_pf", "0.5", "not of the kind"),
+    ("targets.cc_pf", True, "not of the kind"),
+    ("topology", 3, "not of the kind"),
+])
+def test_override_of_a_key_the_input_lacks_fails(key, value, message):
+    data = {"topology": "a.toml", "targets": {"cc_pf": 1.0}, "devices": {"fold": {"ratio": 1.5}}}
+    with pytest.raises(DesignError, match=message):
+        override(data, key, value, "x")
+
+
+# margins and the pick of the best variant
+
+def values(gbw=(20.0, 12.0), slew=(35.0, 31.0), line=82.0):
+    return {"gbw": {TT: gbw[0], COLD: gbw[1]}, "slew_rate": {TT: slew[0], COLD: slew[1]},
+            "psrr_vss_mismatch": {TT: line}}
+
+
+def test_margin_is_the_least_over_the_points_in_either_order():
+    for pair in ((20.0, 12.0), (12.0, 20.0)):
+        found = study.margins(values(gbw=pair), ROWS, POINTS)
+        assert found["gbw"][1] == 12.0
+        assert found["gbw"][0] == pytest.approx(0.2)
+    found = study.margins(values(slew=(29.9, 40.0)), ROWS, POINTS)
+    assert found["slew_rate"][0] < 0 and found["slew_rate"][2] == TT
+
+
+def test_margin_just_past_a_limit():
+    assert study.margins(values(line=80.0), ROWS, POINTS)["psrr_vss_mismatch"][0] == 0
+    assert study.margins(values(line=79.99), ROWS, POINTS)["psrr_vss_mismatch"][0] < 0
+
+
+def test_margin_of_an_upper_limit_has_its_sense():
+    rows = [("startup", 10.0, -1)]
+    assert study.margins({"startup": {TT: 9.0, COLD: 9.5}}, rows, POINTS)["startup"][1] == 9.5
+    assert study.margins({"startup": {TT: 10.1, COLD: 1.0}}, rows, POINTS)["startup"][0] < 0
+
+
+@pytest.mark.parametrize("broken", [
+    {"gbw": {TT: 20.0}, "slew_rate": {TT: 35.0, COLD: 31.0}, "psrr_vss_mismatch": {TT: 82.0}},
+    {"gbw": {TT: 20.0, COLD: math.nan}, "slew_rate": {TT: 35.0, COLD: 31.0},
+     "psrr_vss_mismatch": {TT: 82.0}},
+    {"gbw": {TT: 20.0, COLD: "12"}, "slew_rate": {TT: 35.0, COLD: 31.0},
+     "psrr_vss_mismatch": {TT: 82.0}},
+    {"gbw": {TT: 20.0, COLD: 12.0}, "slew_rate": {TT: 35.0, COLD: 31.0}},
+    {"gbw": {TT: 20.0, COLD: 12.0}, "slew_rate": {TT: 35.0, COLD: 31.0},
+     "psrr_vss_mismatch": {}},
+])
+def test_missing_or_garbled_value_fails(broken):
+    with pytest.raises(study.StudyError):
+        study.margins(broken, ROWS, POINTS)
+
+
+def variant(index, slew, line=82.0, refusals=()):
+    found = values(slew=slew, line=line)
+    lines = {"psrr_vss": found.pop("psrr_vss_mismatch")[TT]}
+    return study.Variant("route", index, {}, list(refusals), found, lines)
+
+
+def test_best_variant_keeps_the_other_rows_first():
+    # the faster variant misses the mismatch row, so the slower one is taken
+    slow, fast = variant(1, (25.0, 20.0)), variant(2, (40.0, 35.0), line=79.0)
+    for order in ((slow, fast), (fast, slow)):
+        assert study.best_variant(order, ROWS, POINTS, TT) is slow
+
+
+def test_best_variant_is_the_largest_least_margin_in_either_order():
+    first, second = variant(1, (25.0, 20.0)), variant(2, (26.0, 21.0))
+    for order in ((first, second), (second, first)):
+        assert study.best_variant(order, ROWS, POINTS, TT) is second
+
+
+def test_refused_variant_is_never_best():
+    refused = variant(1, (50.0, 50.0), refusals=["M6 out of saturation"])
+    written = variant(2, (20.0, 20.0))
+    assert study.best_variant([refused, written], ROWS, POINTS, TT) is written
+    assert study.best_variant([refused], ROWS, POINTS, TT) is None
+
+
+def test_binding_rows_leave_out_the_stretch_rows():
+    rows = {name: (bound, sense) for name, bound, sense in study.binding_rows(Limits(LIMITS))}
+    assert rows["slew_rate"] == (30.0, 1)
+    assert rows["psrr_vss_mismatch"] == (80.0, 1)
+    assert "power" not in rows and "dc_gain" not in rows
+
+
+# the rejection bench under mismatch
+
+def sampled(count, psrr_vss=81.0, worst=None):
+    lines = ["row,where,value,unit,netlist", "cmrr,tt temp=27.0 vdd=1.8,128.6,dB,schematic"]
+    for sample in range(1, count + 1):
+        value = worst if worst is not None and sample == 4 else psrr_vss
+        for row, figure in (("cmrr", 95.0), ("psrr_vdd", 90.0), ("psrr_vss", value)):
+            lines.append(f"{row}_mismatch,tt temp=27.0 vdd=1.8 sample {sample},{figure},dB,"
+                         "schematic")
+    return "\n".join(lines)
+
+
+def test_sampled_least_is_the_least_sample():
+    for worst in (79.5, 81.5):
+        found = study.sampled_least(sampled(30, worst=worst), ("tt", 1.8, 27.0), 30)
+        assert found["psrr_vss_mismatch"] == min(worst, 81.0)
+    assert found["cmrr_mismatch"] == 95.0
+
+
+@pytest.mark.parametrize("text", [
+    sampled(29),
+    sampled(31),
+    sampled(30).replace("sample 30,81.0", "sample 29,81.0"),
+    sampled(30).replace(",81.0,", ",nan,", 1),
+    sampled(30).replace(",81.0,", ",,", 1),
+    sampled(30).replace("sample 4,", "sample four,", 1),
+    sampled(30).replace("row,where,value", "row,value,where"),
+    "",
+])
+def test_short_or_garbled_samples_fail(text):
+    with pytest.raises(study.StudyError):
+        study.sampled_least(text, ("tt", 1.8, 27.0), 30)
