@@ -26,7 +26,9 @@ points = [["tt", 1.8, 27], ["ff_rchigh", 1.62, -40]]
 [[route]]
 name = "one"
 design = "route.toml"
-variants = [{}, { "targets.cc_pf" = 0.8 }]
+[[route.variant]]
+[[route.variant]]
+"targets.cc_pf" = 0.8
 """
 
 
@@ -46,12 +48,13 @@ def test_study_input_is_read(tmp_path):
     (STUDY.replace("samples = 30", "samples = 0"), "whole count"),
     (STUDY.replace("samples = 30", 'samples = "30"'), "whole count"),
     (STUDY.replace('"route.toml"', '"absent.toml"'), "no sizing input"),
-    (STUDY.replace('variants = [{}, { "targets.cc_pf" = 0.8 }]', "variants = []"), "no variants"),
+    (STUDY[:STUDY.index("[[route.variant]]")], "no variants"),
+    (STUDY.replace("[[route.variant]]\n[[route.variant]]", "variant = [1]"), "no variants"),
     (STUDY.replace('name = "one"', 'name = "a/b"'), "no name"),
     (STUDY + STUDY[STUDY.index("[[route]]"):], "repeats"),
     (STUDY[:STUDY.index("[[route]]")], "no routes"),
-    (STUDY.replace("points = [", "points = [[").replace("]]\n[[route", "]]]\n[[route"),
-     "not [corner"),
+    (STUDY.replace('points = [["tt", 1.8, 27], ["ff_rchigh", 1.62, -40]]',
+                   'points = [[["tt", 1.8, 27], ["ff_rchigh", 1.62, -40]]]'), "not [corner"),
     ("samples = 30\npoints = [\n", "not valid TOML"),
 ])
 def test_garbled_study_input_fails(tmp_path, broken, message):
@@ -148,11 +151,16 @@ def test_best_variant_is_the_largest_least_margin_in_either_order():
         assert study.best_variant(order, ROWS, POINTS, TT) is second
 
 
-def test_refused_variant_is_never_best():
+def test_refused_variant_is_best_only_where_every_variant_is_refused():
     refused = variant(1, (50.0, 50.0), refusals=["M6 out of saturation"])
     written = variant(2, (20.0, 20.0))
-    assert study.best_variant([refused, written], ROWS, POINTS, TT) is written
-    assert study.best_variant([refused], ROWS, POINTS, TT) is None
+    for order in ((refused, written), (written, refused)):
+        assert study.best_variant(order, ROWS, POINTS, TT) is written
+    worse = variant(3, (40.0, 40.0), line=79.0, refusals=["psrr_vdd under 81 dB"])
+    for order in ((refused, worse), (worse, refused)):
+        assert study.best_variant(order, ROWS, POINTS, TT) is refused
+    unsized = study.Variant("route", 4, {}, ["not sized: no p2"])
+    assert study.best_variant([unsized], ROWS, POINTS, TT) is None
 
 
 def test_binding_rows_leave_out_the_stretch_rows():

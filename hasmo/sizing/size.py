@@ -847,7 +847,11 @@ def write_doc(result, data, folder):
 
 
 def run(design_path, out="build/design", limits="signoff/ota.limits.toml",
-        tables="build/devices", kit="sky130A", jobs=1, pending="signoff/pending", overrides=None):
+        tables="build/devices", kit="sky130A", jobs=1, pending="signoff/pending", overrides=None,
+        keep_refused=False):
+    """Sizes and judges the design and writes it, unless a check refuses it; keep_refused
+    writes a refused design too, for a study of how far it falls short, and still returns
+    its refusals."""
     started = time.monotonic()
     sizer = Sizer(design_path, limits, tables, kit, jobs, pending, overrides)
     try:
@@ -859,7 +863,8 @@ def run(design_path, out="build/design", limits="signoff/ota.limits.toml",
     if result.refusals:
         for refusal in result.refusals:
             print(f"size: refused: {refusal}")
-        return result, None
+        if not keep_refused:
+            return result, None
     for miss in result.listed:
         print(f"size: listed miss ({SLEW_PENDING} in {sizer.pending}): {miss}")
     out = Path(out)
@@ -869,6 +874,9 @@ def run(design_path, out="build/design", limits="signoff/ota.limits.toml",
     data["seconds"] = round(elapsed, 1)
     (out / "ota.json").write_text(json.dumps(data, indent=1) + "\n")
     result.write_predictions(out / "predictions.csv")
+    if result.refusals:
+        print(f"size: refused design written for study: {out / 'ota.json'}")
+        return result, out
     write_doc(result, data, out / "doc")
     print(result.table())
     print(result.summary())

@@ -104,7 +104,7 @@ def read_study(path, limits):
             raise StudyError(f"{path}: the route {name} repeats")
         if not isinstance(design, str) or not (path.parent / design).is_file():
             raise StudyError(f"{path}: the route {name} names no sizing input that exists")
-        variants = entry.get("variants")
+        variants = entry.get("variant")
         if not isinstance(variants, list) or not variants or not all(
                 isinstance(variant, dict) for variant in variants):
             raise StudyError(f"{path}: the route {name} has no variants")
@@ -128,20 +128,19 @@ def size_variant(route, index, overrides, out, limits, tables, jobs, pending):
     variant = Variant(route.name, index, dict(overrides))
     started = time.monotonic()
     try:
-        result, written = run(route.design, out, limits, tables, jobs=jobs, pending=pending,
-                              overrides=overrides)
+        result, _ = run(route.design, out, limits, tables, jobs=jobs, pending=pending,
+                        overrides=overrides, keep_refused=True)
     except (DesignError, ModelError, TopologyError) as error:
         variant.refusals = [f"not sized: {error}"]
         variant.seconds = time.monotonic() - started
         return variant
     variant.seconds = time.monotonic() - started
     variant.refusals = [str(refusal) for refusal in result.refusals]
-    if written is None:
-        return variant
+    # a refused variant keeps its figures, so that the study can show how far it fell short
     for name, point, value in result.rows:
         variant.predicted.setdefault(name, {})[predict.point_key(point_of(point))] = value
     variant.lines = {name: value for name, (value, _) in
-                     result.checks["rejection_lines"].items()}
+                     result.checks.get("rejection_lines", {}).items()}
     return variant
 
 
@@ -216,6 +215,24 @@ def margins(values, rows, points):
     return found
 
 
+LEAST_HEADINGS = ("slew (V/us)", "linear (V/us)", "GBW (MHz)", "PM (deg)", "psrr_vdd (dB)",
+                  "psrr_vss (dB)", "psrr_vss line (dB)", "power at tt (uW)")
+
+
+def leasts(variant, points, typical):
+    """The least predicted slew reading, linear reading, GBW, PM, psrr_vdd and psrr_vss over
+    the points, the psrr_vss mismatch line and the power at tt; None where not predicted."""
+    keys = [predict.point_key(point) for point in points]
+    found = []
+    for name in ("slew_rate", "slew_linear", "gbw", "phase_margin", "psrr_vdd", "psrr_vss"):
+        table = variant.predicted.get(name, {})
+        values = [table[key] for key in keys if key in table]
+        found.append(min(values) if len(values) == len(keys) else None)
+    found.append(variant.lines.get("psrr_vss"))
+    found.append(variant.predicted.get("power", {}).get(typical))
+    return found
+
+
 def predicted_values(variant, typical):
     values = {name: dict(table) for name, table in variant.predicted.items()}
     for name, value in variant.lines.items():
@@ -233,17 +250,17 @@ def ranking(found, slew="slew_rate"):
 
 
 def best_variant(variants, rows, points, typical):
-    """The variant of a route with the best ranking, of those the sizing wrote; None where
-    every variant was refused."""
+    """The variant of a route with the best ranking, a variant that every check of the sizing
+    passed before a refused one; None where no variant was sized."""
     scored = []
     for variant in variants:
-        if variant.refusals:
+        if not variant.predicted:
             continue
         found = margins(predicted_values(variant, typical), rows, points)
-        scored.append((ranking(found), -variant.index, variant))
+        scored.append((not variant.refusals, ranking(found), -variant.index, variant))
     if not scored:
         return None
-    return max(scored, key=lambda item: item[:2])[2]
+    return max(scored, key=lambda item: item[:3])[3]
 
 
 # ngspice through signoff sim
@@ -421,14 +438,22 @@ def write_doc(study, report, out):
             least = variant.get("least")
             verdict = ("refused: " + variant["refusals"][0]) if variant["refusals"] else (
                 f"{least[0]} {least[1] * 100:+.1f} %")
-            body.append([f"v{variant['index']}", settings, verdict])
+            body.append([f"v{variant['index']}", settings,
+                         *[shown(value, "") for value in variant["leasts"]], verdict])
         lines += [f"Sizing input ``{entry['design']}``. Each variant was sized by every check of "
-                  "the sizing; the least predicted margin over the binding rows at the study's "
-                  "points is given with its row.", "",
-                  rst_table(["variant", "overrides", "least predicted margin"], body), ""]
+                  "the sizing. The figures are the least predicted over the study's points (power "
+                  "at tt), and the last column gives the first refusal or the least margin over "
+                  "the binding rows with its row.", "",
+                  rst_table(["variant", "overrides", *LEAST_HEADINGS, "verdict"], body), ""]
         if entry.get("best") is None:
             lines += ["No variant was written by the sizing.", ""]
             continue
+        refused = next(variant["refusals"] for variant in entry["variants"]
+                       if variant["index"] == entry["best"])
+        if refused:
+            lines += [f"Every variant was refused by the sizing. The best, v{entry['best']}, was "
+                      f"written for the study with {len(refused)} refusals, the first: "
+                      f"{refused[0]}.", ""]
         lines += [f"Best variant v{entry['best']}; simulated by ``{entry['command']}`` at "
                   "each point (the slew bench again with ``--at swing=0.01 --at rise=0.01`` "
                   "for the linear reading) and with ``--samples "
@@ -474,12 +499,13 @@ def run(study_path, out="build/study", limits="signoff/ota.limits.toml", tables=
         entry = {"name": route.name, "design": route.design.as_posix(), "variants": []}
         for variant in variants:
             least = None
-            if not variant.refusals:
+            if variant.predicted:
                 found = margins(predicted_values(variant, typical), rows, study.points)
                 name = min(found, key=lambda row: found[row][0])
                 least = (name, found[name][0])
             entry["variants"].append({"index": variant.index, "overrides": variant.overrides,
-                                      "refusals": variant.refusals, "least": least})
+                                      "refusals": variant.refusals, "least": least,
+                                      "leasts": leasts(variant, study.points, typical)})
         entry["best"] = best.index if best else None
         if best is not None:
             folder = Path(out) / route.name / f"v{best.index}"
