@@ -36,7 +36,7 @@ def fingers_for(width):
 class Design:
     devices: dict
     bias_resistor_l: float
-    zero_resistor_l: float
+    zero_resistor_l: float | None      # None for a topology without Rz
     cc_side: float
     cl: float
     input_cm: float
@@ -48,12 +48,16 @@ class Design:
     @property
     def resistor_lengths(self):
         """Length of each resistor, by its name in the topology."""
-        return {"RB": self.bias_resistor_l, ZERO_RESISTOR: self.zero_resistor_l}
+        lengths = {"RB": self.bias_resistor_l}
+        if self.zero_resistor_l is not None:
+            lengths[ZERO_RESISTOR] = self.zero_resistor_l
+        return lengths
 
 
 def load_design(path, topology=None):
     """The sized design of an ota.json, as the model takes it, with the topology of the
-    sizing input designs/ota.toml unless another is given."""
+    sizing input designs/ota.toml unless another is given. Without an "rz" entry the design
+    has no Rz, which only a topology without one accepts."""
     path = Path(path)
     if not path.is_file():
         raise DesignError(f"{path} is missing")
@@ -66,7 +70,8 @@ def load_design(path, topology=None):
                                          entry["l_um"], entry["block"], entry["role"],
                                          entry["current_ua"] * 1e-6, entry["series"])
                    for entry in data["devices"]}
-        design = Design(devices, data["rb"]["l_um"], data["rz"]["l_um"], data["cc"]["w_um"],
+        zero = data["rz"]["l_um"] if "rz" in data else None
+        design = Design(devices, data["rb"]["l_um"], zero, data["cc"]["w_um"],
                         data["cl_pf"] * 1e-12, data["input_cm_v"], data["output_v"],
                         data["k_ratio"], {"boost_gain": data["boost_gain"]},
                         topology=topology)
@@ -77,22 +82,29 @@ def load_design(path, topology=None):
 
 
 def design_json(design, model, point):
-    """ota.json without the typical figures; the resistors are given in ohms at point."""
+    """ota.json without the typical figures; the resistors are given in ohms at point, and
+    Rz only where the topology has one."""
     devices = []
     for device in design.devices.values():
         devices.append({"name": device.name, "block": device.block, "type": DEVICES[device.kind],
                         "w_um": device.w, "l_um": device.l, "fingers": device.fingers,
                         "series": device.series,
                         "current_ua": round(device.current * 1e6, 4), "role": device.role})
-    return {
+    data = {
         "written_by": "python3 -m hasmo size",
         "devices": devices,
         "cc": {"type": "cap_mim_m3_1", "w_um": design.cc_side, "l_um": design.cc_side,
                "pf": round(passives.capacitance("nom", 27, design.cc_side, design.cc_side,
                                                 root=model.root) * 1e12, 4),
                "aimed_pf": round(design.extra["cc_aimed_pf"], 4)},
-        "rz": {"type": "res_high_po", "w_um": passives.RES_W, "l_um": design.zero_resistor_l,
-               "ohm": round(model.resistance(design.zero_resistor_l, point), 1)},
+    }
+    if design.topology.rz:
+        if design.zero_resistor_l is None:
+            raise DesignError(f"{design.topology.path} has Rz, but the design has none")
+        data["rz"] = {"type": "res_high_po", "w_um": passives.RES_W,
+                      "l_um": design.zero_resistor_l,
+                      "ohm": round(model.resistance(design.zero_resistor_l, point), 1)}
+    data.update({
         "rb": {"type": "res_high_po", "w_um": passives.RES_W, "l_um": design.bias_resistor_l,
                "ohm": round(model.resistance(design.bias_resistor_l, point), 1)},
         "k_ratio": design.k_ratio,
@@ -100,4 +112,5 @@ def design_json(design, model, point):
         "input_cm_v": design.input_cm,
         "output_v": design.output_q,
         "boost_gain": design.extra["boost_gain"],
-    }
+    })
+    return data

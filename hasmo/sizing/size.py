@@ -264,7 +264,8 @@ class Sizer:
             "start-up injector from vbp to vss", 0.0)
 
         # passives at the typical point
-        design = Design(devices, 0.0, 0.0, self.mim_side(self.cc_aim * 1e-12),
+        zero = 0.0 if self.topology.rz else None
+        design = Design(devices, 0.0, zero, self.mim_side(self.cc_aim * 1e-12),
                         t("cl_pf") * 1e-12,
                         t("input_cm_v"), t("output_v"), k_ratio,
                         {"boost_gain": gain},
@@ -422,22 +423,37 @@ class Sizer:
         raise DesignError("no boost mirror ratio meets the slew target")
 
     def output_stage(self, design):
-        """Second-stage current for p2 over the fastest GBW and for the output edge, over
-        every point, since the fastest GBW need not lie at an end of the temperature range."""
-        ratio = self.target("p2_ratio")
+        """Second-stage current for the output edge and, with Rz, for p2 over the fastest GBW,
+        over every point, since the fastest GBW need not lie at an end of the temperature
+        range. Without Rz the Miller p2 does not hold, so the nodal phase margin at every
+        point is judged in its place."""
+        ratio = self.target("p2_ratio") if self.topology.rz else None
         slew = self.choice("driver", "slew_vus") * 1e6
-        extremes = self.points
+        floor = self.limits.bound("phase_margin") + self.target("phase_margin_allowance_deg")
         d = design.devices
+        miss = None
         for _ in range(30):
             design.zero_resistor_l = self.zero_resistor(design)
-            figures = [found for _, found in self.solved(design, extremes)]
-            fastest = max(f["gbw"] for f in figures) * 1e6
-            p2 = min(f["detail"]["p2"] for f in figures)
-            edge = min(f["detail"]["output_edge"] for f in figures)
-            print(f"size: M6 {d['M6'].w:g} um, {d['M6'].current * 1e6:.0f} uA: p2 {p2 / 1e6:.1f} MHz, "
-                  f"fastest GBW {fastest / 1e6:.1f} MHz, slowest edge {edge:.1f} V/us")
-            if p2 >= ratio * fastest and edge >= slew / 1e6:
-                return
+            if self.topology.rz:
+                figures = [found for _, found in self.solved(design, self.points)]
+                fastest = max(f["gbw"] for f in figures) * 1e6
+                p2 = min(f["detail"]["p2"] for f in figures)
+                edge = min(f["detail"]["output_edge"] for f in figures)
+                print(f"size: M6 {d['M6'].w:g} um, {d['M6'].current * 1e6:.0f} uA: p2 "
+                      f"{p2 / 1e6:.1f} MHz, fastest GBW {fastest / 1e6:.1f} MHz, slowest edge "
+                      f"{edge:.1f} V/us")
+                if p2 >= ratio * fastest and edge >= slew / 1e6:
+                    return
+            else:
+                rows = [(str(point), f["phase_margin"], f["detail"]["output_edge"])
+                        for point, (_, f) in zip(self.points, self.solved(design, self.points))]
+                margin, where = min((row[1], row[0]) for row in rows)
+                print(f"size: M6 {d['M6'].w:g} um, {d['M6'].current * 1e6:.0f} uA: least PM "
+                      f"{margin:.2f} deg at {where}, slowest edge "
+                      f"{min(row[2] for row in rows):.1f} V/us")
+                miss = second_stage_miss(rows, floor, slew / 1e6)
+                if miss is None:
+                    return
             # M6 and M7 grow by the same share so that o1 stays where it was
             m6, m7 = d["M6"], d["M7"]
             grown = max(m6.fingers + 1, round(m6.fingers * 1.1))
@@ -446,6 +462,9 @@ class Sizer:
                              m6.current * scale)
             d["M7"] = Device("M7", "p", fingers_for(m7.w * scale) * FINGER_W, m7.l, m7.block,
                              m7.role, m7.current * scale)
+        if miss is not None:
+            raise DesignError(f"no second-stage current meets the phase margin and the output "
+                              f"edge: {miss}")
         raise DesignError("no second-stage current meets p2 and the output edge")
 
     def solved(self, design, points):
@@ -462,10 +481,27 @@ class Sizer:
         return [point for point in self.points if point.vdd in vdds and point.temp in temps]
 
     def zero_resistor(self, design):
+        """Rz's length for its zero on p2, or None for a topology without Rz."""
+        if not self.topology.rz:
+            return None
         op = self.model.operating_point(design, self.nominal)
         f = self.model.figures(design, op)["detail"]
         target = (1 + (f["c1"] + f["c2"]) / f["cc"]) / f["gm6"]
         return self.resistor_length(target)
+
+
+def second_stage_miss(rows, floor, edge):
+    """The shortfall of a second stage without Rz, or None: rows are (point, phase margin,
+    output edge), and the least phase margin is named before the slowest edge."""
+    if not rows:
+        raise DesignError("no points to judge the second stage at")
+    margin, point = min((row[1], row[0]) for row in rows)
+    if not margin >= floor:
+        return f"phase margin {margin:.2f} deg under {floor:g} deg at {point}"
+    slowest, point = min((row[2], row[0]) for row in rows)
+    if not slowest >= edge:
+        return f"output edge {slowest:.2f} V/us under {edge:g} V/us at {point}"
+    return None
 
 
 def judge_at(root, design, point, margin, stack):
@@ -657,8 +693,11 @@ class Result:
         found, self.checks["r_ss"] = checks.tail_resistance(
             resistances, sizer.target("tail_resistance_mohm") * 1e6)
         self.refusals += found
-        found, self.checks["p2"] = checks.second_pole(poles, sizer.target("p2_ratio"))
-        self.refusals += found
+        # without Rz the second stage was sized on the phase margin, judged below
+        self.checks["p2"] = None
+        if design.topology.rz:
+            found, self.checks["p2"] = checks.second_pole(poles, sizer.target("p2_ratio"))
+            self.refusals += found
         op, figures = typical
         eps, terms = epsilon(op, slopes, sigmas)
         product = figures["detail"]["gm1"] * figures["detail"]["r_ss"]
@@ -690,7 +729,8 @@ class Result:
                 if name == "phase_margin"]
         found, self.checks["phase_margin"] = checks.least_over(
             rows, {"phase_margin": sizer.limits.bound("phase_margin") + extra},
-            f"with a {extra:g} deg margin", "M6, Cc, Rz", "deg")
+            f"with a {extra:g} deg margin", "M6, Cc, Rz" if design.topology.rz else "M6, Cc",
+            "deg")
         self.refusals += found
         found, self.checks["boost"] = checks.boost_off(spares)
         self.refusals += found
@@ -745,7 +785,13 @@ class Result:
     def summary(self):
         c = self.checks
         name, (value, point, steer) = min(c["saturation"].items(), key=lambda item: item[1][0])
-        (p2, _, p2_point), (_, gbw, gbw_point) = c["p2"]
+        if c["p2"] is None:
+            second = ("second stage: no Rz, M6 and M7 sized for the phase margin at every "
+                      "point")
+        else:
+            (p2, _, p2_point), (_, gbw, gbw_point) = c["p2"]
+            second = (f"p2: {p2 / 1e6:.1f} MHz at {p2_point}, {p2 / gbw:.2f} times the fastest "
+                      f"GBW ({gbw / 1e6:.1f} MHz at {gbw_point})")
         eps, terms = c["epsilon"]
         sigmas = self.sizer.target("mismatch_sigmas")
         hot = [value for figure, point, value in self.rows
@@ -755,8 +801,7 @@ class Result:
             f"saturation: least margin {value * 1e3:.1f} mV, {name} at {point}"
             + {0: "", 1: ", tail in M1", -1: ", tail in M2"}[steer],
             f"tail R_SS: {c['r_ss'][0] / 1e6:.2f} MOhm at {c['r_ss'][1]}",
-            f"p2: {p2 / 1e6:.1f} MHz at {p2_point}, {p2 / gbw:.2f} times the fastest GBW "
-            f"({gbw / 1e6:.1f} MHz at {gbw_point})",
+            second,
             f"mismatch line: {c['mismatch_line'][0]:.1f} dB at {c['mismatch_line'][1]}, epsilon "
             f"{eps * 100:.2f} % at {self.sizer.target('mismatch_sigmas'):g} sigma (sigma: "
             + ", ".join(f"{key} {term * 100:.3f} %" for key, term in terms.items()) + ")",
@@ -788,16 +833,18 @@ class Result:
         return "\n".join(lines)
 
 
-def write_doc(result, data, folder):
+def write_doc(result, data, folder, source="designs/ota.toml"):
     """Tables of the sized design for doc/sizing, with the command that made them."""
     from ..devices.report import rst_table
 
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    caption = "Generated by ``python3 -m hasmo size designs/ota.toml``."
+    caption = f"Generated by ``python3 -m hasmo size {source}``."
     rows = [[d["name"], d["block"], d["type"], f"{d['w_um']:g}", f"{d['l_um']:g}",
              str(d["fingers"]), f"{d['current_ua']:.2f}", d["role"]] for d in data["devices"]]
     for key, label in (("cc", "Cc"), ("rz", "Rz"), ("rb", "RB")):
+        if key == "rz" and key not in data:
+            continue
         item = data[key]
         value = f"{item['pf']:g} pF" if key == "cc" else f"{item['ohm']:g} Ohm"
         rows.append([label, "ota" if key != "rb" else "cgm_bias", item["type"],
@@ -845,7 +892,7 @@ def run(design_path, out="build/design", limits="signoff/ota.limits.toml",
     data["seconds"] = round(elapsed, 1)
     (out / "ota.json").write_text(json.dumps(data, indent=1) + "\n")
     result.write_predictions(out / "predictions.csv")
-    write_doc(result, data, out / "doc")
+    write_doc(result, data, out / "doc", Path(design_path).as_posix())
     print(result.table())
     print(result.summary())
     print(f"size: {len(design.devices)} devices, {len(sizer.points)} points, {elapsed:.0f} s; "
