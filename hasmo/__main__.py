@@ -63,7 +63,7 @@ def study(args):
     from .sizing.study import run
 
     run(args.study, args.out, args.limits, args.tables, args.jobs, args.pending,
-        args.routes or None, args.reuse, not args.no_simulate)
+        args.routes or None, args.reuse, not args.no_simulate, args.variants or None)
     return 0
 
 
@@ -128,6 +128,8 @@ def main(argv=None):
     routes.add_argument("-j", "--jobs", type=int, default=os.cpu_count() or 1)
     routes.add_argument("--pending", default="signoff/pending")
     routes.add_argument("--routes", nargs="+", help="the routes to run, by name")
+    routes.add_argument("--variants", nargs="+", type=int,
+                        help="the variants to size, by number, of each route run")
     routes.add_argument("--reuse", action="store_true",
                         help="keep a variant that an earlier run sized with the same overrides")
     routes.add_argument("--no-simulate", action="store_true",

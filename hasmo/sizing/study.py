@@ -467,7 +467,8 @@ def write_doc(study, report, out):
 
 
 def run(study_path, out="build/study", limits="signoff/ota.limits.toml", tables="build/devices",
-        jobs=1, pending="signoff/pending", names=None, reuse=False, simulate_best=True):
+        jobs=1, pending="signoff/pending", names=None, reuse=False, simulate_best=True,
+        indices=None):
     from .topology import named_by
 
     study = read_study(study_path, limits)
@@ -484,6 +485,8 @@ def run(study_path, out="build/study", limits="signoff/ota.limits.toml", tables=
     for route in chosen:
         variants = []
         for index, overrides in enumerate(route.variants, 1):
+            if indices and index not in indices:
+                continue
             folder = Path(out) / route.name / f"v{index}"
             variant = load_variant(folder, route.name, index, overrides) if reuse else None
             if variant is None:
