@@ -202,3 +202,41 @@ def test_sampled_least_is_the_least_sample():
 def test_short_or_garbled_samples_fail(text):
     with pytest.raises(study.StudyError):
         study.sampled_least(text, ("tt", 1.8, 27.0), 30)
+
+
+# simulations kept from an earlier run
+
+def test_kept_simulation_is_taken_only_for_the_same_variant_and_points(tmp_path):
+    import json
+
+    found = study.Study(tmp_path, POINTS, 30, [])
+    kept = tmp_path / "simulated.json"
+    data = {"overrides": {"targets.cc_pf": 0.8}, "points": [list(p) for p in POINTS],
+            "samples": 30, "values": {"gbw": {TT: 20.0}}, "commands": ["signoff sim"]}
+    kept.write_text(json.dumps(data))
+    same = study.Variant("route", 1, {"targets.cc_pf": 0.8})
+    assert study.load_simulated(kept, same, found) == ({"gbw": {TT: 20.0}}, ["signoff sim"])
+    other = study.Variant("route", 1, {"targets.cc_pf": 0.5})
+    assert study.load_simulated(kept, other, found) == (None, [])
+    fewer = study.Study(tmp_path, POINTS[:1], 30, [])
+    assert study.load_simulated(kept, same, fewer) == (None, [])
+    kept.write_text(json.dumps({"overrides": {}}))
+    with pytest.raises(study.StudyError, match="garbled"):
+        study.load_simulated(kept, same, found)
+    kept.write_text("{")
+    with pytest.raises(study.StudyError, match="garbled"):
+        study.load_simulated(kept, same, found)
+
+
+def test_kept_variant_is_taken_only_for_the_same_overrides(tmp_path):
+    variant = study.Variant("route", 2, {"targets.cc_pf": 0.8}, [], {"gbw": {TT: 20.0}},
+                            {"psrr_vss": 81.0}, 12.0)
+    study.save_variant(variant, tmp_path)
+    again = study.load_variant(tmp_path, "route", 2, {"targets.cc_pf": 0.8})
+    assert again.predicted == variant.predicted and again.lines == variant.lines
+    assert study.load_variant(tmp_path, "route", 2, {}) is None
+    assert study.load_variant(tmp_path, "route", 3, {"targets.cc_pf": 0.8}) is None
+    assert study.load_variant(tmp_path / "absent", "route", 2, {}) is None
+    (tmp_path / "variant.json").write_text("[1]")
+    with pytest.raises(study.StudyError, match="garbled"):
+        study.load_variant(tmp_path, "route", 2, {})

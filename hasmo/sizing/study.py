@@ -168,6 +168,22 @@ def load_variant(folder, route, index, overrides):
         raise StudyError(f"{path} is garbled") from None
 
 
+def load_simulated(path, variant, study):
+    """The figures of an earlier simulation of the variant at the same points and samples,
+    or (None, []) where they differ."""
+    try:
+        data = json.loads(Path(path).read_text())
+        overrides, samples, values, commands = (data[key] for key in
+                                                ("overrides", "samples", "values", "commands"))
+        points = [tuple(point) for point in data["points"]]
+    except (ValueError, KeyError, TypeError):
+        raise StudyError(f"{path} is garbled") from None
+    if not isinstance(values, dict) or not isinstance(commands, list):
+        raise StudyError(f"{path} is garbled")
+    same = overrides == variant.overrides and samples == study.samples and points == study.points
+    return (values, commands) if same else (None, [])
+
+
 # judging
 
 def binding_rows(limits):
@@ -392,32 +408,42 @@ def shown(value, unit):
     return f"{value:.1f}" if abs(value) >= 10 else f"{value:.2f}"
 
 
+def where(key):
+    """CORNER_VDD_TEMP as the tables print a point."""
+    corner, vdd, temp = key.rsplit("_", 2)
+    return f"{corner}, {vdd} V, {temp} C"
+
+
 def route_table(route, variant, simulated, points, typical, rows):
-    """Predicted beside simulated at each point and under mismatch at tt, with the least
-    margin of each binding row from the simulated figures where they were run."""
+    """A row for each figure, with predicted / simulated at each point, and the rows under
+    mismatch at tt; and the least margin of each binding row, from the simulated figures
+    where they were run."""
     from ..devices.report import rst_table
 
     units = {name: unit for name, _, _, unit in FIGURES}
+    simulated = simulated or {}
     body = []
-    for point in points:
-        key = predict.point_key(point)
-        for name, _, _, unit in FIGURES:
+    for name, _, _, unit in FIGURES:
+        cells = []
+        for point in points:
+            key = predict.point_key(point)
             predicted = variant.predicted.get(name, {}).get(key)
-            measured = (simulated or {}).get(name, {}).get(key)
-            body.append([predict.where(point), name, unit, shown(predicted, unit),
-                         shown(measured, unit)])
+            measured = simulated.get(name, {}).get(key)
+            cells.append(f"{shown(predicted, unit)} / {shown(measured, unit) or '-'}")
+        body.append([f"{name} ({unit})", *cells])
     for name, _ in SAMPLED:
         row = f"{name}_mismatch"
-        measured = (simulated or {}).get(row, {}).get(typical)
-        body.append(["tt, 1.8 V, 27 C", f"{row}, least of the samples", "dB",
-                     shown(variant.lines.get(name), "dB"), shown(measured, "dB")])
-    table = rst_table(["point", "figure", "unit", "predicted", "simulated"], body)
+        measured = simulated.get(row, {}).get(typical)
+        cells = [f"{shown(variant.lines.get(name), 'dB')} / {shown(measured, 'dB') or '-'}"
+                 if predict.point_key(point) == typical else "" for point in points]
+        body.append([f"{row} (dB)", *cells])
+    table = rst_table(["figure", *(predict.where(point) for point in points)], body)
     judged = simulated if simulated else predicted_values(variant, typical)
     found = margins(judged, rows, points)
     least = rst_table(["row", "limit", "least", "where", "margin"],
                       [[name, f"{bound:g} {units.get(name.removesuffix('_mismatch'), 'dB')}",
                         shown(found[name][1], units.get(name.removesuffix("_mismatch"), "dB")),
-                        found[name][2], f"{found[name][0] * 100:+.1f} %"]
+                        where(found[name][2]), f"{found[name][0] * 100:+.1f} %"]
                        for name, bound, _ in rows])
     return table, least, found
 
@@ -454,12 +480,19 @@ def write_doc(study, report, out):
             lines += [f"Every variant was refused by the sizing. The best, v{entry['best']}, was "
                       f"written for the study with {len(refused)} refusals, the first: "
                       f"{refused[0]}.", ""]
-        lines += [f"Best variant v{entry['best']}; simulated by ``{entry['command']}`` at "
-                  "each point (the slew bench again with ``--at swing=0.01 --at rise=0.01`` "
-                  "for the linear reading) and with ``--samples "
-                  f"{study.samples}`` for the rows under mismatch at tt."
-                  if entry.get("command") else f"Best variant v{entry['best']}; not simulated.",
-                  "", entry["table"], "", entry["least"], ""]
+        if entry.get("config"):
+            lines += [f"Best variant v{entry['best']}, predicted by the sizing and simulated by "
+                      f"``signoff sim {entry['config']} {' '.join(BENCHES)} --corner CORNER "
+                      "--schematic --samples 0 --at vdd=VDD --at temp=TEMP`` at each point, the "
+                      "slew bench again with ``--at swing=0.01 --at rise=0.01`` for the linear "
+                      f"reading, and the rejection bench with ``--samples {study.samples}`` at "
+                      "tt for the rows under mismatch (predicted / simulated):"]
+        else:
+            lines += [f"Best variant v{entry['best']}, predicted by the sizing and not "
+                      "simulated (predicted / simulated):"]
+        lines += ["", entry["table"], "", "The least margin of each binding row over the "
+                  "points, from the simulated figures where they were run:", "",
+                  entry["least"], ""]
     path = Path(out) / "doc" / "slew_study.rst"
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text("\n".join(lines))
@@ -513,7 +546,10 @@ def run(study_path, out="build/study", limits="signoff/ota.limits.toml", tables=
         if best is not None:
             folder = Path(out) / route.name / f"v{best.index}"
             simulated, commands = None, []
-            if simulate_best:
+            kept = folder / "simulated.json"
+            if simulate_best and reuse and kept.is_file():
+                simulated, commands = load_simulated(kept, best, study)
+            if simulate_best and simulated is None:
                 data = read_toml(route.design)
                 for key, value in best.overrides.items():
                     if key == "topology":
@@ -521,11 +557,14 @@ def run(study_path, out="build/study", limits="signoff/ota.limits.toml", tables=
                 topology = named_by(route.design, data)
                 simulated, commands = simulate(folder, topology, study.points, study.samples,
                                                jobs)
+                kept.write_text(json.dumps({"overrides": best.overrides, "points": study.points,
+                                            "samples": study.samples, "values": simulated,
+                                            "commands": commands}, indent=1) + "\n")
             table, least, found = route_table(route, best, simulated, study.points, typical,
                                               rows)
             entry.update(table=table, least=least, simulated=simulated, commands=commands,
                          predicted=best.predicted, lines=best.lines,
-                         command=commands[0] if commands else None,
+                         config=(folder / "signoff.toml").as_posix() if commands else None,
                          margins={name: list(value) for name, value in found.items()})
             print(f"study: {route.name}: best v{best.index}")
             print(table)
