@@ -3,7 +3,7 @@
 import math
 from dataclasses import dataclass
 
-from .model import BOLTZMANN_OVER_Q, ModelError
+from .model import BOLTZMANN_OVER_Q, FOLDING, ModelError
 from .spec import DesignError, pending_rows
 
 # off or in triode at the quiescent point by design; the boost check judges them
@@ -73,7 +73,22 @@ class Judge:
         states = op["states"]
         worst = self.least(states, ("M9", "M10", "M11", "M12", "MNP"), point.temp)
         steered = self.model.operating_point(design, point, steer=1)
-        return min(worst, self.least(steered["states"], ("M9", "M10", "M11"), point.temp))
+        worst = min(worst, self.least(steered["states"], ("M9", "M10", "M11", *steered["boosted"]),
+                                      point.temp))
+        if design.topology.boost_at(FOLDING):
+            worst = min(worst, self.folded_boost(design, point, steers=(-1,)))
+        return worst
+
+    def folded_boost(self, design, point, steers=(1, -1)):
+        """The folding sources, the devices that carry the folding current and the boost
+        (M11 with M13 and M15, or M12) and the boost outputs, with the pair and the boost
+        fully steered."""
+        worst = math.inf
+        for steer in steers:
+            steered = self.model.operating_point(design, point, steer=steer)
+            names = ("M9", "M10", "M11", "M13", "M15", *steered["boosted"])
+            worst = min(worst, self.least(steered["states"], names, point.temp))
+        return worst
 
     def mirror_stack(self, design, point):
         op = self.model.operating_point(design, point)
@@ -100,8 +115,9 @@ def saturation(model, design, points, margin):
             except ModelError as error:
                 refusals.append(Refusal("model", "operating point", str(point), str(error)))
                 continue
+            boosted = op.get("boosted", ())
             for name, state in op["states"].items():
-                if name in SWITCHES or (steer and name not in STEERED):
+                if name not in boosted and (name in SWITCHES or (steer and name not in STEERED)):
                     continue
                 value = saturation_margin(state, point.temp, margin)
                 if name not in least or value < least[name][0]:
@@ -161,6 +177,26 @@ def boost_off(values):
         return [Refusal("MA1, MA2, MS1, MS2", "boost off at rest", worst[1],
                         f"the boost pair exceeds its threshold by {-worst[0] * 1e9:.1f} nA "
                         "at the offset")], worst
+    return [], worst
+
+
+def turn_on(values, aim_ns=None):
+    """Each (TurnOn, point) against the aim in ns; no aim judges nothing but the slowest is
+    still kept."""
+    if not values:
+        raise ValueError("no boost turn-on to judge")
+    worst = max(values, key=lambda item: item[0].seconds)
+    if aim_ns is None:
+        return [], worst
+    if isinstance(aim_ns, bool) or not isinstance(aim_ns, (int, float)) or aim_ns <= 0:
+        raise DesignError(f"turn_on_ns = {aim_ns!r} is not a time")
+    found, point = worst
+    if found.seconds > aim_ns * 1e-9:
+        devices = "MA1, MD1, MO1" if found.side == "inp" else "MA2, MD2, MO2"
+        return [Refusal(devices, "boost turn-on", point,
+                        f"{found.seconds * 1e9:.2f} ns over {aim_ns:g} ns "
+                        f"({found.capacitance * 1e15:.0f} fF through {found.swing * 1e3:.0f} mV "
+                        f"at {found.excess * 1e6:.2f} uA)")], worst
     return [], worst
 
 

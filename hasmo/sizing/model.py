@@ -14,6 +14,8 @@ BOLTZMANN_OVER_Q = 8.617333e-5
 SCALED = ("id", "gm", "gds", "gmb", "cgg", "cgs", "cgd", "cdd", "cdg", "cds", "cbg", "cbd", "cbs")
 # the swing row's window on the gain of the gain -1 amplifier
 SWING_WINDOW = 0.01
+# the folding nodes, at which a boost output may inject
+FOLDING = ("fa", "fb")
 # device states kept for reuse; the searches ask for the same state many times over
 STATE_MEMORY = 200_000
 
@@ -276,15 +278,19 @@ class Model:
                                     current=tail_current)}
         return states, {"tail": tail, "t1": vds5}, currents, conducting
 
-    def folding(self, design, point, gen, nodes, currents, drains=None):
+    def folding(self, design, point, gen, nodes, currents, drains=None, injected=None):
         """Folding sources on vbp with their PMOS cascodes on vbpc, bodies on the sources.
-        drains gives the cascodes' drain voltages (x and o1) once they are known."""
+        drains gives the cascodes' drain voltages (x and o1) once they are known, and injected
+        the boost current into each folding node."""
         d = design.devices
         vdd = point.vdd
+        injected = injected or {}
         states, found, through = {}, {}, {}
         for source, cascode, pair, node in (("M9", "M11", "M2", "fa"), ("M10", "M12", "M1", "fb")):
+            extra = injected.get(node, 0.0)
+
             def gap(vsd):
-                flow = self.copy(d[source], point, gen, vsd).id - currents[pair]
+                flow = self.copy(d[source], point, gen, vsd).id - currents[pair] + extra
                 if flow <= 0:
                     return 1.0
                 vds = 0.5 if drains is None else vdd - vsd - drains[cascode]
@@ -298,7 +304,7 @@ class Model:
 
             vsd = falling_root(gap, 0.005, vdd - nodes["vbpc"], f"{source} under {cascode} at {point}")
             fold = self.copy(d[source], point, gen, vsd)
-            flow = fold.id - currents[pair]
+            flow = fold.id - currents[pair] + extra
             if flow <= 0:
                 raise ModelError(f"{cascode} starves, {pair} takes all of {source} at {point}")
             states[source] = fold
@@ -367,7 +373,7 @@ class Model:
         states.update(line_states)
         output_states, output_nodes = self.output(design, point, gen)
 
-        def first_stage(split):
+        def first_stage(split, injected=None):
             found = dict(nodes)
             found.update(output_nodes)
             tail_parts = self.tail(design, point, gen, found, steer, split)
@@ -375,7 +381,8 @@ class Model:
             drains = None
             # a second pass puts the PMOS cascodes at their own drain voltages
             for _ in range(2):
-                fold_parts = self.folding(design, point, gen, found, tail_parts[2], drains)
+                fold_parts = self.folding(design, point, gen, found, tail_parts[2], drains,
+                                          injected)
                 found.update(fold_parts[1])
                 through = fold_parts[2]
                 mirror_parts = self.mirror(design, point, found, through["M11"], through["M12"])
@@ -386,8 +393,11 @@ class Model:
         split = 0.0
         if balance and not steer:
             split = self.balance(first_stage, point)
+        injected, boosted = {}, {}
+        if steer and design.topology.boost_at(FOLDING):
+            injected, boosted = self.boost_injected(design, point, gen, steer, first_stage)
         (tail_states, _, currents, conducting), (fold_states, _, through), \
-            (mirror_states, _), nodes = first_stage(split)
+            (mirror_states, _), nodes = first_stage(split, injected)
         states.update(tail_states)
         states.update(fold_states)
         states["M11"] = self.state(d["M11"], point, vds=nodes["fa"] - nodes["x"],
@@ -401,7 +411,13 @@ class Model:
         if steer:
             states.update({name: mirror_states[name] for name in ("M13", "M15")})
             states.update(self.boost_steered(design, point, gen, steer))
-            result["states"] = states
+            # a boost into fb reaches o1 through M12, with o1 held at its quiescent value
+            if "fb" in injected:
+                states["M12"] = self.state(d["M12"], point, vds=nodes["fb"] - nodes["o1"],
+                                           current=through["M12"])
+                boosted["M12"] = states["M12"]
+            states.update(boosted)
+            result.update(states=states, boosted=tuple(boosted), injected=injected)
             return result
         states.update(output_states)
         states.update(mirror_states)
@@ -481,6 +497,69 @@ class Model:
         tail, _ = self.boost_tail(design, point, gen, "MA1" if steer > 0 else "MA2", 1.0)
         return {"MAT": tail}
 
+    def boost_drive(self, design, point, gen, side):
+        """The boost with its whole tail in the input device of one side (inp or inn): MAT,
+        that device, its threshold source and its diode, and the diode's source-gate voltage,
+        which drives the PMOS outputs of that side."""
+        d = design.devices
+        vdd = point.vdd
+        pair, source, diode = {"inp": ("MA1", "MS1", "MD1"), "inn": ("MA2", "MS2", "MD2")}[side]
+        tail, at = self.boost_tail(design, point, gen, pair, 1.0)
+
+        def gap(vsd):
+            return (tail.id - self.copy(d[source], point, gen, vsd).id
+                    - self.state(d[diode], point, vgs=vsd, vds=vsd).id)
+
+        vsd = falling_root(gap, 0.001, vdd - at - 0.05, f"boost diode steered at {point}")
+        states = {"MAT": tail,
+                  pair: self.state(d[pair], point, vds=vdd - vsd - at, vsb=at, current=tail.id),
+                  source: self.copy(d[source], point, gen, vsd),
+                  diode: self.state(d[diode], point, vgs=vsd, vds=vsd)}
+        return {"vsd": vsd, "node": at, "states": states}
+
+    def boost_outputs(self, design, point, gen, side, voltages):
+        """Each boost output that the side turns on, with the boost fully steered, at the
+        voltage of its node in voltages; an NMOS output is driven through the sink mirror."""
+        d = design.devices
+        topology = design.topology
+        vdd = point.vdd
+        vsd = self.boost_drive(design, point, gen, side)["vsd"]
+        found = {}
+        for name, node in topology.boost:
+            if topology.boost_inputs[name] != side:
+                continue
+            if d[name].kind == "p":
+                found[name] = self.state(d[name], point, vgs=vsd, vds=vdd - voltages[node])
+                continue
+
+            def sink(level):
+                return (self.state(d["MO1"], point, vgs=vsd, vds=vdd - level).id
+                        - self.state(d["MND"], point, vgs=level, vds=level).id)
+
+            level = falling_root(sink, 0.05, vdd - 0.05, f"boost sink mirror steered at {point}")
+            found[name] = self.state(d[name], point, vgs=level, vds=voltages[node])
+        return found
+
+    def boost_injected(self, design, point, gen, steer, first_stage, passes=6):
+        """The boost current into each folding node with the pair and the boost steered, each
+        output at its node's steered voltage, and the outputs' states."""
+        side = "inp" if steer > 0 else "inn"
+        injected, outputs = {}, {}
+        for _ in range(passes):
+            found = first_stage(0.0, injected)[3]
+            outputs = self.boost_outputs(design, point, gen, side, found)
+            update = {}
+            for name, node in design.topology.boost_at(FOLDING):
+                if name in outputs:
+                    update[node] = update.get(node, 0.0) + outputs[name].id
+            settled = all(abs(update.get(node, 0.0) - injected.get(node, 0.0)) < 1e-10
+                          for node in FOLDING)
+            injected = update
+            if settled:
+                break
+        return injected, {name: outputs[name] for name, _ in design.topology.boost_at(FOLDING)
+                          if name in outputs}
+
     def boost(self, design, point, gen, nodes):
         d = design.devices
         vdd = point.vdd
@@ -500,27 +579,30 @@ class Model:
             states[source] = self.copy(d[source], point, gen, vsd)
             states[diode] = self.state(d[diode], point, vgs=vsd, vds=vsd)
 
-        def sink(node):
-            leak = self.state(d["MO1"], point, vgs=vsd, vds=vdd - node).id
-            return leak - self.state(d["MND"], point, vgs=node, vds=node).id
+        rest = {"a1": vdd - vsd, "a2": vdd - vsd}
+        if "MND" in d:
+            def sink(node):
+                leak = self.state(d["MO1"], point, vgs=vsd, vds=vdd - node).id
+                return leak - self.state(d["MND"], point, vgs=node, vds=node).id
 
-        # below a millivolt the sink mirror is off, and its diode is taken at that millivolt
-        nd = 0.001
-        if sink(nd) > 0:
-            nd = falling_root(sink, nd, 0.6, f"boost sink mirror at rest at {point}")
-        states["MO1"] = self.state(d["MO1"], point, vgs=vsd, vds=vdd - nd)
-        states["MND"] = self.state(d["MND"], point, vgs=nd, vds=nd)
+            # below a millivolt the sink mirror is off, and its diode is taken at that millivolt
+            nd = 0.001
+            if sink(nd) > 0:
+                nd = falling_root(sink, nd, 0.6, f"boost sink mirror at rest at {point}")
+            states["MO1"] = self.state(d["MO1"], point, vgs=vsd, vds=vdd - nd)
+            states["MND"] = self.state(d["MND"], point, vgs=nd, vds=nd)
+            rest["nd"] = nd
         # PMOS outputs mirror the boost diodes and NMOS ones the sink mirror, each into the
-        # node that the topology gives it
+        # node that the topology gives it, at that node's voltage
         for name, node in design.topology.boost:
             if d[name].kind == "p":
                 states[name] = self.state(d[name], point, vgs=vsd, vds=vdd - nodes[node])
             else:
-                states[name] = self.state(d[name], point, vgs=nd, vds=nodes[node])
+                states[name] = self.state(d[name], point, vgs=rest["nd"], vds=nodes[node])
         # the threshold source as it would carry its current, out of its triode state at rest
         threshold = self.copy(d["MS1"], point, gen, 0.3)
         return {"tail": tail.id, "threshold": threshold.id, "source": threshold, "node": at,
-                "rest": {"a1": vdd - vsd, "a2": vdd - vsd, "nd": nd}, "states": states}
+                "rest": rest, "states": states}
 
     # small-signal figures
     def figures(self, design, op):

@@ -14,7 +14,7 @@ from . import checks, nodal, slew, startup
 from .design import DEVICES, Design, Device, design_json, fingers_for
 from .model import MODELS, Model, ModelError, shared_model
 from .spec import DesignError, Limits, need, read_design
-from .topology import named_by
+from .topology import TopologyError, named_by
 
 FIGURES = ("gbw", "phase_margin", "dc_gain", "cmrr", "psrr_vdd", "psrr_vss", "output_swing",
            "slew_rate", "slew_linear", "power")
@@ -26,6 +26,8 @@ STARTUP_LEAK = 0.01
 UNITS = {"gbw": "MHz", "phase_margin": "deg", "dc_gain": "dB", "cmrr": "dB", "psrr_vdd": "dB",
          "psrr_vss": "dB", "output_swing": "V", "slew_rate": "V/us", "slew_linear": "V/us",
          "power": "uW"}
+# devices that the sizing makes only where the description has them
+OPTIONAL = ("MND", "MNO")
 # the pending row under which a slew reading under its row is written, with the miss printed
 SLEW_PENDING = "ota:spec:slew_rate/schematic"
 
@@ -129,8 +131,14 @@ class Sizer:
         t = self.target
         gm1 = 2 * math.pi * t("gbw_typical_mhz") * 1e6 * t("cc_pf") * 1e-12
         devices = {}
+        connections = self.topology.connections
 
         def add(name, kind, w, l, block, role, current):
+            if name not in connections:
+                if name not in OPTIONAL:
+                    raise TopologyError(f"{self.topology.path}: the sizing needs {name}, which "
+                                        "the description lacks")
+                return
             devices[name] = Device(name, kind, w, l, block, role, current)
 
         # input pair
@@ -237,12 +245,18 @@ class Sizer:
                 "boost threshold source", threshold)
         excess = boost_tail - threshold
         mirror_l = self.choice("boost", "mirror_l")
-        diode = width(excess, self.density("p", fold_gm_id, mirror_l, 0.5))
+        # the diodes run at the folding sources' density unless the input gives their own
+        mirror_gm_id = group(self.data, self.path, "boost").get("mirror_gm_id", fold_gm_id)
+        diode = width(excess, self.density("p", mirror_gm_id, mirror_l, 0.5))
         for name in ("MD1", "MD2"):
             add(name, "p", diode, mirror_l, "ota", "boost diode", 0.0)
         out = fingers_for(diode * gain) * FINGER_W
-        add("MO1", "p", out, mirror_l, "ota", "boost output into the sink mirror", 0.0)
-        add("MO2", "p", out, mirror_l, "ota", "boost output into o1", 0.0)
+        drives = dict(self.topology.boost)
+        add("MO1", "p", out, mirror_l, "ota",
+            f"boost output into {drives['MO1']}" if "MO1" in drives
+            else "boost output into the sink mirror", 0.0)
+        add("MO2", "p", out, mirror_l, "ota", f"boost output into {drives.get('MO2', 'o1')}",
+            0.0)
         gm_id, l = self.choice("mirror", "gm_id"), self.choice("mirror", "l")
         sink = width(excess * gain, self.density("n", gm_id, l, 0.3))
         add("MND", "n", sink, l, "ota", "boost sink mirror, diode", 0.0)
@@ -416,6 +430,8 @@ class Sizer:
                 d[name] = Device(name, device.kind, fingers_for(d["MD1"].w * gain) * FINGER_W,
                                  device.l, device.block, device.role, device.current)
             for name in ("MND", "MNO"):
+                if name not in d:
+                    continue
                 device = d[name]
                 d[name] = Device(name, device.kind, fingers_for(device.w * gain / drawn) * FINGER_W,
                                  device.l, device.block, device.role, device.current)
@@ -506,11 +522,12 @@ def slew_at(root, design, point):
         currents = slew.currents(model, design, op)
         found = slew.readings(model, design, op, currents)
         bounds = slew.bounds(model, design, op, found=currents)
+        turn_on = slew.turn_on(model, design, op)
     except ModelError as error:
         return error
     return {"slew_rate": found["reading"], "slew_linear": found["linear"],
             "slew_bound_first_stage": bounds["first_stage"],
-            "slew_bound_output": bounds["output"]}
+            "slew_bound_output": bounds["output"], "turn_on": turn_on}
 
 
 def swing_at(root, design, point):
@@ -641,13 +658,18 @@ class Result:
 
         # the slew reading at every point; under its row it is refused, or written with the
         # miss printed while the pending list holds the schematic row of slew_rate
-        readings = []
+        readings, turn_ons = [], []
         for point, found in self.solved(slew_at, "slew reading"):
             for name in SLEW:
                 self.rows.append((name, point, found[name]))
                 if point == sizer.nominal:
                     typical[1][name] = found[name]
             readings.append(("slew_rate", found["slew_rate"], str(point)))
+            turn_ons.append((found["turn_on"], str(point)))
+        if turn_ons:
+            aim = group(sizer.data, sizer.path, "boost").get("turn_on_ns")
+            found, self.checks["turn_on"] = checks.turn_on(turn_ons, aim)
+            self.refusals += found
         if readings:
             refused, listed, self.checks["slew_rate"] = judge_slew(
                 readings, sizer.limits.bound("slew_rate"), sizer.pending)
@@ -771,6 +793,7 @@ class Result:
                if self.listed else ""),
             "linear slew reading: least {0:.2f} V/us at {1}".format(*self.worst("slew_linear")),
             f"boost at rest: {c['boost'][0] * 1e9:.0f} nA below its threshold at {c['boost'][1]}",
+            *turn_on_lines(c.get("turn_on"), self.sizer),
             f"start-up while running: {c['startup'][0] * 1e9:.3g} nA out of vbp at {c['startup'][2]}",
             f"start-up walk: one stable state at every point, slowest climb {c['walk'][0] * 1e6:.2f} us "
             f"at {c['walk'][1]}",
@@ -786,6 +809,17 @@ class Result:
             value, point = self.worst(name)
             lines.append(f"{name:14} {UNITS[name]:5} {typical:10.4g} {value:10.4g}  {point}")
         return "\n".join(lines)
+
+
+def turn_on_lines(worst, sizer):
+    if worst is None:
+        return []
+    found, point = worst
+    aim = group(sizer.data, sizer.path, "boost").get("turn_on_ns")
+    return [f"boost turn-on: slowest {found.seconds * 1e9:.2f} ns on the {found.side} side at "
+            f"{point} ({found.capacitance * 1e15:.0f} fF through {found.swing * 1e3:.0f} mV at "
+            f"{found.excess * 1e6:.2f} uA)"
+            + (f" against {aim:g} ns" if aim is not None else "")]
 
 
 def write_doc(result, data, folder):

@@ -7,7 +7,7 @@ from dataclasses import dataclass
 import numpy as np
 
 from . import nodal
-from .model import ModelError, falling_root
+from .model import ModelError
 
 # the slew bench: 10 kOhm input and feedback resistors, 1 ns edges 1 us apart
 RESISTOR = 10e3
@@ -19,8 +19,14 @@ SHORT = 1e3
 SCHEDULE = ((300e-9, 50e-12), (HALF, 1e-9))
 BAND = 0.05
 OVERSHOOT = 0.1
-# the boost's output on each side
-BOOST_OUTPUTS = {"source": "MO2", "sink": "MNO"}
+# the side of the first-stage output that a rise of each input drives: inp above inn pulls
+# o1 down, since the second stage inverts
+SIDES = {"inp": "sink", "inn": "source"}
+# the sign of a current into each node as it reaches o1: at fa it passes M11 into the
+# mirror, which pulls it from o1, and at fb it passes M12 into o1
+TOWARDS_O1 = {"fa": -1.0, "fb": 1.0}
+# a PMOS output sources current into its node and an NMOS one sinks it
+KIND_SIGN = {"p": 1.0, "n": -1.0}
 # each edge: circuit, the source that steps, its step and the output's step
 EDGES = (
     ("gain -1 rising", "inverting", "in", -1.0, 1.0),
@@ -87,63 +93,141 @@ def bench(model, design, op, circuit):
 
 
 def limits(op, found):
-    """The clips: each side of the pair between no current and the smaller of the tail and
-    its folding source's current, and M6 between no current and its largest current."""
+    """The clips: each side of the pair between no current and its pair limit, the smaller
+    of the tail and its folding source's current with the boost of the same side injected at
+    that folding node, and M6 between no current and its largest current."""
     s = op["states"]
-    tail = op["tail_current"]
     clips = []
-    for name, fold in (("M1", "M10"), ("M2", "M9")):
+    for name in ("M1", "M2"):
         quiescent = s[name].id
-        clips.append(Clip(name, -quiescent, min(tail, s[fold].id) - quiescent))
+        clips.append(Clip(name, -quiescent, found.pair[name] - quiescent))
     clips.append(Clip("M6", -s["M6"].id, found.sink - s["M6"].id))
     return clips
 
 
+def towards_o1(design, name, node):
+    """+1 where a boost output's current raises o1, -1 where it lowers it."""
+    topology = design.topology
+    along = 1.0 if node == topology.first_stage else TOWARDS_O1.get(node)
+    if along is None:
+        raise ModelError(f"boost output {name} drives {node}, neither a folding node nor "
+                         f"{topology.first_stage}")
+    return KIND_SIGN[design.devices[name].kind] * along
+
+
+def outputs_of(design, side):
+    """(output, node) of the boost outputs that the input of a side turns on."""
+    topology = design.topology
+    return [(name, node) for name, node in topology.boost
+            if SIDES[topology.boost_inputs[name]] == side]
+
+
 def boost_side(model, design, op, side):
-    """The boost's current with its pair fully steered, from the tables: the excess of the
-    boost tail over the threshold source flows in the diode, and the output copies it into
-    o1 held at its quiescent voltage, through MO2 for the inn side ("source") or through MO1
-    and the sink mirror for the inp side ("sink")."""
-    d = design.devices
+    """The current of each boost output of one side with the boost pair fully steered, from
+    the tables, its node held at its quiescent voltage: the excess of the boost tail over
+    the threshold source flows in the diode, and each output copies it, directly or through
+    the sink mirror."""
     point, gen = op["point"], op["gen"]
-    vdd, o1 = point.vdd, op["nodes"][design.topology.first_stage]
-    name = "MA2" if side == "source" else "MA1"
-    tail, at = model.boost_tail(design, point, gen, name, 1.0)
+    drive = {value: key for key, value in SIDES.items()}[side]
+    states = model.boost_outputs(design, point, gen, drive, op["nodes"])
+    return {name: states[name].id for name, _ in outputs_of(design, side)}
 
-    def gap(vsd):
-        return (tail.id - model.copy(d["MS1"], point, gen, vsd).id
-                - model.state(d["MD1"], point, vgs=vsd, vds=vsd).id)
 
-    vsd = falling_root(gap, 0.001, vdd - at - 0.05, f"boost diode steered at {point}")
-    if side == "source":
-        return model.state(d["MO2"], point, vgs=vsd, vds=vdd - o1).id
+# the gate node of the boost's outputs on each input's side
+GATES = {"inp": "a1", "inn": "a2"}
 
-    def sink(node):
-        return (model.state(d["MO1"], point, vgs=vsd, vds=vdd - node).id
-                - model.state(d["MND"], point, vgs=node, vds=node).id)
 
-    node = falling_root(sink, 0.05, vdd - 0.05, f"boost sink mirror steered at {point}")
-    return model.state(d["MNO"], point, vgs=node, vds=o1).id
+def node_capacitance(topology, states, node):
+    """The capacitance from a node to every other node, from the charge derivatives of the
+    terminals on it; a diode counts its gate and drain together."""
+    total = 0.0
+    entries = {("gate", "gate"): "cgg", ("gate", "drain"): "cgd", ("drain", "gate"): "cdg",
+               ("drain", "drain"): "cdd"}
+    for device in topology.devices:
+        terminals = [terminal for terminal, at in zip(("drain", "gate", "source", "body"),
+                                                      device.nodes) if at == node]
+        if not terminals:
+            continue
+        if set(terminals) - {"gate", "drain"}:
+            raise ModelError(f"{device.name} has its source or body on {node}")
+        state = states[device.name]
+        for row in terminals:
+            for column in terminals:
+                value = getattr(state, entries[(row, column)])
+                total += value if row == column else -value
+    return total
+
+
+@dataclass(frozen=True)
+class TurnOn:
+    side: str
+    seconds: float
+    capacitance: float
+    swing: float
+    excess: float
+
+
+def turn_on(model, design, op):
+    """The boost's turn-on on each side: the time for its excess current to charge the gates
+    and drains on a1 (or a2) through the voltage that node moves from rest to the steered
+    state, with the capacitance taken as the mean of the two states. The slower side is
+    returned."""
+    point, gen, nodes = op["point"], op["gen"], op["nodes"]
+    topology = design.topology
+    d = design.devices
+    vdd = point.vdd
+    found = []
+    for side, gate in GATES.items():
+        drive = model.boost_drive(design, point, gen, side)
+        steered = dict(op["states"])
+        steered.update(drive["states"])
+        for name, terminal in topology.terminals_on(gate):
+            if terminal == "gate" and name not in drive["states"]:
+                drain = topology.connections[name].drain
+                steered[name] = model.state(d[name], point, vgs=drive["vsd"],
+                                            vds=vdd - nodes[drain])
+        rest = node_capacitance(topology, op["states"], gate)
+        capacitance = (rest + node_capacitance(topology, steered, gate)) / 2
+        swing = drive["vsd"] - (vdd - nodes[gate])
+        diode = {"a1": "MD1", "a2": "MD2"}[gate]
+        excess = drive["states"][diode].id
+        if excess <= 0 or swing <= 0:
+            raise ModelError(f"the boost on {gate} has no excess current to turn on at {point}")
+        found.append(TurnOn(side, capacitance * swing / excess, capacitance, swing, excess))
+    return max(found, key=lambda item: item.seconds)
 
 
 @dataclass(frozen=True)
 class Currents:
     """The large-signal currents of one point: the first stage's class-A current, the
-    smaller of the tail and a folding source; the boost's current into o1 with its pair
-    fully steered, by side; and M6's current with its gate at the folding node that feeds
-    o1."""
+    smaller of the tail and a folding source; the boost's current towards o1 with its pair
+    fully steered, by side, and each output's current; the largest current of M1 and of M2;
+    and M6's current with its gate at the folding node that feeds o1."""
     class_a: float
     boost: dict
     sink: float
+    outputs: dict
+    pair: dict
 
 
 def currents(model, design, op):
     s = op["states"]
-    class_a = min(op["tail_current"], s["M9"].id, s["M10"].id)
-    boost = {side: boost_side(model, design, op, side) for side in ("source", "sink")}
+    tail = op["tail_current"]
+    class_a = min(tail, s["M9"].id, s["M10"].id)
+    outputs = {side: boost_side(model, design, op, side) for side in ("source", "sink")}
+    boost = {side: sum(towards_o1(design, name, node) * outputs[side][name]
+                       * (1.0 if side == "source" else -1.0)
+                       for name, node in outputs_of(design, side))
+             for side in outputs}
+    pair = {}
+    for name, fold, node in (("M1", "M10", "fb"), ("M2", "M9", "fa")):
+        side = SIDES["inp" if name == "M1" else "inn"]
+        extra = sum(KIND_SIGN[design.devices[output].kind] * outputs[side][output]
+                    for output, at in outputs_of(design, side) if at == node)
+        pair[name] = min(tail, s[fold].id + extra)
     sink = model.state(design.devices["M6"], op["point"], vgs=op["nodes"]["fb"],
                        vds=design.output_q).id
-    return Currents(class_a, boost, sink)
+    return Currents(class_a, boost, sink, outputs, pair)
 
 
 def boost_current(demand, class_a, boost):
@@ -187,12 +271,17 @@ class Step:
             for node, sign in ((drain, -1.0), (source, 1.0)):
                 if node in net.index:
                     self.incidence[net.index[node], k] += sign
-        # the boost's two outputs and the nodes they drive
-        drives = dict(topology.boost)
+        # each side's outputs, each at its own node with the sign of its kind and its share
+        # of the side's current towards o1
         self.injection = {}
-        for side, name in BOOST_OUTPUTS.items():
+        for side in ("source", "sink"):
             self.injection[side] = np.zeros(n)
-            self.injection[side][net.index[drives[name]]] = 1.0
+            if not self.clipped or found.boost[side] <= 0:
+                continue
+            for name, node in outputs_of(design, side):
+                share = found.outputs[side][name] / found.boost[side]
+                self.injection[side][net.index[node]] += (
+                    KIND_SIGN[design.devices[name].kind] * share)
         self.inputs = net.column["inp"], net.column["inn"]
         self.out = net.index[topology.output]
         self.found = found
@@ -228,7 +317,7 @@ class Step:
                     side, current = boost_current(demand, self.found.class_a,
                                                   self.found.boost)
                     if current:
-                        free += boosted[side] * current
+                        free += boosted[side] * abs(current)
                 state[:n] = free
                 times.append(now)
                 values.append(free[out])
@@ -283,5 +372,5 @@ def bounds(model, design, op, network=1.0 / (2 * RESISTOR), found=None):
     cc = model.capacitance(design.cc_side, op["point"])
     load = design.cl + cc + s["M6"].cdd + s["M7"].cdd
     output = min(s["M7"].id - network, found.sink) / load
-    first = (found.class_a + min(found.boost.values())) / cc
-    return {"first_stage": first / 1e6, "output": output / 1e6}
+    first = min(found.pair["M1"] + found.boost["sink"], found.pair["M2"] + found.boost["source"])
+    return {"first_stage": first / cc / 1e6, "output": output / 1e6}

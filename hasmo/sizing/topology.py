@@ -89,6 +89,16 @@ class Topology:
         return [(device.name, terminal) for device in self.devices
                 for terminal, at in zip(TERMINALS, device.nodes) if at == node]
 
+    @cached_property
+    def boost_inputs(self):
+        """The input (inp or inn) that turns on each boost output, traced back from its gate
+        through the boost's diodes and mirrors to a device whose gate is an input."""
+        return {name: boost_input(self.devices, self.connections[name]) for name, _ in self.boost}
+
+    def boost_at(self, nodes):
+        """(output, node) of the boost outputs that drive one of the nodes."""
+        return [(name, node) for name, node in self.boost if node in nodes]
+
     def resistors_in(self, block):
         return [resistor for resistor in self.resistors if resistor.block == block]
 
@@ -112,6 +122,36 @@ class Topology:
 def drivers(devices, first_stage, output):
     return [device.name for device in devices
             if device.gate == first_stage and device.drain == output]
+
+
+INPUTS = ("inp", "inn")
+
+
+def boost_nodes(devices):
+    """The drains of the diode-connected devices of ota, the nodes inside the boost."""
+    return {device.drain for device in devices
+            if device.block == "ota" and device.gate == device.drain}
+
+
+def boost_input(devices, output):
+    inside = boost_nodes(devices)
+    found, seen, nodes = set(), set(), [output.gate]
+    while nodes:
+        node = nodes.pop()
+        if node in seen or node not in inside:
+            continue
+        seen.add(node)
+        for device in devices:
+            if device.block != "ota" or device.drain != node or device.gate == node:
+                continue
+            if device.gate in INPUTS:
+                found.add(device.gate)
+            else:
+                nodes.append(device.gate)
+    if len(found) != 1:
+        raise TopologyError(f"boost output {output.name} is turned on by "
+                            f"{' and '.join(sorted(found)) or 'no input'}, not by one input")
+    return found.pop()
 
 
 def load(path):
@@ -207,6 +247,7 @@ class Reader:
                          self.name(data["output"], "output"), tuple(boost), supply, cells)
         self.joined(found)
         self.stages(found)
+        self.boosted(found)
         return found
 
     def known(self, name, connections, where, block=None):
@@ -308,6 +349,21 @@ class Reader:
             for node, parts in nodes.items():
                 if len(parts) < 2:
                     self.fail(f"node {node} of {block} joins {', '.join(parts)} alone")
+
+    def boosted(self, topology):
+        """Every device that a boost diode drives and whose drain leaves the boost is one of
+        its outputs, and each output is turned on by exactly one input."""
+        inside = boost_nodes(topology.devices)
+        listed = dict(topology.boost)
+        for device in topology.devices:
+            if (device.block == "ota" and device.gate in inside and device.gate != device.drain
+                    and device.drain not in inside and device.name not in listed):
+                self.fail(f"{device.name} mirrors the boost diode on {device.gate} into "
+                          f"{device.drain}, but [boost] has no entry for it")
+        try:
+            topology.boost_inputs
+        except TopologyError as error:
+            self.fail(str(error))
 
     def stages(self, topology):
         if topology.output not in topology.ota_ports:
