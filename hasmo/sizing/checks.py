@@ -200,6 +200,19 @@ def turn_on(values, aim_ns=None):
     return [], worst
 
 
+def boost_rest(values, limit):
+    """Each (current, tail current, point): the boost's current into the folding nodes at
+    rest."""
+    if not values:
+        raise ValueError("no boost current at rest to judge")
+    worst = max(values, key=lambda item: item[0] / item[1])
+    if worst[0] > limit * worst[1]:
+        return [Refusal("MO1, MO2", "boost off at rest", worst[2],
+                        f"{worst[0] * 1e9:.1f} nA into the folding nodes, over {limit:.0%} of "
+                        f"the {worst[1] * 1e6:.2f} uA tail")], worst
+    return [], worst
+
+
 def startup_off(values, limit):
     """Each (leak, bias current, point): the injector's current while the generator runs."""
     if not values:

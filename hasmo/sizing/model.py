@@ -281,16 +281,16 @@ class Model:
     def folding(self, design, point, gen, nodes, currents, drains=None, injected=None):
         """Folding sources on vbp with their PMOS cascodes on vbpc, bodies on the sources.
         drains gives the cascodes' drain voltages (x and o1) once they are known, and injected
-        the boost current into each folding node."""
+        the boost current into each folding node as a function of the folding source's VSD."""
         d = design.devices
         vdd = point.vdd
         injected = injected or {}
         states, found, through = {}, {}, {}
         for source, cascode, pair, node in (("M9", "M11", "M2", "fa"), ("M10", "M12", "M1", "fb")):
-            extra = injected.get(node, 0.0)
+            extra = injected.get(node, lambda vsd: 0.0)
 
             def gap(vsd):
-                flow = self.copy(d[source], point, gen, vsd).id - currents[pair] + extra
+                flow = self.copy(d[source], point, gen, vsd).id - currents[pair] + extra(vsd)
                 if flow <= 0:
                     return 1.0
                 vds = 0.5 if drains is None else vdd - vsd - drains[cascode]
@@ -304,7 +304,7 @@ class Model:
 
             vsd = falling_root(gap, 0.005, vdd - nodes["vbpc"], f"{source} under {cascode} at {point}")
             fold = self.copy(d[source], point, gen, vsd)
-            flow = fold.id - currents[pair] + extra
+            flow = fold.id - currents[pair] + extra(vsd)
             if flow <= 0:
                 raise ModelError(f"{cascode} starves, {pair} takes all of {source} at {point}")
             states[source] = fold
@@ -393,11 +393,17 @@ class Model:
         split = 0.0
         if balance and not steer:
             split = self.balance(first_stage, point)
-        injected, boosted = {}, {}
+        injected, outputs, gate = {}, {}, None
         if steer and design.topology.boost_at(FOLDING):
-            injected, boosted = self.boost_injected(design, point, gen, steer, first_stage)
+            injected, outputs, gate = self.boost_injected(design, point, gen, steer)
         (tail_states, _, currents, conducting), (fold_states, _, through), \
             (mirror_states, _), nodes = first_stage(split, injected)
+        boosted, into = {}, {}
+        for node, names in outputs.items():
+            for name in names:
+                boosted[name] = self.state(d[name], point, vgs=gate,
+                                           vds=point.vdd - nodes[node])
+                into[node] = into.get(node, 0.0) + boosted[name].id
         states.update(tail_states)
         states.update(fold_states)
         states["M11"] = self.state(d["M11"], point, vds=nodes["fa"] - nodes["x"],
@@ -412,12 +418,12 @@ class Model:
             states.update({name: mirror_states[name] for name in ("M13", "M15")})
             states.update(self.boost_steered(design, point, gen, steer))
             # a boost into fb reaches o1 through M12, with o1 held at its quiescent value
-            if "fb" in injected:
+            if "fb" in into:
                 states["M12"] = self.state(d["M12"], point, vds=nodes["fb"] - nodes["o1"],
                                            current=through["M12"])
                 boosted["M12"] = states["M12"]
             states.update(boosted)
-            result.update(states=states, boosted=tuple(boosted), injected=injected)
+            result.update(states=states, boosted=tuple(boosted), injected=into)
             return result
         states.update(output_states)
         states.update(mirror_states)
@@ -540,25 +546,27 @@ class Model:
             found[name] = self.state(d[name], point, vgs=level, vds=voltages[node])
         return found
 
-    def boost_injected(self, design, point, gen, steer, first_stage, passes=6):
-        """The boost current into each folding node with the pair and the boost steered, each
-        output at its node's steered voltage, and the outputs' states."""
+    def boost_injected(self, design, point, gen, steer):
+        """The boost current into each folding node with the pair and the boost steered, as a
+        function of the VSD of that node's folding source, so that each output is taken at
+        the node's own steered voltage."""
+        d = design.devices
         side = "inp" if steer > 0 else "inn"
-        injected, outputs = {}, {}
-        for _ in range(passes):
-            found = first_stage(0.0, injected)[3]
-            outputs = self.boost_outputs(design, point, gen, side, found)
-            update = {}
-            for name, node in design.topology.boost_at(FOLDING):
-                if name in outputs:
-                    update[node] = update.get(node, 0.0) + outputs[name].id
-            settled = all(abs(update.get(node, 0.0) - injected.get(node, 0.0)) < 1e-10
-                          for node in FOLDING)
-            injected = update
-            if settled:
-                break
-        return injected, {name: outputs[name] for name, _ in design.topology.boost_at(FOLDING)
-                          if name in outputs}
+        vdd = point.vdd
+        vsd = self.boost_drive(design, point, gen, side)["vsd"]
+        found = {}
+        for name, node in design.topology.boost_at(FOLDING):
+            if design.topology.boost_inputs[name] != side:
+                continue
+            if d[name].kind != "p":
+                raise ModelError(f"{name}: an NMOS boost output on a folding node is not modelled")
+            found.setdefault(node, []).append(name)
+
+        def injection(names):
+            return lambda source_vsd: sum(
+                self.state(d[name], point, vgs=vsd, vds=source_vsd).id for name in names)
+
+        return {node: injection(names) for node, names in found.items()}, found, vsd
 
     def boost(self, design, point, gen, nodes):
         d = design.devices

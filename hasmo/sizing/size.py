@@ -12,7 +12,7 @@ from ..devices.spice import model_library
 from ..devices.sweep import FINGER_W
 from . import checks, nodal, slew, startup
 from .design import DEVICES, Design, Device, design_json, fingers_for
-from .model import MODELS, Model, ModelError, shared_model
+from .model import FOLDING, MODELS, Model, ModelError, shared_model
 from .spec import DesignError, Limits, need, read_design
 from .topology import TopologyError, named_by
 
@@ -26,6 +26,12 @@ STARTUP_LEAK = 0.01
 UNITS = {"gbw": "MHz", "phase_margin": "deg", "dc_gain": "dB", "cmrr": "dB", "psrr_vdd": "dB",
          "psrr_vss": "dB", "output_swing": "V", "slew_rate": "V/us", "slew_linear": "V/us",
          "power": "uW"}
+# boost current into the folding nodes at rest, over the tail current
+BOOST_LEAK = 0.01
+# the devices widened together when one of them has too little room with the boost steered
+GROWN = {"M11": ("M11", "M12"), "M12": ("M11", "M12"), "M13": ("M13", "M14"),
+         "M15": ("M15", "M16"), "MO1": ("MD1", "MD2", "MO1", "MO2"),
+         "MO2": ("MD1", "MD2", "MO1", "MO2")}
 # devices that the sizing makes only where the description has them
 OPTIONAL = ("MND", "MNO")
 # the pending row under which a slew reading under its row is written, with the miss printed
@@ -393,6 +399,8 @@ class Sizer:
             self.boost_gain(design)
             if (design.devices["M6"].w, design.extra["boost_gain"]) == before:
                 break
+        if self.topology.boost_at(FOLDING):
+            self.boost_room(design)
         # currents as they flow at the typical point, after the searches moved the widths
         states = self.model.operating_point(design, self.nominal)["states"]
         for name, device in design.devices.items():
@@ -412,6 +420,36 @@ class Sizer:
                 self.set_fingers(design, name, fingers)
         raise DesignError(f"MAT stays out of saturation with the boost steered, MA1 and MA2 "
                           f"at {design.devices['MA1'].w:g} um")
+
+    def boost_room(self, design, most=12):
+        """Widens the devices that carry the folding current and the boost, and the boost
+        outputs, a group at a time until each keeps its saturation margin with the pair and
+        the boost fully steered at the lowest supply. A folding source out of saturation
+        cannot be widened here, so it is left to the saturation check."""
+        margin = self.target("saturation_margin_v")
+        points = self.search_points()
+        for _ in range(most):
+            found = self.across(boosted_margins_at, design, points, margin)
+            worst = {}
+            for point, margins in zip(points, found):
+                if isinstance(margins, ModelError):
+                    raise DesignError(str(margins))
+                for name, value in margins.items():
+                    if name not in worst or value < worst[name][0]:
+                        worst[name] = (value, point)
+            short = [name for name, (value, _) in worst.items() if value < 0 and name in GROWN]
+            if not short:
+                return
+            for group in {GROWN[name] for name in short}:
+                for name in group:
+                    if name in design.devices:
+                        fingers = design.devices[name].fingers
+                        self.set_fingers(design, name, max(fingers + 1, round(fingers * 1.2)))
+            print("size: boost room: widened " + ", ".join(
+                f"{name} ({worst[name][0] * 1e3:.0f} mV at {worst[name][1]})" for name in short))
+        name, (value, point) = min(worst.items(), key=lambda item: item[1][0])
+        raise DesignError(f"{name} stays out of saturation with the boost steered at {point} "
+                          f"({value * 1e3:.0f} mV) after {most} widenings")
 
     def boost_gain(self, design):
         """Boost mirror ratio for the slew target at the slowest point."""
@@ -491,6 +529,23 @@ def judge_at(root, design, point, margin, stack):
         return getattr(checks.Judge(shared_model(root), margin), stack)(design, point)
     except ModelError:
         return -1.0
+
+
+def boosted_margins_at(root, design, point, margin):
+    """Saturation margin of each device that carries the boost at one point, with the pair
+    and the boost steered either way, or the ModelError that stopped it."""
+    model = shared_model(root)
+    found = {}
+    try:
+        for steer in (1, -1):
+            op = model.operating_point(design, point, steer=steer)
+            names = ("M9", "M10", "M11", "M13", "M15", *op["boosted"])
+            for name in names:
+                value = checks.saturation_margin(op["states"][name], point.temp, margin)
+                found[name] = min(found.get(name, value), value)
+    except ModelError as error:
+        return error
+    return found
 
 
 def figures_at(root, design, point, balance):
@@ -624,7 +679,7 @@ class Result:
         self.refusals += refusals
         self.checks["saturation"] = least
 
-        resistances, poles, spares, leaks = [], [], [], []
+        resistances, poles, spares, leaks, rest = [], [], [], [], []
         typical = None
         for point, found in zip(sizer.points, sizer.over(design, sizer.points, balance=True)):
             if isinstance(found, ModelError):
@@ -643,6 +698,10 @@ class Result:
             eps, _ = epsilon(op, slopes, sigmas)
             spares.append((boost_spare(op, slopes, sigmas, eps), str(point)))
             leaks.append((op["startup"]["leak"], op["gen"]["current"], str(point)))
+            folded = design.topology.boost_at(FOLDING)
+            if folded:
+                rest.append((sum(op["states"][name].id for name, _ in folded),
+                             op["tail_current"], str(point)))
         if typical is None:
             raise DesignError("the typical point has no operating point")
         swings = []
@@ -718,6 +777,9 @@ class Result:
         self.refusals += found
         found, self.checks["startup"] = checks.startup_off(leaks, STARTUP_LEAK)
         self.refusals += found
+        if rest:
+            found, self.checks["boost_rest"] = checks.boost_rest(rest, BOOST_LEAK)
+            self.refusals += found
         self.walk()
         self.typical = figures
         return self
@@ -794,6 +856,9 @@ class Result:
             "linear slew reading: least {0:.2f} V/us at {1}".format(*self.worst("slew_linear")),
             f"boost at rest: {c['boost'][0] * 1e9:.0f} nA below its threshold at {c['boost'][1]}",
             *turn_on_lines(c.get("turn_on"), self.sizer),
+            *(f"boost at rest into the folding nodes: {value * 1e9:.3g} nA against a "
+              f"{tail * 1e6:.2f} uA tail at {point}"
+              for value, tail, point in [c["boost_rest"]] if "boost_rest" in c),
             f"start-up while running: {c['startup'][0] * 1e9:.3g} nA out of vbp at {c['startup'][2]}",
             f"start-up walk: one stable state at every point, slowest climb {c['walk'][0] * 1e6:.2f} us "
             f"at {c['walk'][1]}",

@@ -210,6 +210,18 @@ class Currents:
     pair: dict
 
 
+def pair_limits(design, tail, folds, outputs):
+    """The largest current of M1 and of M2: the smaller of the tail and the current into its
+    folding node (folds, by node) with the boost that the same input turns on injected there
+    (outputs, side by side and output by output)."""
+    found = {}
+    for name, node, side in (("M1", "fb", "sink"), ("M2", "fa", "source")):
+        extra = sum(KIND_SIGN[design.devices[output].kind] * outputs[side][output]
+                    for output, at in outputs_of(design, side) if at == node)
+        found[name] = min(tail, folds[node] + extra)
+    return found
+
+
 def currents(model, design, op):
     s = op["states"]
     tail = op["tail_current"]
@@ -219,12 +231,7 @@ def currents(model, design, op):
                        * (1.0 if side == "source" else -1.0)
                        for name, node in outputs_of(design, side))
              for side in outputs}
-    pair = {}
-    for name, fold, node in (("M1", "M10", "fb"), ("M2", "M9", "fa")):
-        side = SIDES["inp" if name == "M1" else "inn"]
-        extra = sum(KIND_SIGN[design.devices[output].kind] * outputs[side][output]
-                    for output, at in outputs_of(design, side) if at == node)
-        pair[name] = min(tail, s[fold].id + extra)
+    pair = pair_limits(design, tail, {"fa": s["M9"].id, "fb": s["M10"].id}, outputs)
     sink = model.state(design.devices["M6"], op["point"], vgs=op["nodes"]["fb"],
                        vds=design.output_q).id
     return Currents(class_a, boost, sink, outputs, pair)
