@@ -71,6 +71,7 @@ def test_boost_entry_on_a_missing_node_or_missing_fails(tmp_path, edits, message
 
 
 # the sizer's devices
+@pytest.mark.slow
 def test_first_cut_makes_only_the_devices_of_the_description():
     design = Sizer(ROUTE, LIMITS, TABLES).first_cut()
     assert "MND" not in design.devices and "MNO" not in design.devices

@@ -28,10 +28,10 @@ UNITS = {"gbw": "MHz", "phase_margin": "deg", "dc_gain": "dB", "cmrr": "dB", "ps
          "power": "uW"}
 # boost current into the folding nodes at rest, over the tail current
 BOOST_LEAK = 0.01
-# the devices widened together when one of them has too little room with the boost steered
-GROWN = {"M11": ("M11", "M12"), "M12": ("M11", "M12"), "M13": ("M13", "M14"),
-         "M15": ("M15", "M16"), "MO1": ("MD1", "MD2", "MO1", "MO2"),
-         "MO2": ("MD1", "MD2", "MO1", "MO2")}
+# the devices widened together when one of them has too little room with the boost steered;
+# a wider M13 would take room from itself, so the mirror line is left to set it
+GROWN = {"M11": ("M11", "M12"), "M12": ("M11", "M12"), "M15": ("M15", "M16"),
+         "MO1": ("MD1", "MD2", "MO1", "MO2"), "MO2": ("MD1", "MD2", "MO1", "MO2")}
 # devices that the sizing makes only where the description has them
 OPTIONAL = ("MND", "MNO")
 # the pending row under which a slew reading under its row is written, with the miss printed
@@ -424,21 +424,21 @@ class Sizer:
     def boost_room(self, design, most=12):
         """Widens the devices that carry the folding current and the boost, and the boost
         outputs, a group at a time until each keeps its saturation margin with the pair and
-        the boost fully steered at the lowest supply. A folding source out of saturation
-        cannot be widened here, so it is left to the saturation check."""
+        the boost fully steered at the lowest supply. It stops where a device that it does not
+        widen runs out of room, which the saturation check then names."""
         margin = self.target("saturation_margin_v")
         points = self.search_points()
         for _ in range(most):
             found = self.across(boosted_margins_at, design, points, margin)
             worst = {}
             for point, margins in zip(points, found):
-                if isinstance(margins, ModelError):
-                    raise DesignError(str(margins))
                 for name, value in margins.items():
                     if name not in worst or value < worst[name][0]:
                         worst[name] = (value, point)
             short = [name for name, (value, _) in worst.items() if value < 0 and name in GROWN]
-            if not short:
+            # a folding source out of room is named by the saturation check
+            if not short or any(value < 0 and name not in GROWN
+                                for name, (value, _) in worst.items()):
                 return
             for group in {GROWN[name] for name in short}:
                 for name in group:
@@ -533,18 +533,21 @@ def judge_at(root, design, point, margin, stack):
 
 def boosted_margins_at(root, design, point, margin):
     """Saturation margin of each device that carries the boost at one point, with the pair
-    and the boost steered either way, or the ModelError that stopped it."""
+    and the boost steered either way."""
     model = shared_model(root)
     found = {}
-    try:
-        for steer in (1, -1):
+    for steer, cascode in ((1, "M11"), (-1, "M12")):
+        try:
             op = model.operating_point(design, point, steer=steer)
-            names = ("M9", "M10", "M11", "M13", "M15", *op["boosted"])
-            for name in names:
-                value = checks.saturation_margin(op["states"][name], point.temp, margin)
-                found[name] = min(found.get(name, value), value)
-    except ModelError as error:
-        return error
+        except ModelError:
+            # the cascode cannot carry the folding current and the boost at any folding
+            # node voltage
+            found[cascode] = -1.0
+            continue
+        names = ("M9", "M10", "M11", "M13", "M15", *op["boosted"])
+        for name in names:
+            value = checks.saturation_margin(op["states"][name], point.temp, margin)
+            found[name] = min(found.get(name, value), value)
     return found
 
 
