@@ -12,9 +12,9 @@ from ..devices.spice import model_library
 from ..devices.sweep import FINGER_W
 from . import checks, nodal, slew, startup
 from .design import DEVICES, Design, Device, design_json, fingers_for
-from .model import MODELS, Model, ModelError, shared_model
+from .model import FOLDING, MODELS, Model, ModelError, shared_model
 from .spec import DesignError, Limits, need, read_design
-from .topology import named_by
+from .topology import TopologyError, named_by
 
 FIGURES = ("gbw", "phase_margin", "dc_gain", "cmrr", "psrr_vdd", "psrr_vss", "output_swing",
            "slew_rate", "slew_linear", "power")
@@ -26,6 +26,14 @@ STARTUP_LEAK = 0.01
 UNITS = {"gbw": "MHz", "phase_margin": "deg", "dc_gain": "dB", "cmrr": "dB", "psrr_vdd": "dB",
          "psrr_vss": "dB", "output_swing": "V", "slew_rate": "V/us", "slew_linear": "V/us",
          "power": "uW"}
+# boost current into the folding nodes at rest, over the tail current
+BOOST_LEAK = 0.01
+# the devices widened together when one of them has too little room with the boost steered;
+# a wider M13 would take room from itself, so the mirror line is left to set it
+GROWN = {"M11": ("M11", "M12"), "M12": ("M11", "M12"), "M15": ("M15", "M16"),
+         "MO1": ("MD1", "MD2", "MO1", "MO2"), "MO2": ("MD1", "MD2", "MO1", "MO2")}
+# devices that the sizing makes only where the description has them
+OPTIONAL = ("MND", "MNO")
 # the pending row under which a slew reading under its row is written, with the miss printed
 SLEW_PENDING = "ota:spec:slew_rate/schematic"
 
@@ -153,8 +161,14 @@ class Sizer:
         t = self.target
         gm1 = 2 * math.pi * t("gbw_typical_mhz") * 1e6 * t("cc_pf") * 1e-12
         devices = {}
+        connections = self.topology.connections
 
         def add(name, kind, w, l, block, role, current):
+            if name not in connections:
+                if name not in OPTIONAL:
+                    raise TopologyError(f"{self.topology.path}: the sizing needs {name}, which "
+                                        "the description lacks")
+                return
             devices[name] = Device(name, kind, w, l, block, role, current)
 
         # input pair
@@ -261,12 +275,18 @@ class Sizer:
                 "boost threshold source", threshold)
         excess = boost_tail - threshold
         mirror_l = self.choice("boost", "mirror_l")
-        diode = width(excess, self.density("p", fold_gm_id, mirror_l, 0.5))
+        # the diodes run at the folding sources' density unless the input gives their own
+        mirror_gm_id = group(self.data, self.path, "boost").get("mirror_gm_id", fold_gm_id)
+        diode = width(excess, self.density("p", mirror_gm_id, mirror_l, 0.5))
         for name in ("MD1", "MD2"):
             add(name, "p", diode, mirror_l, "ota", "boost diode", 0.0)
         out = fingers_for(diode * gain) * FINGER_W
-        add("MO1", "p", out, mirror_l, "ota", "boost output into the sink mirror", 0.0)
-        add("MO2", "p", out, mirror_l, "ota", "boost output into o1", 0.0)
+        drives = dict(self.topology.boost)
+        add("MO1", "p", out, mirror_l, "ota",
+            f"boost output into {drives['MO1']}" if "MO1" in drives
+            else "boost output into the sink mirror", 0.0)
+        add("MO2", "p", out, mirror_l, "ota", f"boost output into {drives.get('MO2', 'o1')}",
+            0.0)
         gm_id, l = self.choice("mirror", "gm_id"), self.choice("mirror", "l")
         sink = width(excess * gain, self.density("n", gm_id, l, 0.3))
         add("MND", "n", sink, l, "ota", "boost sink mirror, diode", 0.0)
@@ -404,6 +424,8 @@ class Sizer:
             self.boost_gain(design)
             if (design.devices["M6"].w, design.extra["boost_gain"]) == before:
                 break
+        if self.topology.boost_at(FOLDING):
+            self.boost_room(design)
         # currents as they flow at the typical point, after the searches moved the widths
         states = self.model.operating_point(design, self.nominal)["states"]
         for name, device in design.devices.items():
@@ -424,6 +446,36 @@ class Sizer:
         raise DesignError(f"MAT stays out of saturation with the boost steered, MA1 and MA2 "
                           f"at {design.devices['MA1'].w:g} um")
 
+    def boost_room(self, design, most=12):
+        """Widens the devices that carry the folding current and the boost, and the boost
+        outputs, a group at a time until each keeps its saturation margin with the pair and
+        the boost fully steered at the lowest supply. It stops where a device that it does not
+        widen runs out of room, which the saturation check then names."""
+        margin = self.target("saturation_margin_v")
+        points = self.search_points()
+        for _ in range(most):
+            found = self.across(boosted_margins_at, design, points, margin)
+            worst = {}
+            for point, margins in zip(points, found):
+                for name, value in margins.items():
+                    if name not in worst or value < worst[name][0]:
+                        worst[name] = (value, point)
+            short = [name for name, (value, _) in worst.items() if value < 0 and name in GROWN]
+            # a folding source out of room is named by the saturation check
+            if not short or any(value < 0 and name not in GROWN
+                                for name, (value, _) in worst.items()):
+                return
+            for group in {GROWN[name] for name in short}:
+                for name in group:
+                    if name in design.devices:
+                        fingers = design.devices[name].fingers
+                        self.set_fingers(design, name, max(fingers + 1, round(fingers * 1.2)))
+            print("size: boost room: widened " + ", ".join(
+                f"{name} ({worst[name][0] * 1e3:.0f} mV at {worst[name][1]})" for name in short))
+        name, (value, point) = min(worst.items(), key=lambda item: item[1][0])
+        raise DesignError(f"{name} stays out of saturation with the boost steered at {point} "
+                          f"({value * 1e3:.0f} mV) after {most} widenings")
+
     def boost_gain(self, design):
         """Boost mirror ratio for the slew target at the slowest point."""
         target = self.choice("boost", "slew_vus")
@@ -441,6 +493,8 @@ class Sizer:
                 d[name] = Device(name, device.kind, fingers_for(d["MD1"].w * gain) * FINGER_W,
                                  device.l, device.block, device.role, device.current)
             for name in ("MND", "MNO"):
+                if name not in d:
+                    continue
                 device = d[name]
                 d[name] = Device(name, device.kind, fingers_for(device.w * gain / drawn) * FINGER_W,
                                  device.l, device.block, device.role, device.current)
@@ -537,6 +591,26 @@ def judge_at(root, design, point, margin, stack):
         return -1.0
 
 
+def boosted_margins_at(root, design, point, margin):
+    """Saturation margin of each device that carries the boost at one point, with the pair
+    and the boost steered either way."""
+    model = shared_model(root)
+    found = {}
+    for steer, cascode in ((1, "M11"), (-1, "M12")):
+        try:
+            op = model.operating_point(design, point, steer=steer)
+        except ModelError:
+            # the cascode cannot carry the folding current and the boost at any folding
+            # node voltage
+            found[cascode] = -1.0
+            continue
+        names = ("M9", "M10", "M11", "M13", "M15", *op["boosted"])
+        for name in names:
+            value = checks.saturation_margin(op["states"][name], point.temp, margin)
+            found[name] = min(found.get(name, value), value)
+    return found
+
+
 def figures_at(root, design, point, balance):
     """Operating point and figures at one point, or the ModelError that stopped them."""
     model = shared_model(root)
@@ -566,11 +640,12 @@ def slew_at(root, design, point):
         currents = slew.currents(model, design, op)
         found = slew.readings(model, design, op, currents)
         bounds = slew.bounds(model, design, op, found=currents)
+        turn_on = slew.turn_on(model, design, op)
     except ModelError as error:
         return error
     return {"slew_rate": found["reading"], "slew_linear": found["linear"],
             "slew_bound_first_stage": bounds["first_stage"],
-            "slew_bound_output": bounds["output"]}
+            "slew_bound_output": bounds["output"], "turn_on": turn_on}
 
 
 def swing_at(root, design, point):
@@ -667,7 +742,7 @@ class Result:
         self.refusals += refusals
         self.checks["saturation"] = least
 
-        resistances, poles, spares, leaks = [], [], [], []
+        resistances, poles, spares, leaks, rest = [], [], [], [], []
         typical = None
         for point, found in zip(sizer.points, sizer.over(design, sizer.points, balance=True)):
             if isinstance(found, ModelError):
@@ -686,6 +761,10 @@ class Result:
             eps, _ = epsilon(op, slopes, sigmas)
             spares.append((boost_spare(op, slopes, sigmas, eps), str(point)))
             leaks.append((op["startup"]["leak"], op["gen"]["current"], str(point)))
+            folded = design.topology.boost_at(FOLDING)
+            if folded:
+                rest.append((sum(op["states"][name].id for name, _ in folded),
+                             op["tail_current"], str(point)))
         if typical is None:
             raise DesignError("the typical point has no operating point")
         swings = []
@@ -701,13 +780,18 @@ class Result:
 
         # the slew reading at every point; under its row it is refused, or written with the
         # miss printed while the pending list holds the schematic row of slew_rate
-        readings = []
+        readings, turn_ons = [], []
         for point, found in self.solved(slew_at, "slew reading"):
             for name in SLEW:
                 self.rows.append((name, point, found[name]))
                 if point == sizer.nominal:
                     typical[1][name] = found[name]
             readings.append(("slew_rate", found["slew_rate"], str(point)))
+            turn_ons.append((found["turn_on"], str(point)))
+        if turn_ons:
+            aim = group(sizer.data, sizer.path, "boost").get("turn_on_ns")
+            found, self.checks["turn_on"] = checks.turn_on(turn_ons, aim)
+            self.refusals += found
         if readings:
             refused, listed, self.checks["slew_rate"] = judge_slew(
                 readings, sizer.limits.bound("slew_rate"), sizer.pending)
@@ -760,6 +844,9 @@ class Result:
         self.refusals += found
         found, self.checks["startup"] = checks.startup_off(leaks, STARTUP_LEAK)
         self.refusals += found
+        if rest:
+            found, self.checks["boost_rest"] = checks.boost_rest(rest, BOOST_LEAK)
+            self.refusals += found
         self.walk()
         self.typical = figures
         return self
@@ -840,6 +927,10 @@ class Result:
                if self.listed else ""),
             "linear slew reading: least {0:.2f} V/us at {1}".format(*self.worst("slew_linear")),
             f"boost at rest: {c['boost'][0] * 1e9:.0f} nA below its threshold at {c['boost'][1]}",
+            *turn_on_lines(c.get("turn_on"), self.sizer),
+            *(f"boost at rest into the folding nodes: {value * 1e9:.3g} nA against a "
+              f"{tail * 1e6:.2f} uA tail at {point}"
+              for value, tail, point in [c["boost_rest"]] if "boost_rest" in c),
             f"start-up while running: {c['startup'][0] * 1e9:.3g} nA out of vbp at {c['startup'][2]}",
             f"start-up walk: one stable state at every point, slowest climb {c['walk'][0] * 1e6:.2f} us "
             f"at {c['walk'][1]}",
@@ -855,6 +946,17 @@ class Result:
             value, point = self.worst(name)
             lines.append(f"{name:14} {UNITS[name]:5} {typical:10.4g} {value:10.4g}  {point}")
         return "\n".join(lines)
+
+
+def turn_on_lines(worst, sizer):
+    if worst is None:
+        return []
+    found, point = worst
+    aim = group(sizer.data, sizer.path, "boost").get("turn_on_ns")
+    return [f"boost turn-on: slowest {found.seconds * 1e9:.2f} ns on the {found.side} side at "
+            f"{point} ({found.capacitance * 1e15:.0f} fF through {found.swing * 1e3:.0f} mV at "
+            f"{found.excess * 1e6:.2f} uA)"
+            + (f" against {aim:g} ns" if aim is not None else "")]
 
 
 def write_doc(result, data, folder, source="designs/ota.toml"):
