@@ -858,10 +858,7 @@ class Result:
                if self.listed else ""),
             "linear slew reading: least {0:.2f} V/us at {1}".format(*self.worst("slew_linear")),
             f"boost at rest: {c['boost'][0] * 1e9:.0f} nA below its threshold at {c['boost'][1]}",
-            *turn_on_lines(c.get("turn_on"), self.sizer),
-            *(f"boost at rest into the folding nodes: {value * 1e9:.3g} nA against a "
-              f"{tail * 1e6:.2f} uA tail at {point}"
-              for value, tail, point in [c["boost_rest"]] if "boost_rest" in c),
+            *self.boost_lines(),
             f"start-up while running: {c['startup'][0] * 1e9:.3g} nA out of vbp at {c['startup'][2]}",
             f"start-up walk: one stable state at every point, slowest climb {c['walk'][0] * 1e6:.2f} us "
             f"at {c['walk'][1]}",
@@ -869,6 +866,20 @@ class Result:
             f"{min(hot):.1f} dB against the {self.sizer.target('gain_hot_low_db'):g} dB target",
         ]
         return "\n".join(lines)
+
+    def boost_lines(self):
+        """The turn-on and the boost at rest, for a boost at the folding nodes or with a
+        turn-on aim."""
+        c, sizer = self.checks, self.sizer
+        aimed = group(sizer.data, sizer.path, "boost").get("turn_on_ns") is not None
+        if not (aimed or sizer.topology.boost_at(FOLDING)):
+            return []
+        lines = turn_on_lines(c.get("turn_on"), sizer)
+        if "boost_rest" in c:
+            value, tail, point = c["boost_rest"]
+            lines.append(f"boost at rest into the folding nodes: {value * 1e9:.3g} nA against a "
+                         f"{tail * 1e6:.2f} uA tail at {point}")
+        return lines
 
     def table(self):
         lines = [f"{'figure':14} {'unit':5} {'tt':>10} {'worst':>10}  worst point"]
