@@ -36,7 +36,7 @@ Circuit
    * - MSU1, MSU2, MSU3
      - start-up: MSU1 (16 devices in series, gates on ``vss``) pulls ``su`` up with about 1 uA, MSU2 (gate on ``vbn``) pulls it down once the generator runs, and MSU3 (gate on ``su``) pulls ``vbp`` towards ``vss`` while ``su`` is high
 
-The connections of both cells are held in one description, ``designs/topology/folded_cascode_miller.toml``, which the sizing input names by its key ``topology``. It gives the ports of ``ota`` and ``cgm_bias``, the drain, gate, source and body of every device in each block, the resistors, the nodes of Cc and Rz, the first-stage output and the output, the node that each boost output drives, the supply branches and the matched cells of the schematic. The netlist writer and the nodal solve take every connection from it, and the model takes the capacitances on the first-stage output and the output, the driver, the supply branches and the nodes of the boost outputs, so a route that moves connections is another description. The operating point is still solved device by device by name, so a route with other devices also needs its own solve. ``python3 -m hasmo netlist --topology FILE`` writes the schematics of the sized design with another description, and ``tests/cases/topology/cascode_compensation.toml`` (Cc from ``out`` to ``m2n``, the source of M14, and no Rz) is such a route, written and solved by the tests but not sized.
+The connections of both cells are held in one description, ``designs/topology/folded_cascode_miller.toml``, which the sizing input names by its key ``topology``. It gives the ports of ``ota`` and ``cgm_bias``, the drain, gate, source and body of every device in each block, the resistors, the nodes of Cc and Rz, the first-stage output and the output, the node that each boost output drives, the supply branches and the matched cells of the schematic. The netlist writer and the nodal solve take every connection from it, and the model takes the capacitances on the first-stage output and the output, the driver, the supply branches and the nodes of the boost outputs, so a route that moves connections is another description. The operating point is still solved device by device by name, so a route with other devices also needs its own solve. ``python3 -m hasmo netlist --topology FILE`` writes the schematics of the sized design with another description. The routes of the slew study are such descriptions: ``designs/topology/folded_cascode_cascomp.toml`` (Cc from ``out`` to ``m2n``, the source of M14, and no Rz, where M6 and M7 grow until the nodal phase margin meets its row and allowance at every point instead of the p2 rule) and ``designs/topology/folded_cascode_fold_boost.toml`` (MO1 into ``fa`` and MO2 into ``fb``, no sink mirror), each with its sizing input in ``designs/routes/``.
 
 A description is refused when it is missing or cannot be read, when it names a device that the design lacks or leaves a device of the design without connections, and when a node joins fewer than two parts of its block (a port counts as one) or a named node is on no device. The first-stage output and the output may carry drains and gates only, and exactly one device, the driver, must have its gate on the one and its drain on the other.
 
@@ -489,6 +489,119 @@ No resized boost reads 30 V/us at the cold end without ringing at the hot one. T
 - The boost's diode node must move by about a threshold voltage on its excess current before the boost acts, and back before it lets go. Short devices bring this to a few nanoseconds, still comparable with the 13 ns of a 0.4 V rise at 30 V/us.
 
 So the row is out of reach by resizing this boost. The plan's class-AB output stage, or a boost whose current does not follow the bias current, is the next step, and either is a change of the architecture that needs the plan's review first. With the 50 kOhm network that the slew deck had before, the same boosts overshot 7 to 11 points of the step more on the gain -1 edge (``--resistor 50k`` on commit 96262c1), because the network's pole with the 0.25 pF on ``inn`` sat near 26 MHz (see Design review, finding 31); the deck now has 10 kOhm.
+
+Three more attempts came from the slew study (section Slew study), each a route sized by the tool over its variants and its best variant run in ngspice at six points:
+
+5. Rebalanced Miller: the pair current and Cc set for a slowest GBW near 27 MHz, ten variants of the folding sources, the mirror, the second stage and the boost. The best read 0 V/us at every point and missed PM, psrr_vdd, psrr_vss and the mismatch rows.
+6. Cascode compensation: Cc from ``out`` to ``m2n`` with no Rz, three variants. The best read 0 V/us to 18.1 V/us, and PM 0 at three points from a gain bump.
+7. Faster boost: the boost into the folding nodes, four variants at the committed and at wider bandwidths. The best read 10.0 V/us at the slowest point and 0 at the other five, where an edge overshoots.
+
+Slew study
+----------
+
+The study takes the three routes of the plan (section Slew rate) and the committed design as a reference through the sizing and ngspice. ``python3 -m hasmo study designs/study.toml`` sizes each route's variants, each a set of overrides of the route's sizing input, by every check of the sizing at the 63 points. A refused variant is still written with its figures, so that the study shows how far it falls short. The best variant of each route is the one whose binding rows other than slew_rate all hold, then the one with the largest least margin over the binding rows, and a variant that every check passed ranks above a refused one. That variant's schematic is run through ``signoff sim`` at six points (tt, 1.8 V, 27 C, where the specification's ranges cross: ff_rchigh, 1.62 V, -40 C, the slowest GBW of the committed design; ss_rclow, 1.62 V, 125 C, the least PM and the worst rejection; the passives against the transistors at ss_rclow, -40 C and ff_rchigh, 125 C; and ss, 1.62 V, 125 C, the slowest GBW of the routes' sizings), and the rejection bench with 30 samples at tt. The 1.98 V points were not run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - route
+     - variants sized
+     - best variant
+     - how it falls short on the schematic
+   * - committed (reference)
+     - 1
+     - v1
+     - slew_rate 4.62 V/us to 8.68 V/us, and 0 at the three 125 C points, where an edge overshoots; psrr_vss_mismatch 79.7 dB
+   * - rebalanced Miller
+     - 10, four of them not sized
+     - v2 (mirror at L = 1 um, folding sources at L = 2 um)
+     - slew_rate 0 at all six points, where the rising gain -1 edge overshoots by 28 %; PM 48.9 deg, psrr_vdd 69.9 dB and psrr_vss 69.8 dB at ss_rclow, 1.62 V, 125 C; the three mismatch rows 68.3 dB to 82.4 dB
+   * - cascode compensation
+     - 3, two of them not sized
+     - v1 (Cc to ``m2n``, no Rz)
+     - PM 0 at tt and at both -40 C points, where the loop gain crosses 0 dB three times, against 60 deg to 74 deg predicted; slew_rate 0 to 18.1 V/us; psrr_vdd_mismatch 67.8 dB and psrr_vss_mismatch 65.8 dB
+   * - faster boost
+     - 4
+     - v1 (boost into ``fa`` and ``fb``, ratio 6 at L = 0.3 um, boost tail 3 times the main tail, committed bandwidth)
+     - slew_rate 10.0 V/us at ff_rchigh, 1.62 V, -40 C and 0 at the other five points, where a rising edge overshoots; psrr_vss_mismatch 79.2 dB; refused by the sizing for saturation with the pair and the boost fully steered
+
+The table below was written by the study and is kept in ``doc/study/slew_study.rst``. Each route gives its variants with their least predicted figures, and its best variant predicted beside simulated at every point, with the ``signoff sim`` command that ran it and the least margin of each binding row from the simulated figures.
+
+.. include:: study/slew_study.rst
+
+Choice
+~~~~~~
+
+No route meets every binding row at the study's points, and none keeps every binding row but slew_rate either: the committed design and the faster boost both miss psrr_vss_mismatch by under 1 dB in the worst of the 30 samples (79.7 dB and 79.2 dB), and the two bandwidth routes miss PM, psrr_vdd, psrr_vss or the mismatch rows by 10 % to 100 %. The faster boost is chosen, for these reasons.
+
+- It keeps every other binding row that the committed design keeps, with the same bandwidth, the same phase margin (least 58.2 deg at ss_rclow, 1.62 V, 125 C) and rejection within 1 dB.
+- Its boost acts within the edge. At the slowest point it reads 10.0 V/us against 4.62 V/us for the committed design, two thirds of the linear reading there (15.2 V/us).
+- It no longer loads ``o1`` with the boost's mirror. With the mirror at L = 2 um that load kept p2 under the fastest GBW at any M6 current in the rebalanced Miller route (v3 to v6).
+- Its faults are in its sizing, not in its connections: the boost lets go late, so a rising edge overshoots by more than the bench's 10 % at five of the six points, and the folding sources and the boost outputs leave saturation with the pair and the boost fully steered at 1.62 V.
+
+Its least margin over each binding row at the six points on the schematic (``signoff sim``, in ``doc/study/slew_study.rst``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - least
+     - where
+     - margin
+   * - gbw
+     - 10.9 MHz
+     - ff_rchigh, 1.62 V, -40 C
+     - +9.0 %
+   * - phase_margin
+     - 58.2 deg
+     - ss_rclow, 1.62 V, 125 C
+     - +5.8 %
+   * - slew_rate
+     - 0 V/us (10.0 V/us at ff_rchigh, 1.62 V, -40 C)
+     - tt, 1.8 V, 27 C and four more points
+     - -100 %
+   * - cmrr
+     - 120.2 dB
+     - ss_rclow, 1.62 V, 125 C
+     - +50.2 %
+   * - psrr_vdd
+     - 100.7 dB
+     - ss_rclow, 1.62 V, 125 C
+     - +25.9 %
+   * - psrr_vss
+     - 97.4 dB
+     - ss_rclow, 1.62 V, 125 C
+     - +21.8 %
+   * - output_swing
+     - 1.395 V
+     - ss_rclow, 1.62 V, 125 C
+     - +39.5 %
+   * - cmrr_mismatch
+     - 91.1 dB
+     - tt, 1.8 V, 27 C, 30 samples
+     - +13.9 %
+   * - psrr_vdd_mismatch
+     - 80.4 dB
+     - tt, 1.8 V, 27 C, 30 samples
+     - +0.5 %
+   * - psrr_vss_mismatch
+     - 79.2 dB
+     - tt, 1.8 V, 27 C, 30 samples
+     - -1.0 %
+
+In the plan's terms the chosen route is the committed budget with a new boost. Cc is 0.919 pF, gm1 93.2 uS at 4.10 uA a side, the tail 8.20 uA, the folding sources 12.3 uA each at L = 4 um, M6 and M7 271 uA at tt, and the power 697 uW at tt (769 uW for the committed design). The boost tail is 24.2 uA, three times the main tail, with threshold sources of 0.65 of it, and its diodes and outputs are at L = 0.3 um with a ratio of 6, so that MO1 puts up to about 6 times the excess into ``fa`` and MO2 into ``fb``. The sizing estimates its turn-on at 27 ns at worst (fs, 1.62 V, -40 C: 85 fF through 0.96 V at 3.0 uA), against the plan's 3 ns, and its current at rest at 1 nA into the folding nodes.
+
+Why the slew row is out of reach
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The best reading of the study is 10.0 V/us, by the faster boost at ff_rchigh, 1.62 V, -40 C. Two limits keep every route from 30 V/us at all six points.
+
+- At the committed bandwidth the closed loop's own step reads 15.2 V/us at the slowest point, so no boost can reach the row there (plan, section Slew rate).
+- At the bandwidth that the row needs (a slowest GBW near 27 MHz, so a fastest one near 47 MHz to 55 MHz), the poles of the folding nodes and of the mirror must move up, and shorter folding sources and mirror devices move them, but with less area the mismatch rows fall. The rebalanced Miller route shows the trade over its variants: with the mirror and the folding sources at L = 4 um PM fell to 24 deg, at L = 1 um and 2 um it reached 48.9 deg in ngspice but psrr_vss_mismatch fell to 68.3 dB, and no length between met both. psrr_vdd and psrr_vss at ss_rclow, 1.62 V, 125 C fell to 68 dB to 78 dB in every variant at that bandwidth, in the faster boost's too (v2 to v4). Cascode compensation reached the bandwidth with PM predicted at 56 deg or more, but in ngspice its loop gain crosses 0 dB three times at tt and at -40 C, which the open-loop bench reads as a PM of 0, and its mismatch rows fell to 66 dB to 80 dB.
+
+The nodal model does not show the gain bump of cascode compensation: it reads one crossing and 60 deg to 74 deg of PM at the points where ngspice finds three, so the sizing's PM rule cannot keep that route stable. Until the model sees the bump, that route cannot be sized.
+
+Each route sized and simulated is an attempt at the slew row (attempts 5 to 7 in section Slew attempts).
 
 Predictions against the schematic
 ---------------------------------
