@@ -13,6 +13,8 @@ from hasmo.sizing.size import Sizer, second_stage_miss
 from hasmo.sizing.spec import DesignError, Limits
 from hasmo.sizing.topology import TopologyError
 
+from cases.edits import edited
+
 ROOT = Path(__file__).resolve().parents[1]
 MILLER = ROOT / "designs" / "topology" / "folded_cascode_miller.toml"
 CASCOMP = ROOT / "designs" / "topology" / "folded_cascode_cascomp.toml"
@@ -103,11 +105,7 @@ def test_netlist_of_a_design_without_rz_has_no_zero_resistor(tmp_path):
 
 # garbled compensation
 def changed(tmp_path, old, new):
-    text = CASCOMP.read_text()
-    assert text.count(old) == 1, old
-    path = tmp_path / "changed.toml"
-    path.write_text(text.replace(old, new))
-    return path
+    return edited(CASCOMP, tmp_path, (old, new))
 
 
 def compensation(text):

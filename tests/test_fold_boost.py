@@ -12,6 +12,8 @@ from hasmo.sizing.size import Sizer
 from hasmo.sizing.spec import DesignError, Limits
 from hasmo.sizing.topology import TopologyError
 
+from cases.edits import edited
+
 ROOT = Path(__file__).resolve().parents[1]
 FOLD = ROOT / "designs" / "topology" / "folded_cascode_fold_boost.toml"
 ROUTE = ROOT / "designs" / "routes" / "fast_boost.toml"
@@ -23,13 +25,7 @@ OXIDE_F_PER_UM2 = 3.9 * 8.854e-12 / 4.1e-9 * 1e-12
 
 
 def changed(tmp_path, *edits):
-    text = FOLD.read_text()
-    for old, new in edits:
-        assert text.count(old) == 1, old
-        text = text.replace(old, new)
-    path = tmp_path / "changed.toml"
-    path.write_text(text)
-    return path
+    return edited(FOLD, tmp_path, *edits)
 
 
 @pytest.fixture(scope="module")
@@ -241,7 +237,7 @@ def test_boost_at_rest_just_past_one_percent_is_refused(order):
 
 
 def test_no_boost_at_rest_to_judge_fails():
-    with pytest.raises(ValueError, match="no boost current at rest"):
+    with pytest.raises(ValueError, match="no current to judge for boost off at rest"):
         checks.boost_rest([], 0.01)
 
 

@@ -13,6 +13,8 @@ from hasmo.sizing.size import Sizer
 from hasmo.sizing.spec import Limits
 from hasmo.sizing.topology import TopologyError
 
+from cases.edits import edited
+
 ROOT = Path(__file__).resolve().parents[1]
 DESCRIPTION = ROOT / "designs" / "topology" / "folded_cascode_miller.toml"
 CASCODE = ROOT / "tests" / "cases" / "topology" / "cascode_compensation.toml"
@@ -34,11 +36,7 @@ def instances(text):
 
 
 def changed(tmp_path, old, new):
-    text = DESCRIPTION.read_text()
-    assert text.count(old) == 1, old
-    path = tmp_path / "changed.toml"
-    path.write_text(text.replace(old, new))
-    return path
+    return edited(DESCRIPTION, tmp_path, (old, new))
 
 
 # the description of the sized design

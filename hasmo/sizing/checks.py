@@ -200,29 +200,29 @@ def turn_on(values, aim_ns=None):
     return [], worst
 
 
+def share_over(values, limit, devices, check, into, of):
+    """Each (current, reference current, point): the largest share of its reference, refused
+    over limit."""
+    if not values:
+        raise ValueError(f"no current to judge for {check}")
+    worst = max(values, key=lambda item: item[0] / item[1])
+    if worst[0] > limit * worst[1]:
+        return [Refusal(devices, check, worst[2],
+                        f"{worst[0] * 1e9:.1f} nA {into}, over {limit:.0%} of the "
+                        f"{worst[1] * 1e6:.2f} uA {of}")], worst
+    return [], worst
+
+
 def boost_rest(values, limit):
     """Each (current, tail current, point): the boost's current into the folding nodes at
     rest."""
-    if not values:
-        raise ValueError("no boost current at rest to judge")
-    worst = max(values, key=lambda item: item[0] / item[1])
-    if worst[0] > limit * worst[1]:
-        return [Refusal("MO1, MO2", "boost off at rest", worst[2],
-                        f"{worst[0] * 1e9:.1f} nA into the folding nodes, over {limit:.0%} of "
-                        f"the {worst[1] * 1e6:.2f} uA tail")], worst
-    return [], worst
+    return share_over(values, limit, "MO1, MO2", "boost off at rest", "into the folding nodes",
+                      "tail")
 
 
 def startup_off(values, limit):
     """Each (leak, bias current, point): the injector's current while the generator runs."""
-    if not values:
-        raise ValueError("no start-up leakage to judge")
-    worst = max(values, key=lambda item: item[0] / item[1])
-    if worst[0] > limit * worst[1]:
-        return [Refusal("MSU3", "start-up off when running", worst[2],
-                        f"{worst[0] * 1e9:.1f} nA out of vbp, over {limit:.0%} of the "
-                        f"{worst[1] * 1e6:.2f} uA bias")], worst
-    return [], worst
+    return share_over(values, limit, "MSU3", "start-up off when running", "out of vbp", "bias")
 
 
 def least_over(values, bounds, what, device="M1 to M16", unit="dB"):

@@ -189,20 +189,24 @@ def simulate(config, points, runs, jobs=1, benches=BENCHES, settings=()):
         command = ["signoff", "sim", str(config), *benches, "--corner", corner, "--schematic",
                    "--samples", "0", "--at", f"vdd={vdd:g}", "--at", f"temp={temp:g}", *extra,
                    "--out", str(Path(runs) / point_key(point)), "-j", str(jobs)]
-        try:
-            done = subprocess.run(command, capture_output=True, text=True, timeout=SIGNOFF_TIMEOUT)
-        except FileNotFoundError:
-            raise PredictionError("signoff is not on PATH") from None
-        except subprocess.TimeoutExpired:
-            raise PredictionError(f"{' '.join(command)} ran past {SIGNOFF_TIMEOUT} s") from None
-        # signoff sim exits 1 where a row is missed; a run that printed no figure fails in
-        # judge, so only other codes stop here
-        if done.returncode not in (0, 1):
-            tail = (done.stdout + done.stderr).strip().splitlines()[-4:]
-            raise PredictionError(f"{' '.join(command)} exited with {done.returncode}: "
-                                  + " / ".join(tail))
-        output.append(done.stdout)
+        output.append(signoff_sim(command))
     return "".join(output)
+
+
+def signoff_sim(command, timeout=SIGNOFF_TIMEOUT):
+    """What one signoff sim command printed. It exits 1 where a row is missed, and a run that
+    printed no figure fails where its figures are read, so only other codes stop here."""
+    try:
+        done = subprocess.run(command, capture_output=True, text=True, timeout=timeout)
+    except FileNotFoundError:
+        raise PredictionError("signoff is not on PATH") from None
+    except subprocess.TimeoutExpired:
+        raise PredictionError(f"{' '.join(command)} ran past {timeout} s") from None
+    if done.returncode not in (0, 1):
+        tail = (done.stdout + done.stderr).strip().splitlines()[-4:]
+        raise PredictionError(f"{' '.join(command)} exited with {done.returncode}: "
+                              + " / ".join(tail))
+    return done.stdout
 
 
 # bench lines such as "openloop tt temp=27.0 vdd=1.8: adm_db=113.65, gbw_mhz=15.117"

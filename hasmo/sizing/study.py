@@ -4,7 +4,6 @@ design of each route written and run in ngspice through signoff sim at the study
 import csv
 import json
 import math
-import subprocess
 import time
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -324,17 +323,9 @@ def signoff_sim(config, benches, point, samples, out, jobs, settings=()):
                *[word for setting in settings for word in ("--at", setting)],
                "--out", str(out), "-j", str(jobs)]
     try:
-        done = subprocess.run(command, capture_output=True, text=True, timeout=SIGNOFF_TIMEOUT)
-    except FileNotFoundError:
-        raise StudyError("signoff is not on PATH") from None
-    except subprocess.TimeoutExpired:
-        raise StudyError(f"{' '.join(command)} ran past {SIGNOFF_TIMEOUT} s") from None
-    # signoff sim exits 1 where a row is missed
-    if done.returncode not in (0, 1):
-        tail = (done.stdout + done.stderr).strip().splitlines()[-4:]
-        raise StudyError(f"{' '.join(command)} exited with {done.returncode}: "
-                         + " / ".join(tail))
-    return " ".join(command), done.stdout
+        return " ".join(command), predict.signoff_sim(command, SIGNOFF_TIMEOUT)
+    except predict.PredictionError as error:
+        raise StudyError(str(error)) from None
 
 
 def sampled_least(text, point, count):
