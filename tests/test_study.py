@@ -240,3 +240,17 @@ def test_kept_variant_is_taken_only_for_the_same_overrides(tmp_path):
     (tmp_path / "variant.json").write_text("[1]")
     with pytest.raises(study.StudyError, match="garbled"):
         study.load_variant(tmp_path, "route", 2, {})
+
+
+# the document
+
+def test_route_table_gives_predicted_beside_simulated():
+    best = variant(1, (25.0, 20.0))
+    simulated = values(slew=(7.5, 4.6), line=79.7)
+    table, least, found = study.route_table(None, best, simulated, POINTS, TT, ROWS)
+    row = next(line for line in table.splitlines() if line.startswith("slew_rate"))
+    assert "25.0 / 7.50" in row and "20.0 / 4.60" in row
+    assert found["psrr_vss_mismatch"][1] == 79.7
+    assert "-0.4 %" in least
+    table, _, found = study.route_table(None, best, None, POINTS, TT, ROWS)
+    assert "25.0 / -" in table and found["slew_rate"][1] == 20.0
