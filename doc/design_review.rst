@@ -359,12 +359,12 @@ The predictions of nine figures, the listed misses of ``signoff/pending``, the s
      - A tie names the rising edge, which also carries the network's current.
      - ``tests/test_swing_slew.py`` (the rising gain -1 edge named at tt, where the boost acts on neither).
 
-The reviewer found sound: the edge directions of the slew model (a falling output through MO2, a rising one through MA1, MO1, MND and MNO and no faster than I7 / (CL + Cc)) against the netlist, the swing window 2 |A - A0| / (A0 (A + 2)) against the bench's reading, a gain that falls monotonically towards both rails at tt and at ss, 1.62 V, 125 C, the swing within -10.7 mV to +6.7 mV of the bench at all 63 points, the handling of signoff's exit codes and of ranges in bench output, the boost's excess current (1.78 uA), node capacitance (0.32 pF) and turn-on delays (60 ns to 614 ns) from the tables, and the figures of the sizing document that the stored runs hold. The reviewer did not check the boost study or its table, the overshoot at 50 kOhm against 10 kOhm, the widening of MA1 and MA2 against a simulation of MAT, or the distortion figure. In simulation at tt the diode node ``a1`` fell only to 1.03 V within the edge, against the 0.80 V at which the model turns the boost on, because the threshold source starts in triode; the turn-on delay is therefore an estimate that this review did not hold to a transient.
+The reviewer found sound: the edge directions of the slew model (a falling output through MO2, a rising one through MA1, MO1, MND and MNO and no faster than I7 / (CL + Cc)) against the netlist, the swing window ``2 |A - A0| / (A0 (A + 2))`` against the bench's reading, a gain that falls monotonically towards both rails at tt and at ss, 1.62 V, 125 C, the swing within -10.7 mV to +6.7 mV of the bench at all 63 points, the handling of signoff's exit codes and of ranges in bench output, the boost's excess current (1.78 uA), node capacitance (0.32 pF) and turn-on delays (60 ns to 614 ns) from the tables, and the figures of the sizing document that the stored runs hold. The reviewer did not check the boost study or its table, the overshoot at 50 kOhm against 10 kOhm, the widening of MA1 and MA2 against a simulation of MAT, or the distortion figure. In simulation at tt the diode node ``a1`` fell only to 1.03 V within the edge, against the 0.80 V at which the model turns the boost on, because the threshold source starts in triode; the turn-on delay is therefore an estimate that this review did not hold to a transient.
 
 Review of the slew change
 -------------------------
 
-The 63-point schematic run showed that the slew reading is bounded by the closed loop's linear step as well as by the slewing current, and the plan was changed and given to one reviewer who had no part in it (the plan's own review, findings 15 to 18). The tool answers each finding as the last column says, and the slew study (the next piece of work) answers the rest.
+The 63-point schematic run showed that the slew reading is bounded by the closed loop's linear step as well as by the slewing current, and the plan was changed and given to one reviewer who had no part in it (the plan's own review, findings 15 to 18). The tool and the slew study answer each finding as the last column says.
 
 .. list-table::
    :header-rows: 1
@@ -379,7 +379,7 @@ The 63-point schematic run showed that the slew reading is bounded by the closed
      - More folding current raises the bandwidth but costs the rejection rows at nominal, not through the gain alone: a probe with three times the folding current missed psrr_vdd at 31 of 63 points (65.75 dB at ss_rclow, 125 C, 1.62 V).
      - high
      - Nominal rejection tracks the gain times I_pair / I_fold, and every route of the study must show nominal psrr_vdd and psrr_vss at ss_rclow, 125 C, 1.62 V.
-     - the rejection rows of ``hasmo size`` at all 63 points with a 1 dB margin (a refusal), and the slew study, which runs each route in ngspice: not built.
+     - the rejection rows of ``hasmo size`` at all 63 points with a 1 dB margin (a refusal), and the slew study (Sizing, section Slew study), which ran the best variant of each route in ngspice at ss_rclow, 1.62 V, 125 C and five more points. At a slowest GBW near 27 MHz psrr_vdd read 69.9 dB (rebalanced Miller) and 86.4 dB (cascode compensation) there, and the faster boost at the committed bandwidth 100.7 dB.
    * - plan 16
      - The first stage cannot give more than its folding current: past it the folding node collapses, so a boost into the tail alone is capped near the folding current.
      - high
@@ -395,6 +395,63 @@ The 63-point schematic run showed that the slew reading is bounded by the closed
      - high
      - ``benches/openloop.sp`` reads the margin at the last falling crossing and prints 0 where the gain crosses 0 dB more than once; the nodal solve of the sizing reads 0 in the same case.
      - ``tests/test_bench_openloop.py`` (a loop with a gain bump reads 0, a plain two-pole loop its margin within 0.1 deg, a bump just under 0 dB its margin and one just over 0), ``tests/test_solvers.py`` (the crossing count of the nodal solve), and the committed design's gbw and phase_margin, equal at all 63 points with the old and the new bench.
+
+Review of the slew study
+------------------------
+
+The slew study's chosen route, the faster boost injected at the folding nodes (``designs/routes/fast_boost.toml``, variant v1 of Sizing, section Slew study), was given with the plan, the locked limits and the study to one reviewer who had no part in it. The reviewer ran ``signoff sim`` with the study's configuration of that variant, and decks and scripts of their own that include its netlists, with ngspice started with the ``.spiceinit`` that ``signoff sim`` writes. Those decks and scripts were scratch work and are not kept. The figures below are from those runs and from the study's stored runs. Every finding is open: the chosen route is sized again and closed on the schematic by the next piece of work, and its pending rows stay until then.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 26 26
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 1
+     - The route keeps the committed bandwidth, so its 10 mV step scaled to 1 V reads 15.25 V/us at ff_rchigh, 1.62 V, -40 C, 15.69 V/us at ff_rchigh, 1.62 V, 125 C and 16.35 V/us at ss, 1.62 V, 125 C. No boost can bring it to 30 V/us. The sizing has no check of the linear reading against the plan's 36 V/us, so none of the 323 refusals of the variant names it.
+     - high
+     - A refusal of a predicted linear reading under 36 V/us at any point, and the route at a slowest GBW of 26 MHz to 29 MHz with its phase margin and mismatch rows held (variants v2 to v4 of the study show what that costs today).
+     - the small-step slew runs of the study at six points (Sizing, section Slew study). The refusal of the linear reading: not built.
+   * - 2
+     - The boost makes the rising edges ring. A follower's 0.5 V rising edge overshoots by 162.8 mV at tt, 1.8 V, 27 C, 130.0 mV at ss_rclow, 1.62 V, 125 C, 115.9 mV at ff_rchigh, 1.62 V, 125 C and 72.4 mV at fs, 1.62 V, -40 C, and by 1.5 mV, 8.7 mV, 0.1 mV and 1.0 mV with the gates of MO1 and MO2 tied to vdd. At tt the current that MO1 puts into ``fa`` passes M11 into the diode of M15: ``x`` rises from 0.803 V to 1.182 V, and when the output has already passed 1.4 V at 20 ns M16 still sinks 35.5 uA against 8.19 uA at rest. The output peaks at 1.563 V at 26 ns, when ``x`` has come back to 0.779 V. At 18 ns (about 42 mV across the inputs) MO1 still carries 16.7 uA of its 34.6 uA peak. The falling edges, through MO2 and M12 into ``o1`` with no mirror, overshoot by 0.4 mV at tt and 49.8 mV at ss_rclow, 1.62 V, 125 C.
+     - high
+     - Inject the rising side's boost where no node of large swing lies in its path (a sink at ``o1`` or at ``m2n``), or size M15 and M16 so that the steered current moves ``x`` by less than about 100 mV, and set the threshold so that the boost lets go by 100 mV across the inputs.
+     - the slew bench at the six points of the study (0 V/us at five of them). A check of the swing of ``x`` with the pair and the boost steered, and the slew bench at all 63 points on the new sizes: not built.
+   * - 3
+     - With the pair fully steered (0.5 V across the inputs, ``o1`` held at rest) the first stage gives 18.9 uA and 22.3 uA into ``o1`` at fs, 1.62 V, -40 C, 24.0 uA and 25.4 uA at sf, 22.2 uA and 24.3 uA at tt and 16.5 uA and 18.5 uA at ff_rchigh, all at 1.62 V and -40 C, against the plan's 75 V/us times Cc, 69 uA, and under the 27.6 uA that 30 V/us takes. At sf, -40 C, ``fa`` sits at 1.549 V, and M9, MO1, M15 and M16 are out of saturation one way and M10 and MO2 the other. The steered current spans 16.5 uA to 62.5 uA (ss_rclow, 1.98 V, 125 C), 3.8 to 1 against the plan's 1.5 to 1, because the boost follows the bias current. The sizing's refusals for this variant fall at every supply (105 at 1.62 V, 110 at 1.8 V, 108 at 1.98 V).
+     - high
+     - The path from ``fa`` through M11 and M15 sized for the steered current, and a boost current that does not follow the bias current.
+     - the steered saturation check of ``hasmo size`` (which refuses the variant). A DC run with the pair steered at sf and fs, -40 C, 1.62 V against the model: not built.
+   * - 4
+     - The step model takes the boost as ideal and without memory, so it predicts 19.82 V/us at tt, 26.41 V/us at ss_rclow, 1.62 V, -40 C, 14.06 V/us at ff_rchigh, 1.62 V, 125 C, 13.73 V/us at ss, 1.62 V, 125 C and 13.48 V/us at fs, 1.62 V, -40 C where the bench reads 0 (overshoots of 32.6 % at tt and 14.5 % at fs). Its first stage's slewing current is 40.9 uA at tt against 32.9 uA simulated and 30.8 uA at sf, 1.62 V, -40 C against 24.0 uA, because it holds ``fa`` and ``fb`` at rest. Its turn-on estimate of 27 ns at fs, 1.62 V, -40 C misses the lag at ``x``: MO1 gives 10.1 uA at 2 ns and 19.9 uA at 6 ns, but M16 passes 8.8 uA, 20.9 uA and 29.0 uA into ``o1`` at 2 ns, 6 ns and 16 ns. No sizing input sets ``turn_on_ns``, so the turn-on check judges nothing.
+     - medium
+     - The node ``x`` and the folding nodes' headroom in the step model, and ``turn_on_ns = 3`` in the route's sizing input.
+     - ``hasmo predictions`` with its slew tolerance at the study's points and at sf and fs, -40 C: not built.
+   * - 5
+     - psrr_vss_mismatch, 79.22 dB in sample 4 of 30 at tt, is not the boost's. MO1 and MO2 carry at most 1.8e-14 A at rest in any sample, and cmrr, psrr_vdd and psrr_vss are the same in every sample with the gates of MO1 and MO2 tied to vdd.
+     - medium
+     - The core's mismatch: a larger pair current with a larger Cc, which lowers I_fold / I_pair, or more area in the mirror.
+     - the study's 30-sample rejection run at tt. The sizing's mismatch line mended against it, and the boost's current at rest in the samples as a test: not built.
+   * - 6
+     - A study run over some variants of a route (``--variants``) wrote a table that named the best of those few, and one table handed to this review named v4 (predicted PM 34.0 deg) as the best variant, not simulated, while the figures of v1 were only in its folder.
+     - medium
+     - A run over some variants writes no table and simulates nothing. The table is written only by a run over every variant of the routes it runs.
+     - ``tests/test_study.py`` (a run over one variant writes neither the table nor ``study.json`` and runs no simulation; a run over all of them names the best).
+   * - 7
+     - M7 carries 270.9 uA at tt against the plan's 510 uA, and the output's slewing bound is 32.4 V/us at ff_rchigh, 1.62 V, -40 C, above the row but well under the plan's 75 V/us.
+     - low
+     - M7 sized to the plan's budget row for the output edge, or a class-AB output.
+     - the output bound in ``predictions.csv``. The aim of M7 at the plan's budget: not built.
+   * - 8
+     - ngspice run on a copy of the stored deck of sample 4, without the ``.spiceinit`` that ``signoff sim`` writes (``ngbehavior=hsa``), reads psrr_vss 97.87 dB; with it, the recorded 79.22 dB. A deck of the project that calls ngspice directly draws other samples than the sign-off's.
+     - low
+     - Every deck of the project that draws mismatch samples loads the same settings as the sign-off, and the characterisation's pair Monte Carlo is checked against it.
+     - not built.
+
+The reviewer found sound: the boost off at rest in all 30 samples at tt with no small-signal row moving with it, the boost's polarity on both sides (``inp`` above ``inn`` pulls ``o1`` down through ``fa`` and the mirror), the gate node ``a1`` moving within about 2 ns at tt, the large-signal loop settling within 8.7 mV of a 0.5 V step at every point run with the boost removed, and the linear slew reading of the tool within about 5 % of ngspice at tt and at ff_rchigh, 1.62 V, -40 C. The reviewer did not check the boost's current at rest under mismatch away from tt or at 125 C, start-up, swing, the open-loop bench beyond the stored runs, the other 57 of the 63 points, any layout, or any of the fixes proposed.
 
 Run time against the plan
 -------------------------

@@ -537,7 +537,9 @@ No route meets every binding row at the study's points, and none keeps every bin
 - It keeps every other binding row that the committed design keeps, with the same bandwidth, the same phase margin (least 58.2 deg at ss_rclow, 1.62 V, 125 C) and rejection within 1 dB.
 - Its boost acts within the edge. At the slowest point it reads 10.0 V/us against 4.62 V/us for the committed design, two thirds of the linear reading there (15.2 V/us).
 - It no longer loads ``o1`` with the boost's mirror. With the mirror at L = 2 um that load kept p2 under the fastest GBW at any M6 current in the rebalanced Miller route (v3 to v6).
-- Its faults are in its sizing, not in its connections: the boost lets go late, so a rising edge overshoots by more than the bench's 10 % at five of the six points, and the folding sources and the boost outputs leave saturation with the pair and the boost fully steered at 1.62 V.
+- Its faults are known and lie within the route: the boost lets go late, so a rising edge overshoots by more than the bench's 10 % at five of the six points, and the folding sources, the boost outputs and the mirror leave saturation with the pair and the boost fully steered, at every supply.
+
+The review of the chosen route (Design review, section Review of the slew study) traced the overshoot to the mirror's diode node ``x``, which the boost's current into ``fa`` lifts by about 0.38 V at tt and which comes back too late, and found the steered first stage giving 16.5 uA to 25.4 uA into ``o1`` at -40 C and 1.62 V, under the 27.6 uA that 30 V/us takes across Cc. The reviewer's remedies (the rising side's boost injected where no node of large swing lies in its path, the path from ``fa`` sized for the steered current, a boost current that does not follow the bias current) are for the route's next sizing, with the phase margin and the mismatch rows held at a wider bandwidth.
 
 Its least margin over each binding row at the six points on the schematic (``signoff sim``, in ``doc/study/slew_study.rst``):
 

@@ -254,3 +254,29 @@ def test_route_table_gives_predicted_beside_simulated():
     assert "-0.4 %" in least
     table, _, found = study.route_table(None, best, None, POINTS, TT, ROWS)
     assert "25.0 / -" in table and found["slew_rate"][1] == 20.0
+
+
+def test_some_variants_write_no_table_and_run_no_simulation(tmp_path, monkeypatch):
+    path = write(tmp_path, STUDY.replace('["ff_rchigh", 1.62, -40]]',
+                                         '["ff_rchigh", 1.62, -40], ["ss", 1.62, 125]]'))
+
+    def sized(route, index, overrides, folder, *rest):
+        found = variant(index, (25.0 + index, 20.0 + index))
+        found.predicted = {name: {**table, "ss_1.62_125": table[COLD]}
+                           for name, table in found.predicted.items()}
+        return found
+
+    def never(*arguments):
+        raise AssertionError("simulated a subset of the variants")
+
+    monkeypatch.setattr(study, "size_variant", sized)
+    monkeypatch.setattr(study, "simulate", never)
+    monkeypatch.setattr(study, "binding_rows", lambda limits: ROWS)
+    monkeypatch.setattr(study.predict, "TYPICAL", ("tt", 1.8, 27.0))
+    out = tmp_path / "out"
+    report = study.run(path, out, LIMITS, indices=[2])
+    assert [entry["index"] for entry in report["routes"][0]["variants"]] == [2]
+    assert not (out / "study.json").exists() and not (out / "doc").exists()
+    report = study.run(path, out, LIMITS, reuse=True, simulate_best=False)
+    assert report["routes"][0]["best"] == 2
+    assert (out / "doc" / "slew_study.rst").is_file()

@@ -539,7 +539,7 @@ def run(study_path, out="build/study", limits="signoff/ota.limits.toml", tables=
                                       "refusals": variant.refusals, "least": least,
                                       "leasts": leasts(variant, study.points, typical)})
         entry["best"] = best.index if best else None
-        if best is not None:
+        if best is not None and not indices:
             folder = Path(out) / route.name / f"v{best.index}"
             simulated, commands = None, []
             kept = folder / "simulated.json"
@@ -566,6 +566,10 @@ def run(study_path, out="build/study", limits="signoff/ota.limits.toml", tables=
             print(table)
             print(least)
         report["routes"].append(entry)
+    # a table over some variants of a route would name a best variant that the others beat
+    if indices:
+        print("study: some variants only (--variants), so no table is written")
+        return report
     Path(out).mkdir(parents=True, exist_ok=True)
     (Path(out) / "study.json").write_text(json.dumps(report, indent=1) + "\n")
     print(f"study: {write_doc(study, report, out)}")
