@@ -221,27 +221,27 @@ CI runs each stage under a time-out of at least 1.5 times its wall time on two c
    * - ``make devices``
      - 163 s
      - 51 s
-     - 5 min
+     - 7 min
    * - ``make size``
      - 126 s
      - 85 s
-     - 4 min
+     - 7 min
    * - ``make netlist``
      - 0 s
      - 1 s
-     - 1 min
+     - 30 s
    * - ``make test-all`` (439 tests)
      - 120 s
      - 67 s
-     - 4 min
+     - 6 min
    * - ``make layout rings``
      - 4 s
      - 4 s
-     - 1 min
+     - 30 s
    * - ``make predictions``
      - 59 s
      - 59 s
-     - 2 min
+     - 4 min
    * - ``signoff run signoff/ota.toml``
      - 1207 s
      - 457 s
@@ -249,9 +249,11 @@ CI runs each stage under a time-out of at least 1.5 times its wall time on two c
    * - whole run, with the install of pytest, pytest-xdist, KLayout, NumPy and Matplotlib
      - 28 min 1 s
      - 12 min 6 s
-     - 51 min with 3 min for the install
+     - 59 min with 3 min for the install
 
 The slew reading's step model, added after these runs, took the sizing to 154 s and the tests to 144 s in a run of commit e0a1c78 pinned to two cores in the same way (29 min 29 s in all, the sign-off run 1221 s), within the time-outs, and left every schematic figure of the sign-off run as it was.
+
+The machine ran two to three times slower in a later session, with the same code: the sizing of commit c9a1246 took 7 min 18 s pinned to two cores while other runs used the other six, against 154 s before. A clean-clone run of commit e139ca4 pinned to four cores took 182 s for the device tables, 280 s for the sizing, 205 s for the tests, 140 s for the predictions and 1180 s for the sign-off run, and one of commit f3b8d3a on all 8 cores 118 s, 248 s, 177 s, 158 s and 1118 s. The time-outs of the devices, sizing, test and prediction stages were raised to the values in the table, so that they hold at the 8-core figures of that machine with room to spare, and the netlist and layout stages were cut to 30 s. At that speed a two-core run would not end within 60 min, which the sign-off stage alone would exceed.
 
 The sign-off run takes most of the time. Its spec check (the eight benches at 63 points and the 30 samples) took 946 s on two cores and 236 s on eight, and its fault runs 261 s and 221 s. Its share will grow with the post-layout runs of the top cell.
 
