@@ -603,7 +603,7 @@ The best reading of the study is 10.0 V/us, by the faster boost at ff_rchigh, 1.
 - At the committed bandwidth the closed loop's own step reads 15.2 V/us at the slowest point, so no boost can reach the row there (plan, section Slew rate).
 - At the bandwidth that the row needs (a slowest GBW near 27 MHz, so a fastest one near 47 MHz to 55 MHz), the poles of the folding nodes and of the mirror must move up, and shorter folding sources and mirror devices move them, but with less area the mismatch rows fall. The rebalanced Miller route shows the trade over its variants: with the mirror and the folding sources at L = 4 um PM fell to 24 deg, at L = 1 um and 2 um it reached 48.9 deg in ngspice but psrr_vss_mismatch fell to 68.3 dB, and no length between met both. psrr_vdd and psrr_vss at ss_rclow, 1.62 V, 125 C fell to 68 dB to 78 dB in every variant at that bandwidth, in the faster boost's too (v2 to v4). Cascode compensation reached the bandwidth with PM predicted at 56 deg or more, but in ngspice its loop gain crosses 0 dB three times at tt and at -40 C, which the open-loop bench reads as a PM of 0, and its mismatch rows fell to 66 dB to 80 dB.
 
-The nodal model does not show the gain bump of cascode compensation: it reads one crossing and 60 deg to 74 deg of PM at the points where ngspice finds three, so the sizing's PM rule cannot keep that route stable. Until the model sees the bump, that route cannot be sized.
+The nodal model does not show the gain bump of cascode compensation: it reads one crossing and 60 deg to 74 deg of PM at the points where ngspice finds three, so the sizing's PM rule cannot keep that route stable. Until the model sees the bump, that route cannot be sized. ``tests/test_study_bump.py`` holds the case at ss_rclow, 1.62 V, -40 C and at tt as a listed miss (an expected failure that fails the run once it passes), beside a case at ss_rclow, 1.62 V, 125 C where model and bench agree on one crossing.
 
 Each route sized and simulated is an attempt at the slew row (attempts 5 to 7 in section Slew attempts).
 
