@@ -501,7 +501,7 @@ Three more attempts came from the slew study (section Slew study), each a route 
 Slew study
 ----------
 
-The study takes the three routes of the plan (section Slew rate) and the committed design as a reference through the sizing and ngspice. ``python3 -m hasmo study designs/study.toml`` sizes each route's variants, each a set of overrides of the route's sizing input, by every check of the sizing at the 63 points. A refused variant is still written with its figures, so that the study shows how far it falls short. The best variant of each route is the one whose binding rows other than slew_rate all hold, then the one with the largest least margin over the binding rows, and a variant that every check passed ranks above a refused one. That variant's schematic is run through ``signoff sim`` at six points (tt, 1.8 V, 27 C, where the specification's ranges cross: ff_rchigh, 1.62 V, -40 C, the slowest GBW of the committed design; ss_rclow, 1.62 V, 125 C, the least PM and the worst rejection; the passives against the transistors at ss_rclow, -40 C and ff_rchigh, 125 C; and ss, 1.62 V, 125 C, the slowest GBW of the routes' sizings), and the rejection bench with 30 samples at tt. The 1.98 V points were not run.
+The study takes the three routes of the plan (section Slew rate) and the committed design as a reference through the sizing and ngspice. ``python3 -m hasmo study designs/study.toml`` sizes each route's variants, each a set of overrides of the route's sizing input, by every check of the sizing at the 63 points. A refused variant is still written with its figures, so that the study shows how far it falls short. The best variant of each route is the one whose binding rows other than slew_rate all hold, then the one with the largest least margin over the binding rows, and a variant that every check passed ranks above a refused one. That variant's schematic is run through ``signoff sim`` at six points (tt, 1.8 V, 27 C, where the specification's ranges cross: ff_rchigh, 1.62 V, -40 C, the slowest GBW of the committed design; ss_rclow, 1.62 V, 125 C, the least PM and the worst rejection; the passives against the transistors at ss_rclow, -40 C and ff_rchigh, 125 C; and ss, 1.62 V, 125 C, the slowest GBW of the routes' sizings), and the rejection bench with 30 samples at tt. The 1.98 V points were not run, and the startup row is not read by the study, since the sizing's start-up walk judges it for every variant.
 
 .. list-table::
    :header-rows: 1

@@ -131,19 +131,15 @@ def test_missing_or_garbled_compensation_fails(tmp_path, new, message):
 
 # the phase margin rule of a second stage without Rz
 @pytest.mark.parametrize("order", [1, -1])
-def test_least_margin_is_named_in_either_order(order):
-    rows = [(HOT, 60.0, 50.0), (COLD, 55.99, 50.0)][::order]
-    assert second_stage_miss(rows, 56.0, 37.89) == f"phase margin 55.99 deg under 56 deg at {COLD}"
-    rows = [(HOT, 56.0, 50.0), (COLD, 56.01, 50.0)][::order]
-    assert second_stage_miss(rows, 56.0, 37.89) is None
-
-
-@pytest.mark.parametrize("order", [1, -1])
-def test_slowest_edge_is_named_in_either_order(order):
-    rows = [(HOT, 60.0, 37.88), (COLD, 58.0, 40.0)][::order]
-    assert second_stage_miss(rows, 56.0, 37.89) == f"output edge 37.88 V/us under 37.89 V/us at {HOT}"
-    rows = [(HOT, 60.0, 37.89), (COLD, 58.0, 40.0)][::order]
-    assert second_stage_miss(rows, 56.0, 37.89) is None
+@pytest.mark.parametrize("past, inside, miss", [
+    ([(HOT, 60.0, 50.0), (COLD, 55.99, 50.0)], [(HOT, 56.0, 50.0), (COLD, 56.01, 50.0)],
+     f"phase margin 55.99 deg under 56 deg at {COLD}"),
+    ([(HOT, 60.0, 37.88), (COLD, 58.0, 40.0)], [(HOT, 60.0, 37.89), (COLD, 58.0, 40.0)],
+     f"output edge 37.88 V/us under 37.89 V/us at {HOT}"),
+])
+def test_least_margin_and_slowest_edge_are_named_in_either_order(order, past, inside, miss):
+    assert second_stage_miss(past[::order], 56.0, 37.89) == miss
+    assert second_stage_miss(inside[::order], 56.0, 37.89) is None
 
 
 def test_a_gain_bump_and_an_unread_margin_fail_the_rule():

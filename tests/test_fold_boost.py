@@ -20,8 +20,8 @@ ROUTE = ROOT / "designs" / "routes" / "fast_boost.toml"
 LIMITS = ROOT / "signoff" / "ota.limits.toml"
 TABLES = ROOT / "build" / "devices"
 SIZED = ROOT / "build" / "design" / "ota.json"
-# thin-oxide gate capacitance of the kit's 1.8 V devices, 4.1 nm of oxide
-OXIDE_F_PER_UM2 = 3.9 * 8.854e-12 / 4.1e-9 * 1e-12
+# gate capacitance of pfet_01v8, whose tt model gives toxe = 4.23 nm
+OXIDE_F_PER_UM2 = 3.9 * 8.854e-12 / 4.23e-9 * 1e-12
 
 
 def changed(tmp_path, *edits):
@@ -188,7 +188,6 @@ def test_turn_on_against_a_hand_calculation(folded):
     excess = op["boost"]["tail"] - op["boost"]["threshold"]
     hand = capacitance * swing / excess
     found = slew.turn_on(model, design, op)
-    print(f"\nturn-on {found.seconds * 1e9:.1f} ns from the tables, {hand * 1e9:.1f} ns by hand")
     assert 1 / 1.6 < found.seconds / hand < 1.6
 
 

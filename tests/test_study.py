@@ -212,14 +212,17 @@ def test_kept_simulation_is_taken_only_for_the_same_variant_and_points(tmp_path)
     found = study.Study(tmp_path, POINTS, 30, [])
     kept = tmp_path / "simulated.json"
     data = {"overrides": {"targets.cc_pf": 0.8}, "points": [list(p) for p in POINTS],
-            "samples": 30, "values": {"gbw": {TT: 20.0}}, "commands": ["signoff sim"]}
+            "samples": 30, "values": {"gbw": {TT: 20.0}}, "config": "v1/signoff.toml"}
     kept.write_text(json.dumps(data))
     same = study.Variant("route", 1, {"targets.cc_pf": 0.8})
-    assert study.load_simulated(kept, same, found) == ({"gbw": {TT: 20.0}}, ["signoff sim"])
+    assert study.load_simulated(kept, same, found) == ({"gbw": {TT: 20.0}}, "v1/signoff.toml")
     other = study.Variant("route", 1, {"targets.cc_pf": 0.5})
-    assert study.load_simulated(kept, other, found) == (None, [])
+    assert study.load_simulated(kept, other, found) == (None, None)
     fewer = study.Study(tmp_path, POINTS[:1], 30, [])
-    assert study.load_simulated(kept, same, fewer) == (None, [])
+    assert study.load_simulated(kept, same, fewer) == (None, None)
+    kept.write_text(json.dumps({**data, "config": ["signoff sim"]}))
+    with pytest.raises(study.StudyError, match="garbled"):
+        study.load_simulated(kept, same, found)
     kept.write_text(json.dumps({"overrides": {}}))
     with pytest.raises(study.StudyError, match="garbled"):
         study.load_simulated(kept, same, found)

@@ -182,15 +182,19 @@ def pick_points(predictions):
 def simulate(config, points, runs, jobs=1, benches=BENCHES, settings=()):
     """The benches through signoff sim at each point, each in runs/CORNER_VDD_TEMP, with the
     deck parameters of settings (NAME=VALUE); returns what they printed."""
-    output = []
-    extra = [word for setting in settings for word in ("--at", setting)]
-    for point in dict.fromkeys(points):
-        corner, vdd, temp = point
-        command = ["signoff", "sim", str(config), *benches, "--corner", corner, "--schematic",
-                   "--samples", "0", "--at", f"vdd={vdd:g}", "--at", f"temp={temp:g}", *extra,
-                   "--out", str(Path(runs) / point_key(point)), "-j", str(jobs)]
-        output.append(signoff_sim(command))
-    return "".join(output)
+    return "".join(signoff_sim(sim_command(config, benches, point, Path(runs) / point_key(point),
+                                           jobs, settings=settings))
+                   for point in dict.fromkeys(points))
+
+
+def sim_command(config, benches, point, out, jobs, samples=0, settings=()):
+    """signoff sim of the benches on the schematic at one point, with the deck parameters of
+    settings (NAME=VALUE) and the given count of mismatch samples."""
+    corner, vdd, temp = point
+    return ["signoff", "sim", str(config), *benches, "--corner", corner, "--schematic",
+            "--samples", str(samples), "--at", f"vdd={vdd:g}", "--at", f"temp={temp:g}",
+            *[word for setting in settings for word in ("--at", setting)],
+            "--out", str(out), "-j", str(jobs)]
 
 
 def signoff_sim(command, timeout=SIGNOFF_TIMEOUT):

@@ -743,6 +743,7 @@ class Result:
         self.checks["saturation"] = least
 
         resistances, poles, spares, leaks, rest = [], [], [], [], []
+        folded = design.topology.boost_at(FOLDING)
         typical = None
         for point, found in zip(sizer.points, sizer.over(design, sizer.points, balance=True)):
             if isinstance(found, ModelError):
@@ -761,7 +762,6 @@ class Result:
             eps, _ = epsilon(op, slopes, sigmas)
             spares.append((boost_spare(op, slopes, sigmas, eps), str(point)))
             leaks.append((op["startup"]["leak"], op["gen"]["current"], str(point)))
-            folded = design.topology.boost_at(FOLDING)
             if folded:
                 rest.append((sum(op["states"][name].id for name, _ in folded),
                              op["tail_current"], str(point)))

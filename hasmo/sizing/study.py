@@ -13,23 +13,13 @@ from .model import ModelError
 from .spec import DesignError, Limits, read_toml
 from .topology import TopologyError
 
-# figures of the table at each point: (name, bench, printed figure, unit)
-FIGURES = (
-    ("gbw", "openloop", "gbw_mhz", "MHz"),
-    ("phase_margin", "openloop", "pm_deg", "deg"),
-    ("slew_linear", "slew_small", "sr_scaled_vus", "V/us"),
-    ("slew_rate", "slew", "sr_vus", "V/us"),
-    ("psrr_vdd", "rejection", "psrr_vdd_db", "dB"),
-    ("psrr_vss", "rejection", "psrr_vss_db", "dB"),
-    ("cmrr", "rejection", "cmrr_db", "dB"),
-    ("output_swing", "swing", "vout_pp", "V"),
-    ("dc_gain", "openloop", "adm_db", "dB"),
-    ("power", "op", "power_uw", "uW"),
-)
+# the predicted figures in the table's order, with the bench and figure that simulate each
+ORDER = ("gbw", "phase_margin", "slew_linear", "slew_rate", "psrr_vdd", "psrr_vss", "cmrr",
+         "output_swing", "dc_gain", "power")
+FIGURES = tuple(next(figure for figure in predict.FIGURES if figure.name == name)
+                for name in ORDER)
 # rows judged under mismatch at the typical point, the least of the samples
 SAMPLED = (("cmrr", "cmrr_db"), ("psrr_vdd", "psrr_vdd_db"), ("psrr_vss", "psrr_vss_db"))
-BENCHES = ("openloop", "op", "rejection", "swing", "slew")
-SIGNOFF_TIMEOUT = 1200
 
 
 class StudyError(ValueError):
@@ -168,27 +158,28 @@ def load_variant(folder, route, index, overrides):
 
 
 def load_simulated(path, variant, study):
-    """The figures of an earlier simulation of the variant at the same points and samples,
-    or (None, []) where they differ."""
+    """The figures and configuration of an earlier simulation of the variant at the same
+    points and samples, or (None, None) where they differ."""
     try:
         data = json.loads(Path(path).read_text())
-        overrides, samples, values, commands = (data[key] for key in
-                                                ("overrides", "samples", "values", "commands"))
+        overrides, samples, values, config = (data[key] for key in
+                                              ("overrides", "samples", "values", "config"))
         points = [tuple(point) for point in data["points"]]
     except (ValueError, KeyError, TypeError):
         raise StudyError(f"{path} is garbled") from None
-    if not isinstance(values, dict) or not isinstance(commands, list):
+    if not isinstance(values, dict) or not isinstance(config, str):
         raise StudyError(f"{path} is garbled")
     same = overrides == variant.overrides and samples == study.samples and points == study.points
-    return (values, commands) if same else (None, [])
+    return (values, config) if same else (None, None)
 
 
 # judging
 
 def binding_rows(limits):
-    """(row, figure, bound, sense) of every row of the specification that is not a stretch
-    row and that the study reads: the rows at every point and the mismatch rows at tt."""
-    names = {name for name, *_ in FIGURES}
+    """(row, bound, sense) of every row of the specification that is not a stretch row and
+    that the study reads: the rows at every point and the mismatch rows at tt. The startup
+    row is not read; the sizing's start-up walk judges it for every variant."""
+    names = {figure.name for figure in FIGURES}
     sampled = {f"{name}_mismatch" for name, _ in SAMPLED}
     rows = []
     for name, spec in limits.specs.items():
@@ -309,23 +300,11 @@ def write_views(variant_folder, topology):
     for cell, names in ports.items():
         lines += ["[[cell]]", f'name = "{cell}"', 'layout = ""',
                   f'schematic = "{netlists.as_posix()}/{cell}.spice"', f'ports = "{names}"', ""]
-    for bench in BENCHES:
+    for bench in predict.BENCHES:
         lines += ["[[bench]]", f'name = "{bench}"', f'deck = "benches/{bench}.sp"', ""]
     config = folder / "signoff.toml"
     config.write_text("\n".join(lines))
     return config
-
-
-def signoff_sim(config, benches, point, samples, out, jobs, settings=()):
-    corner, vdd, temp = point
-    command = ["signoff", "sim", str(config), *benches, "--corner", corner, "--schematic",
-               "--samples", str(samples), "--at", f"vdd={vdd:g}", "--at", f"temp={temp:g}",
-               *[word for setting in settings for word in ("--at", setting)],
-               "--out", str(out), "-j", str(jobs)]
-    try:
-        return " ".join(command), predict.signoff_sim(command, SIGNOFF_TIMEOUT)
-    except predict.PredictionError as error:
-        raise StudyError(str(error)) from None
 
 
 def sampled_least(text, point, count):
@@ -358,33 +337,35 @@ def sampled_least(text, point, count):
 
 def simulate(variant_folder, topology, points, samples, jobs):
     """The benches at each point, the slew bench again with small steps, and the rejection
-    bench under mismatch at the typical point; {row: {point key: value}} and the commands."""
+    bench under mismatch at the typical point; {row: {point key: value}} and the signoff
+    configuration that ran them."""
     config = write_views(variant_folder, topology)
     runs = Path(variant_folder) / "sim"
-    values, commands = {}, []
-    for point in points:
-        key = predict.point_key(point)
-        command, text = signoff_sim(config, BENCHES, point, 0, runs / key, jobs)
-        commands.append(command)
-        parsed = predict.parse_sim(text, BENCHES)
-        command, text = signoff_sim(config, ("slew",), point, 0, runs / "small_step" / key, jobs,
-                                    predict.SMALL_STEP)
-        commands.append(command)
-        parsed.update(predict.parse_sim(text, ("slew",), {"slew": "slew_small"}))
-        for name, bench, printed, _ in FIGURES:
-            figures = parsed.get((bench, *point))
-            if figures is None or printed not in figures:
-                raise StudyError(f"{bench} printed no {printed} at {predict.where(point)}")
-            values.setdefault(name, {})[key] = figures[printed]
     typical = predict.TYPICAL
-    command, _ = signoff_sim(config, ("rejection",), typical, samples, runs / "mismatch", jobs)
-    commands.append(command)
+    mismatch = predict.sim_command(config, ("rejection",), typical, runs / "mismatch", jobs,
+                                   samples=samples)
+    try:
+        parsed = predict.parse_sim(predict.simulate(config, points, runs, jobs))
+        parsed.update(predict.parse_sim(
+            predict.simulate(config, points, runs / "small_step", jobs, ("slew",),
+                             predict.SMALL_STEP), ("slew",), {"slew": "slew_small"}))
+        predict.signoff_sim(mismatch)
+    except predict.PredictionError as error:
+        raise StudyError(str(error)) from None
+    values = {}
+    for point in points:
+        for figure in FIGURES:
+            found = parsed.get((figure.bench, *point))
+            if found is None or figure.printed not in found:
+                raise StudyError(f"{figure.bench} printed no {figure.printed} at "
+                                 f"{predict.where(point)}")
+            values.setdefault(figure.name, {})[predict.point_key(point)] = found[figure.printed]
     table = runs / "mismatch" / "spec" / "values.csv"
     if not table.is_file():
-        raise StudyError(f"{command} wrote no {table}")
+        raise StudyError(f"{' '.join(mismatch)} wrote no {table}")
     for name, value in sampled_least(table.read_text(), typical, samples).items():
         values[name] = {predict.point_key(typical): value}
-    return values, commands
+    return values, config.as_posix()
 
 
 # the table of doc/sizing, section Slew study
@@ -411,10 +392,11 @@ def route_table(route, variant, simulated, points, typical, rows):
     where they were run."""
     from ..devices.report import rst_table
 
-    units = {name: unit for name, _, _, unit in FIGURES}
+    units = {figure.name: figure.unit for figure in FIGURES}
     simulated = simulated or {}
     body = []
-    for name, _, _, unit in FIGURES:
+    for figure in FIGURES:
+        name, unit = figure.name, figure.unit
         cells = []
         for point in points:
             key = predict.point_key(point)
@@ -478,7 +460,7 @@ def write_doc(study, report, out):
                       f"{refused[0]}.", ""]
         if entry.get("config"):
             lines += [f"Best variant v{entry['best']}, predicted by the sizing and simulated by "
-                      f"``signoff sim {entry['config']} {' '.join(BENCHES)} --corner CORNER "
+                      f"``signoff sim {entry['config']} {' '.join(predict.BENCHES)} --corner CORNER "
                       "--schematic --samples 0 --at vdd=VDD --at temp=TEMP`` at each point, the "
                       "slew bench again with ``--at swing=0.01 --at rise=0.01`` for the linear "
                       f"reading, and the rejection bench with ``--samples {study.samples}`` at "
@@ -498,6 +480,7 @@ def write_doc(study, report, out):
 def run(study_path, out="build/study", limits="signoff/ota.limits.toml", tables="build/devices",
         jobs=1, pending="signoff/pending", names=None, reuse=False, simulate_best=True,
         indices=None):
+    from .size import override
     from .topology import named_by
 
     study = read_study(study_path, limits)
@@ -541,26 +524,24 @@ def run(study_path, out="build/study", limits="signoff/ota.limits.toml", tables=
         entry["best"] = best.index if best else None
         if best is not None and not indices:
             folder = Path(out) / route.name / f"v{best.index}"
-            simulated, commands = None, []
+            simulated, config = None, None
             kept = folder / "simulated.json"
             if simulate_best and reuse and kept.is_file():
-                simulated, commands = load_simulated(kept, best, study)
+                simulated, config = load_simulated(kept, best, study)
             if simulate_best and simulated is None:
                 data = read_toml(route.design)
                 for key, value in best.overrides.items():
-                    if key == "topology":
-                        data["topology"] = value
+                    override(data, key, value, route.design)
                 topology = named_by(route.design, data)
-                simulated, commands = simulate(folder, topology, study.points, study.samples,
-                                               jobs)
+                simulated, config = simulate(folder, topology, study.points, study.samples,
+                                             jobs)
                 kept.write_text(json.dumps({"overrides": best.overrides, "points": study.points,
                                             "samples": study.samples, "values": simulated,
-                                            "commands": commands}, indent=1) + "\n")
+                                            "config": config}, indent=1) + "\n")
             table, least, found = route_table(route, best, simulated, study.points, typical,
                                               rows)
-            entry.update(table=table, least=least, simulated=simulated, commands=commands,
+            entry.update(table=table, least=least, simulated=simulated, config=config,
                          predicted=best.predicted, lines=best.lines,
-                         config=(folder / "signoff.toml").as_posix() if commands else None,
                          margins={name: list(value) for name, value in found.items()})
             print(f"study: {route.name}: best v{best.index}")
             print(table)
