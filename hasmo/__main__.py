@@ -68,6 +68,11 @@ def study(args):
 
 
 def predictions(args):
+    if args.all_points:
+        from .sizing.all_points import run as compare
+
+        return compare(args.predictions, args.values, args.limits, args.pending)
+
     from .sizing.predict import run
 
     return run(args.predictions, args.limits, args.config, args.out, args.runs, args.jobs,
@@ -154,7 +159,13 @@ def main(argv=None):
                          help="signoff sim folders, one for each point, emptied by signoff")
     compare.add_argument("-j", "--jobs", type=int, default=os.cpu_count() or 1)
     compare.add_argument("--pending", default="signoff/pending",
-                         help="rows hasmo:predict:ota:FIGURE/CORNER_VDD_TEMP list the misses")
+                         help="rows hasmo:predict:ota:FIGURE/CORNER_VDD_TEMP list the misses, "
+                              "FIGURE/all_points those of --all-points")
+    compare.add_argument("--all-points", action="store_true",
+                         help="no simulation: the predictions against the schematic values of "
+                              "the sign-off run at every point of the limits")
+    compare.add_argument("--values", default="build/signoff/ota/spec/values.csv",
+                         help="the sign-off run's values, read with --all-points")
     compare.set_defaults(run=predictions)
 
     rings = commands.add_parser("check-rings", help="guard-ring check of a GDS cell")

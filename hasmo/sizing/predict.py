@@ -22,6 +22,8 @@ BENCHES = ("openloop", "op", "rejection", "swing", "slew")
 SMALL_STEP = ("swing=0.01", "rise=0.01")
 # rows of signoff/pending that list a figure whose prediction misses its tolerance
 LISTED = "hasmo:predict:ota:"
+# the point of a listed row that the comparison with the sign-off run's values reads
+ALL_POINTS = "all_points"
 COLUMNS = ("figure", "corner", "vdd", "temp", "value")
 SIGNOFF_TIMEOUT = 600
 
@@ -82,7 +84,8 @@ class Row:
     def shown_error(self):
         if self.figure.relative:
             return f"{self.error * 100:+.1f} %"
-        return f"{self.error:+.2f} {self.figure.unit}"
+        digits = 4 if self.figure.unit == "V" else 2
+        return f"{self.error:+.{digits}f} {self.figure.unit}"
 
     def miss(self):
         return (f"{self.figure.name} at {where(self.point)} ({self.label}): schematic "
@@ -107,6 +110,18 @@ def grid(limits):
 # predictions.csv of python3 -m hasmo size
 
 def read_predictions(path, points):
+    values = read_predicted(path)
+    lacking = [f"{figure.name} at {where(point)}" for figure in FIGURES for point in points
+               if point not in values.get(figure.name, {})]
+    if lacking:
+        more = f" and {len(lacking) - 3} more" if len(lacking) > 3 else ""
+        raise PredictionError(f"{path} lacks {'; '.join(lacking[:3])}{more}")
+    return values
+
+
+def read_predicted(path):
+    """Every value of predictions.csv by figure and point, whatever figures and points it
+    holds."""
     path = Path(path)
     if not path.is_file():
         raise PredictionError(f"{path} is missing")
@@ -132,12 +147,6 @@ def read_predictions(path, points):
             if (corner, vdd, temp) in table:
                 raise PredictionError(f"{line}: {figure} at {where((corner, vdd, temp))} repeats")
             table[(corner, vdd, temp)] = value
-
-    lacking = [f"{figure.name} at {where(point)}" for figure in FIGURES for point in points
-               if point not in values.get(figure.name, {})]
-    if lacking:
-        more = f" and {len(lacking) - 3} more" if len(lacking) > 3 else ""
-        raise PredictionError(f"{path} lacks {'; '.join(lacking[:3])}{more}")
     return values
 
 
@@ -148,7 +157,8 @@ def point_key(point):
 
 def listed_misses(path):
     """The figures and points that signoff/pending lists as predictions that miss their
-    tolerance, one row each, keyed hasmo:predict:ota:FIGURE/CORNER_VDD_TEMP."""
+    tolerance, one row each, keyed hasmo:predict:ota:FIGURE/CORNER_VDD_TEMP, or
+    FIGURE/all_points for a miss somewhere among the sign-off run's points."""
     try:
         rows = pending_rows(path)
     except DesignError as error:
@@ -295,7 +305,7 @@ def judge(predictions, simulated, points, listed=frozenset()):
                 failures.append(f"{LISTED}{figure.name}/{point_key(point)} is listed in the "
                                 f"pending list, but {figure.name} is within its tolerance at "
                                 f"{where(point)}; its row must go")
-    judged = {point_key(point) for _, point in points}
+    judged = {point_key(point) for _, point in points} | {ALL_POINTS}
     for figure, point in sorted(listed):
         if point not in judged:
             failures.append(f"{LISTED}{figure}/{point} is listed in the pending list, but "
