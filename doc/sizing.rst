@@ -660,7 +660,9 @@ Predictions against the schematic
      - 694.8 against 704.6 uW, +1.4 %
      - 1045.4 against 1033.1 uW, -1.2 %
 
-Each cell gives the prediction, then the schematic, then the error. The linear reading holds, and the slew reading misses at all three points because the model's boost is ideal while the committed boost turns on 60 ns to 610 ns after the step (see Design review, finding 30), so the step model is an upper bound for this design. Against the figures of the ``signoff run`` of commit 0438422 at all 63 points (``build/signoff/ota/spec/values.csv`` beside ``predictions.csv``), the schematic differs from the prediction by -0.70 MHz to +0.47 MHz in GBW, -0.20 deg to +0.78 deg in phase margin, -0.10 dB to +0.28 dB in dc gain, -3.3 dB to +0.5 dB in cmrr, -2.7 dB to +20.2 dB in psrr_vdd, -1.1 dB to +5.7 dB in psrr_vss, -10.7 mV to +6.7 mV in output swing and -12 uW to +17 uW in power, and the slew model of that commit, with the boost's turn-on delay, by -14 % to -8 % where the bench reads a slope. The largest supply-rejection errors are at 1.98 V (sf at 125 C and ff_rchigh at 27 C), where the prediction is the lower; their cause is not traced. Only the three points above are part of CI.
+Each cell gives the prediction, then the schematic, then the error. The linear reading holds, and the slew reading misses at all three points because the model's boost is ideal while the committed boost turns on 60 ns to 610 ns after the step (see Design review, finding 30), so the step model is an upper bound for this design. Against the figures of the ``signoff run`` of commit 0438422 at all 63 points (``build/signoff/ota/spec/values.csv`` beside ``predictions.csv``), the schematic differs from the prediction by -0.70 MHz to +0.47 MHz in GBW, -0.20 deg to +0.78 deg in phase margin, -0.10 dB to +0.28 dB in dc gain, -3.3 dB to +0.5 dB in cmrr, -2.7 dB to +20.2 dB in psrr_vdd, -1.1 dB to +5.7 dB in psrr_vss, -10.7 mV to +6.7 mV in output swing and -12 uW to +17 uW in power, and the slew model of that commit, with the boost's turn-on delay, by -14 % to -8 % where the bench reads a slope. The largest supply-rejection errors are at 1.98 V (sf at 125 C and ff_rchigh at 27 C), where the prediction is the lower; their cause is not traced.
+
+``python3 -m hasmo predictions --all-points`` (``make predictions-all``) runs no simulation. It compares ``build/design/predictions.csv`` with the schematic values of the last sign-off run (``build/signoff/ota/spec/values.csv``) at every point of the limits, and CI runs it right after the sign-off run. A swept row of the limits is compared where its bench figure is one that the sizing predicts (the row that reads ``openloop.gbw_mhz`` against the gbw prediction, for example). The mismatch rows read the same bench figures over samples and are left out. For each figure it prints the worst error with its point and the count of points past the tolerance, with the errors and tolerances of the three-point comparison, and a slew reading of 0 V/us (an overshoot) counts as a miss. A figure past its tolerance at any point fails unless ``signoff/pending`` lists ``hasmo:predict:ota:FIGURE/all_points`` with a reason, in which case it is printed as a listed miss. Such a row fails once the figure is within tolerance at every point, or when the figure is no longer compared, so that it must leave the list. A missing file or column, an unreadable value, or a point that one file holds and the other lacks also fails. The linear slew reading and the two slewing bounds have no row in the sign-off run and are named as not compared.
 
 The pair is drawn with 24 fingers of 2 um where the sizing counts 12 of 4 um (see Layout), which moves the schematic's GBW by up to 3 % against the tables. The least GBW of the schematic (10.95 MHz at ff_rchigh, 1.62 V, -40 C) is not at the slowest point of the prediction.
 

@@ -19,6 +19,7 @@ hasmo sizes analog blocks on the SkyWater SKY130 process from gm/ID tables and d
 | `python3 -m hasmo size [designs/ota.toml]` | `build/design/ota.json` and `build/design/predictions.csv`, the sized OTA and cgm_bias with the predicted figure of every row at 63 points, the slew reading as the slew bench reads it with its linear reading and two slewing bounds among them; refuses a design that fails a check, described in Sizing. A slew reading under its row is written, with the miss printed, while `--pending` (`signoff/pending`) holds `ota:spec:slew_rate/schematic` |
 | `python3 -m hasmo netlist [--topology FILE]` | `build/netlist/ota.spice` and `build/netlist/cgm_bias.spice`, the schematics of the sized design with the connections of the description that `designs/ota.toml` names, or of FILE (`make schematics` copies them to `cells/`) |
 | `python3 -m hasmo predictions [-j N]` | the predicted gbw, phase margin, gain, rejection, swing, slew reading, linear slew reading (the slew bench with 10 mV steps) and power against the schematic in `signoff sim` at three points; fails past the plan's tolerances, except at the points that `signoff/pending` lists as `hasmo:predict:ota:FIGURE/CORNER_VDD_TEMP` |
+| `python3 -m hasmo predictions --all-points` | no simulation: `build/design/predictions.csv` against the schematic values of the last sign-off run (`build/signoff/ota/spec/values.csv`) at all 63 points, the worst error of each figure with its point, against the same tolerances; fails past them, except for the figures that `signoff/pending` lists as `hasmo:predict:ota:FIGURE/all_points` (`make predictions-all`, run by CI after the sign-off run) |
 | `python3 -m hasmo.sizing.reference check` | the sized design of `build/design` against `tests/cases/sized_reference.json` (ota.json within 0.1 %, the predictions at three points within 0.1 %, or 0.01 dB and 0.01 deg); `write` makes the reference from a build |
 | `python3 -m hasmo study [designs/study.toml] [-j N]` | the slew study: each route's variants sized by every check, the best of each route run through `signoff sim` at the study's points and under mismatch at tt, the table in `build/study/doc/slew_study.rst` (kept in `doc/study/`); `--reuse` keeps what an earlier run sized and simulated, described in Sizing, section Slew study |
 | `python3 -m hasmo.sizing.boost_study` | the slew bench on the schematic with the slew boost resized, for the attempts described in Sizing, section Slew attempts |
@@ -42,7 +43,7 @@ pytest, pytest-xdist, NumPy, Matplotlib and the KLayout module come from PyPI (`
 
 ## Status
 
-The device and passive tables are built from source in every CI run, and their extraction is described in Characterisation. The sizing tool sizes the OTA and its bias generator from those tables in every CI run, writes their schematics, and `hasmo predictions` holds its predictions to the schematic at three points. The sign-off run holds the schematic to every row of the specification at the 63 points and under 30 mismatch samples; slew_rate and psrr_vss_mismatch are missed on the schematic, and the top cells are not drawn yet (Sizing, sections Schematics and Slew attempts). The slew study chose the faster boost, injected at the folding nodes, as the route to build on, and shows the slew row out of reach with the three routes of the plan (Sizing, section Slew study).
+The device and passive tables are built from source in every CI run, and their extraction is described in Characterisation. The sizing tool sizes the OTA and its bias generator from those tables in every CI run, writes their schematics, and `hasmo predictions` holds its predictions to the schematic at three points, and to the sign-off run's schematic values at all 63 points. The sign-off run holds the schematic to every row of the specification at the 63 points and under 30 mismatch samples; slew_rate and psrr_vss_mismatch are missed on the schematic, and the top cells are not drawn yet (Sizing, sections Schematics and Slew attempts). The slew study chose the faster boost, injected at the folding nodes, as the route to build on, and shows the slew row out of reach with the three routes of the plan (Sizing, section Slew study).
 
 `signoff/pending` lists everything that is not met or not built yet, one row each, and CI prints it after every sign-off run. The matched cells `ota_pair`, `ota_mirror_n`, `ota_mirror_p` and `ota_cc` pass DRC, LVS and extraction. Each generator is also signed off at a second set of sizes (`tests/cases/alt_sizes.toml`, cells with the suffix `_alt`).
 
