@@ -5,7 +5,7 @@ MOS_CELLS = ota_pair ota_mirror_n ota_mirror_p
 ALT = tests/cases/alt_sizes.toml
 SIZED = build/design/ota.json
 
-.PHONY: all devices characterisation-doc size sizing-doc predictions netlist schematics layout cells rings signoff test test-all timings clean
+.PHONY: all devices characterisation-doc size sizing-doc predictions boost-rest netlist schematics layout cells rings signoff test test-all timings clean
 
 all: devices size netlist test-all layout rings signoff
 
@@ -24,6 +24,11 @@ build/design/ota.json:
 # the predicted gbw, phase margin, gain and power against the schematic in signoff sim
 predictions: build/design/ota.json
 	$(PYTHON) -m hasmo predictions -j $(JOBS)
+
+# the boost's output currents at rest at every point and sample against 1 % of the tail, and the
+# small-signal figures of the schematic with and without the boost, in signoff sim
+boost-rest:
+	$(PYTHON) -m hasmo boost-rest -j $(JOBS)
 
 # refresh the committed tables of doc/sizing after a change of the sizing
 sizing-doc: size

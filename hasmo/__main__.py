@@ -7,6 +7,7 @@ from .devices.extract import ExtractionError
 from .devices.lookup import TableError
 from .devices.mismatch import MismatchError
 from .devices.passives import PassiveError
+from .sizing.boost_rest import BoostRestError
 from .sizing.model import ModelError
 from .sizing.netlist import NetlistError
 from .sizing.predict import PredictionError
@@ -72,6 +73,12 @@ def predictions(args):
 
     return run(args.predictions, args.limits, args.config, args.out, args.runs, args.jobs,
                args.pending)
+
+
+def boost_rest(args):
+    from .sizing.boost_rest import run
+
+    return run(args.design, args.config, args.limits, args.out, args.jobs)
 
 
 def check_rings(args):
@@ -157,6 +164,17 @@ def main(argv=None):
                          help="rows hasmo:predict:ota:FIGURE/CORNER_VDD_TEMP list the misses")
     compare.set_defaults(run=predictions)
 
+    rest = commands.add_parser("boost-rest", help="the boost's output currents at rest at every "
+                               "point and sample, and the small-signal figures without the boost")
+    rest.add_argument("--design", default="designs/ota.toml",
+                      help="the sizing input whose topology names the boost outputs")
+    rest.add_argument("--config", default="signoff/ota.toml")
+    rest.add_argument("--limits", default="signoff/ota.limits.toml")
+    rest.add_argument("--out", default="build/boost_rest",
+                      help="configurations, the schematic without the boost and the runs")
+    rest.add_argument("-j", "--jobs", type=int, default=os.cpu_count() or 1)
+    rest.set_defaults(run=boost_rest)
+
     rings = commands.add_parser("check-rings", help="guard-ring check of a GDS cell")
     rings.add_argument("gds")
     rings.add_argument("cell", nargs="?")
@@ -169,7 +187,7 @@ def main(argv=None):
         return args.run(args)
     except (LayoutError, KitError, SpiceError, ExtractionError, PassiveError, MismatchError,
             TableError, ModelError, DesignError, NetlistError, PredictionError, StudyError,
-            OSError) as error:
+            BoostRestError, OSError) as error:
         print(f"hasmo {args.command}: {error}", file=sys.stderr)
         return 2
 
