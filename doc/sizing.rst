@@ -674,3 +674,55 @@ Predictions against ngspice
 A fresh review ran the written netlist of a design sized with the nodal solve in ngspice at all 63 points (see Design review, section Review of the nodal sizing). GBW was within 2.1 %, the phase margin within 0.17 deg and the dc gain within 0.51 dB at every point, and the generator's current within 1.6 %. The same review found the CMRR prediction 12 dB to 49 dB high and the supply rejection up to 6.4 dB high, because the operating point then held the pair currents equal and the cascodes at a fixed drain voltage. The balanced operating point above answers that, and the comparison with the schematic at all 63 points is in Predictions against the schematic.
 
 A 30-sample ``tt_mm`` run of that review's design gave psrr_vss 77.9 dB, psrr_vdd 80.6 dB and cmrr 87.0 dB in its worst samples. The present mismatch lines of that design would have been 77.1 dB, 83.1 dB and 79.6 dB, so the method refuses it. The 30-sample rows on the present design are not built.
+
+Boost at rest
+-------------
+
+At the quiescent point the slew boost must be off, so that its outputs neither add current to the first stage nor change its small-signal path. ``python3 -m hasmo boost-rest`` (``make boost-rest``) checks both on the schematic through ``signoff sim --schematic``.
+
+The testbench ``benches/boost_rest.sp`` places the OTA as a unity-gain follower at 0.9 V with CL = 3 pF, solves the operating point and prints the drain current of M5 (``i_m5_ua``), the drain current of each boost output (``i_mo2_ua``, ``i_mno_ua`` in the committed design) and ``boost_rest``, the sum of the outputs' current magnitudes over that of M5. The outputs are the devices under ``[boost]`` in the topology description that ``designs/ota.toml`` names, and their models are read from ``cells/ota.spice``. The command passes both to the deck as ngspice variables in the ``.spiceinit`` lines of its own signoff configuration (``build/boost_rest/with/signoff.toml``), so the deck needs no edit when the boost moves to other nodes. The deck is run at the 63 points and in 30 mismatch samples at tt, 1.8 V, 27 C. Every point and every sample must have a run whose log prints each value once and readably, with ``boost_rest`` within 0.1 % of the ratio of the printed currents, and every ``boost_rest`` must be under 0.01.
+
+The open-loop and rejection benches are then run at tt, 1.8 V, 27 C on the schematic and on a copy of it without the boost (``build/boost_rest/without/ota.spice``, with its own configuration beside it). The copy lacks MAT, MA1, MA2, MS1, MS2, MD1, MD2, MO1 and MO2, and MND and MNO where the design has them, and every other line is kept as it was. The dc gain, cmrr, psrr_vdd and psrr_vss must agree within 0.5 dB and the phase margin within 0.5 deg. GBW is printed for both and not judged. A missing tool, file, run or figure, a line that cannot be read and a time-out fail the command.
+
+On the committed design, ``make boost-rest JOBS=2`` at commit 964ad48 ran in 40 s on two cores, and the slow test that runs the same command took 33 s to 43 s over two runs. The largest ``boost_rest`` was 1.99e-4 at ff_rchigh, 1.62 V, 125 C, where MNO carried 1.59 nA, MO2 86 pA and M5 8.46 uA. It stayed under 2.1e-6 at every point at -40 C, under 3.8e-6 at 27 C and between 1.2e-4 and 2.0e-4 at 125 C, and the 30 samples read 1.10e-6 to 1.26e-6 (the largest in sample 17). The boost is therefore off at rest by a wide margin. The small-signal figures are these.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - with the boost
+     - without the boost
+     - difference
+     - verdict
+   * - dc_gain
+     - 113.70 dB
+     - 113.70 dB
+     - 0.00 dB
+     - pass
+   * - phase_margin
+     - 66.46 deg
+     - 68.17 deg
+     - +1.71 deg
+     - fail
+   * - cmrr
+     - 128.63 dB
+     - 128.50 dB
+     - -0.13 dB
+     - pass
+   * - psrr_vdd
+     - 113.78 dB
+     - 111.96 dB
+     - -1.82 dB
+     - fail
+   * - psrr_vss
+     - 108.54 dB
+     - 107.51 dB
+     - -1.03 dB
+     - fail
+   * - gbw
+     - 15.023 MHz
+     - 15.117 MHz
+     - +0.094 MHz
+     - not judged
+
+The command therefore fails on the committed design, on the phase margin and both supply rows. The outputs on ``o1`` cause the difference. With only MO2 and MNO taken out of the copy, the same benches read 68.16 deg, 111.96 dB and 107.51 dB. With MO2 alone taken out the phase margin read 67.86 deg, so most of its change comes from the capacitance of MO2's drain on ``o1``. With MNO alone taken out psrr_vdd and psrr_vss read 111.92 dB and 107.49 dB, so the sink mirror's output sets the change of the supply rows at 1 Hz, although it carries only about 10 pA at tt, 1.8 V, 27 C. The slow test of ``tests/test_boost_rest.py`` holds these three figures as listed misses, and it fails once one of them comes within its tolerance or another figure leaves it.
