@@ -6,7 +6,7 @@ XMP1 vbn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=4 nf=8 ad=9.28 as=9.28 pd=68
 XMP2 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=4 nf=8 ad=9.28 as=9.28 pd=68.64 ps=68.64
 XMPT vbnt vbp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16
 XMPM vbnm vbp vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=1 nf=8 ad=9.28 as=9.28 pd=68.64 ps=68.64
-XMNP vbpc vbn vss vss sky130_fd_pr__nfet_01v8 w=56 l=4 nf=14 ad=16.24 as=16.24 pd=120.12 ps=120.12
+XMNP vbpc vbn vss vss sky130_fd_pr__nfet_01v8 w=60 l=4 nf=15 ad=17.4 as=17.4 pd=128.7 ps=128.7
 XMDT vbnt vbnt vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMDM vbnm vbnm vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMDP vbpc vbpc vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58

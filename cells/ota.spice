@@ -10,19 +10,19 @@ XM11 x vbpc fa fa sky130_fd_pr__pfet_01v8 w=8 l=0.5 nf=2 ad=2.32 as=2.32 pd=17.1
 XM12 o1 vbpc fb fb sky130_fd_pr__pfet_01v8 w=8 l=0.5 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16
 XM13 x vbnm m1n vss sky130_fd_pr__nfet_01v8 w=20 l=1 nf=5 ad=5.8 as=5.8 pd=42.9 ps=42.9
 XM14 o1 vbnm m2n vss sky130_fd_pr__nfet_01v8 w=20 l=1 nf=5 ad=5.8 as=5.8 pd=42.9 ps=42.9
-XM6 out o1 vss vss sky130_fd_pr__nfet_01v8 w=44 l=1 nf=11 ad=12.76 as=12.76 pd=94.38 ps=94.38
-XM7 out vbp vdd vdd sky130_fd_pr__pfet_01v8 w=968 l=2 nf=242 ad=280.72 as=280.72 pd=2076.36 ps=2076.36
-XMAT at vbn vss vss sky130_fd_pr__nfet_01v8 w=28 l=4 nf=7 ad=8.12 as=8.12 pd=60.06 ps=60.06
-XMA1 a1 inp at vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16
-XMA2 a2 inn at vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16
-XMS1 a1 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16
-XMS2 a2 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16
-XMD1 a1 a1 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMD2 a2 a2 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMO1 nd a1 vdd vdd sky130_fd_pr__pfet_01v8 w=200 l=0.5 nf=50 ad=58 as=58 pd=429 ps=429
-XMO2 o1 a2 vdd vdd sky130_fd_pr__pfet_01v8 w=200 l=0.5 nf=50 ad=58 as=58 pd=429 ps=429
-XMND nd nd vss vss sky130_fd_pr__nfet_01v8 w=48 l=4 nf=12 ad=13.92 as=13.92 pd=102.96 ps=102.96
-XMNO o1 nd vss vss sky130_fd_pr__nfet_01v8 w=48 l=4 nf=12 ad=13.92 as=13.92 pd=102.96 ps=102.96
-XRZ o1 z vss sky130_fd_pr__res_high_po w=1.41 l=7.61
+XM6 out o1 vss vss sky130_fd_pr__nfet_01v8 w=36 l=1 nf=9 ad=10.44 as=10.44 pd=77.22 ps=77.22
+XM7 out vbp vdd vdd sky130_fd_pr__pfet_01v8 w=792 l=2 nf=198 ad=229.68 as=229.68 pd=1698.84 ps=1698.84
+XMAT at vbn vss vss sky130_fd_pr__nfet_01v8 w=80 l=4 nf=20 ad=23.2 as=23.2 pd=171.6 ps=171.6
+XMA1 a1 inp at vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=4 ad=4.64 as=4.64 pd=34.32 ps=34.32
+XMA2 a2 inn at vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=4 ad=4.64 as=4.64 pd=34.32 ps=34.32
+XMS1 a1 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 nf=5 ad=5.8 as=5.8 pd=42.9 ps=42.9
+XMS2 a2 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 nf=5 ad=5.8 as=5.8 pd=42.9 ps=42.9
+XMD1 a1 a1 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.3 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMD2 a2 a2 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.3 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMO1 nd a1 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.3 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMO2 fb a2 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.3 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMND nd nd vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.3 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMNO m2n nd vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.3 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XRZ o1 z vss sky130_fd_pr__res_high_po w=1.41 l=8.89
 Xcc z out ota_cc
 .ends ota

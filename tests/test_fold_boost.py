@@ -19,7 +19,9 @@ FOLD = ROOT / "designs" / "topology" / "folded_cascode_fold_boost.toml"
 ROUTE = ROOT / "designs" / "routes" / "fast_boost.toml"
 LIMITS = ROOT / "signoff" / "ota.limits.toml"
 TABLES = ROOT / "build" / "devices"
-SIZED = ROOT / "build" / "design" / "ota.json"
+# the sizes of the design before the slew study, written by python3 -m hasmo size
+# designs/routes/boost_at_o1.toml at commit 3b93eb9
+SIZED = ROOT / "tests" / "cases" / "sized_boost_at_o1.json"
 # gate capacitance of pfet_01v8, whose tt model gives toxe = 4.23 nm
 OXIDE_F_PER_UM2 = 3.9 * 8.854e-12 / 4.23e-9 * 1e-12
 
@@ -30,9 +32,8 @@ def changed(tmp_path, *edits):
 
 @pytest.fixture(scope="module")
 def folded():
-    """The committed sizes on the fold-boost topology, without the sink mirror, at tt."""
-    if not SIZED.is_file():
-        pytest.fail("build/design/ota.json is missing, make size builds it")
+    """The sizes of the boost into o1 on the fold-boost topology, without the sink mirror,
+    at tt."""
     sized = load_design(SIZED)
     devices = {name: device for name, device in sized.devices.items()
                if name not in ("MND", "MNO")}

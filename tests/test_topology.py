@@ -17,6 +17,7 @@ from cases.edits import edited
 
 ROOT = Path(__file__).resolve().parents[1]
 DESCRIPTION = ROOT / "designs" / "topology" / "folded_cascode_miller.toml"
+NAMED = ROOT / "designs" / "topology" / "folded_cascode_split_boost.toml"
 CASCODE = ROOT / "tests" / "cases" / "topology" / "cascode_compensation.toml"
 DESIGN = ROOT / "designs" / "ota.toml"
 LIMITS = ROOT / "signoff" / "ota.limits.toml"
@@ -42,7 +43,7 @@ def changed(tmp_path, old, new):
 # the description of the sized design
 def test_sizing_input_names_the_description(sized):
     found = topology.named_by(DESIGN)
-    assert found == topology.load(DESCRIPTION) == sized.topology
+    assert found == topology.load(NAMED) == sized.topology
     assert found.driver == "M6" and found.rz == ("o1", "z") and found.cc == ("z", "out")
     assert [name for name, _ in found.boost] == ["MO2", "MNO"]
     assert [cell.name for cell in found.cells] == ["ota_pair", "ota_mirror_p", "ota_mirror_n"]
@@ -150,16 +151,16 @@ def test_sizing_input_without_a_description_fails(tmp_path):
     with pytest.raises(TopologyError, match="names no topology"):
         Sizer(path, LIMITS, TABLES)
     path.write_text(DESIGN.read_text())
-    with pytest.raises(TopologyError, match="folded_cascode_miller.toml is missing"):
+    with pytest.raises(TopologyError, match=f"{NAMED.name} is missing"):
         Sizer(path, LIMITS, TABLES)
 
 
 def test_sizing_refuses_a_description_with_a_device_it_does_not_make(tmp_path):
     folder = tmp_path / "topology"
     folder.mkdir()
-    changed(folder, "# second stage\n",
-            '# second stage\nM8 = { drain = "out", gate = "vbp", source = "vdd", '
-            'body = "vdd" }\n').rename(folder / "folded_cascode_miller.toml")
+    edited(NAMED, folder, ("# second stage\n",
+                           '# second stage\nM8 = { drain = "out", gate = "vbp", source = "vdd", '
+                           'body = "vdd" }\n')).rename(folder / NAMED.name)
     path = tmp_path / "ota.toml"
     path.write_text(DESIGN.read_text())
     with pytest.raises(TopologyError, match="the design has no M8"):

@@ -28,9 +28,12 @@ UNITS = {"gbw": "MHz", "phase_margin": "deg", "dc_gain": "dB", "cmrr": "dB", "ps
          "power": "uW"}
 # boost current into the folding nodes at rest, over the tail current
 BOOST_LEAK = 0.01
-# the devices widened together when one of them has too little room with the boost steered;
-# a wider M13 would take room from itself, so the mirror line is left to set it
-GROWN = {"M11": ("M11", "M12"), "M12": ("M11", "M12"), "M15": ("M15", "M16"),
+# the devices widened together when one of them has too little room with the boost steered:
+# a folding source short of room widens the PMOS cascodes, which lowers its drain, and the
+# mirror's diode side widens the whole mirror, whose cascode line is then searched again
+MIRROR = ("M13", "M14", "M15", "M16")
+GROWN = {"M9": ("M11", "M12"), "M10": ("M11", "M12"), "M11": ("M11", "M12"),
+         "M12": ("M11", "M12"), "M13": MIRROR, "M15": MIRROR,
          "MO1": ("MD1", "MD2", "MO1", "MO2"), "MO2": ("MD1", "MD2", "MO1", "MO2")}
 # devices that the sizing makes only where the description has them
 OPTIONAL = ("MND", "MNO")
@@ -287,10 +290,16 @@ class Sizer:
             else "boost output into the sink mirror", 0.0)
         add("MO2", "p", out, mirror_l, "ota", f"boost output into {drives.get('MO2', 'o1')}",
             0.0)
-        gm_id, l = self.choice("mirror", "gm_id"), self.choice("mirror", "l")
+        # the sink mirror runs at the main mirror's density and length unless the input
+        # gives the boost its own sink length, at the boost diodes' density
+        sink_l = group(self.data, self.path, "boost").get("sink_l")
+        if sink_l is None:
+            gm_id, l = self.choice("mirror", "gm_id"), self.choice("mirror", "l")
+        else:
+            gm_id, l = mirror_gm_id, sink_l
         sink = width(excess * gain, self.density("n", gm_id, l, 0.3))
         add("MND", "n", sink, l, "ota", "boost sink mirror, diode", 0.0)
-        add("MNO", "n", sink, l, "ota", "boost sink from o1", 0.0)
+        add("MNO", "n", sink, l, "ota", f"boost sink from {drives.get('MNO', 'o1')}", 0.0)
 
         # start-up: a weak pull-up against a pull-down on vbn drives the injector
         add("MSU1", "p", FINGER_W, self.choice("startup", "pull_up_l"), "cgm_bias",
@@ -449,19 +458,17 @@ class Sizer:
     def boost_room(self, design, most=12):
         """Widens the devices that carry the folding current and the boost, and the boost
         outputs, a group at a time until each keeps its saturation margin with the pair and
-        the boost fully steered at the lowest supply. It stops where a device that it does not
+        the boost fully steered at every point. It stops where a device that it does not
         widen runs out of room, which the saturation check then names."""
         margin = self.target("saturation_margin_v")
-        points = self.search_points()
         for _ in range(most):
-            found = self.across(boosted_margins_at, design, points, margin)
+            found = self.across(boosted_margins_at, design, self.points, margin)
             worst = {}
-            for point, margins in zip(points, found):
+            for point, margins in zip(self.points, found):
                 for name, value in margins.items():
                     if name not in worst or value < worst[name][0]:
                         worst[name] = (value, point)
             short = [name for name, (value, _) in worst.items() if value < 0 and name in GROWN]
-            # a folding source out of room is named by the saturation check
             if not short or any(value < 0 and name not in GROWN
                                 for name, (value, _) in worst.items()):
                 return
@@ -470,6 +477,9 @@ class Sizer:
                     if name in design.devices:
                         fingers = design.devices[name].fingers
                         self.set_fingers(design, name, max(fingers + 1, round(fingers * 1.2)))
+            if any(GROWN[name] == MIRROR for name in short):
+                design.extra["line_margins"]["MPM"] = self.line_feed(
+                    design, "MPM", "mirror_stack", self.search_points())
             print("size: boost room: widened " + ", ".join(
                 f"{name} ({worst[name][0] * 1e3:.0f} mV at {worst[name][1]})" for name in short))
         name, (value, point) = min(worst.items(), key=lambda item: item[1][0])
@@ -477,8 +487,11 @@ class Sizer:
                           f"({value * 1e3:.0f} mV) after {most} widenings")
 
     def boost_gain(self, design):
-        """Boost mirror ratio for the slew target at the slowest point."""
-        target = self.choice("boost", "slew_vus")
+        """Boost mirror ratio for the slew target at the slowest point; without a target the
+        input's ratio is held."""
+        target = group(self.data, self.path, "boost").get("slew_vus")
+        if target is None:
+            return
         d = design.devices
         for _ in range(20):
             edge = min(figures["detail"]["first_edge"]

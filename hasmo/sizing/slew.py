@@ -23,8 +23,9 @@ OVERSHOOT = 0.1
 # o1 down, since the second stage inverts
 SIDES = {"inp": "sink", "inn": "source"}
 # the sign of a current into each node as it reaches o1: at fa it passes M11 into the
-# mirror, which pulls it from o1, and at fb it passes M12 into o1
-TOWARDS_O1 = {"fa": -1.0, "fb": 1.0}
+# mirror, which pulls it from o1, at fb it passes M12 into o1, and at m2n it takes the place
+# of current that M14 would draw from o1
+TOWARDS_O1 = {"fa": -1.0, "fb": 1.0, "m2n": 1.0}
 # a PMOS output sources current into its node and an NMOS one sinks it
 KIND_SIGN = {"p": 1.0, "n": -1.0}
 # each edge: circuit, the source that steps, its step and the output's step
