@@ -275,9 +275,5 @@ def test_boost_rest_on_the_committed_design(tmp_path, monkeypatch, capsys):
     largest = float(re.search(r"^largest boost_rest = (\S+) at ", printed, re.M).group(1))
     assert 0 < largest < LIMIT
     assert re.search(r"^gbw +\S+ MHz +\S+ MHz ", printed, re.M)
-    # listed misses, because the outputs on o1 move the phase margin by 1.7 deg and the
-    # supply rejection by 1 dB to 2 dB. A figure that comes within its tolerance must leave
-    # this list.
-    listed = {"phase_margin", "psrr_vdd", "psrr_vss"}
-    assert {line.split()[1] for line in failures} == listed
-    assert code == 1
+    assert not failures
+    assert code == 0
