@@ -37,5 +37,23 @@ let psrr_vss = db(adm / mag({$negative}.v(out)))
 echo "cmrr_db = $&cmrr"
 echo "psrr_vdd_db = $&psrr_vdd"
 echo "psrr_vss_db = $&psrr_vss"
+
+* signed gains at 1 Hz, real and imaginary parts, for the spread of the samples
+let differential_re = real({$differential}.v(out))
+let differential_im = imag({$differential}.v(out))
+let common_re = real({$common}.v(out))
+let common_im = imag({$common}.v(out))
+let vdd_re = real({$positive}.v(out))
+let vdd_im = imag({$positive}.v(out))
+let vss_re = real({$negative}.v(out))
+let vss_im = imag({$negative}.v(out))
+echo "differential_re = $&differential_re"
+echo "differential_im = $&differential_im"
+echo "common_re = $&common_re"
+echo "common_im = $&common_im"
+echo "vdd_re = $&vdd_re"
+echo "vdd_im = $&vdd_im"
+echo "vss_re = $&vss_re"
+echo "vss_im = $&vss_im"
 .endc
 .end

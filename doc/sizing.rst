@@ -428,25 +428,39 @@ Where the outputs settle without overshoot the slew bench reads 4.62 V/us to 10.
 Mismatch lines against samples
 ------------------------------
 
-The sizing's lines at 3.5 sigma against the worst of the 30 samples of the same run:
+``python3 -m hasmo mismatch-draw --samples 100 --seed 20261226`` (``hasmo/sizing/sampled.py``) is the second route of the mismatch lines. It runs the rejection bench through ``signoff sim`` at tt, 1.8 V, 27 C with that count of samples and that seed, so that the sign-off's own start-up file draws them, and reads the run without mismatch and every sample. The bench prints the real and imaginary parts of the differential, common-mode and supply gains at 1 Hz beside its three figures. These have no row, and the sign-off judges the same rows with them as without. For each row the command reports the worst sample and the count under the row, from the sign-off's values of the samples, and the samples' line
+
+    20 log10(|A_dm| / (|A| + 3.5 sigma))
+
+where A_dm and A are the differential gain and the row's gain of the run without mismatch, and sigma is the spread of the samples' complex gains about their mean. It writes ``build/mismatch/samples.json``, and it fails on a missing run, a sample without a value, a line that cannot be read or a ``signoff sim`` run past its time-out (600 s). The 100 samples took 41 s on two cores.
+
+On the committed design the command gave the figures below, kept in ``tests/cases/mismatch_draw/samples_tt.json``, beside the sizing's lines (see Mismatch lines).
 
 .. list-table::
    :header-rows: 1
 
    * - row
-     - line
+     - samples' line
      - worst sample
+     - under 80 dB
+     - sizing's line
    * - cmrr_mismatch
+     - 85.20 dB
+     - 87.29 dB (sample 612260061)
+     - 0
      - 82.5 dB
-     - 91.0 dB
    * - psrr_vdd_mismatch
+     - 77.20 dB
+     - 79.86 dB (sample 612260095)
+     - 1
      - 83.8 dB
-     - 81.8 dB
    * - psrr_vss_mismatch
+     - 74.84 dB
+     - 77.05 dB (sample 612260061)
+     - 6
      - 82.0 dB
-     - 79.67 dB
 
-The worst psrr_vss sample lies 2.3 dB under the line, and psrr_vdd 2.0 dB, within the 3 dB that would make it a finding. The psrr_vss_mismatch row is missed on the schematic. The first attempt to meet it was the mirror M15, M16 at gm/ID 8 on L = 4 um and the refusal of supply lines under 80 dB (see Mismatch lines), which took the line from 77.1 dB to 82.0 dB. The next step is a generator whose current does not follow the supply, because the pair, the folding sources and the mirror each turn the generator's 7.4 %/V into a differential signal. In the sizing's line at tt the mirror M15, M16 holds 60 % of the variance of the vss gain, M11, M12 21 % and M9, M10 15 %. A second attempt, a scratch run of the model on the design of commit 0438422 (not kept), widened M15 and M16 from 4 um to 8 um and 16 um at L = 4 um: their sigma(dI/I) stayed at 0.93 % and 0.88 % against 0.92 %, since they run in strong inversion and L = 4 um is the longest length in the tables, while the psrr_vss line fell to 81.1 dB and 80.9 dB and the phase margin at ss_rclow, 1.62 V, 125 C to 55.9 deg and 53.1 deg. A longer mirror needs tables beyond L = 4 um or a stack of devices in series in ``ota_mirror_n``.
+The sizing's lines of psrr_vdd and psrr_vss lie 6.6 dB and 7.1 dB above the samples' lines, and the cmrr line 2.7 dB under, so the line is optimistic where the row is missed. The psrr_vss_mismatch row is missed on the schematic. The first attempt to meet it was the mirror M15, M16 at gm/ID 8 on L = 4 um and the refusal of supply lines under 80 dB (see Mismatch lines), which took the line from 77.1 dB to 82.0 dB. The next step is a generator whose current does not follow the supply, because the pair, the folding sources and the mirror each turn the generator's 7.4 %/V into a differential signal. In the sizing's line at tt the mirror M15, M16 holds 60 % of the variance of the vss gain, M11, M12 21 % and M9, M10 15 %. A second attempt, a scratch run of the model on the design of commit 0438422 (not kept), widened M15 and M16 from 4 um to 8 um and 16 um at L = 4 um: their sigma(dI/I) stayed at 0.93 % and 0.88 % against 0.92 %, since they run in strong inversion and L = 4 um is the longest length in the tables, while the psrr_vss line fell to 81.1 dB and 80.9 dB and the phase margin at ss_rclow, 1.62 V, 125 C to 55.9 deg and 53.1 deg. A longer mirror needs tables beyond L = 4 um or a stack of devices in series in ``ota_mirror_n``.
 
 Slew attempts
 -------------

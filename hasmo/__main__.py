@@ -9,7 +9,8 @@ from .devices.mismatch import MismatchError
 from .devices.passives import PassiveError
 from .sizing.model import ModelError
 from .sizing.netlist import NetlistError
-from .sizing.predict import PredictionError
+from .sizing.predict import SIGNOFF_TIMEOUT, PredictionError
+from .sizing.sampled import SampleError
 from .sizing.spec import DesignError
 from .sizing.study import StudyError
 from .devices.spice import SpiceError
@@ -72,6 +73,16 @@ def predictions(args):
 
     return run(args.predictions, args.limits, args.config, args.out, args.runs, args.jobs,
                args.pending)
+
+
+def mismatch_draw(args):
+    from .sizing.sampled import run
+
+    command = (f"python3 -m hasmo mismatch-draw --samples {args.samples} --seed {args.seed}"
+               + (f" --config {args.config}" if args.config != "signoff/ota.toml" else ""))
+    run(args.config, args.samples, args.seed, args.out, args.limits, args.design, args.jobs,
+        args.timeout, command)
+    return 0
 
 
 def check_rings(args):
@@ -157,6 +168,22 @@ def main(argv=None):
                          help="rows hasmo:predict:ota:FIGURE/CORNER_VDD_TEMP list the misses")
     compare.set_defaults(run=predictions)
 
+    sampled = commands.add_parser("mismatch-draw",
+                                  help="the rejection bench under mismatch in signoff sim, with "
+                                       "each row's worst sample and the line of the samples")
+    sampled.add_argument("--samples", type=int, default=100)
+    sampled.add_argument("--seed", type=int, default=20261226)
+    sampled.add_argument("--config", default="signoff/ota.toml")
+    sampled.add_argument("--limits", default="signoff/ota.limits.toml")
+    sampled.add_argument("--design", default="designs/ota.toml",
+                         help="sizing input whose mismatch_sigmas sets the line")
+    sampled.add_argument("--out", default="build/mismatch",
+                         help="samples.json, and signoff sim's folder sim, emptied by signoff")
+    sampled.add_argument("--timeout", type=float, default=SIGNOFF_TIMEOUT,
+                         help="seconds that the signoff sim run may take")
+    sampled.add_argument("-j", "--jobs", type=int, default=os.cpu_count() or 1)
+    sampled.set_defaults(run=mismatch_draw)
+
     rings = commands.add_parser("check-rings", help="guard-ring check of a GDS cell")
     rings.add_argument("gds")
     rings.add_argument("cell", nargs="?")
@@ -169,7 +196,7 @@ def main(argv=None):
         return args.run(args)
     except (LayoutError, KitError, SpiceError, ExtractionError, PassiveError, MismatchError,
             TableError, ModelError, DesignError, NetlistError, PredictionError, StudyError,
-            OSError) as error:
+            SampleError, OSError) as error:
         print(f"hasmo {args.command}: {error}", file=sys.stderr)
         return 2
 

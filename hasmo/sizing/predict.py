@@ -187,13 +187,15 @@ def simulate(config, points, runs, jobs=1, benches=BENCHES, settings=()):
                    for point in dict.fromkeys(points))
 
 
-def sim_command(config, benches, point, out, jobs, samples=0, settings=()):
+def sim_command(config, benches, point, out, jobs, samples=0, settings=(), seed=None):
     """signoff sim of the benches on the schematic at one point, with the deck parameters of
-    settings (NAME=VALUE) and the given count of mismatch samples."""
+    settings (NAME=VALUE) and the given count of mismatch samples, drawn with seed where one
+    is given."""
     corner, vdd, temp = point
     return ["signoff", "sim", str(config), *benches, "--corner", corner, "--schematic",
             "--samples", str(samples), "--at", f"vdd={vdd:g}", "--at", f"temp={temp:g}",
             *[word for setting in settings for word in ("--at", setting)],
+            *(["--seed", str(seed)] if seed is not None else []),
             "--out", str(out), "-j", str(jobs)]
 
 

@@ -19,6 +19,7 @@ hasmo sizes analog blocks on the SkyWater SKY130 process from gm/ID tables and d
 | `python3 -m hasmo size [designs/ota.toml]` | `build/design/ota.json` and `build/design/predictions.csv`, the sized OTA and cgm_bias with the predicted figure of every row at 63 points, the slew reading as the slew bench reads it with its linear reading and two slewing bounds among them; refuses a design that fails a check, described in Sizing. A slew reading under its row is written, with the miss printed, while `--pending` (`signoff/pending`) holds `ota:spec:slew_rate/schematic` |
 | `python3 -m hasmo netlist [--topology FILE]` | `build/netlist/ota.spice` and `build/netlist/cgm_bias.spice`, the schematics of the sized design with the connections of the description that `designs/ota.toml` names, or of FILE (`make schematics` copies them to `cells/`) |
 | `python3 -m hasmo predictions [-j N]` | the predicted gbw, phase margin, gain, rejection, swing, slew reading, linear slew reading (the slew bench with 10 mV steps) and power against the schematic in `signoff sim` at three points; fails past the plan's tolerances, except at the points that `signoff/pending` lists as `hasmo:predict:ota:FIGURE/CORNER_VDD_TEMP` |
+| `python3 -m hasmo mismatch-draw [--samples N] [--seed S] [-j N]` | the rejection bench at tt, 1.8 V, 27 C under N mismatch samples in `signoff sim` (100 and seed 20261226 by default), each row's worst sample, count under its row and 3.5 sigma line from the spread of the samples' gains in `build/mismatch/samples.json`, described in Sizing, section Mismatch lines against samples |
 | `python3 -m hasmo.sizing.reference check` | the sized design of `build/design` against `tests/cases/sized_reference.json` (ota.json within 0.1 %, the predictions at three points within 0.1 %, or 0.01 dB and 0.01 deg); `write` makes the reference from a build |
 | `python3 -m hasmo study [designs/study.toml] [-j N]` | the slew study: each route's variants sized by every check, the best of each route run through `signoff sim` at the study's points and under mismatch at tt, the table in `build/study/doc/slew_study.rst` (kept in `doc/study/`); `--reuse` keeps what an earlier run sized and simulated, described in Sizing, section Slew study |
 | `python3 -m hasmo.sizing.boost_study` | the slew bench on the schematic with the slew boost resized, for the attempts described in Sizing, section Slew attempts |
