@@ -145,11 +145,53 @@ Checks
 Mismatch lines
 --------------
 
-The mismatch line of each rejection row is taken at the typical point from the nodal solve. Each matched pair (M1 and M2, M9 and M10, M11 and M12, M13 and M14, M15 and M16) in turn gets a current offset of plus and minus 1 % on its second device, the pair split of the follower is solved again, and the slope of the common-mode and supply gains across the two is multiplied by that pair's sigma(dI/I). The parts add in quadrature, and 3.5 times their sum is added to the magnitude of the nominal gain. A design whose line is under its row is refused.
+The mismatch line of each rejection row is taken at the typical point from the nodal solve. Each matched pair (M1 and M2, M9 and M10, M11 and M12, M13 and M14, M15 and M16) in turn has the threshold of its second device moved by plus and minus 1 mV, the operating point and the pair split of the follower are solved again, and the slope of the common-mode and supply gains across the two is multiplied by the sigma of that pair's threshold difference, A / sqrt(W L). A is the slope that the pair mismatch table (``build/devices/mismatch.csv``) gives for that device type, sigma(dI/I) sqrt(W L) over gm/ID. The parts add in quadrature, and 3.5 times their sum is added to the magnitude of the nominal gain. A design whose line is under its row is refused.
 
-With a mirror of 4 by 2 um at gm/ID 12 the supply lines were 66 dB by the first version of this method, which scaled the small-signal parameters of one device at a fixed operating point, and 77 dB (psrr_vss) and 80 dB (cmrr) by the present one. The mirror now runs at gm/ID 8 on L = 4 um, which halves its sigma. The generator's current still moves by 7.4 %/V with the supply at tt, and each pair turns that into a differential signal, so a cascoded generator is the next step where the lines must rise further.
+The model reads a device with a moved threshold as the table's device at a gate voltage moved by the same amount, so at fixed voltages it carries another current, with the gm and gds of that current. This is how the kit's mismatch acts. Before the lines counted thresholds they moved the width of the second device by 1 %, which scales its current, gm and gds together. With a threshold offset a device in strong inversion changes its gm by less than half of its current change, so once the follower's loop has balanced the currents into ``o1``, a mismatched mirror or pair of folding sources passes a small signal with another ratio than its currents. Every branch current follows the supply through the generator (7.4 %/V at tt), and that part reaches ``o1`` as a differential current. A width offset keeps the two ratios equal and lost this term. It also gave the input pair parts that the kit does not have, because a threshold offset of M1 or M2 is an input offset that the loop takes up and leaves every current and gm as it was.
 
-Epsilon is the root sum of squares of sigma(dI/I) of the pair, of the folding sources scaled by I_fold / I_pair, and of the mirror scaled by its current over the pair's. Each sigma is gm/ID times A / sqrt(W L), where A is the slope that the pair mismatch table (``build/devices/mismatch.csv``) gives for that device type. In this kit's models the mismatch acts on the threshold alone, so the slope holds at every gm/ID.
+Every device's threshold was moved by 1 mV in turn in a scratch deck of the sign-off schematic (a source in series with each gate, at tt, 1.8 V, 27 C, not kept), and the slope of each gain was taken times that device's sigma from the table, A / sqrt(2 W L). The parts of the pairs at 1 sigma (magnitudes of the gains, V/V):
+
+.. list-table::
+   :header-rows: 1
+
+   * - devices
+     - common mode: width line, present line, ngspice
+     - vdd: width line, present line, ngspice
+     - vss: width line, present line, ngspice
+   * - M1, M2
+     - 2.55, 0, 0.00
+     - 4.42, 0, 0.00
+     - 1.87, 0, 0.00
+   * - M9, M10
+     - 5.74, 5.80, 4.21
+     - 1.82, 5.61, 7.02
+     - 3.92, 11.41, 11.23
+   * - M11, M12
+     - 2.19, 2.23, 2.88
+     - 6.88, 6.92, 7.77
+     - 4.70, 4.69, 4.89
+   * - M13, M14
+     - 0.16, 0.15, 0.11
+     - 0.64, 0.69, 0.71
+     - 0.80, 0.84, 0.81
+   * - M15, M16
+     - 7.57, 6.37, 4.76
+     - 0.37, 14.09, 16.28
+     - 7.95, 20.46, 21.04
+   * - the other 43 devices
+     - not counted, 0.01
+     - not counted, 0.06
+     - not counted, 0.05
+   * - root sum of squares
+     - 10.08, 8.90, 6.98
+     - 8.41, 16.64, 19.37
+     - 10.23, 23.86, 24.36
+
+The devices outside the pairs (the generator, the cascode lines, M5 and M5c, M6 and M7, the boost and the start-up devices) hold under 0.1 % of every variance, the largest being M6, MN1 and M5, so the lines leave them out. The sum of the parts of ngspice is within 8 % of the spread of 100 samples (7.55, 18.82 and 24.55, see Mismatch lines against samples), so the table's sigma fits these sizes and independent parts add in quadrature. The mirror M15, M16 holds 73 % of the variance of the vss gain and 71 % of the vdd gain in the present line, and the folding sources 23 % and 11 %.
+
+With a mirror of 4 by 2 um at gm/ID 12 the supply lines were 66 dB by the first version of this method, which scaled the small-signal parameters of one device at a fixed operating point. The mirror then moved to gm/ID 8 on L = 4 um, which halves its sigma. The generator's current still moves by 7.4 %/V with the supply at tt, so a generator whose current does not follow the supply is the next step where the supply lines must rise.
+
+Epsilon is the root sum of squares of sigma(dI/I) of the pair, of the folding sources scaled by I_fold / I_pair, and of the mirror scaled by its current over the pair's. Each sigma is gm/ID times A / sqrt(W L). In this kit's models the mismatch acts on the threshold alone, so the slope holds at every gm/ID.
 
 Sized design
 ------------
@@ -162,7 +204,7 @@ The device table and the predicted figures below were written by ``make sizing-d
 
 .. include:: sizing/checks.rst
 
-Every binding row but slew_rate is predicted to hold at every point. The closest are the cmrr and psrr_vss mismatch lines (82.5 dB and 82.0 dB against 80 dB) and the phase margin (57.65 deg against 55 deg). The slew reading is predicted at 17.99 V/us at tt and 11.97 V/us at its worst point (ss, 1.62 V, -40 C) against its 30 V/us row, even with the boost taken as ideal, and the linear reading at 23.62 V/us at tt and 15.78 V/us at its worst point (ff_rchigh, 1.62 V, 125 C). The closed loop's own step is too slow, so no boost can bring this design to the row (plan, section Slew rate). The design is written because the pending list holds the schematic row of slew_rate, and the sizing prints the miss (see Slew attempts). Power is a stretch row, and at 769 uW typical it is well above the plan's 450 uW budget, because the p2 rule drives M6 and M7 to 331 uA at the typical point.
+The tables were written while the mismatch lines moved widths (see Mismatch lines). By those lines every binding row but slew_rate is predicted to hold at every point, the closest being the cmrr and psrr_vss mismatch lines (82.5 dB and 82.0 dB against 80 dB) and the phase margin (57.65 deg against 55 deg). By the present lines the sizing refuses this design, with psrr_vdd at 78.0 dB and psrr_vss at 74.9 dB (see Mismatch lines against samples). The slew reading is predicted at 17.99 V/us at tt and 11.97 V/us at its worst point (ss, 1.62 V, -40 C) against its 30 V/us row, even with the boost taken as ideal, and the linear reading at 23.62 V/us at tt and 15.78 V/us at its worst point (ff_rchigh, 1.62 V, 125 C). The closed loop's own step is too slow, so no boost can bring this design to the row (plan, section Slew rate). The design is written because the pending list holds the schematic row of slew_rate, and the sizing prints the miss (see Slew attempts). Power is a stretch row, and at 769 uW typical it is well above the plan's 450 uW budget, because the p2 rule drives M6 and M7 to 331 uA at the typical point.
 
 Run time
 --------
@@ -277,10 +319,14 @@ Each kind of figure that the tool reports is recomputed at one point by ``tests/
      - ngspice of the written netlist at tt, 1.8 V, 27 C, loop closed at DC through 1 GH
      - GBW 3 %, PM 1.5 deg, gain 1 dB, rejection 3 dB
      - GBW 15.06 against 15.08 MHz, PM 66.31 against 66.32 deg, gain 113.5 against 113.6 dB, cmrr 130.3 against 130.3 dB, psrr_vdd 112.2 against 114.0 dB, psrr_vss 107.4 against 108.5 dB
-   * - mismatch lines
-     - slope of the common-mode and vss gains with M16 1 % wider and narrower, in ngspice
+   * - mismatch slopes
+     - slope of the common-mode and supply gains with the threshold of M16 or M10 moved by 1 mV either way, a source in series with its gate in ngspice of the flat netlist
      - 30 %
-     - 827 against 845 (common mode) and 866 against 1079 (vss), per unit dI/I
+     - M16: 5060 against 4782 (common mode), 11200 against 12110 (vdd), 16260 against 16890 (vss); M10: 12650 against 11500, 12220 against 13540, 24870 against 25040, per volt
+   * - mismatch lines
+     - the samples' lines of ``python3 -m hasmo mismatch-draw`` (100 samples, see Mismatch lines against samples)
+     - 1 dB, and the cmrr line under the samples' by at most 2 dB
+     - psrr_vss 74.86 against 74.84 dB, psrr_vdd 78.02 against 77.20 dB, cmrr 83.61 against 85.20 dB (an expected failure of the 1 dB case)
    * - R_SS
      - ngspice run of M5 and M5c alone at their line voltages and the tail node, at tt, 1.8 V, 27 C and at the point of the least R_SS
      - 25 %
@@ -434,7 +480,7 @@ Mismatch lines against samples
 
 where A_dm and A are the differential gain and the row's gain of the run without mismatch, and sigma is the spread of the samples' complex gains about their mean. It writes ``build/mismatch/samples.json``, and it fails on a missing run, a sample without a value, a line that cannot be read or a ``signoff sim`` run past its time-out (600 s). The 100 samples took 41 s on two cores.
 
-On the committed design the command gave the figures below, kept in ``tests/cases/mismatch_draw/samples_tt.json``, beside the sizing's lines (see Mismatch lines).
+On the committed design the command gave the figures below, kept in ``tests/cases/mismatch_draw/samples_tt.json``. The sizing's lines are those of the width offsets that the committed tables were written with (see Sized design) and those of the present method.
 
 .. list-table::
    :header-rows: 1
@@ -443,24 +489,30 @@ On the committed design the command gave the figures below, kept in ``tests/case
      - samples' line
      - worst sample
      - under 80 dB
-     - sizing's line
+     - sizing's line, width offsets
+     - sizing's line, present
    * - cmrr_mismatch
      - 85.20 dB
      - 87.29 dB (sample 612260061)
      - 0
      - 82.5 dB
+     - 83.61 dB
    * - psrr_vdd_mismatch
      - 77.20 dB
      - 79.86 dB (sample 612260095)
      - 1
      - 83.8 dB
+     - 78.02 dB
    * - psrr_vss_mismatch
      - 74.84 dB
      - 77.05 dB (sample 612260061)
      - 6
      - 82.0 dB
+     - 74.86 dB
 
-The sizing's lines of psrr_vdd and psrr_vss lie 6.6 dB and 7.1 dB above the samples' lines, and the cmrr line 2.7 dB under, so the line is optimistic where the row is missed. The psrr_vss_mismatch row is missed on the schematic. The first attempt to meet it was the mirror M15, M16 at gm/ID 8 on L = 4 um and the refusal of supply lines under 80 dB (see Mismatch lines), which took the line from 77.1 dB to 82.0 dB. The next step is a generator whose current does not follow the supply, because the pair, the folding sources and the mirror each turn the generator's 7.4 %/V into a differential signal. In the sizing's line at tt the mirror M15, M16 holds 60 % of the variance of the vss gain, M11, M12 21 % and M9, M10 15 %. A second attempt, a scratch run of the model on the design of commit 0438422 (not kept), widened M15 and M16 from 4 um to 8 um and 16 um at L = 4 um: their sigma(dI/I) stayed at 0.93 % and 0.88 % against 0.92 %, since they run in strong inversion and L = 4 um is the longest length in the tables, while the psrr_vss line fell to 81.1 dB and 80.9 dB and the phase margin at ss_rclow, 1.62 V, 125 C to 55.9 deg and 53.1 deg. A longer mirror needs tables beyond L = 4 um or a stack of devices in series in ``ota_mirror_n``.
+The present lines of psrr_vss and psrr_vdd lie 0.02 dB and 0.82 dB above the samples' lines, and ``tests/test_nodal.py`` holds them within 1 dB of the kept result. The cmrr line lies 1.59 dB under the samples', on the safe side, and the test holds it under the samples' line by at most 2 dB, with its 1 dB case as an expected failure. Nearly all of the common-mode parts come from the pair split that each mismatch causes, through the difference between the pair's gm and gds as they follow its current. The drawn pair has 24 fingers of 2 um where the tables have 4 um (see Predictions against the schematic), and ngspice bins a device by its finger width, so the pair's gm and gds follow its current differently from the tables'. With the 4 um fingers of the flat netlist ngspice gives the common-mode slope of M16 within 6 % of the model, and with the drawn pair 25 % under it.
+
+By the present lines the sizing refuses the committed design, with psrr_vdd at 78.0 dB and psrr_vss at 74.9 dB against 80 dB at tt, 1.8 V, 27 C. The 30 fixed samples of the sign-off run read psrr_vss 79.67 dB in sample 4, so the psrr_vss_mismatch row is missed on the schematic, and 6 of the 100 samples above are under 80 dB. The earlier attempts on this row (the mirror at gm/ID 8 on L = 4 um, and a mirror widened to 8 um and 16 um in a scratch run on the design of commit 0438422) were judged by the width offsets. The wider mirror also took the phase margin at ss_rclow, 1.62 V, 125 C to 55.9 deg and 53.1 deg, and a longer one needs tables beyond L = 4 um or a stack of devices in series in ``ota_mirror_n``. A generator whose current does not follow the supply is the next step, because the mirror and the folding sources turn its 7.4 %/V into a differential signal.
 
 Slew attempts
 -------------

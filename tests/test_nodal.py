@@ -5,9 +5,10 @@ from pathlib import Path
 import pytest
 
 from hasmo.devices.spice import DONE, model_library, run_deck
-from hasmo.sizing import checks, netlist, nodal
-from hasmo.sizing.design import load_design
+from hasmo.sizing import checks, netlist, nodal, sampled
+from hasmo.sizing.design import DEVICES, load_design
 from hasmo.sizing.model import Model
+from hasmo.sizing.size import mismatch_slope, threshold_sigma
 from hasmo.sizing.spec import Limits
 
 BOUNDS = {"cmrr": 80.0, "psrr_vdd": 80.0, "psrr_vss": 80.0}
@@ -43,16 +44,18 @@ TABLES = ROOT / "build" / "devices"
 LIMITS = ROOT / "signoff" / "ota.limits.toml"
 
 
-def open_loop_deck(design, point, stimulus, scale=None):
+def open_loop_deck(design, point, stimulus, shift=None):
     """The OTA with its loop closed at DC through 1 GH and opened above 1 mHz by 1 F from inn
     to the common-mode source; the small signal drives inp, both inputs, vdd or vss by one
-    volt. scale multiplies the widths of the named devices."""
+    volt. shift moves the thresholds of the named devices (V, in the sense of |VGS|) by a
+    source in series with the gate."""
     text = netlist.netlist(design, source="tests/test_nodal.py")
-    for name, factor in (scale or {}).items():
-        width = design.devices[name].w
-        text, count = re.subn(rf"^(X{name} .* w=){width:g} ", rf"\g<1>{width * factor:.6g} ",
-                              text, flags=re.M)
-        assert count == 1, f"no width of {name} to scale"
+    for name, volts in (shift or {}).items():
+        sign = -1 if design.devices[name].kind == "n" else 1
+        text, count = re.subn(rf"^(X{name} \S+ )(\S+)( .*)$",
+                              rf"\g<1>\g<2>_shifted\g<3>\nv{name}_shift \g<2>_shifted \g<2> "
+                              rf"{sign * volts:.6g}", text, flags=re.M)
+        assert count == 1, f"no gate of {name} to shift"
     ac = {"inp": "", "common": "", "vdd": "", "vss": ""}
     ac[stimulus] = " ac 1"
     return "\n".join([
@@ -90,8 +93,8 @@ def open_loop_deck(design, point, stimulus, scale=None):
     ])
 
 
-def run_stimulus(design, point, folder, stimulus, scale=None):
-    log = run_deck(open_loop_deck(design, point, stimulus, scale), folder, "ol")
+def run_stimulus(design, point, folder, stimulus, shift=None):
+    log = run_deck(open_loop_deck(design, point, stimulus, shift), folder, "ol")
     values = {}
     for line in log.read_text().splitlines():
         if line.startswith("result "):
@@ -140,25 +143,56 @@ def test_open_loop_against_ngspice(typical, tmp_path):
 
 
 @pytest.mark.slow
-def test_mismatch_slopes_against_ngspice(typical, tmp_path):
-    """The slope of the common-mode and vss gains with a current offset of the mirror, from
-    the nodal solve and from ngspice with M16 one per cent wider and narrower."""
+@pytest.mark.parametrize("name", ["M16", "M10"])
+def test_mismatch_slopes_against_ngspice(typical, tmp_path, name):
+    """The slope of the common-mode and supply gains with the threshold of the mirror or of a
+    folding source moved by 1 mV either way, from the nodal solve and from ngspice."""
     design, model, point, _ = typical
-    step = 1e-2
-    for stimulus in ("common", "vss"):
+    step = 1e-3
+    for stimulus in ("common", "vdd", "vss"):
         table, spice = [], []
         for sign in (1, -1):
-            shifted = nodal.offset(design, "M16", 1 + sign * step)
-            moved = model.operating_point(shifted, point, balance=True)
-            table.append(nodal.rejection(nodal.network(model, shifted, moved))[stimulus])
+            moved = nodal.shifted(design, name, sign * step)
+            found = model.operating_point(moved, point, balance=True)
+            table.append(nodal.rejection(nodal.network(model, moved, found))[stimulus])
             real, imaginary = run_stimulus(design, point, tmp_path / f"{stimulus}{sign}",
-                                           stimulus, {"M16": 1 + sign * step})["complex"]
+                                           stimulus, {name: sign * step})["complex"]
             spice.append(complex(real, imaginary))
         slope = abs(table[0] - table[1]) / (2 * step)
         simulated_slope = abs(spice[0] - spice[1]) / (2 * step)
-        print(f"\n{stimulus} gain per unit dI/I of M16: {slope:.4g} nodal, "
+        print(f"\n{stimulus} gain per volt of the threshold of {name}: {slope:.4g} nodal, "
               f"{simulated_slope:.4g} ngspice")
         assert slope == pytest.approx(simulated_slope, rel=0.3)
+
+
+# the sizing's lines against the samples of python3 -m hasmo mismatch-draw on the committed design
+SAMPLES = ROOT / "tests" / "cases" / "mismatch_draw" / "samples_tt.json"
+PAIR_FINGERS = ("the drawn pair has 2 um fingers and the tables 4 um ones, so its gm and gds "
+                "follow its current differently and the model's common-mode parts are 30 % high")
+
+
+@pytest.fixture(scope="module")
+def lines(typical):
+    design, model, _, op = typical
+    slopes = {kind: mismatch_slope(DEVICES[kind], TABLES) for kind in ("n", "p")}
+    found, _ = nodal.mismatch_lines(model, design, op,
+                                    lambda state: threshold_sigma(state, slopes), 3.5)
+    return found, sampled.read_summary(SAMPLES)
+
+
+@pytest.mark.slow
+@pytest.mark.parametrize("row", ["psrr_vss", "psrr_vdd", pytest.param(
+    "cmrr", marks=pytest.mark.xfail(strict=True, reason=PAIR_FINGERS))])
+def test_mismatch_line_within_a_decibel_of_the_samples(lines, row):
+    found, samples = lines
+    print(f"\n{row}: {found[row]:.2f} dB sizing, {samples[row].line_db:.2f} dB samples")
+    assert found[row] == pytest.approx(samples[row].line_db, abs=1.0)
+
+
+@pytest.mark.slow
+def test_cmrr_line_lies_under_the_samples(lines):
+    found, samples = lines
+    assert samples["cmrr"].line_db - 2.0 < found["cmrr"] < samples["cmrr"].line_db
 
 
 def test_phase_margin_floor_names_its_devices_and_unit():

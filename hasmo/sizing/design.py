@@ -22,6 +22,7 @@ class Device:
     role: str
     current: float = 0.0
     series: int = 1             # identical devices in series, gates and bodies common
+    threshold: float = 0.0      # threshold offset (V) of a mismatch line, in the sense of |VGS|
 
     @property
     def fingers(self):

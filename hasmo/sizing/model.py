@@ -124,7 +124,8 @@ class Model:
 
     # device states
     def state(self, device, point, *, vds, vsb=0.0, vgs=None, current=None):
-        key = (device.kind, device.w, device.l, device.series, point, vds, vsb, vgs, current)
+        key = (device.kind, device.w, device.l, device.series, device.threshold, point, vds,
+               vsb, vgs, current)
         found = self.states.get(key)
         if found is None:
             found = self.states[key] = self.solve_state(device, point, vds, vsb, vgs, current)
@@ -136,12 +137,15 @@ class Model:
         """The table's quantities scaled to the device, or the table's error."""
         if len(self.states) >= STATE_MEMORY:
             self.states.clear()
-        kwargs = {"vgs": vgs} if current is None else {"id_w": current / device.w}
+        # a threshold offset is read as the table's device at a gate voltage moved by it
+        shift = device.threshold
+        kwargs = {"vgs": vgs - shift} if current is None else {"id_w": current / device.w}
         try:
             values = self.tables.state(DEVICES[device.kind], corner=point.process,
                                        temp=point.temp, l=device.l, vds=vds, vsb=vsb, **kwargs)
         except ValueError as error:
             return error
+        values = dict(values, vgs=values["vgs"] + shift)
         # a series stack is taken as one device of the same length and 1/series of the width,
         # as in the long-channel limit
         scale = device.w / FINGER_W / device.series
@@ -176,7 +180,8 @@ class Model:
         """Beta multiplier: MN1 diode, MN2 (K times wider) over RB, PMOS mirror MP1, MP2."""
         d = design.devices
         key = (point, design.bias_resistor_l,
-               tuple((d[name].w, d[name].l) for name in ("MN1", "MN2", "MP1", "MP2")))
+               tuple((d[name].w, d[name].l, d[name].threshold)
+                     for name in ("MN1", "MN2", "MP1", "MP2")))
         if key not in self.cache:
             self.cache[key] = self.solve_generator(design, point)
         return self.cache[key]

@@ -190,28 +190,29 @@ def figures(model, design, op):
             "psrr_vss": 20 * math.log10(adm / abs(gains["vss"]))}
 
 
-def offset(design, name, factor):
-    """A copy of the design with one device's width, so its current at fixed voltages,
-    scaled by factor."""
+def shifted(design, name, volts):
+    """A copy of the design with one device's threshold moved by volts, so that it needs that
+    much more gate voltage for its current, as mismatch moves it."""
     devices = dict(design.devices)
-    devices[name] = replace(devices[name], w=devices[name].w * factor)
+    devices[name] = replace(devices[name], threshold=devices[name].threshold + volts)
     return replace(design, devices=devices)
 
 
-def mismatch_lines(model, design, op, sigmas_of, count, step=1e-2):
-    """Rejection under mismatch at count sigma. The second device of each pair carries a
-    current offset of +-step, the follower's pair split is solved again with it, and the
-    slope of each gain times the pair's sigma adds in quadrature on top of the nominal gain.
-    sigmas_of(state) gives a pair's sigma(dI/I); returns dB per figure and each pair's part."""
+def mismatch_lines(model, design, op, sigmas_of, count, step=1e-3):
+    """Rejection under mismatch at count sigma. The second device of each pair has its
+    threshold moved by +-step (V), the operating point and the follower's pair split are
+    solved again with it, and the slope of each gain times the sigma of the pair's threshold
+    difference adds in quadrature on top of the nominal gain. sigmas_of(state) gives that
+    sigma (V); returns dB per figure and each pair's part."""
     point = op["point"]
     nominal = rejection(network(model, design, op))
     parts = {name: {} for name in ("common", "vdd", "vss")}
     for first, second in PAIRS:
         gains = []
         for sign in (1, -1):
-            shifted = offset(design, second, 1 + sign * step)
-            moved = model.operating_point(shifted, point, balance=True)
-            gains.append(rejection(network(model, shifted, moved)))
+            moved = shifted(design, second, sign * step)
+            found = model.operating_point(moved, point, balance=True)
+            gains.append(rejection(network(model, moved, found)))
         sigma = sigmas_of(op["states"][second])
         for name in parts:
             slope = (gains[0][name] - gains[1][name]) / (2 * step)

@@ -698,6 +698,12 @@ def pair_sigma(state, slopes):
     return slopes[device.kind] * (state.gm / state.id) / math.sqrt(device.w * device.l)
 
 
+def threshold_sigma(state, slopes):
+    """sigma of the threshold difference of a pair (V)."""
+    device = state.device
+    return slopes[device.kind] / math.sqrt(device.w * device.l)
+
+
 def epsilon(op, slopes, sigmas):
     """The pair's current imbalance at the given sigma, with the folding sources and the
     mirror scaled by their currents over the pair's."""
@@ -814,7 +820,7 @@ class Result:
         self.refusals += found
         self.checks["epsilon"] = (eps, terms)
         lines, parts = nodal.mismatch_lines(model, design, op,
-                                            lambda state: pair_sigma(state, slopes), sigmas)
+                                            lambda state: threshold_sigma(state, slopes), sigmas)
         bounds = {name: sizer.limits.bound(f"{name}_mismatch") for name in lines}
         found, self.checks["rejection_lines"] = checks.least_over(
             [(name, value, str(sizer.nominal)) for name, value in lines.items()], bounds,
