@@ -157,7 +157,8 @@ def test_reading_under_the_row_is_written_as_a_listed_miss(tmp_path):
     readings = [("slew_rate", 12.0, "ff_rchigh, 1.62 V, -40 C")]
     refused, listed, _ = size.judge_slew(readings, 30.0, pending_list(tmp_path, LISTED))
     assert refused == [] and len(listed) == 1
-    assert "ff_rchigh, 1.62 V, -40 C" in str(listed[0])
+    key, miss = listed[0]
+    assert key == size.SLEW_PENDING and "ff_rchigh, 1.62 V, -40 C" in str(miss)
 
 
 def test_pending_row_of_another_item_does_not_list_the_miss(tmp_path):

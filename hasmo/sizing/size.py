@@ -39,6 +39,9 @@ GROWN = {"M9": ("M11", "M12"), "M10": ("M11", "M12"), "M11": ("M11", "M12"),
 OPTIONAL = ("MND", "MNO")
 # the pending row under which a slew reading under its row is written, with the miss printed
 SLEW_PENDING = "ota:spec:slew_rate/schematic"
+# the project's row under which supply rejection lines under their rows are written
+LINE_PENDING = "hasmo:draw:psrr_mismatch"
+SUPPLY_LINES = ("psrr_vdd", "psrr_vss")
 
 
 def width(current, density):
@@ -640,7 +643,20 @@ def judge_slew(readings, bound, pending):
     found, least = checks.least_over(readings, {"slew_rate": bound}, "as the slew bench reads it",
                                      "M1, M2, M6, M7, Cc and the boost", "V/us")
     if found and checks.listed(pending, SLEW_PENDING):
-        return [], found, least
+        return [], [(SLEW_PENDING, refusal) for refusal in found], least
+    return found, [], least
+
+
+def judge_lines(lines, bounds, point, pending):
+    """The rejection lines under mismatch against their rows: the refusals, the misses of the
+    supply lines written under the pending row LINE_PENDING, and the lines."""
+    found, least = checks.least_over([(name, value, point) for name, value in lines.items()],
+                                     bounds, "under mismatch")
+    supply = [refusal for refusal in found
+              if refusal.check.split()[0] in SUPPLY_LINES]
+    if supply and checks.listed(pending, LINE_PENDING):
+        return ([refusal for refusal in found if refusal not in supply],
+                [(LINE_PENDING, refusal) for refusal in supply], least)
     return found, [], least
 
 
@@ -835,10 +851,10 @@ class Result:
         lines, parts = nodal.mismatch_lines(model, design, op,
                                             lambda state: threshold_sigma(state, slopes), sigmas)
         bounds = {name: sizer.limits.bound(f"{name}_mismatch") for name in lines}
-        found, self.checks["rejection_lines"] = checks.least_over(
-            [(name, value, str(sizer.nominal)) for name, value in lines.items()], bounds,
-            "under mismatch")
-        self.refusals += found
+        refused, listed, self.checks["rejection_lines"] = judge_lines(
+            lines, bounds, str(sizer.nominal), sizer.pending)
+        self.refusals += refused
+        self.listed += listed
         self.checks["rejection_parts"] = parts
 
         # the rejection rows at every point, with a margin for the model's error
@@ -936,6 +952,9 @@ class Result:
             f"{eps * 100:.2f} % at {self.sizer.target('mismatch_sigmas'):g} sigma (sigma: "
             + ", ".join(f"{key} {term * 100:.3f} %" for key, term in terms.items()) + ")",
             *(f"{name} under mismatch: {value:.1f} dB at {sigmas:g} sigma at {point}"
+              + (f", under its row and listed in the pending list ({LINE_PENDING})"
+                 if any(key == LINE_PENDING and miss.check.startswith(name + " ")
+                        for key, miss in self.listed) else "")
               for name, (value, point) in c["rejection_lines"].items()),
             *(f"{name}: least {value:.1f} dB at {point}"
               for name, (value, point) in c["rejection"].items()),
@@ -943,7 +962,7 @@ class Result:
             "output swing: least {0:.3f} V at {1}".format(*c["output_swing"]["output_swing"]),
             "slew reading: least {0:.2f} V/us at {1}".format(*c["slew_rate"]["slew_rate"])
             + (f", under its row and listed in the pending list ({SLEW_PENDING})"
-               if self.listed else ""),
+               if any(key == SLEW_PENDING for key, _ in self.listed) else ""),
             "linear slew reading: least {0:.2f} V/us at {1}".format(*self.worst("slew_linear")),
             f"boost at rest: {c['boost'][0] * 1e9:.0f} nA below its threshold at {c['boost'][1]}",
             *self.boost_lines(),
@@ -1044,8 +1063,8 @@ def run(design_path, out="build/design", limits="signoff/ota.limits.toml",
             print(f"size: refused: {refusal}")
         if not keep_refused:
             return result, None
-    for miss in result.listed:
-        print(f"size: listed miss ({SLEW_PENDING} in {sizer.pending}): {miss}")
+    for key, miss in result.listed:
+        print(f"size: listed miss ({key} in {sizer.pending}): {miss}")
     out = Path(out)
     out.mkdir(parents=True, exist_ok=True)
     data = design_json(design, sizer.model, sizer.nominal)
