@@ -419,7 +419,7 @@ The slew study's chosen route, the faster boost injected at the folding nodes (`
      - The boost makes the rising edges ring. A follower's 0.5 V rising edge overshoots by 162.8 mV at tt, 1.8 V, 27 C, 130.0 mV at ss_rclow, 1.62 V, 125 C, 115.9 mV at ff_rchigh, 1.62 V, 125 C and 72.4 mV at fs, 1.62 V, -40 C, and by 1.5 mV, 8.7 mV, 0.1 mV and 1.0 mV with the gates of MO1 and MO2 tied to vdd. At tt the current that MO1 puts into ``fa`` passes M11 into the diode of M15: ``x`` rises from 0.803 V to 1.182 V, and when the output has already passed 1.4 V at 20 ns M16 still sinks 35.5 uA against 8.19 uA at rest. The output peaks at 1.563 V at 26 ns, when ``x`` has come back to 0.779 V. At 18 ns (about 42 mV across the inputs) MO1 still carries 16.7 uA of its 34.6 uA peak. The falling edges, through MO2 and M12 into ``o1`` with no mirror, overshoot by 0.4 mV at tt and 49.8 mV at ss_rclow, 1.62 V, 125 C.
      - high
      - Inject the rising side's boost where no node of large swing lies in its path (a sink at ``o1`` or at ``m2n``), or size M15 and M16 so that the steered current moves ``x`` by less than about 100 mV, and set the threshold so that the boost lets go by 100 mV across the inputs.
-     - the slew bench at the six points of the study (0 V/us at five of them). A check of the swing of ``x`` with the pair and the boost steered, and the slew bench at all 63 points on the new sizes: not built.
+     - the slew bench at all 63 points on the split boost, which draws the rising side's boost from ``m2n`` (Sizing, section Slew attempts, attempts 8 to 10). No edge overshoots in the spec run at commit 0164b49. A boost that lets go by 100 mV across the inputs: not built (Review of the split boost, finding 2).
    * - 3
      - With the pair fully steered (0.5 V across the inputs, ``o1`` held at rest) the first stage gives 18.9 uA and 22.3 uA into ``o1`` at fs, 1.62 V, -40 C, 24.0 uA and 25.4 uA at sf, 22.2 uA and 24.3 uA at tt and 16.5 uA and 18.5 uA at ff_rchigh, all at 1.62 V and -40 C, against the plan's 75 V/us times Cc, 69 uA, and under the 27.6 uA that 30 V/us takes. At sf, -40 C, ``fa`` sits at 1.549 V, and M9, MO1, M15 and M16 are out of saturation one way and M10 and MO2 the other. The steered current spans 16.5 uA to 62.5 uA (ss_rclow, 1.98 V, 125 C), 3.8 to 1 against the plan's 1.5 to 1, because the boost follows the bias current. The sizing's refusals for this variant fall at every supply (105 at 1.62 V, 110 at 1.8 V, 108 at 1.98 V).
      - high
@@ -434,7 +434,7 @@ The slew study's chosen route, the faster boost injected at the folding nodes (`
      - psrr_vss_mismatch, 79.22 dB in sample 4 of 30 at tt, is not the boost's. MO1 and MO2 carry at most 1.8e-14 A at rest in any sample, and cmrr, psrr_vdd and psrr_vss are the same in every sample with the gates of MO1 and MO2 tied to vdd.
      - medium
      - The core's mismatch: a larger pair current with a larger Cc, which lowers I_fold / I_pair, or more area in the mirror.
-     - the study's 30-sample rejection run at tt. The sizing's mismatch line mended against it, and the boost's current at rest in the samples as a test: not built.
+     - the study's 30-sample rejection run at tt, the sizing's mismatch lines mended against samples (Sizing, section Mismatch lines), and the boost at rest in the samples as a test (``python3 -m hasmo boost-rest``, ``tests/test_boost_rest.py``).
    * - 6
      - A study run over some variants of a route (``--variants``) wrote a table that named the best of those few, and one table handed to this review named v4 (predicted PM 34.0 deg) as the best variant, not simulated, while the figures of v1 were only in its folder.
      - medium
@@ -452,6 +452,58 @@ The slew study's chosen route, the faster boost injected at the folding nodes (`
      - not built.
 
 The reviewer found sound: the boost off at rest in all 30 samples at tt with no small-signal row moving with it, the boost's polarity on both sides (``inp`` above ``inn`` pulls ``o1`` down through ``fa`` and the mirror), the gate node ``a1`` moving within about 2 ns at tt, the large-signal loop settling within 8.7 mV of a 0.5 V step at every point run with the boost removed, and the linear slew reading of the tool within about 5 % of ngspice at tt and at ff_rchigh, 1.62 V, -40 C. The reviewer did not check the boost's current at rest under mismatch away from tt or at 125 C, start-up, swing, the open-loop bench beyond the stored runs, the other 57 of the 63 points, any layout, or any of the fixes proposed.
+
+Review of the split boost
+-------------------------
+
+The split boost at commit 0164b49 (Sizing, section Slew attempts, attempt 10) was given with the plan, the locked limits, the slew study and the sign-off's spec run to one reviewer who had no part in it. The reviewer's decks and scripts were scratch work and are not kept, and the figures below are from those runs. Findings 1 and 7 are fixed, and the others are open.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 26 26
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 1
+     - ``make predictions`` failed on that commit. Four ``hasmo:predict:ota`` rows of the pending list were within tolerance and had to leave it: slew_rate at tt, 1.8 V, 27 C (11.988 against 11.672 V/us), at ss, 1.62 V, 125 C (10.844 against 11.538 V/us) and at ff, 1.98 V, 27 C (17.424 against 16.34 V/us), and psrr_vdd at ff, 1.98 V, 27 C (116.22 against 115.94 dB). The reasons of ``ota:spec:slew_rate/schematic`` and ``ota:spec:psrr_vss_mismatch/schematic`` described the earlier design.
+     - medium
+     - The four rows removed, and the two reasons rewritten from the spec run.
+     - the CI stage of the predictions. Fixed.
+   * - 2
+     - The boost turns on with 40 mV to 90 mV across the inputs, under the plan's 100 mV. In a DC run with ``o1`` held the inp side gives 1.82 uA at +50 mV and 4.21 uA at +70 mV at ss_rclow, 1.98 V, 125 C, and 0.83 uA at +90 mV at fs, 1.62 V, -40 C. A 0.1 V follower step then overshoots by 15.8 % to 16.3 % at ss_rclow, 125 C (10.6 % to 10.9 % at ff, 125 C), and a 0.25 V step by 11.8 % at ss_rclow, 1.98 V, 125 C, against 6.7 % with the boost off and 8.1 % for a 10 mV step. The locked bench steps only 1 V and 0.5 V and reads no overshoot.
+     - medium
+     - A turn-on voltage of at least 100 mV at every point, by a higher threshold ratio or a threshold that does not scale with the PTAT tail, and a sizing check of it.
+     - a 0.1 V follower edge judged by the 10 % rule: not built.
+   * - 3
+     - Finding 3 of the slew study's review is still open. With 0.5 V across the inputs and ``o1`` held at rest, the current into ``o1`` is 7.93 uA down and 7.65 uA up at ff_rchigh, 1.62 V, -40 C, 14.43 uA and 13.71 uA at tt, and 26.52 uA and 24.84 uA at ss_rclow, 1.98 V, 125 C. 30 V/us across Cc (0.9236 pF) takes 27.7 uA, and the plan asks for 69 uA with a spread of at most 1.5 to 1. The boost's own share spreads 5 to 1 (MNO 2.75 uA at fs, -40 C, 13.7 uA at ss_rclow, 1.98 V, 125 C).
+     - high
+     - A boost current that does not follow the bias current.
+     - the slew row (pending). A refusal of a steered spread over 1.5: not built.
+   * - 4
+     - The sizing's steered saturation check does not see the sink path. The inp side's steered state names no boost output, since ``m2n`` is not a folding node, so M14, M16, MNO, MND, MO1, MA1 and MA2 are not judged steered. Steered at DC in ngspice, M16 at ss_rclow, 1.62 V, 125 C has a VDS of 0.4406 V against a vdsat of 0.4334 V, a 7 mV margin where the design asks for 20 mV, and MA1 at sf, 1.62 V, -40 C has 0.057 V against 0.068 V. On the bench's own edges at all 63 points M16's VDS sits under its vdsat for up to 41.25 ns on the gain -1 rising edge (ss, 1.62 V, 125 C). M14 never leaves saturation, and ``m2n`` falls no lower than 0.229 V.
+     - low to medium
+     - Judge these devices with ``m2n`` at its steered voltage, or give M16 a lower vdsat.
+     - not built.
+   * - 5
+     - The turn-on estimate misses the measured turn-on on both sides, and nothing judges it. The sizing gives 18.33 ns on the inn side at fs, 1.62 V, -40 C. In the transient MO2 reaches 50 % of its 2.11 uA peak at 8.3 ns (follower falling edge), and MNO reaches 50 % at 14.6 ns and 90 % at 17.7 ns (gain -1 rising edge), so the inp side is the slower. ``designs/ota.toml`` sets no ``turn_on_ns``.
+     - low
+     - Count the threshold source's triode current at rest and the lag at the boost tail's node, and set ``turn_on_ns``.
+     - not built.
+   * - 6
+     - The slew prediction is 8 % to 10 % optimistic at every -40 C point (6.572 against 5.974 V/us at ff_rchigh, 1.62 V, -40 C, 9.936 against 9.043 V/us at sf, 1.62 V, -40 C) and 9.2 % pessimistic at ss, 1.98 V, 125 C (11.175 against 12.199 V/us), because the step model's boost is ideal.
+     - low
+     - The boost's turn-on voltage and delay in the step model.
+     - ``make predictions-all``, within its 20 % at every point.
+   * - 7
+     - ``doc/sizing.rst`` described the earlier design: the threshold of 0.75, the Miller description, 769 uW and 17.99 V/us at tt, and the plan's 450 uW budget, which the plan's Budgets table no longer gives (it gives about 750 uA, 1.4 mW at 1.8 V).
+     - low
+     - The sections rewritten for the split boost.
+     - no check. Fixed in this revision.
+
+The reviewer found these sound. ``hasmo boost-rest`` passes, with its largest ratio 2.57e-5 at fs, 1.98 V, 125 C and 2.98e-7 over the 30 samples, and the small-signal rows within 0.04 dB and 0.048 deg of those without the boost. In 30 samples each at sf and fs, 1.98 V, 125 C and at ff_rchigh, 1.62 V, 125 C the boost at rest stays at or under 4.6e-5 of the tail. On the bench's 1 V and 0.5 V edges at all 63 points no edge overshoots by more than 6.85 % (the follower's rising edge at ss_rclow, 1.98 V, 125 C), and steps of 1.4 V and 0.7 V at the 125 C points do not either. The tool's steered currents are within about 5 % of ngspice and its linear reading within 4.6 %, and every figure of the three-point predictions passes. The reviewer did not check the cause of the psrr_vss_mismatch miss, start-up, swing beyond the prediction comparison, noise, distortion, the planted faults, the unit tests, any layout or extracted netlist, or whether the proposed fixes work.
 
 Run time against the plan
 -------------------------

@@ -28,7 +28,7 @@ Circuit
    * - Cc, Rz
      - MIM Miller capacitor with a ``res_high_po`` zero resistor from ``out`` to the first-stage output ``o1``
    * - MAT, MA1, MA2, MS1, MS2, MD1, MD2, MO1, MO2, MND, MNO
-     - slew boost. An auxiliary pair (MA1, MA2) on its own tail works against two threshold sources (MS1, MS2) of 0.75 of the boost tail. Only when one side takes more than that does its PMOS diode (MD1, MD2) conduct, and the excess is mirrored with a gain of MO over MD into ``o1``, directly (MO2) or through the sink mirror MND, MNO (MO1).
+     - slew boost. An auxiliary pair (MA1, MA2) on its own tail MAT, three times the main tail, works against two threshold sources (MS1, MS2) of 0.65 of the boost tail. Only when one side takes more than that does its PMOS diode (MD1, MD2, L = 0.3 um) conduct, and the excess is mirrored at a ratio of 1. On the inn side MO2 drives the folding node ``fb``, and its current passes M12 into ``o1``. On the inp side MO1 drives the sink mirror MND, MNO, and MNO draws from ``m2n``, the source of M14, so it pulls ``o1`` down through M14 without passing the mirror's diode node ``x``.
    * - MN1, MN2, MP1, MP2, RB
      - beta multiplier with K = 4, RB in the source of MN2, the PMOS mirror on top. MP2 is the diode that sets ``vbp`` and MN1 the diode that sets ``vbn``.
    * - MPT and MDT, MPM and MDM, MNP and MDP
@@ -36,7 +36,7 @@ Circuit
    * - MSU1, MSU2, MSU3
      - start-up: MSU1 (16 devices in series, gates on ``vss``) pulls ``su`` up with about 1 uA, MSU2 (gate on ``vbn``) pulls it down once the generator runs, and MSU3 (gate on ``su``) pulls ``vbp`` towards ``vss`` while ``su`` is high
 
-The connections of both cells are held in one description, ``designs/topology/folded_cascode_miller.toml``, which the sizing input names by its key ``topology``. It gives the ports of ``ota`` and ``cgm_bias``, the drain, gate, source and body of every device in each block, the resistors, the nodes of Cc and Rz, the first-stage output and the output, the node that each boost output drives, the supply branches and the matched cells of the schematic. The netlist writer and the nodal solve take every connection from it, and the model takes the capacitances on the first-stage output and the output, the driver, the supply branches and the nodes of the boost outputs, so a route that moves connections is another description. The operating point is still solved device by device by name, so a route with other devices also needs its own solve. ``python3 -m hasmo netlist --topology FILE`` writes the schematics of the sized design with another description. The routes of the slew study are such descriptions: ``designs/topology/folded_cascode_cascomp.toml`` (Cc from ``out`` to ``m2n``, the source of M14, and no Rz, where M6 and M7 grow until the nodal phase margin meets its row and allowance at every point instead of the p2 rule) and ``designs/topology/folded_cascode_fold_boost.toml`` (MO1 into ``fa`` and MO2 into ``fb``, no sink mirror), each with its sizing input in ``designs/routes/``.
+The connections of both cells are held in one description, ``designs/topology/folded_cascode_split_boost.toml``, which the sizing input names by its key ``topology``. It gives the ports of ``ota`` and ``cgm_bias``, the drain, gate, source and body of every device in each block, the resistors, the nodes of Cc and Rz, the first-stage output and the output, the node that each boost output drives, the supply branches and the matched cells of the schematic. The netlist writer and the nodal solve take every connection from it, and the model takes the capacitances on the first-stage output and the output, the driver, the supply branches and the nodes of the boost outputs, so a route that moves connections is another description. The operating point is still solved device by device by name, so a route with other devices also needs its own solve. ``python3 -m hasmo netlist --topology FILE`` writes the schematics of the sized design with another description. The routes of the slew study are such descriptions: ``designs/topology/folded_cascode_cascomp.toml`` (Cc from ``out`` to ``m2n``, the source of M14, and no Rz, where M6 and M7 grow until the nodal phase margin meets its row and allowance at every point instead of the p2 rule) and ``designs/topology/folded_cascode_fold_boost.toml`` (MO1 into ``fa`` and MO2 into ``fb``, no sink mirror), each with its sizing input in ``designs/routes/``. The split boost of the design refines the second of them (see Slew attempts). The earlier design, with both boost outputs into ``o1`` at ratios of 8 and more on L = 0.5 um, keeps its description ``designs/topology/folded_cascode_miller.toml`` and its input ``designs/routes/boost_at_o1.toml``, and the rebalanced Miller route of the study shares that description.
 
 A description is refused when it is missing or cannot be read, when it names a device that the design lacks or leaves a device of the design without connections, and when a node joins fewer than two parts of its block (a port counts as one) or a named node is on no device. The first-stage output and the output may carry drains and gates only, and exactly one device, the driver, must have its gate on the one and its drain on the other.
 
@@ -60,9 +60,10 @@ The tool sizes in these steps.
 3. Every other device takes its width from its current and the gm/ID and L of its group. The start-up pull-up MSU1 is a stack of ``pull_up_series`` devices of one finger in series, which the tables take as one device of the same length and 1/16 of the width.
 4. Each cascode line's feed is chosen by a ternary search for the largest least saturation margin of its stack over the 21 points at 1.62 V, with the whole tail in one input device counted for the tail, the folding sources and the mirror.
 5. MA1 and MA2 widen a finger at a time until MAT, with the whole boost tail in one of them, keeps its saturation margin at every point.
-6. M6 and M7 grow together until p2 is at least the ``p2_ratio`` times the fastest GBW at every point and I7 / (CL + Cc) meets its aim at every point. The boost gain is then raised until the class-A current plus the boost's excess current (its tail less its threshold current) times its mirror ratio, over Cc, meets its aim at the ends of the supply and temperature ranges, and the two steps repeat because the boost outputs load ``o1``. These aims are those of the committed design, so the step model did not move it. The slewing bounds of ``predictions.csv`` count more than the aims do, and a design whose slew reading is under its row at any point is refused with the point named, unless ``signoff/pending`` holds ``ota:spec:slew_rate/schematic``. The design is then written and the miss is printed (``hasmo size --pending``).
+6. M6 and M7 grow together until p2 is at least the ``p2_ratio`` times the fastest GBW at every point and I7 / (CL + Cc) meets ``driver.slew_vus`` at every point. Where the input gives a boost aim (``boost.slew_vus``), the boost's mirror ratio is then raised until the class-A current plus the boost's excess current (its tail less its threshold current) times the ratio, over Cc, meets that aim at the ends of the supply and temperature ranges, and the two steps repeat because the boost outputs load ``o1``. Where it gives none, the ratio of ``boost.gain`` is held, as it is in the design at 1. The slewing bounds of ``predictions.csv`` count more than these aims do, and a design whose slew reading is under its row at any point is refused with the point named, unless ``signoff/pending`` holds ``ota:spec:slew_rate/schematic``. The design is then written and the miss is printed (``hasmo size --pending``).
 7. Rz is set to (1 + (C1 + C2) / Cc) / gm6 at the typical point. C1 and C2 are the capacitances on the first-stage output and on the output, the cdd of every drain and the cgs of every gate there, with CL added on the output, and gm6 is the driver's.
-8. Cc is trimmed by the ratio of the slowest GBW to ``gbw_slowest_mhz``, with 1 % to spare, and steps 6 and 7 are repeated until the GBW at its slowest point is at least ``gbw_slowest_mhz``. The tail current moves only in steps of one finger of M5 against MN1, so Cc is the finer setting.
+8. Where a boost output drives a folding node, the devices that carry the folding current and the boost are given room. Each device is judged with the pair and the boost fully steered either way at all 63 points. A folding source (M9, M10) short of its saturation margin widens the PMOS cascodes M11 and M12, which lowers its drain. M13 or M15 short of it widens the whole mirror M13 to M16, and the mirror's cascode line is then searched again as in step 4. A short boost output widens the boost diodes and outputs together. Each round widens a group by a fifth of its fingers, at least one, for at most 12 rounds, and the search stops where a device outside these groups is short, which the saturation check then names.
+9. Cc is trimmed by the ratio of the slowest GBW to ``gbw_slowest_mhz``, with 1 % to spare, and the design is sized again with the new Cc and the line feeds of step 4 kept, until the GBW at its slowest point is at least ``gbw_slowest_mhz``. The tail current moves only in steps of one finger of M5 against MN1, so Cc is the finer setting.
 
 The sizing input ``designs/ota.toml`` holds these targets and margins.
 
@@ -102,9 +103,24 @@ The sizing input ``designs/ota.toml`` holds these targets and margins.
    * - ``[devices.*]``
      - gm/ID and L of each group
      - widths follow from the currents
-   * - ``driver.slew_vus``, ``boost.slew_vus``
-     - 37.89, 34.74
-     - aims of I7 / (CL + Cc) at every point and of the boosted first-stage current over Cc at the ends of the ranges; they were 36 and 33 V/us times a reading factor of 0.95 until the step model took the place of that factor
+   * - ``driver.slew_vus``
+     - 37.89
+     - aim of I7 / (CL + Cc) at every point. It was 36 V/us over a reading factor of 0.95 until the step model took the place of that factor.
+   * - ``boost.tail_ratio``
+     - 3
+     - boost tail MAT over the main tail
+   * - ``boost.threshold``
+     - 0.65
+     - current of the threshold sources MS1, MS2 over the boost tail
+   * - ``boost.mirror_l``, ``boost.mirror_gm_id``
+     - 0.3 um, 10
+     - L and gm/ID of the boost diodes MD1, MD2 and outputs MO1, MO2
+   * - ``boost.sink_l``
+     - 0.3 um
+     - L of the sink mirror MND, MNO, at the diodes' gm/ID
+   * - ``boost.gain``
+     - 1
+     - mirror ratio of both sides, held because the input gives no ``boost.slew_vus``
    * - ``startup.pull_up_series``
      - 16
      - devices of MSU1 in series, for about 1 uA while the generator runs
@@ -204,7 +220,7 @@ The device table and the predicted figures below were written by ``make sizing-d
 
 .. include:: sizing/checks.rst
 
-The tables were written while the mismatch lines moved widths (see Mismatch lines). By those lines every binding row but slew_rate is predicted to hold at every point, the closest being the cmrr and psrr_vss mismatch lines (82.5 dB and 82.0 dB against 80 dB) and the phase margin (57.65 deg against 55 deg). By the present lines the sizing refuses this design, with psrr_vdd at 78.0 dB and psrr_vss at 74.9 dB (see Mismatch lines against samples). The slew reading is predicted at 17.99 V/us at tt and 11.97 V/us at its worst point (ss, 1.62 V, -40 C) against its 30 V/us row, even with the boost taken as ideal, and the linear reading at 23.62 V/us at tt and 15.78 V/us at its worst point (ff_rchigh, 1.62 V, 125 C). The closed loop's own step is too slow, so no boost can bring this design to the row (plan, section Slew rate). The design is written because the pending list holds the schematic row of slew_rate, and the sizing prints the miss (see Slew attempts). Power is a stretch row, and at 769 uW typical it is well above the plan's 450 uW budget, because the p2 rule drives M6 and M7 to 331 uA at the typical point.
+The sizing accepts the design with every check at the 63 points, and took 259 s on 3 cores. GBW is predicted at 15.06 MHz at tt and 11.05 MHz at its slowest point (ss, 1.62 V, 125 C), and the phase margin at 68.1 deg at tt and 59.89 deg at its least (ss_rclow, 1.62 V, 125 C). It prints two kinds of listed miss. The slew reading is 11.99 V/us at tt and 6.57 V/us at its worst point (ff_rchigh, 1.62 V, -40 C) against its 30 V/us row, and the design is written because ``signoff/pending`` holds ``ota:spec:slew_rate/schematic``. The linear reading is 23.01 V/us at tt and 15.37 V/us at its worst point (ff_rchigh, 1.62 V, 125 C), so the closed loop's own step keeps the design from the row whatever the boost gives (see Slew attempts). By the present mismatch lines psrr_vdd reads 78.1 dB and psrr_vss 74.9 dB at 3.5 sigma at tt, under their 80 dB rows, and the sizing writes the design only because the pending list holds the project's own row ``hasmo:draw:psrr_mismatch``. The cmrr line reads 83.6 dB, and a cmrr line under its row is still refused (``tests/test_mismatch_listed.py``). Power is a stretch row, at 691.5 uW at tt and 1120 uW at most (ff, 1.98 V, 125 C), within the plan's budget of about 750 uA, 1.4 mW at 1.8 V.
 
 Run time
 --------
@@ -476,11 +492,13 @@ Mismatch lines against samples
 
 ``python3 -m hasmo mismatch-draw --samples 100 --seed 20261226`` (``hasmo/sizing/sampled.py``) is the second route of the mismatch lines. It runs the rejection bench through ``signoff sim`` at tt, 1.8 V, 27 C with that count of samples and that seed, so that the sign-off's own start-up file draws them, and reads the run without mismatch and every sample. The bench prints the real and imaginary parts of the differential, common-mode and supply gains at 1 Hz beside its three figures. These have no row, and the sign-off judges the same rows with them as without. For each row the command reports the worst sample and the count under the row, from the sign-off's values of the samples, and the samples' line
 
+.. code-block:: text
+
     20 log10(|A_dm| / (|A| + 3.5 sigma))
 
 where A_dm and A are the differential gain and the row's gain of the run without mismatch, and sigma is the spread of the samples' complex gains about their mean. It writes ``build/mismatch/samples.json``, and it fails on a missing run, a sample without a value, a line that cannot be read or a ``signoff sim`` run past its time-out (600 s). The 100 samples took 41 s on two cores.
 
-On the committed design the command gave the figures below, kept in ``tests/cases/mismatch_draw/samples_tt.json``. The sizing's lines are those of the width offsets that the committed tables were written with (see Sized design) and those of the present method.
+On the design before the split boost (``designs/routes/boost_at_o1.toml``) the command gave the figures below, kept in ``tests/cases/mismatch_draw/samples_tt.json``. The sizing's lines are those of the width offsets that its tables were written with and those of the present method.
 
 .. list-table::
    :header-rows: 1
@@ -519,7 +537,7 @@ Slew attempts
 
 The slew_rate row is missed on the schematic. The attempts to meet it so far:
 
-1. The sized design. The boost tail equals the main tail, the threshold sources carry 0.75 of it, and the sizing raised the mirror ratio from 8 to 51 (50 since MA1 and MA2 were widened for Design review, finding 29) until the boosted rate met its target. The CI run on commit 5b727a4 read 4.76 V/us to 11.6 V/us, and 0 at 17 of the 21 points at 125 C, where the gain -1 output overshoots, and the run on commit 0438422 reads 4.62 V/us to 10.8 V/us and 0 at all 21. The ratio of 50 puts about 0.32 pF on each diode node (the tables at tt, most of it the gate of MO1 or MO2), which the boost's excess current of 1.8 uA must pull down, and the sizing's turn-on delay puts that at 60 ns to 610 ns over the 63 points, past the edge. A boost that lets go as slowly rings the loop at 125 C.
+1. The earlier design as sized (``designs/routes/boost_at_o1.toml``). The boost tail equals the main tail, the threshold sources carry 0.75 of it, and the sizing raised the mirror ratio from 8 to 51 (50 since MA1 and MA2 were widened for Design review, finding 29) until the boosted rate met its target. The CI run on commit 5b727a4 read 4.76 V/us to 11.6 V/us, and 0 at 17 of the 21 points at 125 C, where the gain -1 output overshoots, and the run on commit 0438422 reads 4.62 V/us to 10.8 V/us and 0 at all 21. The ratio of 50 puts about 0.32 pF on each diode node (the tables at tt, most of it the gate of MO1 or MO2), which the boost's excess current of 1.8 uA must pull down, and the sizing's turn-on delay puts that at 60 ns to 610 ns over the 63 points, past the edge. A boost that lets go as slowly rings the loop at 125 C.
 2. A fast boost (``short mirrors``): a boost tail three times the main tail, diodes and outputs on L = 0.15 um with a mirror ratio of 3, the sink mirror on L = 0.5 um.
 3. Threshold sources at the PMOS line's length (``long sources``), so that the threshold tracks the generator's diode. In the model the threshold over the boost tail then spans 0.68 to 0.71 over the 63 points, against 0.70 to 0.92 for the sized design.
 4. A threshold near the whole boost tail (``high threshold``), so that the boost lets go earlier in the edge.
@@ -563,6 +581,14 @@ Three more attempts came from the slew study (section Slew study), each a route 
 5. Rebalanced Miller: the pair current and Cc set for a slowest GBW near 27 MHz, ten variants of the folding sources, the mirror, the second stage and the boost. The best read 0 V/us at every point and missed PM, psrr_vdd, psrr_vss and the mismatch rows.
 6. Cascode compensation: Cc from ``out`` to ``m2n`` with no Rz, three variants. The best read 0 V/us to 18.1 V/us, and PM 0 at three points from a gain bump.
 7. Faster boost: the boost into the folding nodes, four variants at the committed and at wider bandwidths. The best read 10.0 V/us at the slowest point and 0 at the other five, where an edge overshoots.
+
+The chosen route's boost was then taken further, first in copies of its schematic and then through the sizing:
+
+8. The chosen route's boost on the bench. Scratch runs (not kept) of copies of the faster boost's v1 schematic were made at eight points, the study's six with ff, 1.98 V, 125 C and fs, 1.62 V, -40 C. With the inp side's output off no edge overshot, and the reading fell to the class-A rate (4.58 V/us at ff_rchigh, 1.62 V, -40 C, 7.52 V/us at tt). With a ratio of 3 on both sides the follower still overshot by 69 mV at tt (0 V/us). With a ratio of 1 on the inp side and 6 on the inn side no edge overshot, and the reading was 6.21 V/us to 22.9 V/us. A ratio of 2 on the inp side overshot at ss_rclow and at ff at 125 C. A higher threshold on the inp side (0.78 of the boost tail) with a ratio of 2 or 3 still overshot at 125 C and read 4.9 V/us to 5.0 V/us at the cold end. A ratio of 1 on both sides into ``fa`` and ``fb`` overshot nowhere and read 5.94 V/us to 22.0 V/us, but the follower's rising edge came to 46.5 mV over its 0.5 V step at ss_rclow, 1.62 V, 125 C, against the 50 mV allowed. Sized at a ratio of 1 into ``fa``, the route was refused. The steered current through M11 into the mirror needed M13 to M16 widened until the phase margin fell to 49.4 deg at ss_rclow, 1.62 V, 27 C.
+9. The inp side's boost drawn from ``m2n`` through a sink mirror at L = 0.3 um, the first fix of the slew study's review (Design review, section Review of the slew study, finding 2). At a ratio of 6 the follower still overshot by 130 mV at tt, so the late release is not caused by ``x`` alone. At a ratio of 1 on both sides no edge overshot at the eight points, the largest excursion was 25.8 mV over the step at ss_rclow, 1.62 V, 125 C (46.5 mV with the boost into ``fa``), and the reading was 5.94 V/us to 22.0 V/us.
+10. The split boost sized by the tool, which is the design (see Circuit). The sign-off's spec run on the schematic (``signoff run signoff/ota.toml --only spec`` at commit 0164b49) reads 5.97 V/us at ff_rchigh, 1.62 V, -40 C to 23.1 V/us at ss_rclow, 1.98 V, 125 C, and no edge overshoots at any of the 63 points. The earlier design read 4.62 V/us at least, and 0 at all 21 points at 125 C.
+
+The row stays out of reach. At this bandwidth the closed loop's own step reads about 15 V/us at the slowest points (the least linear reading is predicted at 15.4 V/us, and the review simulated 14.97 V/us at ff_rchigh, 1.62 V, -40 C), so no boost reaches 30 V/us there. A stronger rising boost rings at 125 C, because the boost's current follows the bias current and its steered share spreads 5 to 1 over the points (Design review, section Review of the split boost, finding 3). The next steps are a wider bandwidth with the mirror poles and the mismatch rows held, and a boost whose current does not follow the bias current. Each is a change of the architecture.
 
 Slew study
 ----------
@@ -661,17 +687,19 @@ Its least margin over each binding row at the six points on the schematic (``sig
 
 In the plan's terms the chosen route is the committed budget with a new boost. Cc is 0.919 pF, gm1 93.2 uS at 4.10 uA a side, the tail 8.20 uA, the folding sources 12.3 uA each at L = 4 um, M6 and M7 271 uA at tt, and the power 697 uW at tt (769 uW for the committed design). The boost tail is 24.2 uA, three times the main tail, with threshold sources of 0.65 of it, and its diodes and outputs are at L = 0.3 um with a ratio of 6, so that MO1 puts up to about 6 times the excess into ``fa`` and MO2 into ``fb``. The sizing estimates its turn-on at 27 ns at worst (fs, 1.62 V, -40 C: 85 fF through 0.96 V at 3.0 uA), against the plan's 3 ns, and its current at rest at 1 nA into the folding nodes.
 
+The chosen route was refined into the split boost (Slew attempts, attempts 8 to 10) before it became the design, because the route's own sizing refused it and its rising edges rang. The study's table, a generated file, still shows variant v1 as it was run.
+
 Why the slew row is out of reach
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The best reading of the study is 10.0 V/us, by the faster boost at ff_rchigh, 1.62 V, -40 C. Two limits keep every route from 30 V/us at all six points.
+The best reading of the study is 10.0 V/us, by the faster boost at ff_rchigh, 1.62 V, -40 C, where it did not overshoot, and 0 at the other five points. The split boost that refined it reads 5.97 V/us as the least of all 63 points, with no edge overshooting. Two limits keep every route, the split boost included, from 30 V/us at every point.
 
 - At the committed bandwidth the closed loop's own step reads 15.2 V/us at the slowest point, so no boost can reach the row there (plan, section Slew rate).
 - At the bandwidth that the row needs (a slowest GBW near 27 MHz, so a fastest one near 47 MHz to 55 MHz), the poles of the folding nodes and of the mirror must move up, and shorter folding sources and mirror devices move them, but with less area the mismatch rows fall. The rebalanced Miller route shows the trade over its variants: with the mirror and the folding sources at L = 4 um PM fell to 24 deg, at L = 1 um and 2 um it reached 48.9 deg in ngspice but psrr_vss_mismatch fell to 68.3 dB, and no length between met both. psrr_vdd and psrr_vss at ss_rclow, 1.62 V, 125 C fell to 68 dB to 78 dB in every variant at that bandwidth, in the faster boost's too (v2 to v4). Cascode compensation reached the bandwidth with PM predicted at 56 deg or more, but in ngspice its loop gain crosses 0 dB three times at tt and at -40 C, which the open-loop bench reads as a PM of 0, and its mismatch rows fell to 66 dB to 80 dB.
 
 The nodal model does not show the gain bump of cascode compensation: it reads one crossing and 60 deg to 74 deg of PM at the points where ngspice finds three, so the sizing's PM rule cannot keep that route stable. Until the model sees the bump, that route cannot be sized. ``tests/test_study_bump.py`` holds the case at ss_rclow, 1.62 V, -40 C and at tt as a listed miss (an expected failure that fails the run once it passes), beside a case at ss_rclow, 1.62 V, 125 C where model and bench agree on one crossing.
 
-Each route sized and simulated is an attempt at the slew row (attempts 5 to 7 in section Slew attempts).
+Each route sized and simulated is an attempt at the slew row. Section Slew attempts lists the ten made so far, the study's routes as attempts 5 to 7 and the split boost as attempts 8 to 10.
 
 Predictions against the schematic
 ---------------------------------
