@@ -1,7 +1,8 @@
 * cgm_bias, written by python3 -m hasmo netlist from the sized design
 .subckt cgm_bias vdd vss vbn vbp vbnt vbnm vbpc
 XMN1 vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=16 l=4 nf=4 ad=4.64 as=4.64 pd=34.32 ps=34.32
-XMN2 vbp vbn rs vss sky130_fd_pr__nfet_01v8 w=64 l=4 nf=16 ad=18.56 as=18.56 pd=137.28 ps=137.28
+XMN2 n2d vbn rs vss sky130_fd_pr__nfet_01v8 w=64 l=4 nf=16 ad=18.56 as=18.56 pd=137.28 ps=137.28
+XMN2C vbp vbnt n2d vss sky130_fd_pr__nfet_01v8 w=64 l=1 nf=16 ad=18.56 as=18.56 pd=137.28 ps=137.28
 XMP1 vbn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=4 nf=8 ad=9.28 as=9.28 pd=68.64 ps=68.64
 XMP2 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=4 nf=8 ad=9.28 as=9.28 pd=68.64 ps=68.64
 XMPT vbnt vbp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16
@@ -28,5 +29,5 @@ XMSU1_15 su_msu1_15 vss su_msu1_14 vdd sky130_fd_pr__pfet_01v8 w=4 l=4 nf=1 ad=1
 XMSU1_16 su vss su_msu1_15 vdd sky130_fd_pr__pfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMSU2 su vbn vss vss sky130_fd_pr__nfet_01v8 w=256 l=0.5 nf=64 ad=74.24 as=74.24 pd=549.12 ps=549.12
 XMSU3 vbp su vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XRB rs vss vss sky130_fd_pr__res_high_po w=1.41 l=50.07
+XRB rs vss vss sky130_fd_pr__res_high_po w=1.41 l=48.43
 .ends cgm_bias

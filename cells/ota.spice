@@ -23,6 +23,6 @@ XMO1 nd a1 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.3 nf=1 ad=1.16 as=1.16 pd=8.5
 XMO2 fb a2 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.3 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMND nd nd vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.3 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMNO m2n nd vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.3 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XRZ o1 z vss sky130_fd_pr__res_high_po w=1.41 l=8.89
+XRZ o1 z vss sky130_fd_pr__res_high_po w=1.41 l=8.86
 Xcc z out ota_cc
 .ends ota

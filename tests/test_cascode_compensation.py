@@ -8,7 +8,6 @@ import pytest
 from hasmo.sizing import netlist, topology
 from hasmo.sizing.design import Design, Device, design_json, load_design
 from hasmo.sizing.model import Model
-from hasmo.sizing.reference import REFERENCE
 from hasmo.sizing.size import Sizer, second_stage_miss
 from hasmo.sizing.spec import DesignError, Limits
 from hasmo.sizing.topology import TopologyError
@@ -21,7 +20,9 @@ CASCOMP = ROOT / "designs" / "topology" / "folded_cascode_cascomp.toml"
 ROUTE = ROOT / "designs" / "routes" / "cascode_compensation.toml"
 LIMITS = ROOT / "signoff" / "ota.limits.toml"
 TABLES = ROOT / "build" / "devices"
-STORED = json.loads(REFERENCE.read_text())["design"]
+# sizes on the Miller description, written by python3 -m hasmo size
+# designs/routes/boost_at_o1.toml at commit 3b93eb9
+STORED = json.loads((ROOT / "tests" / "cases" / "sized_boost_at_o1.json").read_text())
 COLD = "ss_rclow, 1.62 V, -40 C"
 HOT = "ss_rclow, 1.62 V, 125 C"
 

@@ -22,6 +22,7 @@ TABLES = ROOT / "build" / "devices"
 # the sizes of the design before the slew study, written by python3 -m hasmo size
 # designs/routes/boost_at_o1.toml at commit 3b93eb9
 SIZED = ROOT / "tests" / "cases" / "sized_boost_at_o1.json"
+MILLER = ROOT / "designs" / "topology" / "folded_cascode_miller.toml"
 # gate capacitance of pfet_01v8, whose tt model gives toxe = 4.23 nm
 OXIDE_F_PER_UM2 = 3.9 * 8.854e-12 / 4.23e-9 * 1e-12
 
@@ -34,7 +35,7 @@ def changed(tmp_path, *edits):
 def folded():
     """The sizes of the boost into o1 on the fold-boost topology, without the sink mirror,
     at tt."""
-    sized = load_design(SIZED)
+    sized = load_design(SIZED, topology.load(MILLER))
     devices = {name: device for name, device in sized.devices.items()
                if name not in ("MND", "MNO")}
     design = replace(sized, devices=devices, topology=topology.load(FOLD))
@@ -247,7 +248,7 @@ def test_steered_point_carries_the_boost_through_m11_or_m12(folded):
     point = op["point"]
     plain = model.operating_point(replace(design, topology=topology.load(
         ROOT / "designs" / "topology" / "folded_cascode_miller.toml"),
-        devices=load_design(SIZED).devices), point, steer=1)
+        devices=load_design(SIZED, topology.load(MILLER)).devices), point, steer=1)
     for steer, node, output in ((1, "fa", "MO1"), (-1, "fb", "MO2")):
         steered = model.operating_point(design, point, steer=steer)
         assert set(steered["injected"]) == {node}

@@ -23,6 +23,9 @@ DESIGN = ROOT / "designs" / "ota.toml"
 LIMITS = ROOT / "signoff" / "ota.limits.toml"
 TABLES = ROOT / "build" / "devices"
 SIZED = ROOT / "build" / "design" / "ota.json"
+# sizes on the Miller description that the cascode-compensation case was made from, written by
+# python3 -m hasmo size designs/routes/boost_at_o1.toml at commit 3b93eb9
+MILLER_SIZED = ROOT / "tests" / "cases" / "sized_boost_at_o1.json"
 
 
 @pytest.fixture(scope="module")
@@ -169,7 +172,7 @@ def test_sizing_refuses_a_description_with_a_device_it_does_not_make(tmp_path):
 
 # a second route, followed by the writer and the nodal solve as it stands
 def test_netlist_follows_cascode_compensation(sized):
-    design = load_design(SIZED, topology.load(CASCODE))
+    design = load_design(MILLER_SIZED, topology.load(CASCODE))
     flat = instances(netlist.netlist(design))
     assert "XRZ" not in flat and flat["XCC"][1:3] == ["out", "m2n"]
     assert instances(netlist.netlist(sized))["XRZ"][1:3] == ["o1", "z"]
@@ -181,7 +184,7 @@ def test_netlist_follows_cascode_compensation(sized):
 def test_nodal_network_follows_cascode_compensation(sized):
     model = Model(TABLES)
     point = Limits(LIMITS).typical()
-    design = replace(sized, topology=topology.load(CASCODE))
+    design = load_design(MILLER_SIZED, topology.load(CASCODE))
     op = model.operating_point(design, point)
     cc = model.capacitance(design.cc_side, point)
     net = nodal.network(model, design, op)
@@ -194,7 +197,7 @@ def test_nodal_network_follows_cascode_compensation(sized):
 
 
 def test_netlist_command_takes_another_description(tmp_path, capsys):
-    assert main(["netlist", "--design", str(SIZED), "--out", str(tmp_path),
+    assert main(["netlist", "--design", str(MILLER_SIZED), "--out", str(tmp_path),
                  "--topology", str(CASCODE)]) == 0
     assert "Xcc out m2n ota_cc" in (tmp_path / "ota.spice").read_text().splitlines()
     assert main(["netlist", "--design", str(SIZED), "--out", str(tmp_path),

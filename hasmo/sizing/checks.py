@@ -98,6 +98,11 @@ class Judge:
             worst = min(worst, self.least(steered["states"], ("M13", "M15"), point.temp))
         return worst
 
+    def core_stack(self, design, point):
+        """MN2 of the generator under its cascode MN2C."""
+        gen = self.model.generator(design, point)
+        return self.least(gen["states"], ("MN2", "MN2C"), point.temp)
+
     def boost_stack(self, design, point):
         gen = self.model.generator(design, point)
         return min(self.least(self.model.boost_steered(design, point, gen, steer), ("MAT",),

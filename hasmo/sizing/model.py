@@ -16,6 +16,8 @@ SCALED = ("id", "gm", "gds", "gmb", "cgg", "cgs", "cgd", "cdd", "cdg", "cds", "c
 SWING_WINDOW = 0.01
 # the folding nodes, at which a boost output may inject
 FOLDING = ("fa", "fb")
+# the feed and diode of each NMOS cascode line of the generator
+LINE_FEEDS = {"vbnt": ("MPT", "MDT"), "vbnm": ("MPM", "MDM")}
 # device states kept for reuse; the searches ask for the same state many times over
 STATE_MEMORY = 200_000
 
@@ -179,9 +181,12 @@ class Model:
     def generator(self, design, point):
         """Beta multiplier: MN1 diode, MN2 (K times wider) over RB, PMOS mirror MP1, MP2."""
         d = design.devices
+        # a cascoded MN2 hangs on the mirror cascode line, so that line's devices count too
+        names = ("MN1", "MN2", "MP1", "MP2")
+        if "MN2C" in d:
+            names += ("MN2C",) + LINE_FEEDS[design.topology.connections["MN2C"].gate]
         key = (point, design.bias_resistor_l,
-               tuple((d[name].w, d[name].l, d[name].threshold)
-                     for name in ("MN1", "MN2", "MP1", "MP2")))
+               tuple((d[name].w, d[name].l, d[name].threshold) for name in names))
         if key not in self.cache:
             self.cache[key] = self.solve_generator(design, point)
         return self.cache[key]
@@ -200,9 +205,9 @@ class Model:
                     break
                 vgs_n1 = mn1.vgs
             source = current * resistance
-            mn2 = self.state(d["MN2"], point, vds=point.vdd - mp2.vgs - source, vsb=source,
-                             current=current)
-            return mn1.vgs - mn2.vgs - source, (mp2, mp1, mn1, mn2)
+            drain, cascode = self.core_drain(design, point, current, mp2.vgs)
+            mn2 = self.state(d["MN2"], point, vds=drain - source, vsb=source, current=current)
+            return mn1.vgs - mn2.vgs - source, (mp2, mp1, mn1, mn2, cascode, drain)
 
         # the bracket's top is cut back until every device of the core is on its table
         low, high = 1e-9, 50 * d["MN1"].current
@@ -224,10 +229,39 @@ class Model:
                 high = middle
             if high / low < 1 + 1e-7:
                 break
-        mp2, mp1, mn1, mn2 = states
+        mp2, mp1, mn1, mn2, cascode, drain = states
+        found = {"MP2": mp2, "MP1": mp1, "MN1": mn1, "MN2": mn2}
+        if cascode is not None:
+            found["MN2C"] = cascode
         return {"current": mp2.id, "resistance": resistance, "vbn": mn1.vgs,
-                "vbp": point.vdd - mp2.vgs, "vsg": mp2.vgs,
-                "states": {"MP2": mp2, "MP1": mp1, "MN1": mn1, "MN2": mn2}}
+                "vbp": point.vdd - mp2.vgs, "vsg": mp2.vgs, "n2d": drain, "states": found}
+
+    def core_drain(self, design, point, current, vsg):
+        """MN2's drain voltage and the state of its cascode MN2C, or None without one. MN2C's
+        gate is an NMOS cascode line, fed from the core's VSG into its diode."""
+        d = design.devices
+        vdd = point.vdd
+        if "MN2C" not in d:
+            return vdd - vsg, None
+        feed_name, diode_name = LINE_FEEDS[design.topology.connections["MN2C"].gate]
+        line = 0.6
+        for _ in range(60):
+            feed = self.state(d[feed_name], point, vgs=vsg, vds=vdd - line)
+            update = self.diode(d[diode_name], point, feed.id).vgs
+            if abs(update - line) < 1e-7:
+                break
+            line = update
+        node = 0.2
+        for _ in range(60):
+            cascode = self.state(d["MN2C"], point, vds=vdd - vsg - node, vsb=node,
+                                 current=current)
+            update = line - cascode.vgs
+            if update <= 0.005:
+                raise ModelError(f"MN2C leaves MN2 no drain voltage at {point}")
+            if abs(update - node) < 1e-7:
+                break
+            node = update
+        return node, cascode
 
     def copy(self, device, point, gen, vds):
         """A current source of the generator's lines: PMOS gates on vbp, NMOS gates on vbn."""

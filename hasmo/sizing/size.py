@@ -36,7 +36,7 @@ GROWN = {"M9": ("M11", "M12"), "M10": ("M11", "M12"), "M11": ("M11", "M12"),
          "M12": ("M11", "M12"), "M13": MIRROR, "M15": MIRROR,
          "MO1": ("MD1", "MD2", "MO1", "MO2"), "MO2": ("MD1", "MD2", "MO1", "MO2")}
 # devices that the sizing makes only where the description has them
-OPTIONAL = ("MND", "MNO")
+OPTIONAL = ("MND", "MNO", "MN2C")
 # the pending row under which a slew reading under its row is written, with the miss printed
 SLEW_PENDING = "ota:spec:slew_rate/schematic"
 # the project's row under which supply rejection lines under their rows are written
@@ -197,6 +197,10 @@ class Sizer:
         add("MN1", "n", mn1, tail_l, "cgm_bias", "beta multiplier, diode", core)
         add("MN2", "n", mn1 * k_ratio, tail_l, "cgm_bias", "beta multiplier, K times MN1", core)
         mp = width(core, p_density)
+        # a cascode on a line holds MN2's drain against the supply; its width is searched
+        # after the lines, from eight fingers, which leave MN2 room on a low line
+        add("MN2C", "n", 8 * FINGER_W, self.choice("mirror_cascode", "l"), "cgm_bias",
+            "beta multiplier, cascode of MN2", core)
         add("MP1", "p", mp, fold_l, "cgm_bias", "PMOS mirror into MN1", core)
         add("MP2", "p", mp, fold_l, "cgm_bias", "PMOS mirror, diode", core)
 
@@ -337,9 +341,10 @@ class Sizer:
         mp2 = self.model.diode(d["MP2"], point, core)
         mn1 = self.model.diode(d["MN1"], point, core)
         source = 0.05
+        drain = self.model.core_drain(design, point, core, mp2.vgs)[0]
         for _ in range(60):
-            mn2 = self.model.state(d["MN2"], point, vds=point.vdd - mp2.vgs - source,
-                                   vsb=source, current=core)
+            mn2 = self.model.state(d["MN2"], point, vds=drain - source, vsb=source,
+                                   current=core)
             update = mn1.vgs - mn2.vgs
             if abs(update - source) < 1e-7:
                 break
@@ -422,6 +427,8 @@ class Sizer:
             design.zero_resistor_l = self.zero_resistor(design)
             margins["MNP"] = self.line_feed(design, "MNP", "pmos_stack", points)
             margins["MPM"] = self.line_feed(design, "MPM", "mirror_stack", points)
+            if "MN2C" in design.devices:
+                margins["MN2C"] = self.line_feed(design, "MN2C", "core_stack", points, most=16)
         else:
             margins, fingers = lines
             for name, count in fingers.items():
