@@ -399,7 +399,7 @@ The 63-point schematic run showed that the slew reading is bounded by the closed
 Review of the slew study
 ------------------------
 
-The slew study's chosen route, the faster boost injected at the folding nodes (``designs/routes/fast_boost.toml``, variant v1 of Sizing, section Slew study), was given with the plan, the locked limits and the study to one reviewer who had no part in it. The reviewer ran ``signoff sim`` with the study's configuration of that variant, and decks and scripts of their own that include its netlists, with ngspice started with the ``.spiceinit`` that ``signoff sim`` writes. Those decks and scripts were scratch work and are not kept. The figures below are from those runs and from the study's stored runs. Every finding is open: the chosen route is sized again and closed on the schematic by the next piece of work, and its pending rows stay until then.
+The slew study's chosen route, the faster boost injected at the folding nodes (``designs/routes/fast_boost.toml``, variant v1 of Sizing, section Slew study), was given with the plan, the locked limits and the study to one reviewer who had no part in it. The reviewer ran ``signoff sim`` with the study's configuration of that variant, and decks and scripts of their own that include its netlists, with ngspice started with the ``.spiceinit`` that ``signoff sim`` writes. Those decks and scripts were scratch work and are not kept. The figures below are from those runs and from the study's stored runs. Findings 5 and 6 are closed: psrr_vss_mismatch is met on the schematic since MN2 of the generator sits under a cascode (Sizing, section Mismatch lines against samples), and a run over some variants writes no table. The others are open.
 
 .. list-table::
    :header-rows: 1
@@ -434,7 +434,7 @@ The slew study's chosen route, the faster boost injected at the folding nodes (`
      - psrr_vss_mismatch, 79.22 dB in sample 4 of 30 at tt, is not the boost's. MO1 and MO2 carry at most 1.8e-14 A at rest in any sample, and cmrr, psrr_vdd and psrr_vss are the same in every sample with the gates of MO1 and MO2 tied to vdd.
      - medium
      - The core's mismatch: a larger pair current with a larger Cc, which lowers I_fold / I_pair, or more area in the mirror.
-     - the study's 30-sample rejection run at tt, the sizing's mismatch lines mended against samples (Sizing, section Mismatch lines), and the boost at rest in the samples as a test (``python3 -m hasmo boost-rest``, ``tests/test_boost_rest.py``).
+     - the study's 30-sample rejection run at tt, the sizing's mismatch lines mended against samples (Sizing, section Mismatch lines), and the boost at rest in the samples as a test (``python3 -m hasmo boost-rest``, ``tests/test_boost_rest.py``). The row is met since MN2 of the generator sits under a cascode: 85.70 dB in sample 21 of 30, and no sample under 80 dB in the 100 of seed 20261226 (Sizing, section Mismatch lines against samples).
    * - 6
      - A study run over some variants of a route (``--variants``) wrote a table that named the best of those few, and one table handed to this review named v4 (predicted PM 34.0 deg) as the best variant, not simulated, while the figures of v1 were only in its folder.
      - medium

@@ -29,8 +29,8 @@ Circuit
      - MIM Miller capacitor with a ``res_high_po`` zero resistor from ``out`` to the first-stage output ``o1``
    * - MAT, MA1, MA2, MS1, MS2, MD1, MD2, MO1, MO2, MND, MNO
      - slew boost. An auxiliary pair (MA1, MA2) on its own tail MAT, three times the main tail, works against two threshold sources (MS1, MS2) of 0.65 of the boost tail. Only when one side takes more than that does its PMOS diode (MD1, MD2, L = 0.3 um) conduct, and the excess is mirrored at a ratio of 1. On the inn side MO2 drives the folding node ``fb``, and its current passes M12 into ``o1``. On the inp side MO1 drives the sink mirror MND, MNO, and MNO draws from ``m2n``, the source of M14, so it pulls ``o1`` down through M14 without passing the mirror's diode node ``x``.
-   * - MN1, MN2, MP1, MP2, RB
-     - beta multiplier with K = 4, RB in the source of MN2, the PMOS mirror on top. MP2 is the diode that sets ``vbp`` and MN1 the diode that sets ``vbn``.
+   * - MN1, MN2, MN2C, MP1, MP2, RB
+     - beta multiplier with K = 4, RB in the source of MN2, the PMOS mirror on top. MP2 is the diode that sets ``vbp`` and MN1 the diode that sets ``vbn``. MN2 sits under a cascode MN2C whose gate is the tail cascode line ``vbnt``, so that its drain, and with it the generator's current, does not follow the supply.
    * - MPT and MDT, MPM and MDM, MNP and MDP
      - the cascode lines: a current from the generator into a diode for ``vbnt``, ``vbnm`` and ``vbpc``
    * - MSU1, MSU2, MSU3
@@ -45,7 +45,7 @@ Method
 
 The operating point of every device at a point comes from the tables of that process corner and temperature, with the passives of that resistor and capacitor corner. Between grid values the tables are interpolated on the logarithm wherever both values are positive, because currents, conductances and capacitances vary near exponentially with the bias below threshold. Straight interpolation across VSB had put the generator's current 7 % high.
 
-The generator is solved first by bisection on its current, with the body effect of MN2 and the unequal drain voltages of MP1 and MP2 counted. Each line voltage is the diode's gate voltage at the current its source gives. The drain voltage under each cascode (M5 under M5c, each folding source under its PMOS cascode, M15 under M13 and M16 under M14) is found by Brent's method to 1e-9 V with each cascode at its own drain voltage, and o1 is the gate voltage of M6 at M7's current with ``out`` at 0.9 V. Because ``x`` and ``o1`` differ, M16 would not carry what M12 brings to ``o1`` with equal pair currents. For the figures the share of the tail that M1 takes is therefore solved, as the loop of a follower sets it, by regula falsi to 1e-7 of the current.
+The generator is solved first by bisection on its current, with the body effect of MN2 and the unequal drain voltages of MP1 and MP2 counted. MN2's drain is the source of its cascode MN2C, the node where MN2C carries the core current with its gate on ``vbnt``, and ``vbnt`` is the diode MDT's voltage at the current that MPT gives at the core's VSG, both found by iteration to 1e-7 V. Each line voltage is the diode's gate voltage at the current its source gives. The drain voltage under each cascode (M5 under M5c, each folding source under its PMOS cascode, M15 under M13 and M16 under M14) is found by Brent's method to 1e-9 V with each cascode at its own drain voltage, and o1 is the gate voltage of M6 at M7's current with ``out`` at 0.9 V. Because ``x`` and ``o1`` differ, M16 would not carry what M12 brings to ``o1`` with equal pair currents. For the figures the share of the tail that M1 takes is therefore solved, as the loop of a follower sets it, by regula falsi to 1e-7 of the current.
 
 GBW, phase margin, dc gain, CMRR, PSRR(vdd) and PSRR(vss) come from a small-signal nodal solve of the whole netlist of ``ota`` and ``cgm_bias`` (``hasmo/sizing/nodal.py``). Each device enters with gm, gds and gmb and its full charge matrix (cgg, cgs, cgd, cdd, cdg, cds, cbg, cbd, cbs, with the overlap and junction terms), and the resistors and Cc with their corner values. GBW is the 0 dB crossing of the differential gain, found on a sweep of 20 points per decade and closed by bisection, and the phase margin is read at that crossing. The rejection figures are the ratios of the differential gain to the gains from the common mode and from each supply at 1 Hz.
 
@@ -58,7 +58,7 @@ The tool sizes in these steps.
 1. The pair's gm1 is set by the typical GBW and the first Cc (gm1 = 2 pi GBW Cc), and its current and width by its gm/ID and L. The width is cut down to a multiple of 4 fingers for the ABBA over BAAB pattern of ``ota_pair``, since a narrower pair loads the folding nodes less. The tail current is twice the pair's.
 2. The generator's devices take the gm/ID and L of the tail (NMOS) and of the folding sources (PMOS) at the core current, and RB is the resistor that gives that current at the typical point. Every copy of a line has the length and density of its diode, except M7, the line feeds and the boost threshold sources, whose widths come from their own density at the line's voltage.
 3. Every other device takes its width from its current and the gm/ID and L of its group. The start-up pull-up MSU1 is a stack of ``pull_up_series`` devices of one finger in series, which the tables take as one device of the same length and 1/16 of the width.
-4. Each cascode line's feed is chosen by a ternary search for the largest least saturation margin of its stack over the 21 points at 1.62 V, with the whole tail in one input device counted for the tail, the folding sources and the mirror.
+4. Each cascode line's feed is chosen by a ternary search for the largest least saturation margin of its stack over the 21 points at 1.62 V, with the whole tail in one input device counted for the tail, the folding sources and the mirror. MN2C starts at eight fingers, which leave MN2 room on a low ``vbnt`` while the feeds are searched, and its width is then searched alike for the larger of the two least margins of MN2 and MN2C, up to 16 fingers, because ``vbp`` sits as low as 0.36 V at 1.62 V and -40 C and the two must share it with RB's drop.
 5. MA1 and MA2 widen a finger at a time until MAT, with the whole boost tail in one of them, keeps its saturation margin at every point.
 6. M6 and M7 grow together until p2 is at least the ``p2_ratio`` times the fastest GBW at every point and I7 / (CL + Cc) meets ``driver.slew_vus`` at every point. Where the input gives a boost aim (``boost.slew_vus``), the boost's mirror ratio is then raised until the class-A current plus the boost's excess current (its tail less its threshold current) times the ratio, over Cc, meets that aim at the ends of the supply and temperature ranges, and the two steps repeat because the boost outputs load ``o1``. Where it gives none, the ratio of ``boost.gain`` is held, as it is in the design at 1. The slewing bounds of ``predictions.csv`` count more than these aims do, and a design whose slew reading is under its row at any point is refused with the point named, unless ``signoff/pending`` holds ``ota:spec:slew_rate/schematic``. The design is then written and the miss is printed (``hasmo size --pending``).
 7. Rz is set to (1 + (C1 + C2) / Cc) / gm6 at the typical point. C1 and C2 are the capacitances on the first-stage output and on the output, the cdd of every drain and the cgs of every gate there, with CL added on the output, and gm6 is the driver's.
@@ -220,7 +220,7 @@ The device table and the predicted figures below were written by ``make sizing-d
 
 .. include:: sizing/checks.rst
 
-The sizing accepts the design with every check at the 63 points, and took 259 s on 3 cores. GBW is predicted at 15.06 MHz at tt and 11.05 MHz at its slowest point (ss, 1.62 V, 125 C), and the phase margin at 68.1 deg at tt and 59.89 deg at its least (ss_rclow, 1.62 V, 125 C). It prints two kinds of listed miss. The slew reading is 11.99 V/us at tt and 6.57 V/us at its worst point (ff_rchigh, 1.62 V, -40 C) against its 30 V/us row, and the design is written because ``signoff/pending`` holds ``ota:spec:slew_rate/schematic``. The linear reading is 23.01 V/us at tt and 15.37 V/us at its worst point (ff_rchigh, 1.62 V, 125 C), so the closed loop's own step keeps the design from the row whatever the boost gives (see Slew attempts). By the present mismatch lines psrr_vdd reads 78.1 dB and psrr_vss 74.9 dB at 3.5 sigma at tt, under their 80 dB rows, and the sizing writes the design only because the pending list holds the project's own row ``hasmo:draw:psrr_mismatch``. The cmrr line reads 83.6 dB, and a cmrr line under its row is still refused (``tests/test_mismatch_listed.py``). Power is a stretch row, at 691.5 uW at tt and 1120 uW at most (ff, 1.98 V, 125 C), within the plan's budget of about 750 uA, 1.4 mW at 1.8 V.
+The sizing accepts the design with every check at the 63 points, and took 626 s on 8 cores. GBW is predicted at 14.9 MHz at tt and 11.05 MHz at its slowest point (ss, 1.62 V, 125 C), and the phase margin at 68.29 deg at tt and 60.0 deg at its least (ss_rclow, 1.62 V, 125 C). The slew reading is 11.86 V/us at tt and 6.54 V/us at its worst point (ff_rchigh, 1.62 V, -40 C) against its 30 V/us row, and the design is written, with the miss printed, because ``signoff/pending`` holds ``ota:spec:slew_rate/schematic``. The linear reading is 22.66 V/us at tt and 15.36 V/us at its worst point (ff_rchigh, 1.62 V, 125 C), so the closed loop's own step keeps the design from the row whatever the boost gives (see Slew attempts). The mismatch lines at 3.5 sigma read cmrr 83.6 dB, psrr_vdd 86.1 dB and psrr_vss 81.4 dB at tt, over their 80 dB rows. A supply line under its row would be written only while the pending list held the project's row ``hasmo:draw:psrr_mismatch``, and a cmrr line under its row is refused (``tests/test_mismatch_listed.py``). The list holds no such row now. Power is a stretch row, at 688 uW at tt and 1119 uW at most (ff, 1.98 V, 125 C), within the plan's budget of about 750 uA, 1.4 mW at 1.8 V.
 
 Run time
 --------
@@ -267,7 +267,9 @@ These changes brought it down. Results are the same unless the entry says otherw
 
 The wall time of ``python3 -m hasmo size designs/ota.toml -j 2`` pinned to two cores (``taskset -c 0,1``) of the 8-core machine was 241 s with the kept states alone and 125 s with every change above. The same sizing of commit 4f6ca3f took 372 s on six workers (``taskset -c 2-7``).
 
-CI runs each stage under a time-out of at least 1.5 times its wall time on two cores, and writes the wall times with the core count to ``build/timings.txt`` (``make timings`` runs ``.ci/run`` for them). The two runs below are ``.ci/run`` on clean clones with an empty HOME: one pinned to two cores of the 8-core machine (``taskset -c 0,1``, so ``nproc`` reads 2) on commit cb13346, and one on all 8 cores on commit 5b372fb. Both ended SIGNOFF OPEN with every failing item in the pending list. Their schematic figures are equal at every point, and the least of each row equals that of the run on commit 0438422 in section Schematics (gbw 10.95 MHz, phase_margin 57.47 deg, psrr_vss_mismatch 79.67 dB).
+Since MN2 sits under its cascode the sizing takes three to four times as long: ``make size JOBS=8`` took 10 min 27 s and 11 min 41 s on the 8-core machine with the code of commit 14396d5, against 4 min 20 s on three cores before. Each generator solve now iterates the tail cascode line and MN2's drain at every step of its bisection, the line searches solve the generator again whenever MPT moves, and the start-up walk takes about 20 s a point. CI therefore gives the sizing 13 min and the sign-off 25 min, so that the time-outs still add up to 60 min. The two-core figures below are from earlier code, and a two-core run of the present code does not fit the 60 min.
+
+CI runs each stage under a time-out, and writes the wall times with the core count to ``build/timings.txt`` (``make timings`` runs ``.ci/run`` for them). The two runs below are ``.ci/run`` on clean clones with an empty HOME: one pinned to two cores of the 8-core machine (``taskset -c 0,1``, so ``nproc`` reads 2) on commit cb13346, and one on all 8 cores on commit 5b372fb. Both ended SIGNOFF OPEN with every failing item in the pending list. Their schematic figures are equal at every point, and the least of each row equals that of the run on commit 0438422 in section Schematics (gbw 10.95 MHz, phase_margin 57.47 deg, psrr_vss_mismatch 79.67 dB).
 
 .. list-table::
    :header-rows: 1
@@ -389,7 +391,7 @@ Start-up
 
 ``python3 -m hasmo.sizing.startup build/design/ota.json`` runs the whole ``ota`` as a unity-gain follower in ngspice, with every node at 0 V, ``inp`` at 0.9 V and vdd ramped from 0 V in 1 us and in 1 ms, at all 63 points, one run folder and one thread for each run. A point passes when MP2's current enters and stays within 5 % of the model's running current within the startup row's 10 us after the end of both ramps. On the design of the run above (39 s with 6 workers) every point passed. The latest settling was 2.98 us after the end of the 1 us ramp (ss, 1.62 V, -40 C), and after the 1 ms ramp the current was already within 5 % when the ramp ended. The simulated running current was within 1.6 % of the model at every point, and MSU1 carried 0.51 uA to 1.95 uA.
 
-The walk in the sizing finds one stable state, the running one, at every point, and its climb estimate is at most 2.99 us (sf, 1.62 V, 125 C). Without MSU3 the core takes 150 us to 300 us to climb by the same estimate and is refused, and ngspice holds it at zero current at tt, 1.62 V, -40 C after a 1 us ramp.
+The walk in the sizing finds one stable state, the running one, at every point, and its climb estimate is at most 4.05 us (sf, 1.62 V, 125 C) with MN2 under its cascode (2.99 us before it). The walk solves MN2 with its drain at the node where MN2C carries the same current, for the line that MPT and MDT give at the walk's ``vbp``, and repeats until that node stops moving. Where MN2C cannot lift the node above MN2's source it sits at the tables' lowest drain voltage, and with ``vbp`` at the bottom the stack carries nothing. This takes the walk to about 20 s a point. In the sign-off run of commit 14396d5 the startup bench settled within 1.79 us to 2.73 us at all 63 points (the latest at ss, 1.62 V, -40 C). A cascode on MP1 as well, with its gate on ``vbpc``, never started in a scratch run at tt, 1.8 V, 27 C and at ss and sf, 1.62 V, -40 C, because ``vbpc`` is fed from ``vbn`` and holds that cascode off at zero current. Without MSU3 the core takes 150 us to 300 us to climb by the same estimate and is refused, and ngspice holds it at zero current at tt, 1.62 V, -40 C after a 1 us ramp.
 
 Schematics
 ----------
@@ -431,7 +433,7 @@ The benches are plain ngspice decks in ``benches/`` that instantiate ``ota`` and
 
 The supply current stands for the bias current in ``startup.sp`` because every branch of the amplifier mirrors the generator, and the bench's own source reads it on any netlist. With trapezoidal integration the current that charges the supply's capacitance during the ramp alternates from step to step by up to 5 %, so the bench uses Gear integration. Every point of the DC sweep of ``swing.sp`` falls back to gmin stepping, so one run takes about 20 s. It comes with ngspice's HSPICE compatibility mode (``set ngbehavior=hsa``), which the sign-off sets for every run: in a scratch run at tt of 41 points from 0.8 V to 1.0 V, the same deck took 2.1 s with 39 gmin steppings under that setting and 0.5 s with one, at the first point, without it. The boost, the start-up injector and a 1 GOhm load on ``nd``, ``a1``, ``a2`` or ``su`` each left 379 to 392 of the 401 points of the full sweep stepping (387 with none of them), and the swing read the same 1.7047 V in each.
 
-In the run of ``signoff run signoff/ota.toml`` on commit 0438422 the schematic read the figures below at all 63 points (the mismatch rows over 30 samples at tt).
+In the run of ``signoff run signoff/ota.toml --only spec`` on commit 14396d5 the schematic read the figures below at all 63 points (the mismatch rows over 30 samples at tt).
 
 .. list-table::
    :header-rows: 1
@@ -441,27 +443,27 @@ In the run of ``signoff run signoff/ota.toml`` on commit 0438422 the schematic r
      - where
      - limit
    * - gbw
-     - 10.95 MHz
+     - 10.87 MHz
      - ff_rchigh, 1.62 V, -40 C
      - 10 MHz
    * - phase_margin
-     - 57.47 deg
+     - 59.82 deg
      - ss_rclow, 1.62 V, 125 C
      - 55 deg
    * - cmrr
-     - 118.6 dB
+     - 116.2 dB
      - fs, 1.62 V, 125 C
      - 80 dB
    * - psrr_vdd
-     - 99.6 dB
+     - 97.6 dB
      - ss_rclow, 1.62 V, 125 C
      - 80 dB
    * - psrr_vss
-     - 96.5 dB
+     - 95.0 dB
      - ss_rclow, 1.62 V, 125 C
      - 80 dB
    * - slew_rate
-     - 4.62 V/us, and 0 at all 21 points at 125 C (overshoot), missed
+     - 5.94 V/us, missed (23.0 V/us at most, no edge overshooting)
      - ff_rchigh, 1.62 V, -40 C
      - 30 V/us
    * - output_swing
@@ -469,23 +471,23 @@ In the run of ``signoff run signoff/ota.toml`` on commit 0438422 the schematic r
      - ff, 1.62 V, 125 C
      - 1 V
    * - startup
-     - 2.78 us
+     - 2.73 us
      - ss, 1.62 V, -40 C
      - 10 us
    * - cmrr_mismatch
-     - 91.0 dB
-     - sample 26
+     - 94.7 dB
+     - sample 10
      - 80 dB
    * - psrr_vdd_mismatch
-     - 81.8 dB
-     - sample 14
+     - 87.4 dB
+     - sample 21
      - 80 dB
    * - psrr_vss_mismatch
-     - 79.67 dB, missed
-     - sample 4
+     - 85.7 dB
+     - sample 21
      - 80 dB
 
-Where the outputs settle without overshoot the slew bench reads 4.62 V/us to 10.8 V/us, and 0 at all 21 points at 125 C, where an output overshoots by 16 % to 51 % of its step. The slew model of that run, which counted the boost's turn-on delay, predicted 8 % to 14 % more than the schematic read at the 42 points that read a slope (the error taken against the prediction, as ``hasmo predictions`` takes it). The step model that has replaced it takes the boost as ideal (see Method, Slew attempts and Design review, finding 30). The settling time at tt is 134.4 ns. At tt, 1.8 V, 27 C (``signoff sim``) ``noise.sp`` reads 0.233 uV and ``distortion.sp`` -22.96 dB, with ``fourier`` giving the same -22.96 dB. The noise row divides the output noise integrated from 1 kHz by the dc gain, and with the dominant pole near 31 Hz that integral is set by the flicker noise near 1 kHz, so the figure is not the noise over the amplifier's bandwidth. The thermal noise of the pair and the folding sources, 4kT gamma / gm with gamma from 2/3 to 1, integrated over pi/2 times the GBW, gives 121 uV to 148 uV, and the simulated input-referred density is 40 nV/rtHz to 42 nV/rtHz between 1 MHz and 10 MHz, 1.4 times that formula's, which leaves out the mirror and the cascodes. The distortion reading is set by slewing, because the 0.5 V, 5 MHz sine needs 15.7 V/us and the output slews at about 7.6 V/us at tt (see Design review, finding 30). The stretch rows read dc_gain 105.2 dB to 116.1 dB, power 487 uW to 1255 uW and an offset of 4.25 mV at three sigma over 30 samples. The three planted faults (``tests/faults/``) halve the area of Cc, keep half of the fingers of M5 and widen MSU2 64 times in ``load_design``, which hands the sized design to both writers. In the same run the sign-off saw phase_margin, gbw and startup fail on the rebuilt schematics.
+Every binding row but slew_rate holds at every point. The slew bench reads 5.94 V/us to 23.0 V/us with no edge overshooting, against 4.62 V/us to 10.8 V/us and 0 at all 21 points at 125 C for the design before the split boost, and the step model predicts it within 20 % at every point (see Predictions against the schematic). At tt the stretch rows read input noise 0.22 uV, settling 89.1 ns and distortion -30.0 dB, and over the points dc_gain 104.7 dB to 116.6 dB, power 437 uW to 1131 uW (687 uW at tt, 1.8 V, 27 C) and an offset of 3.62 mV at three sigma over 30 samples. The noise row divides the output noise integrated from 1 kHz by the dc gain, and with the dominant pole near 31 Hz that integral is set by the flicker noise near 1 kHz, so the figure is not the noise over the amplifier's bandwidth. The distortion reading is set by slewing, because the 0.5 V, 5 MHz sine needs 15.7 V/us. The three planted faults (``tests/faults/``) halve the area of Cc, keep three of the seven fingers of M5 and widen MSU2 64 times in ``load_design``, which hands the sized design to both writers, and are judged by phase_margin, slew_rate and startup.
 
 Mismatch lines against samples
 ------------------------------
@@ -498,39 +500,40 @@ Mismatch lines against samples
 
 where A_dm and A are the differential gain and the row's gain of the run without mismatch, and sigma is the spread of the samples' complex gains about their mean. It writes ``build/mismatch/samples.json``, and it fails on a missing run, a sample without a value, a line that cannot be read or a ``signoff sim`` run past its time-out (600 s). The 100 samples took 41 s on two cores.
 
-On the design before the split boost (``designs/routes/boost_at_o1.toml``) the command gave the figures below, kept in ``tests/cases/mismatch_draw/samples_tt.json``. The sizing's lines are those of the width offsets that its tables were written with and those of the present method.
+The sizing's lines are checked against the command on each design. On the design before the split boost (``designs/routes/boost_at_o1.toml``, the draw of commit 3153af2) and on the present design (``tests/cases/mismatch_draw/samples_tt.json``, from the run of commit 14396d5) it gave:
 
 .. list-table::
    :header-rows: 1
 
    * - row
-     - samples' line
-     - worst sample
-     - under 80 dB
-     - sizing's line, width offsets
-     - sizing's line, present
+     - before: samples' line, worst sample, under 80 dB
+     - before: sizing's line, width offsets and present
+     - now: samples' line, worst sample, under 80 dB
+     - now: sizing's line
    * - cmrr_mismatch
-     - 85.20 dB
-     - 87.29 dB (sample 612260061)
-     - 0
-     - 82.5 dB
-     - 83.61 dB
+     - 85.20 dB, 87.29 dB, 0
+     - 82.5 dB, 83.61 dB
+     - 85.98 dB, 88.96 dB, 0
+     - 83.57 dB
    * - psrr_vdd_mismatch
-     - 77.20 dB
-     - 79.86 dB (sample 612260095)
-     - 1
-     - 83.8 dB
-     - 78.02 dB
+     - 77.20 dB, 79.86 dB, 1
+     - 83.8 dB, 78.02 dB
+     - 85.03 dB, 86.05 dB, 0
+     - 86.12 dB
    * - psrr_vss_mismatch
-     - 74.84 dB
-     - 77.05 dB (sample 612260061)
-     - 6
-     - 82.0 dB
-     - 74.86 dB
+     - 74.84 dB, 77.05 dB, 6
+     - 82.0 dB, 74.86 dB
+     - 81.62 dB, 84.59 dB, 0
+     - 81.35 dB
 
-The present lines of psrr_vss and psrr_vdd lie 0.02 dB and 0.82 dB above the samples' lines, and ``tests/test_nodal.py`` holds them within 1 dB of the kept result. The cmrr line lies 1.59 dB under the samples', on the safe side, and the test holds it under the samples' line by at most 2 dB, with its 1 dB case as an expected failure. Nearly all of the common-mode parts come from the pair split that each mismatch causes, through the difference between the pair's gm and gds as they follow its current. The drawn pair has 24 fingers of 2 um where the tables have 4 um (see Predictions against the schematic), and ngspice bins a device by its finger width, so the pair's gm and gds follow its current differently from the tables'. With the 4 um fingers of the flat netlist ngspice gives the common-mode slope of M16 within 6 % of the model, and with the drawn pair 25 % under it.
+On the present design the psrr_vss line lies 0.27 dB under the samples' line, and ``tests/test_nodal.py`` holds it within 1 dB of the kept draw. The psrr_vdd line lies 1.09 dB above the samples', on the unsafe side, and the cmrr line 2.41 dB under them. Both cases are held as listed misses (strict expected failures) in the same test, the psrr_vdd one with its cause not traced. Nearly all of the common-mode parts come from the pair split that each mismatch causes, through the difference between the pair's gm and gds as they follow its current. The drawn pair has 24 fingers of 2 um where the tables have 4 um (see Predictions against the schematic), and ngspice bins a device by its finger width, so the pair's gm and gds follow its current differently from the tables'. With the 4 um fingers of the flat netlist ngspice gives the common-mode slope of M16 within 6 % of the model, and with the drawn pair 25 % under it.
 
-By the present lines the sizing refuses the committed design, with psrr_vdd at 78.0 dB and psrr_vss at 74.9 dB against 80 dB at tt, 1.8 V, 27 C. The 30 fixed samples of the sign-off run read psrr_vss 79.67 dB in sample 4, so the psrr_vss_mismatch row is missed on the schematic, and 6 of the 100 samples above are under 80 dB. The earlier attempts on this row (the mirror at gm/ID 8 on L = 4 um, and a mirror widened to 8 um and 16 um in a scratch run on the design of commit 0438422) were judged by the width offsets. The wider mirror also took the phase margin at ss_rclow, 1.62 V, 125 C to 55.9 deg and 53.1 deg, and a longer one needs tables beyond L = 4 um or a stack of devices in series in ``ota_mirror_n``. A generator whose current does not follow the supply is the next step, because the mirror and the folding sources turn its 7.4 %/V into a differential signal.
+The psrr_vss_mismatch row is met on the schematic (85.70 dB in sample 21 of the 30 fixed samples, commit 14396d5), and the draw of seed 20261226 leaves no sample under 80 dB. The attempts that led there:
+
+1. The mirror M15, M16 at gm/ID 8 on L = 4 um and the refusal of supply lines under 80 dB, judged by the width offsets. The 30 samples read 79.67 dB in sample 4.
+2. The mirror widened to 8 um and 16 um at L = 4 um, in a scratch run of the model on the design of commit 0438422. Its sigma(dI/I) stayed near 0.9 %, since the devices run in strong inversion, and the phase margin at ss_rclow, 1.62 V, 125 C fell to 55.9 deg and 53.1 deg. A model-only run at 32 um raised the present psrr_vss line only to 76.7 dB.
+3. A folding ratio of 1.25 in place of 1.5, which lowers the current that the mirror and the folding sources carry. A study run of the model (not kept) put the psrr_vss line at 77.5 dB, and the sizing refused the variant for psrr_vdd and psrr_vss of 69.5 dB and 69.8 dB and a phase margin of 49.3 deg at ss_rclow, 1.62 V, 125 C.
+4. The generator's supply sensitivity. In the present lines the mirror and the folding sources turn the generator's 7.4 %/V at tt into a differential signal, so MN2, whose drain followed the supply, was put under a cascode. In scratch runs of copies of the split boost's schematic (not kept) a cascode on MN2 alone, gated by ``vbnm``, raised the draw's psrr_vss line from 74.86 dB to 81.81 dB with its worst sample at 84.59 dB, and cascodes on MN2 and MP1 together to 85.71 dB, but the second never started. In the model ``vbnm`` left MN2C no drain voltage at ss_rclow, 1.62 V, 125 C, where ``vbp`` sits 0.54 V under it, so MN2C takes the lower tail cascode line ``vbnt``, and the sizing searches its width (see Method). The generator's current now moves less than a third as much from 1.62 V to 1.98 V (``tests/test_cascoded_generator.py``).
 
 Slew attempts
 -------------
@@ -704,7 +707,7 @@ Each route sized and simulated is an attempt at the slew row. Section Slew attem
 Predictions against the schematic
 ---------------------------------
 
-``python3 -m hasmo predictions`` (``make predictions``, in CI) runs the open-loop, op, rejection, swing and slew benches through ``signoff sim --schematic`` at the typical point and at the slowest and fastest points of the GBW prediction, and the slew bench once more with steps of 10 mV (``--at swing=0.01 --at rise=0.01``) for the linear reading. It fails where an error exceeds the plan's tolerance (GBW 15 %, phase margin 5 deg, gain, CMRR and PSRR 6 dB, slew rate and linear reading 20 %, swing 50 mV, power 10 %). A figure at a point that ``signoff/pending`` lists as ``hasmo:predict:ota:FIGURE/CORNER_VDD_TEMP`` is printed as a listed miss and does not fail. Such a row fails once its figure is within tolerance at that point, or when the point is no longer one of the three, so that it must leave the list. Its run with the step model (``make predictions`` on the design that ``tests/cases/sized_reference.json`` holds) printed:
+``python3 -m hasmo predictions`` (``make predictions``, in CI) runs the open-loop, op, rejection, swing and slew benches through ``signoff sim --schematic`` at the typical point and at the slowest and fastest points of the GBW prediction, and the slew bench once more with steps of 10 mV (``--at swing=0.01 --at rise=0.01``) for the linear reading. It fails where an error exceeds the plan's tolerance (GBW 15 %, phase margin 5 deg, gain, CMRR and PSRR 6 dB, slew rate and linear reading 20 %, swing 50 mV, power 10 %). A figure at a point that ``signoff/pending`` lists as ``hasmo:predict:ota:FIGURE/CORNER_VDD_TEMP`` is printed as a listed miss and does not fail. Such a row fails once its figure is within tolerance at that point, or when the point is no longer one of the three, so that it must leave the list. Its run on the design that ``tests/cases/sized_reference.json`` holds (``make predictions`` at commit 14396d5) printed:
 
 .. list-table::
    :header-rows: 1
@@ -714,47 +717,47 @@ Predictions against the schematic
      - ss, 1.62 V, 125 C (slowest)
      - ff, 1.98 V, 27 C (fastest)
    * - gbw
-     - 15.055 against 15.023 MHz, -0.2 %
-     - 11.039 against 11.366 MHz, +3.0 %
-     - 20.440 against 20.179 MHz, -1.3 %
+     - 14.896 against 14.898 MHz, +0.0 %
+     - 11.054 against 11.412 MHz, +3.2 %
+     - 20.154 against 19.909 MHz, -1.2 %
    * - phase_margin
-     - 66.31 against 66.46 deg, +0.16 deg
-     - 70.08 against 69.90 deg, -0.18 deg
-     - 60.99 against 61.33 deg, +0.33 deg
+     - 68.29 against 68.452 deg, +0.16 deg
+     - 72.119 against 71.947 deg, -0.17 deg
+     - 63.054 against 63.391 deg, +0.34 deg
    * - dc_gain
-     - 113.52 against 113.70 dB, +0.18 dB
-     - 108.41 against 108.52 dB, +0.11 dB
-     - 114.34 against 114.51 dB, +0.17 dB
+     - 113.89 against 114.07 dB, +0.18 dB
+     - 108.56 against 108.68 dB, +0.12 dB
+     - 114.69 against 114.86 dB, +0.17 dB
    * - cmrr
-     - 130.33 against 128.63 dB, -1.70 dB
-     - 124.07 against 121.69 dB, -2.38 dB
-     - 131.14 against 130.56 dB, -0.58 dB
+     - 130.21 against 128.37 dB, -1.84 dB
+     - 122.6 against 121.22 dB, -1.38 dB
+     - 131.21 against 130.1 dB, -1.11 dB
    * - psrr_vdd
-     - 112.19 against 113.78 dB, +1.59 dB
-     - 105.06 against 105.03 dB, -0.03 dB
-     - 115.74 against 124.19 dB, +8.45 dB, listed miss
+     - 113.21 against 113.17 dB, -0.04 dB
+     - 105.21 against 105.23 dB, +0.02 dB
+     - 117.06 against 116.75 dB, -0.31 dB
    * - psrr_vss
-     - 107.40 against 108.54 dB, +1.14 dB
-     - 101.16 against 101.38 dB, +0.22 dB
-     - 109.70 against 113.14 dB, +3.44 dB
+     - 108.18 against 108.42 dB, +0.24 dB
+     - 101.43 against 101.63 dB, +0.20 dB
+     - 110.55 against 110.61 dB, +0.06 dB
    * - output_swing
-     - 1.7039 against 1.7047 V
-     - 1.4256 against 1.4248 V
-     - 1.7008 against 1.7047 V
+     - 1.7039 against 1.7047 V, +0.0008 V
+     - 1.4256 against 1.4248 V, -0.0008 V
+     - 1.7023 against 1.7047 V, +0.0024 V
    * - slew_rate
-     - 17.99 against 7.56 V/us, -58.0 %, listed miss
-     - 13.13 against 0 V/us (the gain -1 output overshoots), listed miss
-     - 28.00 against 10.53 V/us, -62.4 %, listed miss
+     - 11.855 against 11.552 V/us, -2.6 %
+     - 10.847 against 11.573 V/us, +6.7 %
+     - 17.126 against 16.045 V/us, -6.3 %
    * - slew_linear
-     - 23.62 against 23.51 V/us, -0.5 %
-     - 15.96 against 16.52 V/us, +3.5 %
-     - 36.46 against 35.73 V/us, -2.0 %
+     - 22.662 against 22.611 V/us, -0.2 %
+     - 15.503 against 16.083 V/us, +3.7 %
+     - 34.814 against 34.13 V/us, -2.0 %
    * - power
-     - 769.3 against 767.3 uW, -0.3 %
-     - 694.8 against 704.6 uW, +1.4 %
-     - 1045.4 against 1033.1 uW, -1.2 %
+     - 688.01 against 687.29 uW, -0.1 %
+     - 629.71 against 639.93 uW, +1.6 %
+     - 930.43 against 919.45 uW, -1.2 %
 
-Each cell gives the prediction, then the schematic, then the error. The linear reading holds, and the slew reading misses at all three points because the model's boost is ideal while the committed boost turns on 60 ns to 610 ns after the step (see Design review, finding 30), so the step model is an upper bound for this design. Against the figures of the ``signoff run`` of commit 0438422 at all 63 points (``build/signoff/ota/spec/values.csv`` beside ``predictions.csv``), the schematic differs from the prediction by -0.70 MHz to +0.47 MHz in GBW, -0.20 deg to +0.78 deg in phase margin, -0.10 dB to +0.28 dB in dc gain, -3.3 dB to +0.5 dB in cmrr, -2.7 dB to +20.2 dB in psrr_vdd, -1.1 dB to +5.7 dB in psrr_vss, -10.7 mV to +6.7 mV in output swing and -12 uW to +17 uW in power, and the slew model of that commit, with the boost's turn-on delay, by -14 % to -8 % where the bench reads a slope. The largest supply-rejection errors are at 1.98 V (sf at 125 C and ff_rchigh at 27 C), where the prediction is the lower; their cause is not traced.
+Each cell gives the prediction, then the schematic, then the error. Every figure holds at the three points, the slew reading within 6.7 %. ``python3 -m hasmo predictions --all-points`` on the values of the sign-off run of commit 14396d5 finds every figure within its tolerance at all 63 points. The worst errors are GBW -3.7 % (ff_rchigh, 1.62 V, -40 C, the slowest point of the schematic and not of the prediction), phase margin +0.73 deg (sf, 1.62 V, -40 C), slew_rate +9.2 % (ss, 1.98 V, 125 C), cmrr -2.70 dB (sf, 1.62 V, 125 C), psrr_vdd -3.11 dB (sf, 1.98 V, 125 C), psrr_vss +0.88 dB (fs, 1.62 V, 125 C), output swing -12.0 mV (fs, 1.62 V, -40 C), dc gain +0.30 dB (ff, 1.98 V, 125 C) and power +1.7 % (ss_rclow, 1.62 V, -40 C). On the design before the split boost psrr_vdd had been predicted 20.2 dB under the schematic at sf, 1.98 V, 125 C, where the sink MNO sat on ``o1``; with the boost at ``fb`` and ``m2n`` that error is gone.
 
 ``python3 -m hasmo predictions --all-points`` (``make predictions-all``) runs no simulation. It compares ``build/design/predictions.csv`` with the schematic values of the last sign-off run (``build/signoff/ota/spec/values.csv``) at every point of the limits, and CI runs it right after the sign-off run. A swept row of the limits is compared where its bench figure is one that the sizing predicts (the row that reads ``openloop.gbw_mhz`` against the gbw prediction, for example). The mismatch rows read the same bench figures over samples and are left out. For each figure it prints the worst error with its point and the count of points past the tolerance, with the errors and tolerances of the three-point comparison, and a slew reading of 0 V/us (an overshoot) counts as a miss. A figure past its tolerance at any point fails unless ``signoff/pending`` lists ``hasmo:predict:ota:FIGURE/all_points`` with a reason, in which case it is printed as a listed miss. Such a row fails once the figure is within tolerance at every point, or when the figure is no longer compared, so that it must leave the list. A missing file or column, an unreadable value, or a point that one file holds and the other lacks also fails. The linear slew reading and the two slewing bounds have no row in the sign-off run and are named as not compared.
 
@@ -776,11 +779,11 @@ Boost at rest
 
 At the quiescent point the slew boost must be off, so that its outputs neither add current to the first stage nor change its small-signal path. ``python3 -m hasmo boost-rest`` (``make boost-rest``) checks both on the schematic through ``signoff sim --schematic``.
 
-The testbench ``benches/boost_rest.sp`` places the OTA as a unity-gain follower at 0.9 V with CL = 3 pF, solves the operating point and prints the drain current of M5 (``i_m5_ua``), the drain current of each boost output (``i_mo2_ua``, ``i_mno_ua`` in the committed design) and ``boost_rest``, the sum of the outputs' current magnitudes over that of M5. The outputs are the devices under ``[boost]`` in the topology description that ``designs/ota.toml`` names, and their models are read from ``cells/ota.spice``. The command passes both to the deck as ngspice variables in the ``.spiceinit`` lines of its own signoff configuration (``build/boost_rest/with/signoff.toml``), so the deck needs no edit when the boost moves to other nodes. The deck is run at the 63 points and in 30 mismatch samples at tt, 1.8 V, 27 C. Every point and every sample must have a run whose log prints each value once and readably, with ``boost_rest`` within 0.1 % of the ratio of the printed currents, and every ``boost_rest`` must be under 0.01.
+The testbench ``benches/boost_rest.sp`` places the OTA as a unity-gain follower at 0.9 V with CL = 3 pF, solves the operating point and prints the drain current of M5 (``i_m5_ua``), the drain current of each boost output (``i_mo2_ua`` and ``i_mno_ua`` in the present design) and ``boost_rest``, the sum of the outputs' current magnitudes over that of M5. The outputs are the devices under ``[boost]`` in the topology description that ``designs/ota.toml`` names, and their models are read from ``cells/ota.spice``. The command passes both to the deck as ngspice variables in the ``.spiceinit`` lines of its own signoff configuration (``build/boost_rest/with/signoff.toml``), so the deck needs no edit when the boost moves to other nodes. The deck is run at the 63 points and in 30 mismatch samples at tt, 1.8 V, 27 C. Every point and every sample must have a run whose log prints each value once and readably, with ``boost_rest`` within 0.1 % of the ratio of the printed currents, and every ``boost_rest`` must be under 0.01.
 
 The open-loop and rejection benches are then run at tt, 1.8 V, 27 C on the schematic and on a copy of it without the boost (``build/boost_rest/without/ota.spice``, with its own configuration beside it). The copy lacks MAT, MA1, MA2, MS1, MS2, MD1, MD2, MO1 and MO2, and MND and MNO where the design has them, and every other line is kept as it was. The dc gain, cmrr, psrr_vdd and psrr_vss must agree within 0.5 dB and the phase margin within 0.5 deg. GBW is printed for both and not judged. A missing tool, file, run or figure, a line that cannot be read and a time-out fail the command.
 
-On the committed design, ``make boost-rest JOBS=2`` at commit 964ad48 ran in 40 s on two cores, and the slow test that runs the same command took 33 s to 43 s over two runs. The largest ``boost_rest`` was 1.99e-4 at ff_rchigh, 1.62 V, 125 C, where MNO carried 1.59 nA, MO2 86 pA and M5 8.46 uA. It stayed under 2.1e-6 at every point at -40 C, under 3.8e-6 at 27 C and between 1.2e-4 and 2.0e-4 at 125 C, and the 30 samples read 1.10e-6 to 1.26e-6 (the largest in sample 17). The boost is therefore off at rest by a wide margin. The small-signal figures are these.
+On the present design, ``python3 -m hasmo boost-rest -j 2`` at commit 14396d5 passed. The largest ``boost_rest`` was 2.57e-5 at fs, 1.98 V, 125 C, where MNO carried 0.18 nA, MO2 0.09 nA and M5 10.33 uA, and the 30 samples read at most 3.3e-7 (sample 1). The small-signal figures at tt, 1.8 V, 27 C with and without the boost:
 
 .. list-table::
    :header-rows: 1
@@ -789,36 +792,29 @@ On the committed design, ``make boost-rest JOBS=2`` at commit 964ad48 ran in 40 
      - with the boost
      - without the boost
      - difference
-     - verdict
    * - dc_gain
-     - 113.70 dB
-     - 113.70 dB
-     - 0.00 dB
-     - pass
+     - 114.07 dB
+     - 114.07 dB
+     - 0.000 dB
    * - phase_margin
-     - 66.46 deg
-     - 68.17 deg
-     - +1.71 deg
-     - fail
+     - 68.452 deg
+     - 68.517 deg
+     - +0.065 deg
    * - cmrr
-     - 128.63 dB
-     - 128.50 dB
-     - -0.13 dB
-     - pass
+     - 128.37 dB
+     - 128.37 dB
+     - 0.000 dB
    * - psrr_vdd
-     - 113.78 dB
-     - 111.96 dB
-     - -1.82 dB
-     - fail
+     - 113.17 dB
+     - 113.12 dB
+     - -0.050 dB
    * - psrr_vss
-     - 108.54 dB
-     - 107.51 dB
-     - -1.03 dB
-     - fail
-   * - gbw
-     - 15.023 MHz
-     - 15.117 MHz
-     - +0.094 MHz
-     - not judged
+     - 108.42 dB
+     - 108.39 dB
+     - -0.030 dB
+   * - gbw (not judged)
+     - 14.898 MHz
+     - 14.880 MHz
+     - -0.018 MHz
 
-The command therefore fails on the committed design, on the phase margin and both supply rows. The outputs on ``o1`` cause the difference. With only MO2 and MNO taken out of the copy, the same benches read 68.16 deg, 111.96 dB and 107.51 dB. With MO2 alone taken out the phase margin read 67.86 deg, so most of its change comes from the capacitance of MO2's drain on ``o1``. With MNO alone taken out psrr_vdd and psrr_vss read 111.92 dB and 107.49 dB, so the sink mirror's output sets the change of the supply rows at 1 Hz, although it carries only about 10 pA at tt, 1.8 V, 27 C. The slow test of ``tests/test_boost_rest.py`` holds these three figures as listed misses, and it fails once one of them comes within its tolerance or another figure leaves it.
+The slow test of ``tests/test_boost_rest.py`` runs the same command and holds it to a pass. On the design before the split boost (commit 964ad48) the command failed: without the boost the phase margin rose by 1.71 deg, from the capacitance of MO2's drain on ``o1``, and psrr_vdd and psrr_vss fell by 1.82 dB and 1.03 dB, set by the sink MNO on ``o1`` although it carried only about 10 pA.

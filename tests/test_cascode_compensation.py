@@ -21,7 +21,7 @@ ROUTE = ROOT / "designs" / "routes" / "cascode_compensation.toml"
 LIMITS = ROOT / "signoff" / "ota.limits.toml"
 TABLES = ROOT / "build" / "devices"
 # sizes on the Miller description, written by python3 -m hasmo size
-# designs/routes/boost_at_o1.toml at commit 3b93eb9
+# designs/ota.toml at commit 3b93eb9 (now designs/routes/boost_at_o1.toml), without its run time
 STORED = json.loads((ROOT / "tests" / "cases" / "sized_boost_at_o1.json").read_text())
 COLD = "ss_rclow, 1.62 V, -40 C"
 HOT = "ss_rclow, 1.62 V, 125 C"

@@ -20,7 +20,7 @@ ROUTE = ROOT / "designs" / "routes" / "fast_boost.toml"
 LIMITS = ROOT / "signoff" / "ota.limits.toml"
 TABLES = ROOT / "build" / "devices"
 # the sizes of the design before the slew study, written by python3 -m hasmo size
-# designs/routes/boost_at_o1.toml at commit 3b93eb9
+# designs/ota.toml at commit 3b93eb9 (now designs/routes/boost_at_o1.toml), without its run time
 SIZED = ROOT / "tests" / "cases" / "sized_boost_at_o1.json"
 MILLER = ROOT / "designs" / "topology" / "folded_cascode_miller.toml"
 # gate capacitance of pfet_01v8, whose tt model gives toxe = 4.23 nm

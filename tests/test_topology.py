@@ -24,7 +24,8 @@ LIMITS = ROOT / "signoff" / "ota.limits.toml"
 TABLES = ROOT / "build" / "devices"
 SIZED = ROOT / "build" / "design" / "ota.json"
 # sizes on the Miller description that the cascode-compensation case was made from, written by
-# python3 -m hasmo size designs/routes/boost_at_o1.toml at commit 3b93eb9
+# python3 -m hasmo size designs/ota.toml at commit 3b93eb9 (now designs/routes/boost_at_o1.toml),
+# without its run time
 MILLER_SIZED = ROOT / "tests" / "cases" / "sized_boost_at_o1.json"
 
 
@@ -191,7 +192,7 @@ def test_nodal_network_follows_cascode_compensation(sized):
     assert "z" not in net.index
     assert net.capacitance[net.index["out"], net.column["m2n"]] == -cc
     assert net.capacitance[net.index["m2n"], net.column["out"]] == -cc
-    miller = nodal.network(model, sized, op)
+    miller = nodal.network(model, load_design(MILLER_SIZED, topology.load(DESCRIPTION)), op)
     assert miller.capacitance[miller.index["out"], miller.column["z"]] == -cc
     assert miller.capacitance[miller.index["out"], miller.column["m2n"]] == 0.0
 
