@@ -267,7 +267,7 @@ These changes brought it down. Results are the same unless the entry says otherw
 
 The wall time of ``python3 -m hasmo size designs/ota.toml -j 2`` pinned to two cores (``taskset -c 0,1``) of the 8-core machine was 241 s with the kept states alone and 125 s with every change above. The same sizing of commit 4f6ca3f took 372 s on six workers (``taskset -c 2-7``).
 
-Since MN2 sits under its cascode the sizing takes three to four times as long: ``make size JOBS=8`` took 10 min 27 s and 11 min 41 s on the 8-core machine with the code of commit 14396d5, against 4 min 20 s on three cores before. Each generator solve now iterates the tail cascode line and MN2's drain at every step of its bisection, the line searches solve the generator again whenever MPT moves, and the start-up walk takes about 20 s a point. CI therefore gives the sizing 13 min and the sign-off 25 min, so that the time-outs still add up to 60 min. The two-core figures below are from earlier code, and a two-core run of the present code does not fit the 60 min.
+Since MN2 sits under its cascode the sizing takes three to four times as long: ``make size JOBS=8`` took 10 min 27 s and 11 min 41 s on the 8-core machine with the code of commit 14396d5, against 4 min 20 s on three cores before. Each generator solve now iterates the tail cascode line and MN2's drain at every step of its bisection, the line searches solve the generator again whenever MPT moves, and the start-up walk takes about 20 s a point. CI therefore gives the sizing 16 min, the sign-off 25 min, the characterisation 5 min and the tests 5 min, so that the time-outs still add up to 60 min. The two-core figures below are from earlier code, and a two-core run of the present code does not fit the 60 min.
 
 CI runs each stage under a time-out, and writes the wall times with the core count to ``build/timings.txt`` (``make timings`` runs ``.ci/run`` for them). The two runs below are ``.ci/run`` on clean clones with an empty HOME: one pinned to two cores of the 8-core machine (``taskset -c 0,1``, so ``nproc`` reads 2) on commit cb13346, and one on all 8 cores on commit 5b372fb. Both ended SIGNOFF OPEN with every failing item in the pending list. Their schematic figures are equal at every point, and the least of each row equals that of the run on commit 0438422 in section Schematics (gbw 10.95 MHz, phase_margin 57.47 deg, psrr_vss_mismatch 79.67 dB).
 
