@@ -589,7 +589,7 @@ The chosen route's boost was then taken further, first in copies of its schemati
 
 8. The chosen route's boost on the bench. Scratch runs (not kept) of copies of the faster boost's v1 schematic were made at eight points, the study's six with ff, 1.98 V, 125 C and fs, 1.62 V, -40 C. With the inp side's output off no edge overshot, and the reading fell to the class-A rate (4.58 V/us at ff_rchigh, 1.62 V, -40 C, 7.52 V/us at tt). With a ratio of 3 on both sides the follower still overshot by 69 mV at tt (0 V/us). With a ratio of 1 on the inp side and 6 on the inn side no edge overshot, and the reading was 6.21 V/us to 22.9 V/us. A ratio of 2 on the inp side overshot at ss_rclow and at ff at 125 C. A higher threshold on the inp side (0.78 of the boost tail) with a ratio of 2 or 3 still overshot at 125 C and read 4.9 V/us to 5.0 V/us at the cold end. A ratio of 1 on both sides into ``fa`` and ``fb`` overshot nowhere and read 5.94 V/us to 22.0 V/us, but the follower's rising edge came to 46.5 mV over its 0.5 V step at ss_rclow, 1.62 V, 125 C, against the 50 mV allowed. Sized at a ratio of 1 into ``fa``, the route was refused. The steered current through M11 into the mirror needed M13 to M16 widened until the phase margin fell to 49.4 deg at ss_rclow, 1.62 V, 27 C.
 9. The inp side's boost drawn from ``m2n`` through a sink mirror at L = 0.3 um, the first fix of the slew study's review (Design review, section Review of the slew study, finding 2). At a ratio of 6 the follower still overshot by 130 mV at tt, so the late release is not caused by ``x`` alone. At a ratio of 1 on both sides no edge overshot at the eight points, the largest excursion was 25.8 mV over the step at ss_rclow, 1.62 V, 125 C (46.5 mV with the boost into ``fa``), and the reading was 5.94 V/us to 22.0 V/us.
-10. The split boost sized by the tool, which is the design (see Circuit). The sign-off's spec run on the schematic (``signoff run signoff/ota.toml --only spec`` at commit 0164b49) reads 5.97 V/us at ff_rchigh, 1.62 V, -40 C to 23.1 V/us at ss_rclow, 1.98 V, 125 C, and no edge overshoots at any of the 63 points. The earlier design read 4.62 V/us at least, and 0 at all 21 points at 125 C.
+10. The split boost sized by the tool, which is the design (see Circuit). The sign-off's spec run on the schematic (``signoff run signoff/ota.toml --only spec`` at commit 0164b49) reads 5.97 V/us at ff_rchigh, 1.62 V, -40 C to 23.1 V/us at ss_rclow, 1.98 V, 125 C, and no edge overshoots at any of the 63 points. The earlier design read 4.62 V/us at least, and 0 at all 21 points at 125 C. With MN2 of the generator under its cascode (commit 14396d5) the same run reads 5.94 V/us to 23.0 V/us, again with no edge overshooting.
 
 The row stays out of reach. At this bandwidth the closed loop's own step reads about 15 V/us at the slowest points (the least linear reading is predicted at 15.4 V/us, and the review simulated 14.97 V/us at ff_rchigh, 1.62 V, -40 C), so no boost reaches 30 V/us there. A stronger rising boost rings at 125 C, because the boost's current follows the bias current and its steered share spreads 5 to 1 over the points (Design review, section Review of the split boost, finding 3). The next steps are a wider bandwidth with the mirror poles and the mismatch rows held, and a boost whose current does not follow the bias current. Each is a change of the architecture.
 
@@ -695,7 +695,7 @@ The chosen route was refined into the split boost (Slew attempts, attempts 8 to 
 Why the slew row is out of reach
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The best reading of the study is 10.0 V/us, by the faster boost at ff_rchigh, 1.62 V, -40 C, where it did not overshoot, and 0 at the other five points. The split boost that refined it reads 5.97 V/us as the least of all 63 points, with no edge overshooting. Two limits keep every route, the split boost included, from 30 V/us at every point.
+The best reading of the study is 10.0 V/us, by the faster boost at ff_rchigh, 1.62 V, -40 C, where it did not overshoot, and 0 at the other five points. The split boost that refined it reads 5.94 V/us as the least of all 63 points (commit 14396d5, with the generator's cascode), with no edge overshooting. Two limits keep every route, the split boost included, from 30 V/us at every point.
 
 - At the committed bandwidth the closed loop's own step reads 15.2 V/us at the slowest point, so no boost can reach the row there (plan, section Slew rate).
 - At the bandwidth that the row needs (a slowest GBW near 27 MHz, so a fastest one near 47 MHz to 55 MHz), the poles of the folding nodes and of the mirror must move up, and shorter folding sources and mirror devices move them, but with less area the mismatch rows fall. The rebalanced Miller route shows the trade over its variants: with the mirror and the folding sources at L = 4 um PM fell to 24 deg, at L = 1 um and 2 um it reached 48.9 deg in ngspice but psrr_vss_mismatch fell to 68.3 dB, and no length between met both. psrr_vdd and psrr_vss at ss_rclow, 1.62 V, 125 C fell to 68 dB to 78 dB in every variant at that bandwidth, in the faster boost's too (v2 to v4). Cascode compensation reached the bandwidth with PM predicted at 56 deg or more, but in ngspice its loop gain crosses 0 dB three times at tt and at -40 C, which the open-loop bench reads as a PM of 0, and its mismatch rows fell to 66 dB to 80 dB.

@@ -3,8 +3,8 @@ import math
 from dataclasses import dataclass
 from pathlib import Path
 
-from .predict import (ALL_POINTS, FIGURES, LISTED, Figure, PredictionError, Row, listed_misses,
-                      read_predicted, settings, where)
+from .predict import (ALL_POINTS, FIGURES, LISTED, Figure, PredictionError, Row, aligned,
+                      listed_misses, read_predicted, settings, where)
 from .spec import DesignError, Limits
 
 COLUMNS = ("row", "where", "value", "unit", "netlist")
@@ -177,9 +177,7 @@ def table(spreads):
                       f"{worst.predicted:.5g}", f"{worst.simulated:.5g}", worst.shown_error(),
                       spread.figure.limit(), f"{len(spread.misses)}/{len(spread.rows)}",
                       spread.verdict()))
-    widths = [max(len(line[column]) for line in lines) for column in range(len(header))]
-    return "\n".join("  ".join(cell.ljust(width) for cell, width in zip(line, widths)).rstrip()
-                     for line in lines)
+    return aligned(lines)
 
 
 def run(predictions, values, limits="signoff/ota.limits.toml", pending="signoff/pending"):

@@ -324,7 +324,12 @@ def table(rows):
         lines.append((row.label, row.figure.name, corner, f"{vdd:g}", f"{temp:g}", row.figure.unit,
                       f"{row.predicted:.5g}", f"{row.simulated:.5g}", row.shown_error(),
                       row.figure.limit(), row.verdict()))
-    widths = [max(len(line[column]) for line in lines) for column in range(len(header))]
+    return aligned(lines)
+
+
+def aligned(lines):
+    """Rows of cells as columns padded to their widest cell."""
+    widths = [max(len(line[column]) for line in lines) for column in range(len(lines[0]))]
     return "\n".join("  ".join(cell.ljust(width) for cell, width in zip(line, widths)).rstrip()
                      for line in lines)
 
