@@ -505,6 +505,43 @@ The split boost at commit 0164b49 (Sizing, section Slew attempts, attempt 10) wa
 
 The reviewer found these sound. ``hasmo boost-rest`` passes, with its largest ratio 2.57e-5 at fs, 1.98 V, 125 C and 2.98e-7 over the 30 samples, and the small-signal rows within 0.04 dB and 0.048 deg of those without the boost. In 30 samples each at sf and fs, 1.98 V, 125 C and at ff_rchigh, 1.62 V, 125 C the boost at rest stays at or under 4.6e-5 of the tail. On the bench's 1 V and 0.5 V edges at all 63 points no edge overshoots by more than 6.85 % (the follower's rising edge at ss_rclow, 1.98 V, 125 C), and steps of 1.4 V and 0.7 V at the 125 C points do not either. The tool's steered currents are within about 5 % of ngspice and its linear reading within 4.6 %, and every figure of the three-point predictions passes. The reviewer did not check the cause of the psrr_vss_mismatch miss, start-up, swing beyond the prediction comparison, noise, distortion, the planted faults, the unit tests, any layout or extracted netlist, or whether the proposed fixes work.
 
+Review of the cascoded generator
+--------------------------------
+
+The cascode MN2C under ``vbp`` on MN2 of the beta multiplier, with its gate on ``vbnt``, is a change of the architecture. It was given at commit 14396d5 with the plan, the locked limits, the model and the sign-off's spec run on the schematic to one reviewer who had no part in it. The reviewer's decks and scripts were scratch work and are not kept. Finding 2 is answered in Sizing, section Mismatch lines against samples. The others are open.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 26 26
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 1
+     - A supply that rises to 1.62 V in 1 us, dips to 0.9 V at 20 us for 10 us and recovers in 1 us leaves the generator 20.13 us to come back within 5 % of its supply current at ss, 1.62 V, -40 C (16.47 us without the cascode), past the startup row's 10 us. A dip to 1.0 V there takes 9.13 us (8.11 us without), and one to 0.8 V at tt, 1.8 V, 27 C 10.53 us (9.07 us without); dips held for 200 us and dips to 0 V recover in 1.9 us to 4.8 us. Through the dip ``vbn`` stays at 0.48 V to 0.50 V, so MSU2 holds ``su`` at 0.40 V or less and the start-up stays off, while the core runs at about 0.03 uA and must pull ``vbp`` down from 0.685 V against the gate of M7 alone. MN2 sits in triode there (``n2d`` 0.041 V to 0.089 V). The start-up walk takes ``vbp`` as settling at once and counts the capacitance on ``vbn`` only, so it reads a climb of 4.05 us.
+     - medium
+     - Keep the start-up on until the core current nears its running value (MSU2 gated from a copy of the core current, or a weaker MSU2 so that ``su`` rises again at ``vbn`` near 0.5 V), and the capacitance on ``vbp`` in the walk's climb.
+     - not built (a brown-out case in ``benches/startup.sp`` with dips to 0.8 V, 0.9 V and 1.0 V for 10 us, and a walk case from ``vbn`` = 0.5 V with ``vbp`` high).
+   * - 2
+     - Adding MN2C to ``cgm_bias`` moves the order of the random draws of every later device, so the 30 fixed samples before and after the change are other populations (cmrr_mismatch moves by -38.5 dB to +29.9 dB sample by sample, the offset from 4.24 mV to 3.38 mV at three sigma). With MN2C kept and its gate tied to vdd the same draws read psrr_vss_mismatch 79.07 dB and psrr_vdd_mismatch 79.85 dB in sample 21, and 85.70 dB and 87.44 dB with its gate on ``vbnt``.
+     - low
+     - Compare the cascode on the same draws.
+     - Sizing, section Mismatch lines against samples, gives the same-draw comparison.
+   * - 3
+     - The tool puts the generator's remaining supply sensitivity at 0.99 %/V at tt, 27 C and 1.02 %/V at ss, -40 C (1.62 V to 1.98 V), where a DC sweep in ngspice reads 1.53 %/V and 1.74 %/V (7.79 %/V without the cascode at tt).
+     - low
+     - Check the output conductance of MP1 and of MN2C in the model.
+     - not built (the tool's sensitivity against an ngspice sweep at tt).
+   * - 4
+     - The tool puts the generator's current 0.4 % to 3.2 % above ngspice: 3.504 uA against 3.396 uA at ff_rchigh, 1.62 V, -40 C, 4.100 uA against 4.003 uA at sf, 1.62 V, -40 C, 4.975 uA against 4.897 uA at tt, 1.8 V, 27 C, with ``n2d`` and ``vbnt`` within 1.1 mV.
+     - low
+     - None beyond noting the tolerance.
+     - not built (the tool's generator current against ngspice within 5 % at these points).
+
+The reviewer found sound: the startup bench at all 63 points with the 1 us and 1 ms ramps (worst 2.726 us at ss, 1.62 V, -40 C), 10 us and 100 us ramps at tt and at ss, fs and ff_rchigh, 1.62 V, -40 C (within 1.71 us), no stable state at zero current at the points and ramps run, since MSU3 pulls ``vbp`` down and MN2C's line rises with it; MN2 within its saturation voltage plus 20 mV at 1.62 V at -40 C and 125 C at all seven corners (least 10.4 mV beyond that at sf, 1.62 V, -40 C) and MN2C with 0.19 V or more of drain voltage; the supply sensitivity falling from 7.79 %/V to 1.53 %/V at tt in ngspice; 30 samples of another seed (424242) with psrr_vdd_mismatch at least 87.01 dB, psrr_vss_mismatch 85.48 dB and cmrr_mismatch 90.24 dB; and GBW, phase margin, dc gain, power and the nominal rejection rows within 0.5 MHz, 0.24 deg, 0.34 dB, 17 uW and a few tenths of a dB of the split boost before the cascode. The reviewer did not rerun the 100-sample draw of seed 20261226 or the boost at rest, and did not check brown-out at the other points or under mismatch, MN2's headroom under mismatch, the slew, swing and noise benches, or the sizing's width search.
+
 Run time against the plan
 -------------------------
 

@@ -391,7 +391,7 @@ Start-up
 
 ``python3 -m hasmo.sizing.startup build/design/ota.json`` runs the whole ``ota`` as a unity-gain follower in ngspice, with every node at 0 V, ``inp`` at 0.9 V and vdd ramped from 0 V in 1 us and in 1 ms, at all 63 points, one run folder and one thread for each run. A point passes when MP2's current enters and stays within 5 % of the model's running current within the startup row's 10 us after the end of both ramps. On the design of the run above (39 s with 6 workers) every point passed. The latest settling was 2.98 us after the end of the 1 us ramp (ss, 1.62 V, -40 C), and after the 1 ms ramp the current was already within 5 % when the ramp ended. The simulated running current was within 1.6 % of the model at every point, and MSU1 carried 0.51 uA to 1.95 uA.
 
-The walk in the sizing finds one stable state, the running one, at every point, and its climb estimate is at most 4.05 us (sf, 1.62 V, 125 C) with MN2 under its cascode (2.99 us before it). The walk solves MN2 with its drain at the node where MN2C carries the same current, for the line that MPT and MDT give at the walk's ``vbp``, and repeats until that node stops moving. Where MN2C cannot lift the node above MN2's source it sits at the tables' lowest drain voltage, and with ``vbp`` at the bottom the stack carries nothing. This takes the walk to about 20 s a point. In the sign-off run of commit 14396d5 the startup bench settled within 1.79 us to 2.73 us at all 63 points (the latest at ss, 1.62 V, -40 C). A cascode on MP1 as well, with its gate on ``vbpc``, never started in a scratch run at tt, 1.8 V, 27 C and at ss and sf, 1.62 V, -40 C, because ``vbpc`` is fed from ``vbn`` and holds that cascode off at zero current. Without MSU3 the core takes 150 us to 300 us to climb by the same estimate and is refused, and ngspice holds it at zero current at tt, 1.62 V, -40 C after a 1 us ramp.
+The walk in the sizing finds one stable state, the running one, at every point, and its climb estimate is at most 4.05 us (sf, 1.62 V, 125 C) with MN2 under its cascode (2.99 us before it). The walk solves MN2 with its drain at the node where MN2C carries the same current, for the line that MPT and MDT give at the walk's ``vbp``, and repeats until that node stops moving. Where MN2C cannot lift the node above MN2's source it sits at the tables' lowest drain voltage, and with ``vbp`` at the bottom the stack carries nothing. This takes the walk to about 20 s a point. In the sign-off run of commit 14396d5 the startup bench settled within 1.79 us to 2.73 us at all 63 points (the latest at ss, 1.62 V, -40 C). A short dip of the supply is not covered: after a dip to 0.9 V for 10 us the generator takes 20.13 us to come back at ss, 1.62 V, -40 C, 16.47 us without the cascode, because MSU2 keeps the start-up off while ``vbn`` holds near 0.5 V (Design review, section Review of the cascoded generator, finding 1). A cascode on MP1 as well, with its gate on ``vbpc``, never started in a scratch run at tt, 1.8 V, 27 C and at ss and sf, 1.62 V, -40 C, because ``vbpc`` is fed from ``vbn`` and holds that cascode off at zero current. Without MSU3 the core takes 150 us to 300 us to climb by the same estimate and is refused, and ngspice holds it at zero current at tt, 1.62 V, -40 C after a 1 us ramp.
 
 Schematics
 ----------
@@ -526,9 +526,9 @@ The sizing's lines are checked against the command on each design. On the design
      - 81.62 dB, 84.59 dB, 0
      - 81.35 dB
 
-On the present design the psrr_vss line lies 0.27 dB under the samples' line, and ``tests/test_nodal.py`` holds it within 1 dB of the kept draw. The psrr_vdd line lies 1.09 dB above the samples', on the unsafe side, and the cmrr line 2.41 dB under them. Both cases are held as listed misses (strict expected failures) in the same test, the psrr_vdd one with its cause not traced. Nearly all of the common-mode parts come from the pair split that each mismatch causes, through the difference between the pair's gm and gds as they follow its current. The drawn pair has 24 fingers of 2 um where the tables have 4 um (see Predictions against the schematic), and ngspice bins a device by its finger width, so the pair's gm and gds follow its current differently from the tables'. With the 4 um fingers of the flat netlist ngspice gives the common-mode slope of M16 within 6 % of the model, and with the drawn pair 25 % under it.
+On the present design the psrr_vss line lies 0.27 dB under the samples' line, and ``tests/test_nodal.py`` holds it within 1 dB of the kept draw. The psrr_vdd line lies 1.09 dB above the samples', on the unsafe side, and the cmrr line 2.41 dB under them. Both cases are held as listed misses (strict expected failures) in the same test, the psrr_vdd one with its cause not traced. The review found the tool's generator 0.99 %/V sensitive to the supply at tt where ngspice reads 1.53 %/V (Design review, section Review of the cascoded generator, finding 3), which may be that cause, and the vdd part of M10's threshold in ``tests/test_nodal.py`` reads 157.6 per volt in the model against 913.4 in ngspice, also a listed miss. Nearly all of the common-mode parts come from the pair split that each mismatch causes, through the difference between the pair's gm and gds as they follow its current. The drawn pair has 24 fingers of 2 um where the tables have 4 um (see Predictions against the schematic), and ngspice bins a device by its finger width, so the pair's gm and gds follow its current differently from the tables'. With the 4 um fingers of the flat netlist ngspice gives the common-mode slope of M16 within 6 % of the model, and with the drawn pair 25 % under it.
 
-The psrr_vss_mismatch row is met on the schematic (85.70 dB in sample 21 of the 30 fixed samples, commit 14396d5), and the draw of seed 20261226 leaves no sample under 80 dB. The attempts that led there:
+The psrr_vss_mismatch row is met on the schematic (85.70 dB in sample 21 of the 30 fixed samples, commit 14396d5), and the draw of seed 20261226 leaves no sample under 80 dB. Adding MN2C moves the order of the random draws, so the 30 samples before and after are other draws. On the same draws, with MN2C kept and its gate tied to vdd, the review read psrr_vss_mismatch 79.07 dB and psrr_vdd_mismatch 79.85 dB in sample 21, against 85.70 dB and 87.44 dB with its gate on ``vbnt`` (Design review, section Review of the cascoded generator). The attempts that led there:
 
 1. The mirror M15, M16 at gm/ID 8 on L = 4 um and the refusal of supply lines under 80 dB, judged by the width offsets. The 30 samples read 79.67 dB in sample 4.
 2. The mirror widened to 8 um and 16 um at L = 4 um, in a scratch run of the model on the design of commit 0438422. Its sigma(dI/I) stayed near 0.9 %, since the devices run in strong inversion, and the phase margin at ss_rclow, 1.62 V, 125 C fell to 55.9 deg and 53.1 deg. A model-only run at 32 um raised the present psrr_vss line only to 76.7 dB.
