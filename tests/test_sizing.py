@@ -6,7 +6,7 @@ import pytest
 
 from hasmo.__main__ import main
 from hasmo.layout.tech import KitError
-from hasmo.sizing import checks
+from hasmo.sizing import checks, topology
 from hasmo.sizing.design import Device, load_design
 from hasmo.sizing.model import BOLTZMANN_OVER_Q, State
 from hasmo.sizing.size import Sizer
@@ -17,6 +17,9 @@ DESIGN = ROOT / "designs" / "ota.toml"
 LIMITS = ROOT / "signoff" / "ota.limits.toml"
 TABLES = ROOT / "build" / "devices"
 SIZED = ROOT / "build" / "design" / "ota.json"
+# the sizes of designs/ota.toml at commit 3b93eb9 (now designs/routes/boost_at_o1.toml)
+EARLIER = ROOT / "tests" / "cases" / "sized_boost_at_o1.json"
+MILLER = ROOT / "designs" / "topology" / "folded_cascode_miller.toml"
 
 
 def changed_design(tmp_path, old, new):
@@ -102,10 +105,12 @@ def test_steered_boost_tail_is_judged_and_the_sized_pair_passes(sized):
     found, least = checks.saturation(sizer.model, design, [SS_RCLOW_HOT], 0.02)
     assert not [refusal for refusal in found if refusal.device == "MAT"]
     assert least["MAT"][0] >= 0
-    # the boost pair of 4 um that the review found short of the rule
-    found, _ = checks.saturation(sizer.model, boost_pair_at(design, 4.0), [SS_RCLOW_HOT], 0.02)
+    # the boost pair of 4 um that the review found short of the rule, on the design it was
+    # found on, where only the steered states refuse it
+    earlier = load_design(EARLIER, topology.load(MILLER))
+    found, _ = checks.saturation(sizer.model, boost_pair_at(earlier, 4.0), [SS_RCLOW_HOT], 0.02)
     steered = [str(refusal) for refusal in found if refusal.device == "MAT"]
-    assert any("tail in M" in text for text in steered)
+    assert steered and all("tail in M" in text for text in steered)
 
 
 def test_switches_are_not_judged_for_saturation():
