@@ -181,7 +181,7 @@ class Model:
     def generator(self, design, point):
         """Beta multiplier: MN1 diode, MN2 (K times wider) over RB, PMOS mirror MP1, MP2."""
         d = design.devices
-        # a cascoded MN2 hangs on the mirror cascode line, so that line's devices count too
+        # a cascoded MN2 hangs on a cascode line, so that line's feed and diode count too
         names = ("MN1", "MN2", "MP1", "MP2")
         if "MN2C" in d:
             names += ("MN2C",) + LINE_FEEDS[design.topology.connections["MN2C"].gate]
