@@ -487,7 +487,7 @@ In the run of ``signoff run signoff/ota.toml --only spec`` on commit 14396d5 the
      - sample 21
      - 80 dB
 
-Every binding row but slew_rate holds at every point. The slew bench reads 5.94 V/us to 23.0 V/us with no edge overshooting, against 4.62 V/us to 10.8 V/us and 0 at all 21 points at 125 C for the design before the split boost, and the step model predicts it within 20 % at every point (see Predictions against the schematic). At tt the stretch rows read input noise 0.22 uV, settling 89.1 ns and distortion -30.0 dB, and over the points dc_gain 104.7 dB to 116.6 dB, power 437 uW to 1131 uW (687 uW at tt, 1.8 V, 27 C) and an offset of 3.62 mV at three sigma over 30 samples. The noise row divides the output noise integrated from 1 kHz by the dc gain, and with the dominant pole near 31 Hz that integral is set by the flicker noise near 1 kHz, so the figure is not the noise over the amplifier's bandwidth. The distortion reading is set by slewing, because the 0.5 V, 5 MHz sine needs 15.7 V/us. The three planted faults (``tests/faults/``) halve the area of Cc, keep three of the seven fingers of M5 and widen MSU2 64 times in ``load_design``, which hands the sized design to both writers, and are judged by phase_margin, slew_rate and startup.
+Every binding row but slew_rate holds at every point. The slew bench reads 5.94 V/us to 23.0 V/us with no edge overshooting, against 4.62 V/us to 10.8 V/us and 0 at all 21 points at 125 C for the design before the split boost, and the step model predicts it within 20 % at every point (see Predictions against the schematic). At tt the stretch rows read input noise 0.22 uV, settling 89.1 ns and distortion -30.0 dB, and over the points dc_gain 104.7 dB to 116.6 dB, power 437 uW to 1131 uW (687 uW at tt, 1.8 V, 27 C) and an offset of 3.62 mV at three sigma over 30 samples. The noise row divides the output noise integrated from 1 kHz by the dc gain, and with the dominant pole near 31 Hz that integral is set by the flicker noise near 1 kHz, so the figure is not the noise over the amplifier's bandwidth. The distortion reading is set by slewing, because the 0.5 V, 5 MHz sine needs 15.7 V/us. The three planted faults (``tests/faults/``) halve the area of Cc, keep three of the seven fingers of M5 and widen MSU2 64 times in ``load_design``, which hands the sized design to both writers, and are judged by phase_margin, gbw and startup. The plan judges the halved tail by slew_rate, but that row fails on the schematic without the fault, and the sign-off refuses a fault whose row fails without it (a CI run of commit 5dc6eb6 failed on this), so gbw judges it until the slew row is met.
 
 Mismatch lines against samples
 ------------------------------
