@@ -45,7 +45,7 @@ pytest, pytest-xdist, NumPy, Matplotlib and the KLayout module come from PyPI (`
 
 ## Status
 
-The device and passive tables are built from source in every CI run, and their extraction is described in Characterisation. The sizing tool sizes the OTA and its bias generator from those tables in every CI run, writes their schematics, and `hasmo predictions` holds its predictions to the schematic at three points, and to the sign-off run's schematic values at all 63 points. The sign-off run holds the schematic to every row of the specification at the 63 points and under 30 mismatch samples; slew_rate and psrr_vss_mismatch are missed on the schematic, and the top cells are not drawn yet (Sizing, sections Schematics and Slew attempts). The slew study chose the faster boost, injected at the folding nodes, as the route to build on, and shows the slew row out of reach with the three routes of the plan (Sizing, section Slew study).
+The device and passive tables are built from source in every CI run, and their extraction is described in Characterisation. The sizing tool sizes the OTA and its bias generator from those tables in every CI run, writes their schematics, and `hasmo predictions` holds its predictions to the schematic at three points, and to the sign-off run's schematic values at all 63 points. The sign-off run holds the schematic to every row of the specification at the 63 points and under 30 mismatch samples; slew_rate is missed on the schematic, and the top cells are not drawn yet (Sizing, sections Schematics and Slew attempts). The slew study chose the faster boost, injected at the folding nodes, as the route to build on, and shows the slew row out of reach with the three routes of the plan (Sizing, section Slew study).
 
 `signoff/pending` lists everything that is not met or not built yet, one row each, and CI prints it after every sign-off run. The matched cells `ota_pair`, `ota_mirror_n`, `ota_mirror_p` and `ota_cc` pass DRC, LVS and extraction. Each generator is also signed off at a second set of sizes (`tests/cases/alt_sizes.toml`, cells with the suffix `_alt`).
 
